@@ -1,0 +1,39 @@
+import importlib
+import sys
+
+from .project import KitError
+
+STEPS = {
+    "cells": "project_cli",
+    "kit": "kit",
+    "extract": "extract",
+    "plain": "extract",
+    "netcheck": "extract",
+    "states": "states",
+    "decks": "decks",
+    "simulate": "simulate",
+    "measure": "measure",
+    "liberty": "liberty",
+    "direct": "direct",
+    "compare": "compare",
+    "library": "gates",
+    "pending": "gates",
+}
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv or argv[0] not in STEPS:
+        print("usage: python -m muvec STEP [ARGS]\nsteps: " + " ".join(STEPS), file=sys.stderr)
+        return 2
+    step, rest = argv[0], argv[1:]
+    module = importlib.import_module(f"muvec.{STEPS[step]}")
+    try:
+        return module.main(step, rest)
+    except KitError as error:
+        print(f"muvec {step}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

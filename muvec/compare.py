@@ -1,0 +1,113 @@
+import argparse
+import csv
+import json
+import re
+
+import numpy as np
+
+from . import project
+
+PIN = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
+
+
+def minterm(when, inputs):
+    """A full product term such as 'A&!B' as a tuple of levels in input order."""
+    levels = {}
+    for literal in when.replace(" ", "").split("&"):
+        match = PIN.match(literal)
+        if not match or match.group(2) not in inputs or match.group(2) in levels:
+            raise project.KitError(f"'{when}' is not a minterm over {' '.join(inputs)}")
+        levels[match.group(2)] = 0 if match.group(1) else 1
+    if len(levels) != len(inputs):
+        raise project.KitError(f"'{when}' leaves out {' '.join(sorted(set(inputs) - set(levels)))}")
+    return tuple(levels[pin] for pin in inputs)
+
+
+def median(values):
+    if len(values) == 0:
+        raise ValueError("median of no values")
+    return float(np.median(np.asarray(values, dtype=float)))
+
+
+def relative_error(value, reference):
+    return 100.0 * (value - reference) / reference
+
+
+def load_json(path, what):
+    if not path.is_file():
+        raise project.KitError(f"{path} is missing; run the {what} step first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise project.KitError(f"{path} is not valid JSON: {error}")
+
+
+def compare(kit_cell, extracted, plain):
+    inputs = kit_cell["inputs"]
+    shipped = {}
+    for state in kit_cell["leakage"]:
+        shipped[minterm(state["when"], inputs)] = state["power"]
+    plain_power = {minterm(state["when"], inputs): state["power"]
+                   for state in plain["states"] if state["solved"]}
+
+    rows = []
+    for state in extracted["states"]:
+        key = minterm(state["when"], inputs)
+        kit = shipped.get(key)
+        other = plain_power.get(key)
+        value = state["power"] if state["solved"] else None
+        rows.append({
+            "when": state["when"],
+            "extracted_W": value,
+            "plain_W": other,
+            "kit_W": kit,
+            "error_pct": None if kit is None or value is None else relative_error(value, kit),
+            "spread_pct": None if other is None or value is None else relative_error(value, other),
+        })
+    return rows
+
+
+def summary(cell, rows):
+    errors = [abs(row["error_pct"]) for row in rows if row["error_pct"] is not None]
+    spreads = [abs(row["spread_pct"]) for row in rows if row["spread_pct"] is not None]
+    if not errors:
+        raise project.KitError(f"{cell}: no state has a shipped value to compare with")
+    return {
+        "cell": cell,
+        "states": len(rows),
+        "compared": len(errors),
+        "median_error_pct": median(errors),
+        "worst_error_pct": max(errors),
+        "spread_states": len(spreads),
+        "median_spread_pct": median(spreads) if spreads else None,
+        "spreads_pct": spreads,
+    }
+
+
+def main(step, argv):
+    parser = argparse.ArgumentParser(prog="muvec compare")
+    parser.add_argument("cell")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+
+    kit = load_json(project.kit_json(args.corner), "kit")
+    if args.cell not in kit.get("cells", {}):
+        raise project.KitError(f"{args.cell} is not in {project.kit_json(args.corner)}")
+    extracted = load_json(project.measure_json(args.corner, args.cell, "extracted"), "measure")
+    plain = load_json(project.measure_json(args.corner, args.cell, "plain"), "measure")
+    rows = compare(kit["cells"][args.cell], extracted, plain)
+    result = summary(args.cell, rows)
+
+    folder = project.check_folder(args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"{args.cell}.kit.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: "" if value is None else (f"{value:.6g}" if isinstance(value, float) else value)
+                             for key, value in row.items()})
+    (folder / f"{args.cell}.kit.json").write_text(json.dumps(result, indent=1) + "\n")
+    spread = "not measured" if result["median_spread_pct"] is None else f"{result['median_spread_pct']:.1f}%"
+    print(f"{args.cell}: kit median error {result['median_error_pct']:.1f}% over {result['compared']} states, "
+          f"extraction-versus-plain spread {spread}")
+    return 0

@@ -1,0 +1,203 @@
+import argparse
+import csv
+import json
+import re
+import sys
+
+from . import project
+from .compare import load_json, median
+
+KIT_LIMIT_PCT = 10.0
+CLASS_LIMIT_PCT = 20.0
+SPREAD_LIMIT_PCT = 10.0
+PRESENT = re.compile(r"^muvec:liberty:(\S+)/(\S+)/present$")
+KIT_FIGURE = re.compile(r"kit median error (\d+(?:\.\d+)?)%")
+# keys of accuracy gates, which may never stand on the list
+ACCURACY = re.compile(r"direct|median|unseen|:reference|:arcs(?!:run$)", re.I)
+
+
+def class_limit(spreads):
+    """Kit-median limit for the leakage class and its written reason."""
+    if not spreads:
+        return KIT_LIMIT_PCT, "extraction-versus-plain spread not measured, so the 10% figure applies"
+    spread = median(spreads)
+    if spread > SPREAD_LIMIT_PCT:
+        return CLASS_LIMIT_PCT, (
+            f"extraction-versus-plain spread measured at {spread:.1f}% (median over {len(spreads)} states), "
+            f"above 10%, so the leakage class takes the 20% figure")
+    return KIT_LIMIT_PCT, (
+        f"extraction-versus-plain spread measured at {spread:.1f}% (median over {len(spreads)} states), "
+        f"not above 10%, so the 10% figure applies")
+
+
+def read_direct(path):
+    if not path.is_file():
+        raise project.KitError(f"{path} is missing; the direct run has not been made")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise project.KitError(f"{path} holds no state")
+    worst = 0.0
+    failed = []
+    for row in rows:
+        try:
+            error = abs(float(row["error_W"]))
+            limit = float(row["limit_W"])
+            result = row["result"].strip().lower()
+        except (KeyError, ValueError, AttributeError) as error_text:
+            raise project.KitError(f"{path}: unreadable row {row}: {error_text}")
+        if result not in ("pass", "fail"):
+            raise project.KitError(f"{path}: result '{row['result']}' is neither pass nor fail")
+        if result == "fail" or error > limit:
+            failed.append(row["when"])
+        worst = max(worst, error / limit)
+    return {"worst_ratio": worst, "failed": failed}
+
+
+def decide(corner, cells):
+    folder = project.check_folder(corner)
+    records = {}
+    spreads = []
+    for cell in cells:
+        record = {"cell": cell}
+        if project.unsolved_file(corner, cell).is_file():
+            record["unsolved"] = project.unsolved_file(corner, cell).read_text().strip()
+        else:
+            summary = load_json(folder / f"{cell}.kit.json", "compare")
+            record["kit_median_pct"] = summary["median_error_pct"]
+            record["spread_pct"] = summary["median_spread_pct"]
+            spreads += summary["spreads_pct"]
+            record.update(read_direct(folder / f"{cell}.direct.csv"))
+        records[cell] = record
+
+    limit, reason = class_limit(spreads)
+    for record in records.values():
+        misses = []
+        if "unsolved" in record:
+            misses.append("states not solved")
+        else:
+            if record["failed"]:
+                misses.append(f"direct run misses in {' '.join(record['failed'])}")
+            if record["kit_median_pct"] > limit:
+                misses.append(f"kit median error {record['kit_median_pct']:.1f}% over the {limit:g}% figure")
+        record["misses"] = misses
+        record["merged"] = not misses
+    return {"corner": corner, "kit_limit_pct": limit, "limit_reason": reason, "cells": records}
+
+
+def report(result):
+    lines = [
+        f"# Leakage against the shipped {result['corner']} table",
+        "",
+        f"The kit median limit is {result['kit_limit_pct']:g}%. The {result['limit_reason']}.",
+        "",
+        "| cell | kit median error | extraction-versus-plain spread | direct worst (share of limit) | written library |",
+        "|---|---|---|---|---|",
+    ]
+    for cell, record in result["cells"].items():
+        if "unsolved" in record:
+            lines.append(f"| {cell} | not solved | | | left out |")
+            continue
+        spread = "not measured" if record["spread_pct"] is None else f"{record['spread_pct']:.1f}%"
+        verdict = "merged" if record["merged"] else "left out: " + "; ".join(record["misses"])
+        lines.append(f"| {cell} | {record['kit_median_pct']:.1f}% | {spread} | "
+                     f"{100 * record['worst_ratio']:.1f}% | {verdict} |")
+    return "\n".join(lines) + "\n"
+
+
+def library(corner):
+    from . import liberty
+
+    cells = project.library_cells()
+    result = decide(corner, cells)
+    merged = [project.cell_liberty(corner, cell) for cell, record in result["cells"].items() if record["merged"]]
+    output = project.library_file(corner)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    liberty.merge(corner, merged, output)
+
+    folder = project.check_folder(corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "library.json").write_text(json.dumps(result, indent=1) + "\n")
+    report_folder = project.BUILD / "report" / corner
+    report_folder.mkdir(parents=True, exist_ok=True)
+    (report_folder / "kit.md").write_text(report(result))
+    for cell, record in result["cells"].items():
+        state = "merged" if record["merged"] else "left out (" + "; ".join(record["misses"]) + ")"
+        print(f"{cell}: {state}")
+    print(f"{output}: {len(merged)} of {len(cells)} cells")
+    return 0
+
+
+def read_pending(path):
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise project.KitError(f"{path}:{number}: row has no reason")
+        if parts[0] in rows:
+            raise project.KitError(f"{path}:{number}: {parts[0]} stands twice")
+        rows[parts[0]] = parts[1].strip()
+    return rows
+
+
+def check_pending(result, rows):
+    """Problems between the library decision and the pending rows."""
+    problems = []
+    corner = result["corner"]
+    listed = {}
+    for key, reason in rows.items():
+        match = PRESENT.match(key)
+        if match:
+            if match.group(2) == corner:
+                listed[project.short_name(match.group(1))] = reason
+        elif ACCURACY.search(key):
+            problems.append(f"{key}: an accuracy gate stands on the list")
+
+    for cell, record in result["cells"].items():
+        if "failed" in record and record["failed"]:
+            problems.append(f"{cell}: direct run misses in {' '.join(record['failed'])}")
+        if record["merged"]:
+            if cell in listed:
+                problems.append(f"{cell}: passes both checks but stands on the list")
+            continue
+        if cell not in listed:
+            problems.append(f"{cell}: left out ({'; '.join(record['misses'])}) but not on the list")
+            continue
+        if "kit_median_pct" in record:
+            figure = KIT_FIGURE.search(listed[cell])
+            measured = f"{record['kit_median_pct']:.1f}"
+            if not figure:
+                problems.append(f"{cell}: row gives no 'kit median error N%' figure (measured {measured}%)")
+            elif figure.group(1) != measured:
+                problems.append(f"{cell}: row gives kit median error {figure.group(1)}%, measured {measured}%")
+    for cell in listed:
+        if cell not in result["cells"]:
+            problems.append(f"{cell}: on the list but not characterised")
+    return problems
+
+
+def pending(corner, path):
+    result = load_json(project.check_folder(corner) / "library.json", "library")
+    if not path.is_file():
+        raise project.KitError(f"{path} is missing")
+    problems = check_pending(result, read_pending(path))
+    for problem in problems:
+        print(f"pending: {problem}", file=sys.stderr)
+    if problems:
+        return 1
+    print(f"pending: the listed cells are the {sum(not r['merged'] for r in result['cells'].values())} "
+          f"cells left out at {corner}")
+    return 0
+
+
+def main(step, argv):
+    parser = argparse.ArgumentParser(prog=f"muvec {step}")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--pending", default=str(project.PENDING))
+    args = parser.parse_args(argv)
+    if step == "library":
+        return library(args.corner)
+    from pathlib import Path
+    return pending(args.corner, Path(args.pending))

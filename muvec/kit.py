@@ -1,0 +1,354 @@
+import argparse
+import json
+import re
+import time
+from pathlib import Path
+
+from liberty.parser import LibertyParserError, parse_liberty
+from liberty.types import EscapedString
+
+from . import project
+from .project import KitError
+
+UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
+NOMINALS = ("nom_process", "nom_temperature", "nom_voltage")
+THRESHOLDS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+CONDITIONS = ("process", "temperature", "voltage")
+PG_ATTRIBUTES = ("pg_type", "voltage_name", "related_bias_pin", "physical_connection")
+PIN_ATTRIBUTES = ("direction", "function", "related_power_pin", "related_ground_pin")
+UNCARRIED = ("latch", "statetable", "test_cell", "bus", "bundle")
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+PREFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+CELL_GROUP = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^"()\s]+)"?[ \t]*\)[ \t]*\{', re.M)
+GROUP_TOKEN = re.compile(r'"|/\*|\{|\}')
+
+
+def power_scale(unit):
+    """Watts per unit of a Liberty power unit such as "1nW"."""
+    match = re.fullmatch(r"(1|10|100)([munpf]?)W", unit.strip())
+    if not match:
+        raise KitError(f"leakage_power_unit '{unit}' is not a Liberty power unit")
+    return float(match.group(1)) * PREFIXES.get(match.group(2), 1.0)
+
+
+def read_text(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"kit file missing: {path}")
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"cannot read {what} {path}: {error}") from None
+
+
+# Liberty cut
+
+def group_end(text, start, source, name):
+    depth = 0
+    position = start
+    while True:
+        match = GROUP_TOKEN.search(text, position)
+        if not match:
+            raise KitError(f"{source}: group of cell {name} is not closed")
+        token = match.group()
+        if token == '"':
+            close = text.find('"', match.end())
+            if close < 0:
+                raise KitError(f"{source}: string in cell {name} is not closed")
+            position = close + 1
+        elif token == "/*":
+            close = text.find("*/", match.end())
+            if close < 0:
+                raise KitError(f"{source}: comment in cell {name} is not closed")
+            position = close + 2
+        else:
+            depth += 1 if token == "{" else -1
+            position = match.end()
+            if depth == 0:
+                return position
+
+
+def cut_liberty(text, names, source):
+    """The header and the named cell groups, closed as one library."""
+    groups = {}
+    for match in CELL_GROUP.finditer(text):
+        groups.setdefault(match.group(1), match)
+    if not groups:
+        raise KitError(f"{source}: no cell group found")
+    first = min(match.start() for match in groups.values())
+    parts = [text[:first]]
+    for name in names:
+        match = groups.get(name)
+        if match is None:
+            raise KitError(f"cell {name} is not in the kit Liberty {source}")
+        parts.append(text[match.start():group_end(text, match.end() - 1, source, name)])
+        parts.append("\n")
+    parts.append("}\n")
+    return "".join(parts)
+
+
+# Attribute values
+
+def plain(value):
+    return value.value if isinstance(value, EscapedString) else value
+
+
+def single(group, name, where):
+    values = group.get_attributes(name)
+    if not values:
+        raise KitError(f"{where}: no {name}")
+    if len(values) > 1:
+        raise KitError(f"{where}: {len(values)} values of {name}")
+    return plain(values[0])
+
+
+def text_of(group, name, where):
+    value = single(group, name, where)
+    if not isinstance(value, str):
+        raise KitError(f"{where}: {name} is {value!r}, not a string")
+    return value
+
+
+def number_of(group, name, where):
+    value = single(group, name, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitError(f"{where}: {name} is {value!r}, not a number")
+    return float(value)
+
+
+# Header
+
+def read_header(library, source):
+    where = f"{source} header"
+    header = {"library": plain(library.args[0]) if library.args else None}
+    if not isinstance(header["library"], str):
+        raise KitError(f"{where}: library group has no name")
+    header["delay_model"] = text_of(library, "delay_model", where)
+    for name in UNITS:
+        header[name] = text_of(library, name, where)
+    load = single(library, "capacitive_load_unit", where)
+    if not isinstance(load, list) or len(load) != 2:
+        raise KitError(f"{where}: capacitive_load_unit is {load!r}")
+    scale, unit = plain(load[0]), plain(load[1])
+    if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not isinstance(unit, str):
+        raise KitError(f"{where}: capacitive_load_unit is {load!r}")
+    header["capacitive_load_unit"] = [float(scale), unit]
+    for name in NOMINALS:
+        header[name] = number_of(library, name, where)
+    default = text_of(library, "default_operating_conditions", where)
+    header["default_operating_conditions"] = default
+    groups = library.get_groups("operating_conditions", default)
+    if len(groups) != 1:
+        raise KitError(f"{where}: {len(groups)} operating_conditions groups named {default}")
+    conditions = {"name": default}
+    for name in CONDITIONS:
+        conditions[name] = number_of(groups[0], name, f"{where} operating_conditions {default}")
+    conditions["tree_type"] = text_of(groups[0], "tree_type", f"{where} operating_conditions {default}")
+    header["operating_conditions"] = conditions
+    header["voltage_map"] = {}
+    for entry in library.get_attributes("voltage_map"):
+        if not isinstance(entry, list) or len(entry) != 2:
+            raise KitError(f"{where}: voltage_map {entry!r}")
+        name, voltage = plain(entry[0]), plain(entry[1])
+        if not isinstance(name, str) or isinstance(voltage, bool) or not isinstance(voltage, (int, float)):
+            raise KitError(f"{where}: voltage_map {entry!r}")
+        header["voltage_map"][name] = float(voltage)
+    missing = [name for name in SUPPLIES if name not in header["voltage_map"]]
+    if missing:
+        raise KitError(f"{where}: no voltage_map for {' '.join(missing)}")
+    header["thresholds"] = {name: number_of(library, name, where) for name in THRESHOLDS}
+    power_scale(header["leakage_power_unit"])
+    return header
+
+
+def check_header(header, corner, source):
+    expected = Path(project.CORNERS[corner].liberty).stem
+    if header["library"] != expected:
+        raise KitError(f"{source}: library {header['library']} is not {expected} of corner {corner}")
+    vdd = project.CORNERS[corner].vdd
+    temperature = project.CORNERS[corner].temperature
+    conditions = header["operating_conditions"]
+    supply = header["voltage_map"].get("VPWR")
+    voltages = (("nom_voltage", header["nom_voltage"]),
+                ("operating_conditions voltage", conditions["voltage"]),
+                ("voltage_map VPWR", supply))
+    for name, value in voltages:
+        if value != vdd:
+            raise KitError(f"{source}: {name} {value} V is not the {corner} supply {vdd} V")
+    for name, value in (("nom_temperature", header["nom_temperature"]),
+                        ("operating_conditions temperature", conditions["temperature"])):
+        if value != temperature:
+            raise KitError(f"{source}: {name} {value} C is not the {corner} temperature {temperature} C")
+
+
+# Cells
+
+def read_cell(group, scale, source):
+    name = plain(group.args[0])
+    where = f"{source} cell {name}"
+    for kind in UNCARRIED:
+        if group.get_groups(kind):
+            raise KitError(f"{where}: has a {kind} group, which muvec does not carry")
+    cell = {"name": name, "liberty_area": number_of(group, "area", where)}
+
+    cell["pg_pins"] = []
+    for pg_pin in group.get_groups("pg_pin"):
+        entry = {"name": plain(pg_pin.args[0])}
+        for key in PG_ATTRIBUTES:
+            if key in pg_pin or key in ("pg_type", "voltage_name"):
+                entry[key] = text_of(pg_pin, key, f"{where} pg_pin {entry['name']}")
+        cell["pg_pins"].append(entry)
+
+    cell["pins"] = []
+    for pin in group.get_groups("pin"):
+        entry = {"name": plain(pin.args[0])}
+        for key in PIN_ATTRIBUTES:
+            if key in pin or key == "direction":
+                entry[key] = text_of(pin, key, f"{where} pin {entry['name']}")
+        cell["pins"].append(entry)
+    if not cell["pins"]:
+        raise KitError(f"{where}: no pin groups")
+
+    flops = group.get_groups("ff")
+    if len(flops) > 1:
+        raise KitError(f"{where}: {len(flops)} ff groups")
+    cell["ff"] = None
+    if flops:
+        attributes = {attribute.name: plain(attribute.value) for attribute in flops[0].attributes}
+        cell["ff"] = {"names": [plain(arg) for arg in flops[0].args], "attributes": attributes}
+        if any(not isinstance(value, str) for value in cell["ff"]["attributes"].values()):
+            raise KitError(f"{where}: ff attributes {cell['ff']['attributes']}")
+
+    cell["leakage"] = []
+    for state in group.get_groups("leakage_power"):
+        when = text_of(state, "when", f"{where} leakage_power")
+        value = number_of(state, "value", f"{where} leakage_power {when}")
+        cell["leakage"].append({"when": when, "power": value * scale})
+    cell["cell_leakage_power"] = number_of(group, "cell_leakage_power", where) * scale
+    return cell
+
+
+def lef_areas(path, names):
+    text = read_text(path, "LEF")
+    if not re.search(r"^\s*MACRO\s", text, re.M):
+        raise KitError(f"{path}: no MACRO found")
+    areas = {}
+    for name in names:
+        start = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$", text, re.M)
+        if not start:
+            raise KitError(f"cell {name} is not in the kit LEF {path}")
+        end = re.compile(rf"^\s*END\s+{re.escape(name)}\s*$", re.M).search(text, start.end())
+        if not end:
+            raise KitError(f"{path}: MACRO {name} has no END")
+        size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text[start.end():end.start()], re.M)
+        try:
+            width, height = float(size.group(1)), float(size.group(2))
+        except (AttributeError, ValueError):
+            raise KitError(f"{path}: MACRO {name} has no readable SIZE") from None
+        areas[name] = round(width * height, 6)
+    return areas
+
+
+def spice_ports(path, names):
+    text = read_text(path, "SPICE netlist")
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    subckts = {}
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            subckts.setdefault(words[1], [word for word in words[2:] if "=" not in word])
+    if not subckts:
+        raise KitError(f"{path}: no .subckt found")
+    ports = {}
+    for name in names:
+        if name not in subckts:
+            raise KitError(f"cell {name} is not in the kit SPICE {path}")
+        ports[name] = subckts[name]
+    return ports
+
+
+def read_kit(corner, cells, liberty=None, lef=None, spice=None):
+    """Kit data of the cells, with the seconds spent reading and parsing."""
+    if corner not in project.CORNERS:
+        raise KitError(f"unknown corner {corner}")
+    liberty = Path(liberty) if liberty else project.kit_liberty(corner)
+    lef = Path(lef) if lef else project.kit_lef()
+    spice = Path(spice) if spice else project.kit_spice()
+    names = [project.full_name(cell) for cell in cells]
+    if len(set(names)) != len(names):
+        raise KitError(f"cells named twice: {' '.join(cells)}")
+
+    started = time.perf_counter()
+    text = read_text(liberty, "Liberty")
+    cut = cut_liberty(text, names, liberty.name)
+    cutting = time.perf_counter() - started
+    started = time.perf_counter()
+    try:
+        library = parse_liberty(cut)
+    except LibertyParserError as error:
+        message = " ".join(str(error).split())
+        raise KitError(f"{liberty.name}: cannot parse header and {' '.join(cells)}: {message}") from None
+    parsing = time.perf_counter() - started
+
+    if library.group_name != "library":
+        raise KitError(f"{liberty.name}: top group is {library.group_name}, not library")
+    header = read_header(library, liberty.name)
+    check_header(header, corner, liberty.name)
+    scale = power_scale(header["leakage_power_unit"])
+
+    areas = lef_areas(lef, names)
+    ports = spice_ports(spice, names)
+    data = {"corner": corner, "source": liberty.name, "header": header, "cells": {}}
+    for cell, name in zip(cells, names):
+        groups = library.get_groups("cell", name)
+        entry = read_cell(groups[0], scale, liberty.name)
+        liberty_ports = {pin["name"] for pin in entry["pins"] + entry["pg_pins"]}
+        if liberty_ports != set(ports[name]):
+            raise KitError(f"cell {name}: SPICE ports {' '.join(ports[name])} "
+                           f"are not the Liberty pins {' '.join(sorted(liberty_ports))}")
+        directions = {pin["name"]: pin["direction"] for pin in entry["pins"]}
+        data["cells"][project.short_name(name)] = {
+            "name": name,
+            "area": areas[name],
+            "liberty_area": entry["liberty_area"],
+            "ports": ports[name],
+            "pg_pins": entry["pg_pins"],
+            "pins": entry["pins"],
+            "inputs": [port for port in ports[name] if directions.get(port) == "input"],
+            "ff": entry["ff"],
+            "leakage": entry["leakage"],
+            "cell_leakage_power": entry["cell_leakage_power"],
+        }
+    return data, {"cut": cutting, "parse": parsing}
+
+
+def write_kit(data, output):
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def main(step, argv):
+    parser = argparse.ArgumentParser(prog=f"muvec {step}")
+    parser.add_argument("--corner", default="tt", choices=sorted(project.CORNERS))
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    args = parser.parse_args(argv)
+
+    cells = [project.short_name(cell) for cell in args.cells]
+    data, seconds = read_kit(args.corner, cells)
+    output = project.kit_json(args.corner)
+    write_kit(data, output)
+    print(f"kit {args.corner}: {' '.join(cells)} from {data['source']}, "
+          f"cut {seconds['cut']:.2f} s, parsed {seconds['parse']:.2f} s, wrote {output}")
+    return 0

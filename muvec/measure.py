@@ -1,0 +1,154 @@
+import argparse
+import json
+import re
+import sys
+
+import numpy as np
+
+from . import project, rawfile
+from .decks import MARKER, source
+
+LINEAR_TOLERANCE = 0.01
+GROUND_TOLERANCE = 0.01
+# Ground-side resolution, watts. States below about 20 fW scatter by up to
+# 2% between ladder points whatever reltol is set, so the ladder's line is
+# held to the same floor as the ground-side check.
+RESOLUTION = 10e-15
+MINIMUM_POINTS = 3
+
+FALLBACK = re.compile(r"transient op", re.I)
+FAILURE = re.compile(r"fail|could not be simulated|no writable vector|error", re.I)
+
+
+def split_log(text, ladder):
+    """Log text of each ladder point, keyed by point index."""
+    marker = re.compile(rf"^{MARKER} (\d+) gmin (\S+)\s*$", re.M)
+    found = list(marker.finditer(text))
+    sections = {}
+    for number, match in enumerate(found):
+        index = int(match.group(1))
+        if index >= len(ladder) or abs(float(match.group(2)) - ladder[index]) > 1e-3 * ladder[index]:
+            raise project.KitError(f"log point {index} gmin {match.group(2)} is not on the ladder")
+        if index in sections:
+            raise project.KitError(f"log point {index} appears twice")
+        end = found[number + 1].start() if number + 1 < len(found) else len(text)
+        sections[index] = text[match.end():end]
+    return sections
+
+
+def point_status(section):
+    if section is None:
+        return "not reached"
+    if FALLBACK.search(section):
+        return "transient fallback"
+    match = FAILURE.search(section)
+    if match:
+        line = section[max(0, section.rfind("\n", 0, match.start()) + 1):].splitlines()[0].strip()
+        return f"not converged ({line})"
+    return "converged"
+
+
+def state_power(values, index, vdd):
+    supply = -(rawfile.branch_current(values, source("VPWR", index))
+               + rawfile.branch_current(values, source("VPB", index)))
+    ground = (rawfile.branch_current(values, source("VGND", index))
+              + rawfile.branch_current(values, source("VNB", index)))
+    return vdd * supply, vdd * ground
+
+
+def within(measured, reference, relative, floor):
+    return abs(measured - reference) <= max(relative * abs(reference), floor)
+
+
+def fit_ladder(points):
+    """Zero-gmin intercept of the converged points, or the reason there is none."""
+    usable = [point for point in points if point["status"] == "converged"]
+    if len(usable) < MINIMUM_POINTS:
+        return None, f"{len(usable)} converged ladder points, {MINIMUM_POINTS} needed"
+    for point in usable:
+        if point["power"] < 0:
+            return None, f"negative power {point['power']:.4g} W at gmin {point['gmin']:g}"
+        if not within(point["ground"], point["power"], GROUND_TOLERANCE, RESOLUTION):
+            return None, (f"ground side {point['ground']:.4g} W against {point['power']:.4g} W "
+                          f"at gmin {point['gmin']:g}")
+    gmin = np.array([point["gmin"] for point in usable])
+    power = np.array([point["power"] for point in usable])
+    slope, intercept = np.polyfit(gmin, power, 1)
+    line = intercept + slope * gmin
+    for point, fitted in zip(usable, line):
+        if not within(point["power"], fitted, LINEAR_TOLERANCE, RESOLUTION):
+            return None, (f"ladder not linear: {point['power']:.4g} W at gmin {point['gmin']:g}, "
+                          f"line gives {fitted:.4g} W")
+    if intercept <= 0:
+        return None, f"negative power {intercept:.4g} W at zero gmin"
+    return float(intercept), ""
+
+
+def measure(folder):
+    setup_path = folder / "states.json"
+    log_path = folder / "ngspice.log"
+    for path in (setup_path, log_path):
+        if not path.is_file():
+            raise project.KitError(f"{path} is missing; run the decks and simulate steps first")
+    setup = json.loads(setup_path.read_text())
+    ladder = setup["ladder"]
+    vdd = setup["vdd"]
+    log_text = log_path.read_text(errors="replace")
+    sections = split_log(log_text, ladder)
+    fallback = FALLBACK.search(log_text) is not None
+
+    states = [{"when": state["when"], "vector": state["vector"], "points": []}
+              for state in setup["states"]]
+    for index, gmin in enumerate(ladder):
+        status = point_status(sections.get(index))
+        if fallback:
+            status = "transient fallback"
+        values = None
+        if status == "converged":
+            values = rawfile.operating_point(folder / f"point_{index}.raw")
+        for number, state in enumerate(states):
+            point = {"gmin": gmin, "status": status}
+            if values is not None:
+                point["power"], point["ground"] = state_power(values, number, vdd)
+            state["points"].append(point)
+
+    for state in states:
+        if fallback:
+            value, reason = None, "log shows the transient operating-point fallback"
+        else:
+            value, reason = fit_ladder(state["points"])
+        state["solved"] = value is not None
+        state["power"] = value
+        state["reason"] = reason
+        if value is not None:
+            ground = [point["ground"] for point in state["points"] if point["status"] == "converged"]
+            gmin = [point["gmin"] for point in state["points"] if point["status"] == "converged"]
+            state["ground"] = float(np.polyfit(gmin, ground, 1)[1])
+        else:
+            state["ground"] = None
+
+    return {
+        "cell": setup["cell"], "view": setup["view"], "corner": setup["corner"], "vdd": vdd,
+        "log": str(log_path.relative_to(project.ROOT)) if log_path.is_relative_to(project.ROOT) else str(log_path),
+        "ladder": ladder, "states": states,
+    }
+
+
+def main(step, argv):
+    parser = argparse.ArgumentParser(prog="muvec measure")
+    parser.add_argument("cell")
+    parser.add_argument("--view", choices=("extracted", "plain"), required=True)
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+
+    result = measure(project.run_folder(args.corner, args.cell, args.view))
+    output = project.measure_json(args.corner, args.cell, args.view)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(json.dumps(result, indent=1) + "\n")
+
+    failed = [state for state in result["states"] if not state["solved"]]
+    for state in failed:
+        print(f"{args.cell} {args.view} state {state['when']} failed: {state['reason']} (log {result['log']})",
+              file=sys.stderr)
+    print(f"{args.cell} {args.view}: {len(result['states']) - len(failed)} of {len(result['states'])} states solved")
+    return 0

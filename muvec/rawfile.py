@@ -1,0 +1,32 @@
+import numpy as np
+from spicelib import RawRead
+
+from .project import KitError
+
+
+def operating_point(path):
+    """Values of a one-row binary raw file, keyed by lower-case trace name."""
+    if not path.is_file():
+        raise KitError(f"raw file missing: {path}")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        values = {}
+        for name in raw.get_trace_names():
+            wave = np.asarray(raw.get_trace(name).get_wave(0), dtype=float)
+            if wave.size != 1:
+                raise KitError(f"{path}: {name} has {wave.size} rows, an operating point has one")
+            values[name.lower()] = float(wave[0])
+    except KitError:
+        raise
+    except Exception as error:
+        raise KitError(f"{path} is not a readable raw file: {error}")
+    if not values:
+        raise KitError(f"{path} holds no traces")
+    return values
+
+
+def branch_current(values, source):
+    for key in (f"i({source})", f"{source}#branch"):
+        if key in values:
+            return values[key]
+    raise KitError(f"no current of source {source} in raw file")

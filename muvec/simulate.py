@@ -1,0 +1,39 @@
+import argparse
+import shutil
+import subprocess
+
+from . import project
+
+
+def run(folder):
+    if shutil.which("ngspice") is None:
+        raise project.KitError("ngspice is not on PATH")
+    deck = folder / "deck.sp"
+    if not deck.is_file():
+        raise project.KitError(f"{deck} is missing; run the decks step first")
+    for stale in folder.glob("point_*.raw"):
+        stale.unlink()
+    log = folder / "ngspice.log"
+    log.unlink(missing_ok=True)
+
+    # ngspice's own log keeps stderr in order with the point markers, which
+    # a shell redirection of a block-buffered stdout does not.
+    with open(folder / "ngspice.out", "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise project.KitError(f"ngspice exited {result.returncode}; see {folder / 'ngspice.out'}")
+    if not log.is_file():
+        raise project.KitError(f"ngspice wrote no log in {folder}")
+    return log
+
+
+def main(step, argv):
+    parser = argparse.ArgumentParser(prog="muvec simulate")
+    parser.add_argument("cell")
+    parser.add_argument("--view", choices=("extracted", "plain"), required=True)
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+    log = run(project.run_folder(args.corner, args.cell, args.view))
+    print(log)
+    return 0

@@ -1,0 +1,114 @@
+import pytest
+
+from muvec import gates
+from muvec.project import KitError
+
+
+def record(cell, median, merged, failed=(), misses=None):
+    entry = {"cell": cell, "kit_median_pct": median, "failed": list(failed), "worst_ratio": 0.1,
+             "spread_pct": 50.0, "merged": merged}
+    entry["misses"] = misses if misses is not None else ([] if merged else ["kit median error"])
+    return entry
+
+
+def result(*records):
+    return {"corner": "tt", "kit_limit_pct": 20.0, "limit_reason": "", "cells": {r["cell"]: r for r in records}}
+
+
+@pytest.mark.parametrize("spreads, limit", [([9.95, 9.95, 9.95], 10.0), ([10.05, 10.05, 10.05], 20.0),
+                                            ([], 10.0)])
+def test_class_limit_edge(spreads, limit):
+    assert gates.class_limit(spreads)[0] == limit
+
+
+def test_class_limit_takes_the_median():
+    assert gates.class_limit([1.0, 50.0, 2.0])[0] == 10.0
+    assert gates.class_limit([50.0, 11.0, 2.0])[0] == 20.0
+
+
+@pytest.mark.parametrize("median, merged", [(9.95, True), (10.05, False)])
+def test_kit_median_edge(tmp_path, monkeypatch, median, merged):
+    folder = tmp_path / "check" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cell.kit.json").write_text(
+        '{"median_error_pct": %r, "median_spread_pct": 1.0, "spreads_pct": [1.0, 2.0]}' % median)
+    (folder / "cell.direct.csv").write_text(
+        "when,liberty_W,direct_W,error_W,error_pct,limit_W,result\nA,1e-12,1e-12,0,0,1e-12,pass\n")
+    monkeypatch.setattr(gates.project, "BUILD", tmp_path)
+    decision = gates.decide("tt", ["cell"])
+    assert decision["kit_limit_pct"] == 10.0
+    assert decision["cells"]["cell"]["merged"] is merged
+
+
+def write_direct(path, rows):
+    path.write_text("when,liberty_W,direct_W,error_W,error_pct,limit_W,result\n" + "".join(rows))
+
+
+def test_direct_rows(tmp_path):
+    path = tmp_path / "cell.direct.csv"
+    write_direct(path, ["A,1e-12,1e-12,0.5e-12,50,1e-12,pass\n", "!A,1e-12,1e-12,2e-12,200,1e-12,fail\n"])
+    assert gates.read_direct(path) == {"worst_ratio": 2.0, "failed": ["!A"]}
+
+
+@pytest.mark.parametrize("rows", [["A,1e-12,1e-12,x,0,1e-12,pass\n"], ["A,1e-12,1e-12,0,0,1e-12,maybe\n"], []])
+def test_garbled_direct_fails(tmp_path, rows):
+    path = tmp_path / "cell.direct.csv"
+    write_direct(path, rows)
+    with pytest.raises(KitError):
+        gates.read_direct(path)
+
+
+def test_missing_direct_fails(tmp_path):
+    with pytest.raises(KitError):
+        gates.read_direct(tmp_path / "none.csv")
+
+
+ROW = "muvec:liberty:sky130_fd_sc_hd__inv_1/tt/present"
+
+
+def test_listed_cell_with_its_figure_passes():
+    rows = {ROW: "kit median error 39.3% over the 20% figure"}
+    assert gates.check_pending(result(record("inv_1", 39.3, False)), rows) == []
+
+
+def test_figure_that_moved_fails():
+    rows = {ROW: "kit median error 39.4% over the 20% figure"}
+    assert gates.check_pending(result(record("inv_1", 39.3, False)), rows)
+
+
+def test_row_without_figure_fails():
+    assert gates.check_pending(result(record("inv_1", 39.3, False)), {ROW: "left out"})
+
+
+def test_missing_row_fails():
+    assert gates.check_pending(result(record("inv_1", 39.3, False)), {})
+
+
+def test_extra_row_fails():
+    rows = {ROW: "kit median error 3.0% over the 20% figure"}
+    assert gates.check_pending(result(record("inv_1", 3.0, True)), rows)
+
+
+def test_listed_cell_that_misses_direct_still_fails():
+    rows = {ROW: "kit median error 39.3% over the 20% figure"}
+    problems = gates.check_pending(result(record("inv_1", 39.3, False, failed=["A"])), rows)
+    assert any("direct" in problem for problem in problems)
+
+
+def test_accuracy_gate_on_the_list_fails():
+    rows = {ROW: "kit median error 39.3% over the 20% figure", "muvec:direct:inv_1": "not run"}
+    assert gates.check_pending(result(record("inv_1", 39.3, False)), rows)
+
+
+def test_pending_rows_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("muvec:a  first reason\n\nmuvec:b second reason\n")
+    assert gates.read_pending(path) == {"muvec:a": "first reason", "muvec:b": "second reason"}
+
+
+@pytest.mark.parametrize("text", ["muvec:a\n", "muvec:a one\nmuvec:a two\n"])
+def test_garbled_pending_fails(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(KitError):
+        gates.read_pending(path)

@@ -1,0 +1,224 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from muvec import kit, project
+from muvec.project import KitError
+
+CASES = Path(__file__).parent / "cases" / "kit"
+LEF = CASES / "cells.lef"
+SPICE = CASES / "cells.spice"
+
+
+def read(cells, liberty="tt_inv.lib", lef=LEF, spice=SPICE):
+    data, seconds = kit.read_kit("tt", cells, liberty=CASES / liberty, lef=lef, spice=spice)
+    return data
+
+
+def variant(tmp_path, old, new, source="tt_inv.lib"):
+    text = (CASES / source).read_text()
+    assert old in text
+    path = tmp_path / source
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# Case files
+
+def test_header():
+    header = read(["inv_1"])["header"]
+    assert header["library"] == "sky130_fd_sc_hd__tt_025C_1v80"
+    assert header["delay_model"] == "table_lookup"
+    assert header["leakage_power_unit"] == "1nW"
+    assert header["capacitive_load_unit"] == [1.0, "pf"]
+    assert header["nom_voltage"] == 1.8 and header["nom_temperature"] == 25.0
+    assert header["operating_conditions"] == {"name": "tt_025C_1v80", "process": 1.0, "temperature": 25.0,
+                                              "voltage": 1.8, "tree_type": "balanced_tree"}
+    assert header["voltage_map"] == {"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8}
+    assert header["thresholds"]["slew_upper_threshold_pct_fall"] == 80.0
+    assert set(header["thresholds"]) == set(kit.THRESHOLDS)
+
+
+def test_inverter():
+    data = read(["sky130_fd_sc_hd__inv_1"])
+    assert data["corner"] == "tt" and data["source"] == "tt_inv.lib"
+    cell = data["cells"]["inv_1"]
+    assert cell["name"] == "sky130_fd_sc_hd__inv_1"
+    assert cell["area"] == 3.7536
+    assert cell["liberty_area"] == 3.75
+    assert cell["ports"] == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert cell["inputs"] == ["A"]
+    assert cell["ff"] is None
+    assert cell["pg_pins"][1] == {"name": "VNB", "pg_type": "pwell", "voltage_name": "VNB",
+                                  "physical_connection": "device_layer"}
+    assert cell["pins"][1] == {"name": "Y", "direction": "output", "function": "(!A)",
+                               "related_power_pin": "VPWR", "related_ground_pin": "VGND"}
+    assert [state["when"] for state in cell["leakage"]] == ["A", "!A"]
+    assert cell["leakage"][0]["power"] == pytest.approx(12.5e-12, rel=1e-12, abs=0)
+    assert cell["leakage"][1]["power"] == pytest.approx(0.3e-12, rel=1e-12, abs=0)
+    assert cell["cell_leakage_power"] == pytest.approx(6.4e-12, rel=1e-12, abs=0)
+
+
+def test_flip_flop_inputs_in_port_order():
+    cell = read(["dfxtp_1"], "tt_dfxtp.lib")["cells"]["dfxtp_1"]
+    assert [pin["name"] for pin in cell["pins"]] == ["D", "CLK", "Q"]
+    assert cell["ports"] == ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    assert cell["inputs"] == ["CLK", "D"]
+    assert cell["ff"] == {"names": ["IQ", "IQ_N"], "attributes": {"clocked_on": "CLK", "next_state": "D"}}
+    assert cell["area"] == 20.0192
+
+
+def test_main_writes_json(tmp_path, monkeypatch):
+    output = tmp_path / "kit" / "tt.json"
+    monkeypatch.setattr(project, "kit_liberty", lambda corner: CASES / "tt_inv.lib")
+    monkeypatch.setattr(project, "kit_lef", lambda: LEF)
+    monkeypatch.setattr(project, "kit_spice", lambda: SPICE)
+    monkeypatch.setattr(project, "kit_json", lambda corner: output)
+    assert kit.main("kit", ["--corner", "tt", "inv_1"]) == 0
+    data = json.loads(output.read_text())
+    assert list(data["cells"]) == ["inv_1"]
+    assert data["header"]["default_operating_conditions"] == "tt_025C_1v80"
+
+
+# Power units
+
+@pytest.mark.parametrize("unit, watts", [
+    ("1nW", 1e-9), ("100pW", 1e-10), ("10uW", 1e-5), ("1mW", 1e-3), ("1W", 1.0),
+])
+def test_power_scale(unit, watts):
+    assert kit.power_scale(unit) == pytest.approx(watts, rel=1e-15, abs=0)
+
+
+@pytest.mark.parametrize("unit", ["1nA", "2nW", "1000nW", "nW", "1 kW", ""])
+def test_power_scale_rejects(unit):
+    with pytest.raises(KitError, match="leakage_power_unit"):
+        kit.power_scale(unit)
+
+
+# Bad Liberty
+
+def test_garbled_liberty_fails():
+    with pytest.raises(KitError, match="cannot parse"):
+        read(["inv_1"], "garbled.lib")
+
+
+def test_missing_unit_fails():
+    with pytest.raises(KitError, match="no leakage_power_unit"):
+        read(["inv_1"], "missing_unit.lib")
+
+
+def test_cell_of_another_kit_fails():
+    with pytest.raises(KitError, match="sky130_fd_sc_hd__inv_1 is not in the kit Liberty nokit.lib"):
+        read(["inv_1"], "nokit.lib")
+
+
+def test_library_of_another_kit_fails(tmp_path):
+    path = variant(tmp_path, 'library ("sky130_fd_sc_hd__tt_025C_1v80")', 'library ("nokit__tt_025C_1v80")')
+    with pytest.raises(KitError, match="nokit__tt_025C_1v80 is not sky130_fd_sc_hd__tt_025C_1v80"):
+        read(["inv_1"], path)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(KitError, match="kit file missing"):
+        read(["inv_1"], tmp_path / "none.lib")
+
+
+def test_unclosed_cell_fails(tmp_path):
+    text = (CASES / "tt_inv.lib").read_text().rstrip()
+    path = tmp_path / "open.lib"
+    path.write_text(text[:text.rindex("}", 0, len(text) - 1)])
+    with pytest.raises(KitError, match="group of cell sky130_fd_sc_hd__inv_1 is not closed"):
+        read(["inv_1"], path)
+
+
+def test_uncarried_group_fails(tmp_path):
+    latch = '        latch ("IQ","IQ_N") {\n        }\n'
+    path = variant(tmp_path, "        area : 3.75", latch + "        area : 3.75")
+    with pytest.raises(KitError, match="latch group"):
+        read(["inv_1"], path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("nom_voltage : 1.8000000000", "nom_voltage : 1.8010000000", "nom_voltage 1.801 V"),
+    ("nom_voltage : 1.8000000000", "nom_voltage : 1.7990000000", "nom_voltage 1.799 V"),
+    ("        voltage : 1.8000000000", "        voltage : 1.8010000000",
+     "operating_conditions voltage 1.801 V"),
+    ('voltage_map("VPWR", 1.8000000000)', 'voltage_map("VPWR", 1.7990000000)', "voltage_map VPWR 1.799 V"),
+    ("nom_temperature : 25.000000000", "nom_temperature : 25.010000000", "nom_temperature 25.01 C"),
+    ("temperature : 25.000000000;\n        tree", "temperature : 24.990000000;\n        tree",
+     "operating_conditions temperature 24.99 C"),
+])
+def test_header_off_corner_fails(tmp_path, old, new, message):
+    path = variant(tmp_path, old, new)
+    with pytest.raises(KitError, match=message):
+        read(["inv_1"], path)
+
+
+@pytest.mark.parametrize("name", ["nom_process", "default_operating_conditions", "slew_derate_from_library",
+                                  "input_threshold_pct_rise", "delay_model"])
+def test_missing_header_attribute_fails(tmp_path, name):
+    text = (CASES / "tt_inv.lib").read_text()
+    path = tmp_path / "header.lib"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.strip().startswith(name + " ")))
+    with pytest.raises(KitError, match=f"no {name}"):
+        read(["inv_1"], path)
+
+
+def test_missing_supply_voltage_fails(tmp_path):
+    path = variant(tmp_path, '    voltage_map("VNB", 0.0000000000);\n', "")
+    with pytest.raises(KitError, match="no voltage_map for VNB"):
+        read(["inv_1"], path)
+
+
+# Bad LEF and SPICE
+
+def test_garbled_lef_fails():
+    with pytest.raises(KitError, match="no readable SIZE"):
+        read(["inv_1"], lef=CASES / "garbled.lef")
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(KitError, match="kit file missing"):
+        read(["inv_1"], lef=tmp_path / "none.lef")
+
+
+def test_cell_not_in_lef_fails(tmp_path):
+    lef = tmp_path / "cells.lef"
+    lef.write_text(LEF.read_text().replace("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"))
+    with pytest.raises(KitError, match="not in the kit LEF"):
+        read(["inv_1"], lef=lef)
+
+
+def test_garbled_spice_fails():
+    with pytest.raises(KitError, match="no .subckt"):
+        read(["inv_1"], spice=CASES / "garbled.spice")
+
+
+def test_missing_spice_fails(tmp_path):
+    with pytest.raises(KitError, match="kit file missing"):
+        read(["inv_1"], spice=tmp_path / "none.spice")
+
+
+def test_spice_ports_unlike_liberty_fail(tmp_path):
+    spice = tmp_path / "cells.spice"
+    spice.write_text(SPICE.read_text().replace("inv_1 A VGND", "inv_1 A B VGND"))
+    with pytest.raises(KitError, match="are not the Liberty pins"):
+        read(["inv_1"], spice=spice)
+
+
+def test_cell_named_twice_fails():
+    with pytest.raises(KitError, match="named twice"):
+        read(["inv_1", "sky130_fd_sc_hd__inv_1"])
+
+
+# Shipped kit
+
+def test_shipped_inverter():
+    data, seconds = kit.read_kit("tt", ["inv_1"])
+    cell = data["cells"]["inv_1"]
+    assert data["header"]["leakage_power_unit"] == "1nW"
+    assert cell["area"] == 3.7536
+    assert sorted(state["when"] for state in cell["leakage"]) == ["!A", "A"]
+    assert all(state["power"] > 0 for state in cell["leakage"])
+    assert cell["inputs"] == ["A"]

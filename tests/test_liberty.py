@@ -1,0 +1,355 @@
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from muvec import kit, liberty, project
+from muvec.project import KitError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "kit"
+SCRIPT = ROOT / "scripts" / "read_liberty.tcl"
+DIGITS = 5e-6  # half a unit in the sixth significant digit of a written value
+INVERTER = [("A", {"A": 1}, 3.0e-12), ("!A", {"A": 0}, 1.234567e-12)]
+FLOP = [("!CLK&!D", {"CLK": 0, "D": 0}, 8.1e-12), ("!CLK&D", {"CLK": 0, "D": 1}, 8.3e-12),
+        ("CLK&!D", {"CLK": 1, "D": 0}, 7.9e-12), ("CLK&D", {"CLK": 1, "D": 1}, 8.6e-12)]
+
+
+@pytest.fixture
+def kit_json(tmp_path):
+    data, _ = kit.read_kit("tt", ["inv_1"], liberty=CASES / "tt_inv.lib",
+                           lef=CASES / "cells.lef", spice=CASES / "cells.spice")
+    flop, _ = kit.read_kit("tt", ["dfxtp_1"], liberty=CASES / "tt_dfxtp.lib",
+                           lef=CASES / "cells.lef", spice=CASES / "cells.spice")
+    data["cells"].update(flop["cells"])
+    path = tmp_path / "kit" / "tt.json"
+    kit.write_kit(data, path)
+    return path
+
+
+def measurement(folder, cell, states, changes=None):
+    data = {"cell": cell, "view": "extracted", "corner": "tt", "vdd": 1.8,
+            "log": f"build/runs/tt/{cell}/extracted/ngspice.log", "ladder": [1e-16, 1e-15],
+            "states": [{"when": when, "vector": vector, "solved": True, "power": power, "ground": power * 0.99,
+                        "reason": "", "points": []} for when, vector, power in states]}
+    data.update(changes or {})
+    path = Path(folder) / f"{cell}.extracted.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def write(tmp_path, kit_json, cell="inv_1", states=INVERTER, changes=None):
+    source = measurement(tmp_path, cell, states, changes)
+    return liberty.write_cell("tt", cell, kit=kit_json, measurement=source,
+                              output=tmp_path / "cells" / f"{cell}.lib",
+                              unsolved=tmp_path / "cells" / f"{cell}.unsolved")
+
+
+def cell_group(path):
+    return parse_liberty(path.read_text()).get_groups("cell")[0]
+
+
+def leakage(group):
+    return {state["when"].value: state["value"] for state in group.get_groups("leakage_power")}
+
+
+def sta_read(*paths):
+    assert shutil.which("sta"), "sta is not on PATH"
+    environment = dict(os.environ, MUVEC_LIBERTY=" ".join(str(path) for path in paths))
+    result = subprocess.run(["sta", "-no_init", "-exit", str(SCRIPT)], env=environment,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    problems = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
+    return result.returncode, problems, output
+
+
+# Cell file
+
+def test_units_round_trip(tmp_path, kit_json):
+    group = cell_group(write(tmp_path, kit_json))
+    values = leakage(group)
+    assert values["A"] * 1e-9 == pytest.approx(3.0e-12, rel=DIGITS, abs=0)
+    assert values["!A"] * 1e-9 == pytest.approx(1.234567e-12, rel=DIGITS, abs=0)
+    assert all(state["related_pg_pin"].value == "VPWR" for state in group.get_groups("leakage_power"))
+
+
+def test_units_follow_kit_header(tmp_path, kit_json):
+    data = json.loads(kit_json.read_text())
+    data["header"]["leakage_power_unit"] = "1pW"
+    kit_json.write_text(json.dumps(data))
+    path = write(tmp_path, kit_json)
+    library = parse_liberty(path.read_text())
+    assert library["leakage_power_unit"].value == "1pW"
+    value = leakage(library.get_groups("cell")[0])["!A"]
+    assert value * 1e-12 == pytest.approx(1.234567e-12, rel=DIGITS, abs=0)
+
+
+@pytest.mark.parametrize("states", [INVERTER, INVERTER[::-1]])
+def test_cell_leakage_is_mean(tmp_path, kit_json, states):
+    group = cell_group(write(tmp_path, kit_json, states=states))
+    mean = (3.0e-12 + 1.234567e-12) / 2
+    assert group["cell_leakage_power"] * 1e-9 == pytest.approx(mean, rel=DIGITS, abs=0)
+
+
+def test_cell_file_layout(tmp_path, kit_json):
+    path = write(tmp_path, kit_json)
+    text = path.read_text()
+    assert text.startswith("/* Written by muvec from its own ngspice runs")
+    assert "capacitance" not in text
+    library = parse_liberty(text)
+    assert library.args[0].value == "muvec_tt"
+    assert library["leakage_power_unit"].value == "1nW"
+    assert library["nom_voltage"] == 1.8
+    assert library["default_operating_conditions"].value == "tt_025C_1v80"
+    assert [entry[0].value for entry in library.get_attributes("voltage_map")] == ["VPWR", "VGND", "VPB", "VNB"]
+    group = library.get_groups("cell")[0]
+    assert group.args[0].value == "sky130_fd_sc_hd__inv_1"
+    assert group["area"] == 3.7536
+    assert [pg_pin.args[0].value for pg_pin in group.get_groups("pg_pin")] == ["VPWR", "VGND", "VPB", "VNB"]
+    assert group.get_group("pg_pin", "VPB")["physical_connection"].value == "device_layer"
+    assert group.get_group("pg_pin", "VPWR")["related_bias_pin"].value == "VPB"
+    output = group.get_group("pin", "Y")
+    assert output["function"].value == "(!A)"
+    assert output["related_ground_pin"].value == "VGND"
+    assert "function" not in group.get_group("pin", "A")
+
+
+def test_flip_flop(tmp_path, kit_json):
+    group = cell_group(write(tmp_path, kit_json, "dfxtp_1", FLOP))
+    flop = group.get_group("ff")
+    assert [name.value for name in flop.args] == ["IQ", "IQ_N"]
+    assert flop["clocked_on"].value == "CLK"
+    mean = sum(power for *_, power in FLOP) / len(FLOP)
+    assert group["cell_leakage_power"] * 1e-9 == pytest.approx(mean, rel=DIGITS, abs=0)
+
+
+def test_unsolved_state(tmp_path, kit_json):
+    stale = tmp_path / "cells" / "inv_1.lib"
+    stale.parent.mkdir()
+    stale.write_text("stale")
+    source = measurement(tmp_path, "inv_1", INVERTER)
+    data = json.loads(source.read_text())
+    data["states"][1].update(solved=False, power=None, reason="no convergence at 1e-15 S")
+    source.write_text(json.dumps(data))
+    path = liberty.write_cell("tt", "inv_1", kit=kit_json, measurement=source, output=stale,
+                              unsolved=tmp_path / "cells" / "inv_1.unsolved")
+    assert path == tmp_path / "cells" / "inv_1.unsolved"
+    assert not stale.exists()
+    text = path.read_text()
+    assert "1 of 2 states unsolved" in text
+    assert "!A: no convergence at 1e-15 S (log build/runs/tt/inv_1/extracted/ngspice.log)" in text
+    assert "\nA:" not in text
+
+
+def test_solved_removes_stale_note(tmp_path, kit_json):
+    note = tmp_path / "cells" / "inv_1.unsolved"
+    note.parent.mkdir()
+    note.write_text("stale")
+    write(tmp_path, kit_json)
+    assert not note.exists()
+
+
+def test_main(tmp_path, kit_json, monkeypatch, capsys):
+    source = measurement(tmp_path, "inv_1", INVERTER)
+    monkeypatch.setattr(project, "kit_json", lambda corner: kit_json)
+    monkeypatch.setattr(project, "measure_json", lambda corner, cell, view: source)
+    monkeypatch.setattr(project, "cell_liberty", lambda corner, cell: tmp_path / "out" / f"{cell}.lib")
+    monkeypatch.setattr(project, "unsolved_file", lambda corner, cell: tmp_path / "out" / f"{cell}.unsolved")
+    assert liberty.main("liberty", ["inv_1", "--corner", "tt"]) == 0
+    assert (tmp_path / "out" / "inv_1.lib").is_file()
+    assert "wrote" in capsys.readouterr().out
+
+
+# Bad inputs
+
+def test_missing_measurement_fails(tmp_path, kit_json):
+    with pytest.raises(KitError, match="measurement missing"):
+        liberty.write_cell("tt", "inv_1", kit=kit_json, measurement=tmp_path / "none.json",
+                           output=tmp_path / "inv_1.lib", unsolved=tmp_path / "inv_1.unsolved")
+    assert not (tmp_path / "inv_1.lib").exists()
+
+
+def test_garbled_measurement_fails(tmp_path, kit_json):
+    source = tmp_path / "inv_1.extracted.json"
+    source.write_text('{"cell": "inv_1", "states": [')
+    with pytest.raises(KitError, match="not readable JSON"):
+        liberty.write_cell("tt", "inv_1", kit=kit_json, measurement=source,
+                           output=tmp_path / "inv_1.lib", unsolved=tmp_path / "inv_1.unsolved")
+    assert not (tmp_path / "inv_1.lib").exists()
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"cell": "nand4_1"}, "cell is nand4_1"),
+    ({"view": "plain"}, "view is plain"),
+    ({"vdd": 1.801}, "vdd 1.801 V"),
+    ({"vdd": 1.799}, "vdd 1.799 V"),
+    ({"states": []}, "no states"),
+    ({"states": [{"when": "A", "solved": "yes", "power": 1e-12, "reason": ""}]}, "solved is 'yes'"),
+    ({"states": [{"when": "A", "solved": True, "power": "1e-12", "reason": ""}]}, "power is '1e-12'"),
+    ({"states": [{"when": "A", "solved": True, "power": 0.0, "reason": ""}]}, "not positive"),
+    ({"states": [{"when": "A", "solved": True, "reason": ""}]}, "no power"),
+])
+def test_bad_measurement_fails(tmp_path, kit_json, changes, message):
+    with pytest.raises(KitError, match=message):
+        write(tmp_path, kit_json, changes=changes)
+    assert not (tmp_path / "cells" / "inv_1.lib").exists()
+
+
+@pytest.mark.parametrize("states, message", [
+    (INVERTER[:1], "1 missing, extra none"),
+    (INVERTER + [("A&B", {"A": 1, "B": 1}, 1e-12)], "0 missing, extra A&B"),
+    ([("A", {"A": 1}, 1e-12), ("A", {"A": 1}, 2e-12)], "are the same"),
+    ([("A", {"A": 0}, 1e-12), ("!A", {"A": 0}, 2e-12)], "has vector"),
+    ([("A|B", {"A": 1}, 1e-12)], "not a conjunction"),
+])
+def test_states_not_every_vector_fail(tmp_path, kit_json, states, message):
+    with pytest.raises(KitError, match=message):
+        write(tmp_path, kit_json, states=states)
+
+
+def test_missing_kit_data_fails(tmp_path):
+    with pytest.raises(KitError, match="kit data missing"):
+        write(tmp_path, tmp_path / "none.json")
+
+
+def test_cell_not_in_kit_data_fails(tmp_path, kit_json):
+    with pytest.raises(KitError, match="nand4_1 is not in kit data"):
+        write(tmp_path, kit_json, "nand4_1", INVERTER)
+
+
+def test_kit_data_without_unit_fails(tmp_path, kit_json):
+    data = json.loads(kit_json.read_text())
+    del data["header"]["leakage_power_unit"]
+    kit_json.write_text(json.dumps(data))
+    with pytest.raises(KitError, match="no leakage_power_unit"):
+        write(tmp_path, kit_json)
+
+
+# Library merge
+
+def test_header_only_library(tmp_path, kit_json):
+    output = liberty.merge("tt", [], tmp_path / "lib" / "muvec.lib", kit=kit_json)
+    library = parse_liberty(output.read_text())
+    assert library.get_groups("cell") == []
+    assert library["leakage_power_unit"].value == "1nW"
+
+
+def test_library_keeps_cell_order(tmp_path, kit_json):
+    flop = write(tmp_path, kit_json, "dfxtp_1", FLOP)
+    inverter = write(tmp_path, kit_json)
+    output = liberty.merge("tt", [flop, inverter], tmp_path / "muvec.lib", kit=kit_json)
+    library = parse_liberty(output.read_text())
+    assert [cell.args[0].value for cell in library.get_groups("cell")] == \
+        ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__inv_1"]
+    assert leakage(library.get_groups("cell")[1]) == leakage(cell_group(inverter))
+
+
+def test_library_of_missing_cell_file_fails(tmp_path, kit_json):
+    with pytest.raises(KitError, match="cell Liberty missing"):
+        liberty.merge("tt", [tmp_path / "none.lib"], tmp_path / "muvec.lib", kit=kit_json)
+
+
+def test_library_of_garbled_cell_file_fails(tmp_path, kit_json):
+    path = write(tmp_path, kit_json)
+    path.write_text(path.read_text().replace("area : 3.7536;", "area 3.7536;"))
+    with pytest.raises(KitError, match="does not parse"):
+        liberty.merge("tt", [path], tmp_path / "muvec.lib", kit=kit_json)
+
+
+def test_library_of_cell_file_from_other_header_fails(tmp_path, kit_json):
+    path = write(tmp_path, kit_json)
+    path.write_text(path.read_text().replace('"1nW"', '"1pW"'))
+    with pytest.raises(KitError, match="another kit header"):
+        liberty.merge("tt", [path], tmp_path / "muvec.lib", kit=kit_json)
+
+
+def test_library_with_cell_twice_fails(tmp_path, kit_json):
+    path = write(tmp_path, kit_json)
+    with pytest.raises(KitError, match="in both"):
+        liberty.merge("tt", [path, path], tmp_path / "muvec.lib", kit=kit_json)
+
+
+# OpenSTA and Yosys
+
+def test_sta_reads_header_only_library(tmp_path, kit_json):
+    output = liberty.merge("tt", [], tmp_path / "muvec.lib", kit=kit_json)
+    status, problems, text = sta_read(output)
+    assert status == 0 and problems == [], text
+    assert f"read_liberty {output}: 0 cells" in text
+
+
+def test_sta_reads_cell_library(tmp_path, kit_json):
+    cells = [write(tmp_path, kit_json), write(tmp_path, kit_json, "dfxtp_1", FLOP)]
+    single = liberty.merge("tt", cells[:1], tmp_path / "one.lib", kit=kit_json)
+    status, problems, text = sta_read(single)
+    assert status == 0 and problems == [], text
+    assert f"read_liberty {single}: 1 cells muvec_tt/sky130_fd_sc_hd__inv_1" in text
+    both = liberty.merge("tt", cells, tmp_path / "two.lib", kit=kit_json)
+    status, problems, text = sta_read(both)
+    assert status == 0 and problems == [], text
+
+
+def test_sta_reads_cell_file(tmp_path, kit_json):
+    path = write(tmp_path, kit_json)
+    status, problems, text = sta_read(path)
+    assert status == 0 and problems == [], text
+
+
+def test_sta_warns_on_broken_file(tmp_path, kit_json):
+    path = write(tmp_path, kit_json)
+    path.write_text(path.read_text().replace('"1nW"', '"1xW"'))
+    status, problems, text = sta_read(path)
+    assert status != 0 and problems, text
+
+
+def test_sta_fails_on_syntax_error(tmp_path, kit_json):
+    path = write(tmp_path, kit_json)
+    path.write_text(path.read_text().replace("area : 3.7536;", "area 3.7536;"))
+    status, problems, text = sta_read(path)
+    assert status != 0 and problems, text
+
+
+def test_sta_script_without_files_fails():
+    status, problems, text = sta_read()
+    assert status != 0 and problems, text
+
+
+def yosys_read(path):
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_yosys_reads_cell_library(tmp_path, kit_json):
+    output = liberty.merge("tt", [write(tmp_path, kit_json)], tmp_path / "one.lib", kit=kit_json)
+    status, text = yosys_read(output)
+    assert status == 0, text
+    assert "ERROR" not in text and "Warning" not in text, text
+    assert "Imported 1 cell types from liberty file." in text
+
+
+def test_yosys_fails_on_syntax_error(tmp_path, kit_json):
+    path = write(tmp_path, kit_json)
+    path.write_text(path.read_text()[:-3])
+    status, text = yosys_read(path)
+    assert status != 0 and "ERROR" in text, text
+
+
+@pytest.mark.parametrize("level, watts", [(1, 3.0e-12), (0, 1.234567e-12)])
+def test_sta_reports_state_leakage_in_watts(tmp_path, kit_json, level, watts):
+    assert shutil.which("sta"), "sta is not on PATH"
+    path = write(tmp_path, kit_json)
+    (tmp_path / "top.v").write_text("module top (a, y);\n  input a;\n  output y;\n"
+                                    "  sky130_fd_sc_hd__inv_1 cell (.A(a), .Y(y));\nendmodule\n")
+    (tmp_path / "power.tcl").write_text(f"read_liberty {path}\nread_verilog {tmp_path / 'top.v'}\n"
+                                        f"link_design top\nset_case_analysis {level} a\nreport_power -digits 6\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "power.tcl")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    totals = [line.split() for line in result.stdout.splitlines() if line.startswith("Total ")]
+    assert len(totals) == 1, result.stdout
+    assert float(totals[0][3]) == pytest.approx(watts, rel=1e-5, abs=0)

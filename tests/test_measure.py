@@ -1,0 +1,170 @@
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+from spicelib import RawRead
+
+from muvec import measure
+from muvec.project import KitError
+
+CASE = Path(__file__).parent / "cases" / "measure" / "inv_1"
+VDD = 1.8
+
+
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "inv_1"
+    shutil.copytree(CASE, folder)
+    return folder
+
+
+def ladder_points(values, gmins=(1e-16, 5e-17, 2e-17, 1e-17, 5e-18, 2e-18, 1e-18)):
+    return [{"gmin": g, "status": "converged", "power": p, "ground": p} for g, p in zip(gmins, values)]
+
+
+def state(result, when):
+    return next(item for item in result["states"] if item["when"] == when)
+
+
+# power of one state from the raw currents
+def test_state_power_from_raw_currents(run):
+    result = measure.measure(run)
+    setup = json.loads((run / "states.json").read_text())
+    index = next(i for i, item in enumerate(setup["states"]) if item["when"] == "A")
+    gmins, powers = [], []
+    for point, gmin in enumerate(setup["ladder"]):
+        raw = RawRead(str(run / f"point_{point}.raw"), verbose=False)
+        currents = {name.lower(): raw.get_trace(name).get_wave(0)[0] for name in raw.get_trace_names()}
+        supply = currents[f"i(vvpwr_{index})"] + currents[f"i(vvpb_{index})"]
+        gmins.append(gmin)
+        powers.append(-VDD * supply)
+    # least-squares intercept written out
+    count = len(gmins)
+    mean_g = sum(gmins) / count
+    mean_p = sum(powers) / count
+    slope = sum((g - mean_g) * (p - mean_p) for g, p in zip(gmins, powers)) / sum((g - mean_g) ** 2 for g in gmins)
+    intercept = mean_p - slope * mean_g
+    assert state(result, "A")["power"] == pytest.approx(intercept, rel=1e-9, abs=0)
+    assert intercept == pytest.approx(2.708e-12, rel=0.01, abs=0)
+    assert state(result, "!A")["power"] < state(result, "A")["power"]
+
+
+def test_every_state_solved(run):
+    result = measure.measure(run)
+    assert all(item["solved"] for item in result["states"])
+    for item in result["states"]:
+        assert abs(item["ground"] - item["power"]) <= max(0.01 * item["power"], 10e-15)
+
+
+def test_transient_fallback_fails_every_state(run):
+    log = run / "ngspice.log"
+    text = log.read_text().replace("muvec point 3 gmin 1e-17\n",
+                                   "muvec point 3 gmin 1e-17\nNote: Transient op started\n"
+                                   "Note: Transient op finished successfully\n")
+    log.write_text(text)
+    result = measure.measure(run)
+    assert not any(item["solved"] for item in result["states"])
+    assert "transient" in state(result, "A")["reason"]
+
+
+def test_failed_stepping_drops_the_point(run):
+    log = run / "ngspice.log"
+    log.write_text(log.read_text().replace("muvec point 2 gmin 2e-17\n",
+                                           "muvec point 2 gmin 2e-17\nWarning: Dynamic gmin stepping failed\n"))
+    (run / "point_2.raw").unlink()
+    result = measure.measure(run)
+    assert state(result, "A")["solved"]
+    assert state(result, "A")["points"][2]["status"].startswith("not converged")
+
+
+def test_two_points_are_too_few(run):
+    log = run / "ngspice.log"
+    text = log.read_text()
+    for point in (0, 1, 2, 3, 4):
+        text = text.replace(f"binary raw file \"point_{point}.raw\"", "DC solution failed -")
+    log.write_text(text)
+    result = measure.measure(run)
+    assert not state(result, "A")["solved"]
+    assert "2 converged" in state(result, "A")["reason"]
+
+
+def test_missing_raw_fails(run):
+    (run / "point_4.raw").unlink()
+    with pytest.raises(KitError):
+        measure.measure(run)
+
+
+def test_garbled_raw_fails(run):
+    (run / "point_4.raw").write_bytes(b"Title: nothing\nNo. Variables: x\n")
+    with pytest.raises(KitError):
+        measure.measure(run)
+
+
+def test_missing_log_fails(run):
+    (run / "ngspice.log").unlink()
+    with pytest.raises(KitError):
+        measure.measure(run)
+
+
+def test_marker_off_the_ladder_fails(run):
+    log = run / "ngspice.log"
+    log.write_text(log.read_text().replace("muvec point 2 gmin 2e-17", "muvec point 2 gmin 3e-17"))
+    with pytest.raises(KitError):
+        measure.measure(run)
+
+
+# ladder fit
+def test_linear_ladder_gives_intercept():
+    gmins = (1e-16, 5e-17, 2e-17, 1e-17, 5e-18, 2e-18, 1e-18)
+    points = ladder_points([2e-12 + 3.0 * g for g in gmins])
+    value, reason = measure.fit_ladder(points)
+    assert reason == ""
+    assert value == pytest.approx(2e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("factor, solved", [(1.0085, True), (1.0125, False), (0.9915, True), (0.9875, False)])
+def test_linearity_edge(factor, solved):
+    values = [2e-12] * 7
+    values[3] *= factor
+    value, reason = measure.fit_ladder(ladder_points(values))
+    assert (value is not None) == solved, reason
+
+
+@pytest.mark.parametrize("offset, solved", [(9.5e-15, True), (11.5e-15, False)])
+def test_linearity_floor_edge(offset, solved):
+    values = [20e-15] * 6 + [20e-15 + offset * 7 / 6]
+    value, reason = measure.fit_ladder(ladder_points(values))
+    assert (value is not None) == solved, reason
+
+
+def test_negative_power_fails():
+    value, reason = measure.fit_ladder(ladder_points([-1e-13] * 7))
+    assert value is None and "negative" in reason
+
+
+def test_negative_intercept_fails():
+    gmins = (1e-16, 5e-17, 2e-17, 1e-17, 5e-18, 2e-18, 1e-18)
+    points = ladder_points([-1e-16 + 2.0 * g for g in gmins][:3], gmins[:3])
+    value, reason = measure.fit_ladder(points)
+    assert value is None and "negative" in reason
+
+
+@pytest.mark.parametrize("ground, solved", [(1.0095e-12, True), (1.0105e-12, False), (0.9905e-12, True),
+                                            (0.9895e-12, False)])
+def test_ground_side_edge(ground, solved):
+    points = ladder_points([1e-12] * 7)
+    for point in points:
+        point["ground"] = ground
+    value, reason = measure.fit_ladder(points)
+    assert (value is not None) == solved, reason
+
+
+@pytest.mark.parametrize("ground, solved", [(1e-15 + 9.9e-15, True), (1e-15 + 10.1e-15, False)])
+def test_ground_side_floor(ground, solved):
+    points = ladder_points([1e-15] * 7)
+    for point in points:
+        point["ground"] = ground
+    value, reason = measure.fit_ladder(points)
+    assert (value is not None) == solved, reason
