@@ -112,3 +112,34 @@ def test_garbled_pending_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(KitError):
         gates.read_pending(path)
+
+
+# every cell misses
+def test_every_cell_misses_gives_a_header_only_library(tmp_path, monkeypatch):
+    import json
+    import os
+    import subprocess
+
+    from muvec import kit, project
+
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    assert kit.main("kit", ["--corner", "tt", "nand4_1", "inv_1"]) == 0
+    folder = tmp_path / "check" / "tt"
+    folder.mkdir(parents=True)
+    for cell in ("nand4_1", "inv_1"):
+        (folder / f"{cell}.kit.json").write_text(json.dumps(
+            {"median_error_pct": 50.0, "median_spread_pct": 30.0, "spreads_pct": [30.0, 30.0]}))
+        write_direct(folder / f"{cell}.direct.csv", ["A,1e-12,1e-12,0,0,1e-12,pass\n"])
+    assert gates.library("tt") == 0
+
+    decision = json.loads((folder / "library.json").read_text())
+    assert not any(record["merged"] for record in decision["cells"].values())
+    library = project.library_file("tt")
+    assert "cell (" not in library.read_text()
+    assert gates.check_pending(decision, {}) != []
+
+    read = subprocess.run(["sta", "-no_init", "-exit", str(project.ROOT / "scripts" / "read_liberty.tcl")],
+                          env={**os.environ, "MUVEC_LIBERTY": str(library)}, capture_output=True, text=True)
+    assert read.returncode == 0, read.stdout + read.stderr
+    assert "Warning" not in read.stdout + read.stderr
+    assert f"read_liberty {library}: 0 cells" in read.stdout
