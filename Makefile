@@ -26,7 +26,7 @@ LIBRARY := build/lib/$(CORNER)/muvec.lib
 .DELETE_ON_ERROR:
 .SECONDARY:
 .PHONY: all kit extract plain states decks simulate measure liberty netcheck direct compare library \
-	pending read signoff test clean
+	pending read signoff signoff-cells test clean
 
 all: library
 
@@ -99,7 +99,7 @@ check-direct-%: | $(SETUP)
 # OpenSTA and Yosys read every written file, one file a run
 read: $(LIBRARY) | $(SETUP)
 	for file in $(wildcard build/cells/$(CORNER)/*.lib) $(LIBRARY); do \
-		MUVEC_LIBERTY=$$file sta -no_init -exit scripts/read_liberty.tcl || exit 1; \
+		MUVEC_LIBERTY=$$file sta -no_init -no_splash -exit scripts/read_liberty.tcl || exit 1; \
 		yosys -q -p "read_liberty -lib $$file" || exit 1; \
 	done
 
@@ -108,6 +108,11 @@ pending: $(LIBRARY) | $(SETUP)
 
 signoff: $(LIBRARY)
 	signoff run signoff/muvec.toml
+
+# signoff's model checks on every cell file, the written library's rows aside;
+# its verdict names those rows as having nothing under them
+signoff-cells: $(CELL_FILES)
+	signoff run signoff/muvec.toml -D files=cells --only logic,liberty,arcs
 
 test: | $(SETUP)
 	$(PYTHON) -m pytest -q tests

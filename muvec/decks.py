@@ -1,4 +1,3 @@
-import argparse
 import json
 from string import Template
 
@@ -9,44 +8,49 @@ from . import project
 # smallest nand4_1 states read about 4% low, so the ladder stays in between.
 LADDER = (1e-16, 5e-17, 2e-17, 1e-17, 5e-18, 2e-18, 1e-18)
 ITERATIONS = 200
-MARKER = "muvec point"
+MARKER = "muvec state"
 
 
-def node(port, index):
-    return f"{port.lower()}_{index}"
+def node(port):
+    return port.lower()
 
 
-def source(port, index):
-    return f"v{port.lower()}_{index}"
+def source(port):
+    return f"v{port.lower()}"
 
 
-def instance_lines(states, ports, inputs, cell_name, vdd):
+def raw_name(state, point):
+    return f"state_{state}_point_{point}.raw"
+
+
+def instance_lines(ports, inputs, cell_name, vdd):
     supply_levels = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
-    lines = []
-    for index, state in enumerate(states):
-        lines.append(f"* state {index}: {state['when']}")
-        nodes = " ".join(node(port, index) for port in ports)
-        lines.append(f"xstate_{index} {nodes} {cell_name}")
-        for port in ports:
-            if port in supply_levels:
-                level = supply_levels[port]
-            elif port in inputs:
-                level = vdd if state["vector"][port] else 0.0
-            else:
-                continue
-            lines.append(f"{source(port, index)} {node(port, index)} 0 {level:g}")
+    lines = [f"xcell {' '.join(node(port) for port in ports)} {cell_name}"]
+    for port in ports:
+        if port in supply_levels:
+            lines.append(f"{source(port)} {node(port)} 0 {supply_levels[port]:g}")
+        elif port in inputs:
+            lines.append(f"{source(port)} {node(port)} 0 0")
     return lines
 
 
-def ladder_lines(ladder):
+def ladder_lines(states, inputs, vdd, ladder):
+    # States are solved one after another on one instance, because a deck
+    # holding every state as its own instance failed to converge at any gmin
+    # for a2111oi_2 while each state alone converged.
     lines = []
-    for index, gmin in enumerate(ladder):
-        lines += [
-            f"option gmin={gmin:g}",
-            f"echo {MARKER} {index} gmin {gmin:g}",
-            "op",
-            f"write point_{index}.raw all",
-        ]
+    for number, state in enumerate(states):
+        lines.append(f"* state {number}: {state['when']}")
+        for pin in inputs:
+            level = vdd if state["vector"][pin] else 0.0
+            lines.append(f"alter {source(pin)} dc={level:g}")
+        for index, gmin in enumerate(ladder):
+            lines += [
+                f"option gmin={gmin:g}",
+                f"echo {MARKER} {number} point {index} gmin {gmin:g}",
+                "op",
+                f"write {raw_name(number, index)} all",
+            ]
     return lines
 
 
@@ -72,9 +76,8 @@ def write_deck(corner, cell, view, ladder=LADDER):
         netlist=netlist.resolve(),
         temperature=f"{settings.temperature:g}",
         iterations=ITERATIONS,
-        instances="\n".join(instance_lines(
-            states["states"], states["ports"], states["inputs"], states["name"], settings.vdd)),
-        ladder="\n".join(ladder_lines(ladder)),
+        instance="\n".join(instance_lines(states["ports"], states["inputs"], states["name"], settings.vdd)),
+        ladder="\n".join(ladder_lines(states["states"], states["inputs"], settings.vdd, ladder)),
     )
 
     folder = project.run_folder(corner, cell, view)
@@ -90,11 +93,7 @@ def write_deck(corner, cell, view, ladder=LADDER):
 
 
 def main(step, argv):
-    parser = argparse.ArgumentParser(prog="muvec decks")
-    parser.add_argument("cell")
-    parser.add_argument("--view", choices=("extracted", "plain"), required=True)
-    parser.add_argument("--corner", default="tt")
-    args = parser.parse_args(argv)
+    args = project.view_arguments(step, argv)
     folder = write_deck(args.corner, args.cell, args.view)
     print(f"{folder / 'deck.sp'}")
     return 0

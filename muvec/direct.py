@@ -2,8 +2,10 @@ import argparse
 import csv
 import math
 import re
+import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from itertools import product
 
@@ -20,6 +22,7 @@ MIN_POINTS = 3
 RELATIVE = 0.05
 FLOOR_W = 1e-12
 ABSTOL = 1e-18
+PROCESSES = 2
 
 UNITS = {"pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3, "W": 1.0}
 NOT_CONVERGED = ("transient op", "failed", "could not be simulated", "aborted", "iteration limit")
@@ -284,11 +287,14 @@ def subckt_ports(text, name):
     raise CheckError(f"no .subckt {name}")
 
 
-def source(index, port):
-    return f"v{index}_{port}".lower()
+def source(port):
+    return f"v_{port}".lower()
 
 
-def write_deck(cell, ports, netlist_path, corner):
+VECTORS = [f"i({source(supply)})" for supply in ("VPWR", "VPB")]
+
+
+def write_deck(cell, ports, netlist_path, corner, state):
     pins = set(cell.inputs) | set(cell.outputs) | set(project.SUPPLIES)
     problems = [f"port {port} is not a pin of the cell file" for port in ports if port not in pins]
     problems += [f"pin {pin} is not a port of the netlist" for pin in sorted(pins) if pin not in ports]
@@ -296,36 +302,33 @@ def write_deck(cell, ports, netlist_path, corner):
         raise CheckError("\n".join(problems))
 
     settings = project.CORNERS[corner]
-    lines = [f"* direct leakage of {cell.name}, corner {corner}"]
+    when = cell.whens[cell.states[state]]
+    lines = [f"* direct leakage of {cell.name}, corner {corner}, state {when}"]
     lines += project.model_lines(corner)
     lines += [f".include {netlist_path}", f".temp {settings.temperature}", f".option abstol={ABSTOL}"]
 
-    # One instance per state
+    # One instance in one state
     levels = {"VPWR": settings.vdd, "VPB": settings.vdd, "VGND": 0.0, "VNB": 0.0}
-    for state, index in sorted(cell.states.items(), key=lambda item: item[1]):
-        levels.update({pin: settings.vdd * level for pin, level in zip(cell.inputs, state)})
-        lines.append(f"* {cell.whens[index]}")
-        for port in ports:
-            if port in levels:
-                lines.append(f"{source(index, port)} n{index}_{port} 0 {levels[port]}")
-        nodes = " ".join(f"n{index}_{port}" for port in ports)
-        lines.append(f"x{index} {nodes} {cell.name}")
+    levels.update({pin: settings.vdd * level for pin, level in zip(cell.inputs, state)})
+    for port in ports:
+        if port in levels:
+            lines.append(f"{source(port)} n_{port} 0 {levels[port]}")
+    nodes = " ".join(f"n_{port}" for port in ports)
+    lines.append(f"x1 {nodes} {cell.name}")
 
     # The gmin ladder, with the transient fallback off
     lines += [".control", "optran 1 1 1 0 0 0"]
     for point, gmin in enumerate(LADDER, 1):
-        lines += [f"option gmin={gmin}", f"echo direct point {point}", "op"]
-        for index in cell.states.values():
-            lines.append(f"print i({source(index, 'VPWR')}) i({source(index, 'VPB')})")
-        lines.append("destroy all")
+        lines += [f"option gmin={gmin}", f"echo direct point {point}", "op",
+                  f"print {' '.join(VECTORS)}", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # Log
 
-def read_log(text, vectors):
-    """Give each ladder point its printed currents, or None where it did not converge."""
+def split_log(text):
+    """The lines of each ladder point, in ladder order."""
     preamble, sections, order = [], {}, []
     current = preamble
     for line in text.splitlines():
@@ -342,14 +345,22 @@ def read_log(text, vectors):
     for line in preamble:
         if "error" in line.lower():
             raise CheckError(f"ngspice: {line}")
+    return [sections[point] for point in order]
 
+
+def failed(line):
+    return any(word in line.lower() for word in NOT_CONVERGED)
+
+
+def read_log(text, vectors):
+    """Give each ladder point its printed currents, or None where it did not converge."""
     points = []
-    for point in order:
+    for point, lines in enumerate(split_log(text), 1):
         currents = {}
         converged = True
-        for line in sections[point]:
+        for line in lines:
             lower = line.lower()
-            if any(word in lower for word in NOT_CONVERGED):
+            if failed(line):
                 converged = False
             if not lower.startswith("i("):
                 continue
@@ -366,7 +377,11 @@ def read_log(text, vectors):
         if converged and set(currents) != set(vectors):
             converged = False
         points.append(currents if converged else None)
-    return points
+
+    # Drop a converged point that comes right after a failed one in the same
+    # process; one such point read 5.8% high.
+    return [currents if position == 0 or points[position - 1] is not None else None
+            for position, currents in enumerate(points)]
 
 
 def intercept(gmins, powers):
@@ -378,30 +393,25 @@ def intercept(gmins, powers):
     return float(offset)
 
 
-def state_power(points, index, vdd):
+def state_power(points, vdd):
     gmins, powers = [], []
     for gmin, currents in zip(LADDER, points):
         if currents is None:
             continue
-        delivered = -(currents[f"i({source(index, 'VPWR')})"] + currents[f"i({source(index, 'VPB')})"])
+        delivered = -sum(currents[vector] for vector in VECTORS)
         gmins.append(gmin)
         powers.append(vdd * delivered)
     return intercept(gmins, powers)
 
 
-def simulate(cell, corner):
-    netlist_path = project.signoff_netlist(cell.name)
-    if not netlist_path.is_file():
-        raise CheckError(f"no extracted netlist {netlist_path}")
-    ports = subckt_ports(netlist_path.read_text(), cell.name)
-    deck = write_deck(cell, ports, netlist_path.resolve(), corner)
+def state_folder(folder, position, count):
+    width = max(2, len(str(count - 1)))
+    return folder / f"state_{position:0{width}d}"
 
-    folder = project.check_folder(corner) / "direct" / project.short_name(cell.name)
-    folder.mkdir(parents=True, exist_ok=True)
+
+def run_deck(folder):
     log = folder / "deck.log"
     log.unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
 
     # ngspice -o keeps stdout and stderr in one file, in the order they were written.
     try:
@@ -409,13 +419,60 @@ def simulate(cell, corner):
                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise CheckError("ngspice is not on PATH") from None
-    if run.returncode != 0:
-        raise CheckError(f"ngspice exited with {run.returncode}, see {log}")
     if not log.is_file():
         raise CheckError(f"ngspice wrote no log {log}")
+    text = log.read_text(errors="replace")
+    if run.returncode == 0:
+        return read_log(text, VECTORS)
 
-    vectors = [f"i({source(index, supply)})" for index in cell.states.values() for supply in ("VPWR", "VPB")]
-    return read_log(log.read_text(errors="replace"), vectors)
+    # ngspice also exits with 1 when every point of the ladder failed; that
+    # state has no solution, while any other exit is a broken run.
+    try:
+        sections = split_log(text)
+    except CheckError:
+        sections = None
+    if run.returncode != 1 or sections is None or \
+            not all(any(failed(line) for line in lines) for lines in sections):
+        raise CheckError(f"ngspice exited with {run.returncode}, see {log}")
+    return [None] * len(sections)
+
+
+def simulate(cell, corner):
+    """Solve each state in a deck and an ngspice process of its own."""
+    netlist_path = project.signoff_netlist(cell.name)
+    if not netlist_path.is_file():
+        raise CheckError(f"no extracted netlist {netlist_path}")
+    if shutil.which("ngspice") is None:
+        raise CheckError("ngspice is not on PATH")
+    ports = subckt_ports(netlist_path.read_text(), cell.name)
+
+    # Decks
+    folder = project.check_folder(corner) / "direct" / project.short_name(cell.name)
+    if folder.exists():
+        shutil.rmtree(folder)
+    states = all_states(cell.inputs)
+    folders = {}
+    for position, state in enumerate(states):
+        deck = write_deck(cell, ports, netlist_path.resolve(), corner, state)
+        folders[state] = state_folder(folder, position, len(states))
+        folders[state].mkdir(parents=True)
+        (folders[state] / ".spiceinit").write_text("set num_threads=1\n")
+        (folders[state] / "deck.sp").write_text(deck)
+
+    # A whole deck of states fails to converge on larger cells, where each state
+    # alone converges, hence one process per state and at most two at a time.
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        runs = {state: pool.submit(run_deck, folders[state]) for state in states}
+
+    points, problems = {}, []
+    for state, run in runs.items():
+        try:
+            points[state] = run.result()
+        except CheckError as error:
+            problems.append(f"{folders[state].name} {cell.whens[cell.states[state]]}: {error}")
+    if problems:
+        raise CheckError("\n".join(problems))
+    return points
 
 
 # Tolerance
@@ -490,13 +547,14 @@ def main(step, argv):
     try:
         points = simulate(cell, args.corner)
     except CheckError as error:
-        print(f"direct {full}: {error}", file=sys.stderr)
+        for line in str(error).splitlines():
+            print(f"direct {full}: {line}", file=sys.stderr)
         return 1
     rows = []
     unsolved = 0
     for state, index in sorted(cell.states.items()):
         try:
-            direct_w = state_power(points, index, vdd)
+            direct_w = state_power(points[state], vdd)
         except CheckError as error:
             print(f"direct {full} {cell.whens[index]}: {error}", file=sys.stderr)
             direct_w = None

@@ -5,7 +5,7 @@ import shutil
 import string
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from scipy.optimize import linear_sum_assignment
 
@@ -25,6 +25,7 @@ NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf
 # device passes always wins over one with fewer but larger differences.
 OUTSIDE = 1e6
 NAME_TIE = 1e-9
+SEARCH_LIMIT = 20000
 
 
 class NetlistError(Exception):
@@ -65,6 +66,7 @@ class Comparison:
     devices: int
     largest: float = 0.0
     where: str = ""
+    nets: dict = field(default_factory=dict)
 
 
 def shown(path):
@@ -225,6 +227,10 @@ def relative(value, reference):
     return abs(value - reference) / abs(reference)
 
 
+def terminals(device):
+    return (device.drain, device.gate, device.source, device.bulk)
+
+
 def orientations(ours, theirs):
     found = []
     if (ours.drain, ours.source) == (theirs.drain, theirs.source):
@@ -250,13 +256,332 @@ def best_orientation(ours, theirs):
 
 def pair_cost(ours, theirs):
     worst, _ = best_orientation(ours, theirs)
-    cost = OUTSIDE + min(worst, OUTSIDE) if worst > TOLERANCE else worst
+    if worst > TOLERANCE or ours.others != theirs.others:
+        cost = OUTSIDE + min(worst, OUTSIDE)
+    else:
+        cost = worst
     # Between equally good partners, keep the device of the same name.
     return cost if ours.name.lower() == theirs.name.lower() else cost + NAME_TIE
 
 
 def connection(device):
     return (device.model, device.gate, device.bulk, frozenset((device.drain, device.source)))
+
+
+def pair_devices(mine, theirs):
+    """Pairs devices of equal connection, within each group by least size difference."""
+    groups = {}
+    for side, devices in ((0, mine), (1, theirs)):
+        for device in devices:
+            groups.setdefault(connection(device), ([], []))[side].append(device)
+
+    pairs = []
+    unpaired_mine = []
+    unpaired_theirs = []
+    for first, second in groups.values():
+        if not (first and second):
+            unpaired_mine.extend(first)
+            unpaired_theirs.extend(second)
+            continue
+        rows, columns = linear_sum_assignment([[pair_cost(a, b) for b in second] for a in first])
+        pairs.extend((first[r], second[c]) for r, c in zip(rows, columns))
+        unpaired_mine.extend(device for i, device in enumerate(first) if i not in set(rows))
+        unpaired_theirs.extend(device for j, device in enumerate(second) if j not in set(columns))
+    return pairs, unpaired_mine, unpaired_theirs
+
+
+@dataclass(frozen=True)
+class Tally:
+    unpaired_ours: int = 0
+    unpaired_signoff: int = 0
+    failures: int = 0
+    largest: float = 0.0
+
+    def __add__(self, other):
+        return Tally(self.unpaired_ours + other.unpaired_ours, self.unpaired_signoff + other.unpaired_signoff,
+                     self.failures + other.failures, max(self.largest, other.largest))
+
+    @property
+    def rank(self):
+        # An unpaired device on each side is one changed connection.
+        return (max(self.unpaired_ours, self.unpaired_signoff) + self.failures, self.largest)
+
+    @property
+    def clean(self):
+        return not (self.unpaired_ours or self.unpaired_signoff or self.failures)
+
+
+def tally(mine, theirs):
+    pairs, unpaired_mine, unpaired_theirs = pair_devices(mine, theirs)
+    failures = 0
+    largest = 0.0
+    for a, b in pairs:
+        worst, _ = best_orientation(a, b)
+        largest = max(largest, worst)
+        failures += worst > TOLERANCE or a.others != b.others
+    return Tally(len(unpaired_mine), len(unpaired_theirs), failures, largest)
+
+
+def renamed(device, fixed, nets):
+    """Our device with its internal nets under their signoff names."""
+    def image(net):
+        if net in fixed:
+            return net
+        # A net without a counterpart gets a key that no signoff net can equal.
+        return nets[net] if nets.get(net) is not None else ("ours", net)
+    return replace(device, drain=image(device.drain), gate=image(device.gate),
+                   source=image(device.source), bulk=image(device.bulk))
+
+
+@dataclass
+class NetMatch:
+    nets: dict
+    exact: bool
+    stopped: bool
+
+
+class NetSearch:
+    """Backtracking search for a one-to-one mapping of our internal nets onto signoff's.
+
+    Ports keep their names. The strict search admits only mappings under which
+    every device pairs within TOLERANCE and keeps the one with the smallest
+    largest difference. The closest search, for the report when there is none,
+    keeps the mapping with the fewest differences that it finds.
+    """
+
+    def __init__(self, ours, signoff):
+        self.ours = ours.devices
+        self.signoff = signoff.devices
+        self.fixed = set(ours.ports) | set(signoff.ports)
+        self.our_nets = sorted({net for device in self.ours for net in terminals(device)} - self.fixed)
+        self.their_nets = sorted({net for device in self.signoff for net in terminals(device)} - self.fixed)
+        self.our_inner = [frozenset(terminals(device)) - self.fixed for device in self.ours]
+        self.their_inner = [frozenset(terminals(device)) - self.fixed for device in self.signoff]
+        self.our_touch = {net: [] for net in self.our_nets}
+        for i, inner in enumerate(self.our_inner):
+            for net in sorted(inner):
+                self.our_touch[net].append(i)
+        self.their_touch = {net: [] for net in self.their_nets}
+        for j, inner in enumerate(self.their_inner):
+            for net in sorted(inner):
+                self.their_touch[net].append(j)
+
+        # Device pairs that fit on model, ports and sizes
+        self.fits = [[] for _ in self.ours]
+        self.fitted = [[] for _ in self.signoff]
+        our_floor = [math.inf] * len(self.ours)
+        their_floor = [math.inf] * len(self.signoff)
+        for i, mine in enumerate(self.ours):
+            for j, theirs in enumerate(self.signoff):
+                for links, worst in self.links(mine, theirs):
+                    self.fits[i].append((j, links))
+                    self.fitted[j].append((i, links))
+                    our_floor[i] = min(our_floor[i], worst)
+                    their_floor[j] = min(their_floor[j], worst)
+        self.floor = max(our_floor + their_floor, default=0.0)
+        self.least_problems = max(our_floor.count(math.inf), their_floor.count(math.inf))
+
+        # Net signatures
+        our_signatures = self.signatures(self.ours, self.our_nets)
+        their_signatures = self.signatures(self.signoff, self.their_nets)
+        self.options = {
+            net: sorted((other for other in self.their_nets if their_signatures[other] == our_signatures[net]),
+                        key=lambda other: (other != net, other))
+            for net in self.our_nets
+        }
+
+        self.nets = {}
+        self.inverse = {}
+        self.steps = 0
+        self.stopped = False
+        self.best = None
+        self.best_tally = None
+
+    def links(self, mine, theirs):
+        """Orientations in which theirs fits mine, each as its internal net pairs and largest difference."""
+        if mine.model != theirs.model or mine.others != theirs.others:
+            return []
+        found = []
+        for flipped in (False, True):
+            drain, source = (theirs.source, theirs.drain) if flipped else (theirs.drain, theirs.source)
+            pairs = set(zip(terminals(mine), (drain, theirs.gate, source, theirs.bulk)))
+            if any((x in self.fixed) != (y in self.fixed) or (x in self.fixed and x != y) for x, y in pairs):
+                continue
+            if not len(pairs) == len({x for x, _ in pairs}) == len({y for _, y in pairs}):
+                continue
+            worst = max(pair_differences(mine, theirs, flipped).values())
+            if worst <= TOLERANCE:
+                found.append((tuple(sorted((x, y) for x, y in pairs if x not in self.fixed)), worst))
+        return found
+
+    def signatures(self, devices, nets):
+        """For each internal net, the roles it takes on devices of each model and port pattern."""
+        def mark(net):
+            return net if net in self.fixed else "*"
+
+        found = {net: [] for net in nets}
+        for device in devices:
+            pattern = (device.model, mark(device.gate), mark(device.bulk),
+                       tuple(sorted((mark(device.drain), mark(device.source)))))
+            for role, net in (("diffusion", device.drain), ("gate", device.gate),
+                              ("diffusion", device.source), ("bulk", device.bulk)):
+                if net in found:
+                    found[net].append((role, pattern))
+        return {net: sorted(roles) for net, roles in found.items()}
+
+    def assign(self, net, other):
+        self.nets[net] = other
+        if other is not None:
+            self.inverse[other] = net
+
+    def unassign(self, net, other):
+        del self.nets[net]
+        self.inverse.pop(other, None)
+
+    def settled(self, mine, theirs):
+        return tally([renamed(self.ours[i], self.fixed, self.nets) for i in mine], [self.signoff[j] for j in theirs])
+
+    def newly_settled(self, net, other):
+        mine = [i for i in self.our_touch[net] if self.our_inner[i] <= self.nets.keys()]
+        if other is None:
+            return mine, []
+        theirs = [j for j in self.their_touch[other] if self.their_inner[j] <= self.inverse.keys()]
+        return mine, theirs
+
+    def start(self):
+        mine = [i for i, inner in enumerate(self.our_inner) if not inner]
+        theirs = [j for j, inner in enumerate(self.their_inner) if not inner]
+        return self.settled(mine, theirs), len(theirs)
+
+    def placeable(self, i):
+        return any(all(self.nets[x] == y if x in self.nets else y not in self.inverse for x, y in links)
+                   for _, links in self.fits[i])
+
+    def placeable_signoff(self, j):
+        return any(all(self.inverse[y] == x if y in self.inverse else x not in self.nets for x, y in links)
+                   for _, links in self.fitted[j])
+
+    def consistent(self, net, other):
+        self.assign(net, other)
+        try:
+            return (all(self.placeable(i) for i in self.our_touch[net])
+                    and all(self.placeable_signoff(j) for j in self.their_touch[other]))
+        finally:
+            self.unassign(net, other)
+
+    def narrowest(self):
+        """The unmapped net with the fewest consistent candidates, and those candidates."""
+        chosen = None
+        for net in self.our_nets:
+            if net in self.nets:
+                continue
+            options = [other for other in self.options[net]
+                       if other not in self.inverse and self.consistent(net, other)]
+            if chosen is None or len(options) < len(chosen[1]):
+                chosen = (net, options)
+            if not options:
+                break
+        return chosen
+
+    def spend(self):
+        if self.steps >= SEARCH_LIMIT:
+            self.stopped = True
+            return False
+        self.steps += 1
+        return True
+
+    # Strict search
+
+    def strict(self):
+        if len(self.our_nets) != len(self.their_nets) or not all(self.fits) or not all(self.fitted):
+            return None
+        begun, _ = self.start()
+        if not begun.clean:
+            return None
+        self.descend_strict(begun)
+        return self.best
+
+    def descend_strict(self, reached):
+        """Returns True when the search should end."""
+        if len(self.nets) == len(self.our_nets):
+            if self.best_tally is None or reached.largest < self.best_tally.largest:
+                self.best, self.best_tally = dict(self.nets), reached
+            return reached.largest <= self.floor
+
+        net, options = self.narrowest()
+        for other in options:
+            if not self.spend():
+                return True
+            self.assign(net, other)
+            found = reached + self.settled(*self.newly_settled(net, other))
+            better = found.clean and (self.best_tally is None or found.largest < self.best_tally.largest)
+            done = better and self.descend_strict(found)
+            self.unassign(net, other)
+            if done:
+                return True
+        return False
+
+    # Closest search
+
+    def closest(self):
+        self.best = self.best_tally = None
+        begun, settled = self.start()
+        spare = max(len(self.our_nets) - len(self.their_nets), 0)
+        self.descend_closest(begun, settled, spare)
+        return self.best
+
+    def next_net(self):
+        """The unmapped net that settles the most devices, so that differences show early."""
+        def order(net):
+            settling = sum(self.our_inner[i] - {net} <= self.nets.keys() for i in self.our_touch[net])
+            return (-settling, not self.options[net], len(self.options[net]), net)
+        return min((net for net in self.our_nets if net not in self.nets), key=order)
+
+    def descend_closest(self, reached, settled, spare):
+        if len(self.nets) == len(self.our_nets):
+            final = reached + Tally(unpaired_signoff=len(self.signoff) - settled)
+            if self.best_tally is None or final.rank < self.best_tally.rank:
+                self.best, self.best_tally = dict(self.nets), final
+            return final.rank[0] <= self.least_problems
+
+        # Candidates, fewest differences first
+        net = self.next_net()
+        others = [other for other in self.their_nets if other not in self.inverse]
+        if spare:
+            others.append(None)
+        scored = []
+        for other in others:
+            # The report needs a mapping, so the limit ends this search only after its first.
+            if not self.spend() and self.best is not None:
+                return True
+            self.assign(net, other)
+            mine, theirs = self.newly_settled(net, other)
+            found = reached + self.settled(mine, theirs)
+            loose = sum(not self.placeable(i) for i in self.our_touch[net] if i not in mine)
+            self.unassign(net, other)
+            order = (found.rank, loose, other is None, other not in self.options[net], other != net, other or "")
+            scored.append((order, found, len(theirs), other))
+        scored.sort(key=lambda entry: entry[0])
+
+        for _, found, count, other in scored:
+            if self.best_tally is not None and found.rank >= self.best_tally.rank:
+                break
+            self.assign(net, other)
+            done = self.descend_closest(found, settled + count, spare - (other is None))
+            self.unassign(net, other)
+            if done:
+                return True
+        return False
+
+
+def match_nets(ours, signoff):
+    search = NetSearch(ours, signoff)
+    nets = search.strict()
+    if nets is not None:
+        return NetMatch(nets, True, search.stopped)
+    stopped = search.stopped
+    search.steps = 0
+    return NetMatch(search.closest(), False, stopped)
 
 
 def compare(ours, signoff):
@@ -266,38 +591,37 @@ def compare(ours, signoff):
     if len(ours.devices) != len(signoff.devices):
         problems.append(f"device count differs: ours {len(ours.devices)}, signoff {len(signoff.devices)}")
 
-    # Pairing within groups of equal connection
-    groups = {}
-    for side, netlist in ((0, ours), (1, signoff)):
-        for device in netlist.devices:
-            groups.setdefault(connection(device), ([], []))[side].append(device)
+    # Internal nets
+    match = match_nets(ours, signoff)
+    fixed = set(ours.ports) | set(signoff.ports)
+    our_nets = {net for device in ours.devices for net in terminals(device)} - fixed
+    their_nets = {net for device in signoff.devices for net in terminals(device)} - fixed
+    if len(our_nets) != len(their_nets):
+        problems.append(f"internal net count differs: ours {len(our_nets)}, signoff {len(their_nets)}")
+        problems.extend(f"ours internal net {net} has no counterpart in the signoff netlist"
+                        for net in sorted(our_nets) if match.nets.get(net) is None)
+        problems.extend(f"signoff internal net {net} has no counterpart in ours"
+                        for net in sorted(their_nets - set(match.nets.values())))
 
-    pairs = []
-    unmatched_ours = []
-    unmatched_signoff = []
-    for mine, theirs in groups.values():
-        if not (mine and theirs):
-            unmatched_ours.extend(mine)
-            unmatched_signoff.extend(theirs)
-            continue
-        rows, columns = linear_sum_assignment([[pair_cost(a, b) for b in theirs] for a in mine])
-        pairs.extend((mine[r], theirs[c]) for r, c in zip(rows, columns))
-        unmatched_ours.extend(device for i, device in enumerate(mine) if i not in rows)
-        unmatched_signoff.extend(device for j, device in enumerate(theirs) if j not in columns)
+    # Device pairing under the net mapping
+    originals = {device.name: device for device in ours.devices}
+    mapped = [renamed(device, fixed, match.nets) for device in ours.devices]
+    pairs, unmatched_ours, unmatched_signoff = pair_devices(mapped, signoff.devices)
 
     # Unmatched devices
     by_name = {device.name.lower(): device for device in unmatched_signoff}
     for device in unmatched_ours:
+        mine = originals[device.name]
         other = by_name.pop(device.name.lower(), None)
         if other is not None:
-            problems.append(f"connection differs for {device.name}: ours {device.describe()}, signoff {other.describe()}")
+            problems.append(f"connection differs for {mine.name}: ours {mine.describe()}, signoff {other.describe()}")
         else:
-            problems.append(f"ours {device.describe()} has no match in the signoff netlist")
+            problems.append(f"ours {mine.describe()} has no match in the signoff netlist")
     for device in by_name.values():
         problems.append(f"signoff {device.describe()} has no match in ours")
 
     # Sizes of paired devices
-    result = Comparison(problems, len(ours.devices))
+    result = Comparison(problems, len(ours.devices), nets=match.nets)
     for mine, theirs in pairs:
         _, flipped = best_orientation(mine, theirs)
         label = f"{mine.name}" if mine.name == theirs.name else f"{mine.name} (signoff {theirs.name})"
@@ -312,13 +636,28 @@ def compare(ours, signoff):
                                 f"difference {difference:.3%} over {TOLERANCE:.0%}")
         if mine.others != theirs.others:
             problems.append(f"{label} other parameters differ: ours {mine.others}, signoff {theirs.others}")
+
+    # A mapping beyond the step limit may still pair every device. The check
+    # fails all the same, since a check that cannot finish must not pass.
+    if problems and match.stopped and not match.exact:
+        problems.insert(0, f"net search stopped at its step limit ({SEARCH_LIMIT}) without a mapping of internal "
+                           f"nets under which every device matches")
     return result
+
+
+def net_pairing(nets):
+    """Internal nets that the comparison paired under other names, or left without a counterpart."""
+    renamed_nets = [f"{net}={other}" for net, other in sorted(nets.items()) if other is not None and other != net]
+    lone = [f"{net}=none" for net, other in sorted(nets.items()) if other is None]
+    return renamed_nets + lone
 
 
 def summary(cell, comparison, ours, signoff):
     where = f" ({comparison.where})" if comparison.where else ""
+    others = sum(1 for net, other in comparison.nets.items() if other != net)
     return (f"{cell}: {comparison.devices} devices match the signoff extraction, "
             f"largest relative difference {comparison.largest:.3%}{where}, limit {TOLERANCE:.0%}. "
+            f"Internal nets paired by connection: {len(comparison.nets)} ({others} under other names). "
             f"Parasitic capacitors are not compared ({ours.capacitors} ours, {signoff.capacitors} signoff).")
 
 
@@ -433,6 +772,9 @@ def netcheck(cell, corner):
         print(f"{cell}: {len(comparison.problems)} differences between {shown(ours.path)} and {shown(signoff.path)}")
         for problem in comparison.problems:
             print(f"  {problem}")
+        pairing = net_pairing(comparison.nets)
+        if pairing:
+            print(f"  internal nets paired as {', '.join(pairing)}, the others under their own names")
         return 1
 
     line = summary(cell, comparison, ours, signoff)

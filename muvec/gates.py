@@ -38,6 +38,7 @@ def read_direct(path):
     if not rows:
         raise project.KitError(f"{path} holds no state")
     worst = 0.0
+    worst_error = 0.0
     failed = []
     for row in rows:
         try:
@@ -50,8 +51,9 @@ def read_direct(path):
             raise project.KitError(f"{path}: result '{row['result']}' is neither pass nor fail")
         if result == "fail" or error > limit:
             failed.append(row["when"])
-        worst = max(worst, error / limit)
-    return {"worst_ratio": worst, "failed": failed}
+        if error / limit >= worst:
+            worst, worst_error = error / limit, error
+    return {"worst_ratio": worst, "worst_error_W": worst_error, "failed": failed}
 
 
 def decide(corner, cells):
@@ -91,7 +93,7 @@ def report(result):
         "",
         f"The kit median limit is {result['kit_limit_pct']:g}%. The {result['limit_reason']}.",
         "",
-        "| cell | kit median error | extraction-versus-plain spread | direct worst (share of limit) | written library |",
+        "| cell | kit median error | extraction-versus-plain spread | worst direct-run error | written library |",
         "|---|---|---|---|---|",
     ]
     for cell, record in result["cells"].items():
@@ -101,7 +103,8 @@ def report(result):
         spread = "not measured" if record["spread_pct"] is None else f"{record['spread_pct']:.1f}%"
         verdict = "merged" if record["merged"] else "left out: " + "; ".join(record["misses"])
         lines.append(f"| {cell} | {record['kit_median_pct']:.1f}% | {spread} | "
-                     f"{100 * record['worst_ratio']:.1f}% | {verdict} |")
+                     f"{record['worst_error_W'] * 1e15:.3g} fW, {100 * record['worst_ratio']:.2g}% of its limit | "
+                     f"{verdict} |")
     return "\n".join(lines) + "\n"
 
 

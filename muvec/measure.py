@@ -1,4 +1,3 @@
-import argparse
 import json
 import re
 import sys
@@ -6,33 +5,33 @@ import sys
 import numpy as np
 
 from . import project, rawfile
-from .decks import MARKER, source
+from .decks import MARKER, raw_name, source
 
 LINEAR_TOLERANCE = 0.01
+# Points of states below about 20 fW scatter by up to 0.6 fW about their
+# line whatever reltol is set, so the line test has a 1 fW floor.
+LINEAR_FLOOR = 1e-15
 GROUND_TOLERANCE = 0.01
-# Ground-side resolution, watts. States below about 20 fW scatter by up to
-# 2% between ladder points whatever reltol is set, so the ladder's line is
-# held to the same floor as the ground-side check.
-RESOLUTION = 10e-15
+GROUND_FLOOR = 10e-15
 MINIMUM_POINTS = 3
 
 FALLBACK = re.compile(r"transient op", re.I)
 FAILURE = re.compile(r"fail|could not be simulated|no writable vector|error", re.I)
 
 
-def split_log(text, ladder):
-    """Log text of each ladder point, keyed by point index."""
-    marker = re.compile(rf"^{MARKER} (\d+) gmin (\S+)\s*$", re.M)
+def split_log(text, states, ladder):
+    """Log section of each (state, point), in the order ngspice ran them."""
+    marker = re.compile(rf"^{MARKER} (\d+) point (\d+) gmin (\S+)\s*$", re.M)
     found = list(marker.finditer(text))
     sections = {}
     for number, match in enumerate(found):
-        index = int(match.group(1))
-        if index >= len(ladder) or abs(float(match.group(2)) - ladder[index]) > 1e-3 * ladder[index]:
-            raise project.KitError(f"log point {index} gmin {match.group(2)} is not on the ladder")
-        if index in sections:
-            raise project.KitError(f"log point {index} appears twice")
+        state, index, gmin = int(match.group(1)), int(match.group(2)), float(match.group(3))
+        if state >= states or index >= len(ladder) or abs(gmin - ladder[index]) > 1e-3 * ladder[index]:
+            raise project.KitError(f"log marker '{match.group(0)}' is not a state and point of the deck")
+        if (state, index) in sections:
+            raise project.KitError(f"log marker '{match.group(0)}' appears twice")
         end = found[number + 1].start() if number + 1 < len(found) else len(text)
-        sections[index] = text[match.end():end]
+        sections[(state, index)] = text[match.end():end]
     return sections
 
 
@@ -43,16 +42,29 @@ def point_status(section):
         return "transient fallback"
     match = FAILURE.search(section)
     if match:
-        line = section[max(0, section.rfind("\n", 0, match.start()) + 1):].splitlines()[0].strip()
+        line = section[section.rfind("\n", 0, match.start()) + 1:].splitlines()[0].strip()
         return f"not converged ({line})"
     return "converged"
 
 
-def state_power(values, index, vdd):
-    supply = -(rawfile.branch_current(values, source("VPWR", index))
-               + rawfile.branch_current(values, source("VPB", index)))
-    ground = (rawfile.branch_current(values, source("VGND", index))
-              + rawfile.branch_current(values, source("VNB", index)))
+def statuses(sections):
+    """Status of each section; a point right after a failed one is not used."""
+    result = {}
+    previous = "converged"
+    for key, section in sections.items():
+        status = point_status(section)
+        if status == "converged" and previous != "converged":
+            status = "follows a point that did not converge"
+        result[key] = status
+        previous = point_status(section)
+    return result
+
+
+def state_power(values, vdd):
+    supply = -(rawfile.branch_current(values, source("VPWR"))
+               + rawfile.branch_current(values, source("VPB")))
+    ground = (rawfile.branch_current(values, source("VGND"))
+              + rawfile.branch_current(values, source("VNB")))
     return vdd * supply, vdd * ground
 
 
@@ -68,7 +80,7 @@ def fit_ladder(points):
     for point in usable:
         if point["power"] < 0:
             return None, f"negative power {point['power']:.4g} W at gmin {point['gmin']:g}"
-        if not within(point["ground"], point["power"], GROUND_TOLERANCE, RESOLUTION):
+        if not within(point["ground"], point["power"], GROUND_TOLERANCE, GROUND_FLOOR):
             return None, (f"ground side {point['ground']:.4g} W against {point['power']:.4g} W "
                           f"at gmin {point['gmin']:g}")
     gmin = np.array([point["gmin"] for point in usable])
@@ -76,7 +88,7 @@ def fit_ladder(points):
     slope, intercept = np.polyfit(gmin, power, 1)
     line = intercept + slope * gmin
     for point, fitted in zip(usable, line):
-        if not within(point["power"], fitted, LINEAR_TOLERANCE, RESOLUTION):
+        if not within(point["power"], fitted, LINEAR_TOLERANCE, LINEAR_FLOOR):
             return None, (f"ladder not linear: {point['power']:.4g} W at gmin {point['gmin']:g}, "
                           f"line gives {fitted:.4g} W")
     if intercept <= 0:
@@ -94,23 +106,22 @@ def measure(folder):
     ladder = setup["ladder"]
     vdd = setup["vdd"]
     log_text = log_path.read_text(errors="replace")
-    sections = split_log(log_text, ladder)
+    sections = split_log(log_text, len(setup["states"]), ladder)
+    status = statuses(sections)
     fallback = FALLBACK.search(log_text) is not None
 
-    states = [{"when": state["when"], "vector": state["vector"], "points": []}
-              for state in setup["states"]]
-    for index, gmin in enumerate(ladder):
-        status = point_status(sections.get(index))
-        if fallback:
-            status = "transient fallback"
-        values = None
-        if status == "converged":
-            values = rawfile.operating_point(folder / f"point_{index}.raw")
-        for number, state in enumerate(states):
-            point = {"gmin": gmin, "status": status}
-            if values is not None:
-                point["power"], point["ground"] = state_power(values, number, vdd)
-            state["points"].append(point)
+    states = []
+    for number, state in enumerate(setup["states"]):
+        points = []
+        for index, gmin in enumerate(ladder):
+            point = {"gmin": gmin, "status": status.get((number, index), "not reached")}
+            if fallback:
+                point["status"] = "transient fallback"
+            if point["status"] == "converged":
+                values = rawfile.operating_point(folder / raw_name(number, index))
+                point["power"], point["ground"] = state_power(values, vdd)
+            points.append(point)
+        states.append({"when": state["when"], "vector": state["vector"], "points": points})
 
     for state in states:
         if fallback:
@@ -135,11 +146,7 @@ def measure(folder):
 
 
 def main(step, argv):
-    parser = argparse.ArgumentParser(prog="muvec measure")
-    parser.add_argument("cell")
-    parser.add_argument("--view", choices=("extracted", "plain"), required=True)
-    parser.add_argument("--corner", default="tt")
-    args = parser.parse_args(argv)
+    args = project.view_arguments(step, argv)
 
     result = measure(project.run_folder(args.corner, args.cell, args.view))
     output = project.measure_json(args.corner, args.cell, args.view)

@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import tomllib
@@ -12,6 +13,7 @@ PENDING = ROOT / "signoff" / "pending"
 
 PREFIX = "sky130_fd_sc_hd__"
 SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
+VIEWS = ("extracted", "plain")
 
 
 class KitError(RuntimeError):
@@ -145,3 +147,12 @@ def check_folder(corner):
 
 def library_file(corner):
     return BUILD / "lib" / corner / "muvec.lib"
+
+
+def view_arguments(step, argv):
+    """CELL, --view and --corner of the per-view steps."""
+    parser = argparse.ArgumentParser(prog=f"muvec {step}")
+    parser.add_argument("cell")
+    parser.add_argument("--view", choices=VIEWS, required=True)
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    return parser.parse_args(argv)

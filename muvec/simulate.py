@@ -1,4 +1,3 @@
-import argparse
 import shutil
 import subprocess
 
@@ -11,7 +10,7 @@ def run(folder):
     deck = folder / "deck.sp"
     if not deck.is_file():
         raise project.KitError(f"{deck} is missing; run the decks step first")
-    for stale in folder.glob("point_*.raw"):
+    for stale in folder.glob("state_*_point_*.raw"):
         stale.unlink()
     log = folder / "ngspice.log"
     log.unlink(missing_ok=True)
@@ -29,11 +28,7 @@ def run(folder):
 
 
 def main(step, argv):
-    parser = argparse.ArgumentParser(prog="muvec simulate")
-    parser.add_argument("cell")
-    parser.add_argument("--view", choices=("extracted", "plain"), required=True)
-    parser.add_argument("--corner", default="tt")
-    args = parser.parse_args(argv)
+    args = project.view_arguments(step, argv)
     log = run(project.run_folder(args.corner, args.cell, args.view))
     print(log)
     return 0

@@ -1,4 +1,4 @@
-# Usage: MUVEC_LIBERTY="a.lib b.lib" sta -no_init -exit scripts/read_liberty.tcl
+# Usage: MUVEC_LIBERTY="a.lib b.lib" sta -no_init -no_splash -exit scripts/read_liberty.tcl
 # sta passes no arguments to its command file, so the environment variable is the usual route;
 # argv is read first for shells that do pass them.
 

@@ -4,11 +4,11 @@ $models
 .temp $temperature
 .options abstol=1e-18 itl1=$iterations
 
-$instances
+$instance
 
 .control
-* Transient operating point off, so that a state that does not
-* converge fails instead of reporting a transient value.
+* Transient operating point off, so that a point that does not converge
+* fails instead of reporting a transient value.
 optran 1 1 1 0 0 0
 set filetype=binary
 $ladder

@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -194,30 +195,37 @@ NETLIST = """.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB
 """
 
 
-def test_deck_has_one_instance_per_state():
+@pytest.mark.parametrize("state, level", [((0,), "0.0"), ((1,), "1.8")])
+def test_deck_holds_one_instance(state, level):
     cell = direct.read_cell(INV_1, "inv_1")
     ports = direct.subckt_ports(NETLIST, cell.name)
     assert ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    deck = direct.write_deck(cell, ports, Path("inv_1.spice"), "tt")
-    lines = deck.splitlines()
+    lines = direct.write_deck(cell, ports, Path("inv_1.spice"), "tt", state).splitlines()
     assert "optran 1 1 1 0 0 0" in lines
     assert ".option abstol=1e-18" in lines
     assert ".temp 25.0" in lines
-    assert "v0_a n0_A 0 0.0" in lines
-    assert "v1_a n1_A 0 1.8" in lines
-    for index in (0, 1):
-        for supply in project.SUPPLIES:
-            assert sum(line.startswith(f"v{index}_{supply.lower()} ") for line in lines) == 1
-    assert sum(line.startswith("x") for line in lines) == 2
+    assert [line for line in lines if line.startswith("v")] == [
+        f"v_a n_A 0 {level}", "v_vgnd n_VGND 0 0.0", "v_vnb n_VNB 0 0.0",
+        "v_vpb n_VPB 0 1.8", "v_vpwr n_VPWR 0 1.8"]
+    assert [line for line in lines if line.startswith("x")] == \
+        ["x1 n_A n_VGND n_VNB n_VPB n_VPWR n_Y sky130_fd_sc_hd__inv_1"]
     assert [line for line in lines if line.startswith("option gmin=")] == \
         [f"option gmin={gmin}" for gmin in direct.LADDER]
+    assert lines.count("print i(v_vpwr) i(v_vpb)") == len(direct.LADDER)
 
 
 def test_port_without_pin_fails():
     cell = direct.read_cell(INV_1, "inv_1")
     ports = direct.subckt_ports(NETLIST.replace("VPWR Y", "VPWR Y Z"), cell.name)
     with pytest.raises(direct.CheckError, match="port Z"):
-        direct.write_deck(cell, ports, Path("inv_1.spice"), "tt")
+        direct.write_deck(cell, ports, Path("inv_1.spice"), "tt", (0,))
+
+
+def test_pin_without_port_fails():
+    cell = direct.read_cell(INV_1, "inv_1")
+    ports = direct.subckt_ports(NETLIST.replace("VPWR Y", "VPWR"), cell.name)
+    with pytest.raises(direct.CheckError, match="pin Y"):
+        direct.write_deck(cell, ports, Path("inv_1.spice"), "tt", (0,))
 
 
 def test_missing_subckt_fails():
@@ -227,7 +235,7 @@ def test_missing_subckt_fails():
 
 # Log and fit
 
-VECTORS = ["i(v0_vpwr)", "i(v0_vpb)"]
+VECTORS = direct.VECTORS
 
 
 def log_text(sections):
@@ -238,12 +246,13 @@ def log_text(sections):
     return "\n".join(lines) + "\n"
 
 
-GOOD = ["No. of Data Rows : 1", "i(v0_vpwr) = -1.13821e-13", "i(v0_vpb) = -3.46945e-17"]
+GOOD = ["No. of Data Rows : 1", "i(v_vpwr) = -1.13821e-13", "i(v_vpb) = -3.46945e-17"]
+FAILED = ["Error: The operating point could not be simulated successfully.", "DC solution failed -"]
 
 
 def test_log_points():
     points = direct.read_log(log_text([GOOD] * len(direct.LADDER)), VECTORS)
-    assert points[0] == {"i(v0_vpwr)": -1.13821e-13, "i(v0_vpb)": -3.46945e-17}
+    assert points[0] == {"i(v_vpwr)": -1.13821e-13, "i(v_vpb)": -3.46945e-17}
 
 
 @pytest.mark.parametrize("message", [
@@ -251,16 +260,34 @@ def test_log_points():
     "Error: The operating point could not be simulated successfully."])
 def test_unconverged_point_is_dropped(message):
     sections = [GOOD] * len(direct.LADDER)
-    sections[2] = [message] + GOOD
+    sections[1] = [message] + GOOD
     points = direct.read_log(log_text(sections), VECTORS)
-    assert points[2] is None
-    assert all(point is not None for index, point in enumerate(points) if index != 2)
+    assert [point is not None for point in points] == [True, False, False, True, True]
 
 
 def test_point_without_values_is_dropped():
     sections = [GOOD] * len(direct.LADDER)
-    sections[1] = ["Warning from checkvalid: vector v0_vpwr is not available or has zero length."]
+    sections[1] = ["Warning from checkvalid: vector v_vpwr is not available or has zero length."]
     assert direct.read_log(log_text(sections), VECTORS)[1] is None
+
+
+def test_point_after_a_failed_one_is_dropped():
+    sections = [GOOD] * len(direct.LADDER)
+    sections[2] = FAILED
+    points = direct.read_log(log_text(sections), VECTORS)
+    assert [point is not None for point in points] == [True, True, False, False, True]
+
+
+def test_failed_first_point_drops_the_second():
+    sections = [FAILED] + [GOOD] * (len(direct.LADDER) - 1)
+    points = direct.read_log(log_text(sections), VECTORS)
+    assert [point is not None for point in points] == [False, False, True, True, True]
+
+
+def test_failed_last_point_drops_no_other():
+    sections = [GOOD] * (len(direct.LADDER) - 1) + [FAILED]
+    points = direct.read_log(log_text(sections), VECTORS)
+    assert [point is not None for point in points] == [True, True, True, True, False]
 
 
 def test_short_log_fails():
@@ -270,7 +297,7 @@ def test_short_log_fails():
 
 def test_unparsed_value_fails():
     sections = [GOOD] * len(direct.LADDER)
-    sections[0] = ["i(v0_vpwr) = -1.1e-13x", "i(v0_vpb) = 0"]
+    sections[0] = ["i(v_vpwr) = -1.1e-13x", "i(v_vpb) = 0"]
     with pytest.raises(direct.CheckError, match="unparsed"):
         direct.read_log(log_text(sections), VECTORS)
 
@@ -300,14 +327,155 @@ def test_negative_intercept_fails():
 def test_state_power_uses_delivered_current():
     points = direct.read_log(log_text([GOOD] * len(direct.LADDER)), VECTORS)
     expected = 1.8 * (1.13821e-13 + 3.46945e-17)
-    assert direct.state_power(points, 0, 1.8) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert direct.state_power(points, 1.8) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
-def test_state_power_with_two_converged_points_fails():
-    sections = [["DC solution failed -"]] * 3 + [GOOD] * (len(direct.LADDER) - 3)
+def test_state_power_with_three_points_left():
+    sections = [FAILED] + [GOOD] * (len(direct.LADDER) - 1)
+    points = direct.read_log(log_text(sections), VECTORS)
+    expected = 1.8 * (1.13821e-13 + 3.46945e-17)
+    assert direct.state_power(points, 1.8) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_state_power_with_two_points_left_fails():
+    sections = [FAILED] * 2 + [GOOD] * (len(direct.LADDER) - 2)
     points = direct.read_log(log_text(sections), VECTORS)
     with pytest.raises(direct.CheckError, match="2 converged points"):
-        direct.state_power(points, 0, 1.8)
+        direct.state_power(points, 1.8)
+
+
+# Runs
+
+def test_state_folders():
+    assert direct.state_folder(Path("inv_1"), 0, 2) == Path("inv_1/state_00")
+    assert direct.state_folder(Path("a2111oi_2"), 31, 32) == Path("a2111oi_2/state_31")
+    assert direct.state_folder(Path("x"), 99, 100) == Path("x/state_99")
+    assert direct.state_folder(Path("x"), 7, 101) == Path("x/state_007")
+
+
+def state_run(tmp_path, state, options):
+    """A real inv_1 deck with extra options on chosen ladder points."""
+    cell = direct.read_cell(INV_1, "inv_1")
+    netlist = extracted("inv_1")
+    ports = direct.subckt_ports(netlist.read_text(), cell.name)
+    deck = direct.write_deck(cell, ports, netlist.resolve(), "tt", state)
+    for point, extra in options.items():
+        line = f"option gmin={direct.LADDER[point]}"
+        deck = deck.replace(line + "\n", f"{line} {extra}\n")
+    folder = tmp_path / "state"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    return folder
+
+
+# Plain Newton with one iteration and no stepping cannot solve the cell.
+UNSOLVABLE = "noopiter itl1=1 gminsteps=0 srcsteps=0"
+SOLVABLE = "itl1=100 gminsteps=10 srcsteps=10"
+
+
+def test_real_point_after_a_failed_one_is_dropped(tmp_path):
+    folder = state_run(tmp_path, (1,), {0: UNSOLVABLE, 1: SOLVABLE})
+    points = direct.run_deck(folder)
+    assert [point is not None for point in points] == [False, False, True, True, True]
+    sections = direct.split_log((folder / "deck.log").read_text())
+    assert [any(map(direct.failed, lines)) for lines in sections] == [True, False, False, False, False]
+
+
+def test_state_with_no_converged_point_has_no_solution(tmp_path):
+    folder = state_run(tmp_path, (1,), {point: UNSOLVABLE for point in range(len(direct.LADDER))})
+    points = direct.run_deck(folder)
+    assert points == [None] * len(direct.LADDER)
+    with pytest.raises(direct.CheckError, match="0 converged points"):
+        direct.state_power(points, 1.8)
+
+
+def test_broken_deck_fails(tmp_path):
+    folder = state_run(tmp_path, (1,), {})
+    deck = folder / "deck.sp"
+    deck.write_text(deck.read_text().replace(" sky130_fd_sc_hd__inv_1\n", " sky130_fd_sc_hd__inv_9\n"))
+    with pytest.raises(direct.CheckError, match="ngspice exited with 1"):
+        direct.run_deck(folder)
+
+
+def test_garbled_deck_fails(tmp_path):
+    folder = tmp_path / "state"
+    folder.mkdir()
+    (folder / "deck.sp").write_text("* garbled\n.control\necho direct point 1\n")
+    with pytest.raises(direct.CheckError, match="ngspice exited with 1"):
+        direct.run_deck(folder)
+
+
+def test_ladder_without_analyses_fails(tmp_path):
+    folder = tmp_path / "state"
+    folder.mkdir()
+    markers = "".join(f"echo direct point {point}\n" for point in range(1, len(direct.LADDER) + 1))
+    (folder / "deck.sp").write_text(f"* no analyses\nr1 a 0 1\n.control\n{markers}.endc\n.end\n")
+    with pytest.raises(direct.CheckError, match="ngspice exited with 1"):
+        direct.run_deck(folder)
+
+
+def test_two_states_in_two_folders(tmp_path, monkeypatch):
+    netlists = tmp_path / "extracted"
+    netlists.mkdir()
+    shutil.copy(extracted("inv_1"), netlists)
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+
+    # Count the ngspice processes, their folders and how many run at once.
+    calls, running, most = [], [0], [0]
+    lock = threading.Lock()
+    real_run = subprocess.run
+
+    def counted_run(command, **options):
+        with lock:
+            calls.append((command[0], Path(options["cwd"])))
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        try:
+            return real_run(command, **options)
+        finally:
+            with lock:
+                running[0] -= 1
+
+    monkeypatch.setattr(direct.subprocess, "run", counted_run)
+    cell = direct.read_cell(INV_1, "inv_1")
+    points = direct.simulate(cell, "tt")
+
+    folder = tmp_path / "check" / "tt" / "direct" / "inv_1"
+    assert sorted(calls) == [("ngspice", folder / "state_00"), ("ngspice", folder / "state_01")]
+    assert 1 <= most[0] <= direct.PROCESSES <= 2
+    for name, level in (("state_00", "0.0"), ("state_01", "1.8")):
+        assert (folder / name / ".spiceinit").read_text() == "set num_threads=1\n"
+        lines = (folder / name / "deck.sp").read_text().splitlines()
+        assert sum(line.startswith("x") for line in lines) == 1
+        assert f"v_a n_A 0 {level}" in lines
+        assert (folder / name / "deck.log").is_file()
+    low = direct.state_power(points[(0,)], 1.8)
+    high = direct.state_power(points[(1,)], 1.8)
+    assert low == pytest.approx(0.2049e-12, rel=0.05, abs=0)
+    assert high == pytest.approx(2.708e-12, rel=0.05, abs=0)
+
+
+def test_stale_folders_are_cleared(tmp_path, monkeypatch):
+    netlists = tmp_path / "extracted"
+    netlists.mkdir()
+    shutil.copy(extracted("inv_1"), netlists)
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    folder = tmp_path / "check" / "tt" / "direct" / "inv_1"
+    (folder / "state_05").mkdir(parents=True)
+    (folder / "deck.log").write_text("direct point 1\n")
+    direct.simulate(direct.read_cell(INV_1, "inv_1"), "tt")
+    assert sorted(path.name for path in folder.iterdir()) == ["state_00", "state_01"]
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    netlists = tmp_path / "extracted"
+    netlists.mkdir()
+    shutil.copy(extracted("inv_1"), netlists)
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(direct.CheckError, match="ngspice is not on PATH"):
+        direct.simulate(direct.read_cell(INV_1, "inv_1"), "tt")
 
 
 # End to end
@@ -346,8 +514,8 @@ def test_inv_1_passes(tmp_path):
     rows = read_rows(output)
     assert [row["when"] for row in rows] == ["!A", "A"]
     assert [row["result"] for row in rows] == ["pass", "pass"]
-    assert (tmp_path / "check" / "tt" / "direct" / "inv_1" / ".spiceinit").read_text() == \
-        "set num_threads=1\n"
+    folder = tmp_path / "check" / "tt" / "direct" / "inv_1"
+    assert sorted(path.name for path in folder.iterdir()) == ["state_00", "state_01"]
     assert "2 of 2 states within tolerance" in run.stdout
 
 
@@ -357,6 +525,8 @@ def test_nand4_1_passes(tmp_path):
     rows = read_rows(output)
     assert len(rows) == 16
     assert all(row["result"] == "pass" for row in rows)
+    folder = tmp_path / "check" / "tt" / "direct" / "nand4_1"
+    assert sorted(path.name for path in folder.iterdir()) == [f"state_{index:02d}" for index in range(16)]
 
 
 def test_inv_1_swapped_fails(tmp_path):

@@ -9,14 +9,23 @@ from muvec import __main__ as cli
 from muvec import extract, project
 
 CASES = Path(__file__).parent / "cases" / "netlist"
+# netlists written by Magic and by signoff extract, copied unchanged
+FIXTURES = Path(__file__).parent / "fixtures" / "netlist"
+
+
+def edited(folder, case, replacements):
+    source = FIXTURES / case if (FIXTURES / case).is_file() else CASES / case
+    text = source.read_text()
+    for old, new in replacements:
+        assert text.count(old) == 1, f"{old!r} not once in {case}"
+        text = text.replace(old, new)
+    path = folder / case
+    path.write_text(text)
+    return path
 
 
 def variant(folder, case, old, new):
-    text = (CASES / case).read_text()
-    assert text.count(old) == 1, f"{old!r} not once in {case}"
-    path = folder / case
-    path.write_text(text.replace(old, new))
-    return path
+    return edited(folder, case, [(old, new)])
 
 
 def scaled(folder, case, device, key, factor):
@@ -145,6 +154,118 @@ def test_largest_difference_in_both_orders(tmp_path):
         assert result.where == where
 
 
+# Internal nets by structure
+
+A2111OI_RENAMED = {"a_115_297": "net_0_575_1_485", "a_287_297": "net_1_435_1_485",
+                   "a_684_47": "net_3_42_0_235", "a_923_47": "net_4_615_0_235"}
+
+
+def test_renamed_internal_nets_pass():
+    ours, signoff = FIXTURES / "a2111oi_2.magic.spice", FIXTURES / "a2111oi_2.signoff.spice"
+    result = compared(ours, signoff, "a2111oi_2")
+    assert result.problems == []
+    assert result.devices == 20
+    assert result.largest == 0.0
+    assert result.nets == {**A2111OI_RENAMED, "a_28_297": "a_28_297", "a_467_297": "a_467_297"}
+
+    backwards = compared(signoff, ours, "a2111oi_2")
+    assert backwards.problems == []
+    assert {other: net for net, other in backwards.nets.items()} == result.nets
+
+
+def test_renamed_stack_net_passes(tmp_path):
+    ours = edited(tmp_path, "nand2_1.magic.spice",
+                  [("X1 Y A a_113_47#", "X1 Y A a_200_47#"), ("X2 a_113_47# B", "X2 a_200_47# B"),
+                   ("C3 a_113_47# VGND", "C3 a_200_47# VGND"), ("C4 VPWR a_113_47#", "C4 VPWR a_200_47#")])
+    result = compared(ours, CASES / "nand2_1.signoff.spice")
+    assert result.problems == []
+    assert result.nets == {"a_200_47": "a_113_47"}
+
+
+def test_nets_swapped_on_equal_devices_pass(tmp_path):
+    """The two D1 pfets have equal sizes, so trading their stack nets only renames the stacks."""
+    ours = edited(tmp_path, "a2111oi_2.magic.spice",
+                  [("X1 a_287_297# D1 Y", "X1 a_115_297# D1 Y"), ("X12 Y D1 a_115_297#", "X12 Y D1 a_287_297#")])
+    assert compared(ours, FIXTURES / "a2111oi_2.signoff.spice", "a2111oi_2").problems == []
+
+
+def test_nets_swapped_across_stacks_fail(tmp_path):
+    """Both C1 pfets end on one net and both D1 pfets on the other."""
+    ours = edited(tmp_path, "a2111oi_2.magic.spice",
+                  [("X7 a_28_297# C1 a_287_297#", "X7 a_28_297# C1 a_115_297#"),
+                   ("X12 Y D1 a_115_297#", "X12 Y D1 a_287_297#")])
+    problems = compared(ours, FIXTURES / "a2111oi_2.signoff.spice", "a2111oi_2").problems
+    assert len(problems) == 2
+    assert problems[0].startswith("connection differs for X12: ours X12 (sky130_fd_pr__pfet_01v8_hvt d=Y g=D1 "
+                                  "s=a_287_297 b=VPB), signoff X12 (sky130_fd_pr__pfet_01v8_hvt d=Y g=D1 "
+                                  "s=net_0_575_1_485 b=VPB)")
+    assert problems[1].startswith("connection differs for X7")
+
+
+def test_nets_swapped_on_unequal_devices_fail(tmp_path):
+    """The stacks keep their shape, but the A1 nfets bring their drain areas to the other stack."""
+    ours = edited(tmp_path, "a2111oi_2.magic.spice",
+                  [("X8 Y A1 a_923_47#", "X8 Y A1 a_684_47#"), ("X19 a_684_47# A1 Y", "X19 a_923_47# A1 Y")])
+    problems = compared(ours, FIXTURES / "a2111oi_2.signoff.spice", "a2111oi_2").problems
+    assert problems
+    assert all(re.search(r" (AD|AS|PD|PS): ours \S+, signoff \S+, difference", problem) for problem in problems)
+
+
+def test_extra_internal_net_fails(tmp_path):
+    split = variant(tmp_path, "nand2_1.magic.spice", "X2 a_113_47# B", "X2 a_999_47# B")
+    problems = compared(split, CASES / "nand2_1.signoff.spice").problems
+    assert problems[:2] == ["internal net count differs: ours 2, signoff 1",
+                            "ours internal net a_999_47 has no counterpart in the signoff netlist"]
+    assert problems[2].startswith("connection differs for X2")
+    assert len(problems) == 3
+
+    problems = compared(CASES / "nand2_1.signoff.spice", split).problems
+    assert problems[:2] == ["internal net count differs: ours 1, signoff 2",
+                            "signoff internal net a_999_47 has no counterpart in ours"]
+    assert problems[2].startswith("connection differs for X2")
+    assert len(problems) == 3
+
+
+def test_equal_stacks_pair_either_way():
+    """Both pairings of the two stack nets match, and the search keeps the first in name order."""
+    ours, signoff = CASES / "nand2_2.magic.spice", CASES / "nand2_2.signoff.spice"
+    result = compared(ours, signoff, "nand2_2")
+    assert result.problems == []
+    assert result.largest == 0.0
+    assert result.nets == {"a_113_47": "net_0_575_0_235", "a_285_47": "net_1_435_0_235"}
+    assert compared(ours, signoff, "nand2_2").nets == result.nets
+    assert compared(signoff, ours, "nand2_2").problems == []
+
+
+@pytest.mark.parametrize("device, nets", [
+    ("X2", {"a_113_47": "net_0_575_0_235", "a_285_47": "net_1_435_0_235"}),
+    ("X5", {"a_113_47": "net_1_435_0_235", "a_285_47": "net_0_575_0_235"}),
+])
+def test_stacks_pair_by_least_difference(tmp_path, device, nets):
+    """Either pairing is inside the limit; the one that keeps the wider B nfets together wins."""
+    (tmp_path / "signoff").mkdir()
+    signoff = scaled(tmp_path / "signoff", "nand2_2.signoff.spice", "X2", "w", 1.005)
+    ours = scaled(tmp_path, "nand2_2.magic.spice", device, "w", 1.005)
+    result = compared(ours, signoff, "nand2_2")
+    assert result.problems == []
+    assert result.largest == 0.0
+    assert result.nets == nets
+
+
+@pytest.mark.parametrize("limit, passes", [(3, False), (4, True)])
+def test_net_search_limit(monkeypatch, limit, passes):
+    """The one mapping of the four stack nets that matches takes four steps to find."""
+    monkeypatch.setattr(extract, "SEARCH_LIMIT", limit)
+    result = compared(CASES / "nand3_2.magic.spice", CASES / "nand3_2.signoff.spice", "nand3_2")
+    if passes:
+        assert result.problems == []
+        assert result.nets == {"a_1_0": "net_2_0", "a_1_1": "net_2_1", "a_2_0": "net_1_0", "a_2_1": "net_1_1"}
+    else:
+        assert result.problems[0] == ("net search stopped at its step limit (3) without a mapping of internal nets "
+                                      "under which every device matches")
+        assert len(result.problems) > 1
+
+
 @pytest.mark.parametrize("old, new", [
     ("w=0.65 l=0.15\nX3", "w=0.6.5 l=0.15\nX3"),
     ("ps=1.82 w=0.65 l=0.15\nX3", "w=0.65 l=0.15\nX3"),
@@ -210,6 +331,30 @@ def test_netcheck_missing_file_fails(tmp_path, monkeypatch, capsys, missing):
     assert extract.main("netcheck", ["nand2_1"]) == 1
     assert "no netlist" in capsys.readouterr().err
     assert not (tmp_path / "check" / "tt" / "nand2_1.netlist.txt").exists()
+
+
+def test_netcheck_pairs_renamed_nets(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    place("a2111oi_2", FIXTURES / "a2111oi_2.magic.spice", FIXTURES / "a2111oi_2.signoff.spice")
+    assert extract.main("netcheck", ["a2111oi_2"]) == 0
+    report = (tmp_path / "check" / "tt" / "a2111oi_2.netlist.txt").read_text()
+    assert report == capsys.readouterr().out
+    assert report.startswith("a2111oi_2: 20 devices match")
+    assert "Internal nets paired by connection: 6 (4 under other names)." in report
+
+
+def test_netcheck_swapped_nets_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    ours = edited(tmp_path, "a2111oi_2.magic.spice",
+                  [("X7 a_28_297# C1 a_287_297#", "X7 a_28_297# C1 a_115_297#"),
+                   ("X12 Y D1 a_115_297#", "X12 Y D1 a_287_297#")])
+    place("a2111oi_2", ours, FIXTURES / "a2111oi_2.signoff.spice")
+    assert extract.main("netcheck", ["a2111oi_2"]) == 1
+    out = capsys.readouterr().out
+    assert "a2111oi_2: 2 differences" in out
+    pairing = ", ".join(f"{net}={other}" for net, other in sorted(A2111OI_RENAMED.items()))
+    assert f"  internal nets paired as {pairing}, the others under their own names" in out
+    assert not (tmp_path / "check" / "tt" / "a2111oi_2.netlist.txt").exists()
 
 
 def test_netcheck_garbled_file_fails(tmp_path, monkeypatch, capsys):

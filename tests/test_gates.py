@@ -47,7 +47,15 @@ def write_direct(path, rows):
 def test_direct_rows(tmp_path):
     path = tmp_path / "cell.direct.csv"
     write_direct(path, ["A,1e-12,1e-12,0.5e-12,50,1e-12,pass\n", "!A,1e-12,1e-12,2e-12,200,1e-12,fail\n"])
-    assert gates.read_direct(path) == {"worst_ratio": 2.0, "failed": ["!A"]}
+    assert gates.read_direct(path) == {"worst_ratio": 2.0, "worst_error_W": 2e-12, "failed": ["!A"]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_direct_worst_in_both_orders(tmp_path, order):
+    path = tmp_path / "cell.direct.csv"
+    rows = ["A,1e-12,1e-12,0.3e-12,30,1e-12,pass\n", "!A,1e-10,1e-10,0.4e-12,0.4,5e-12,pass\n"]
+    write_direct(path, rows[::order])
+    assert gates.read_direct(path) == {"worst_ratio": pytest.approx(0.3), "worst_error_W": 0.3e-12, "failed": []}
 
 
 @pytest.mark.parametrize("rows", [["A,1e-12,1e-12,x,0,1e-12,pass\n"], ["A,1e-12,1e-12,0,0,1e-12,maybe\n"], []])

@@ -35,9 +35,9 @@ def test_state_power_from_raw_currents(run):
     index = next(i for i, item in enumerate(setup["states"]) if item["when"] == "A")
     gmins, powers = [], []
     for point, gmin in enumerate(setup["ladder"]):
-        raw = RawRead(str(run / f"point_{point}.raw"), verbose=False)
+        raw = RawRead(str(run / f"state_{index}_point_{point}.raw"), verbose=False)
         currents = {name.lower(): raw.get_trace(name).get_wave(0)[0] for name in raw.get_trace_names()}
-        supply = currents[f"i(vvpwr_{index})"] + currents[f"i(vvpb_{index})"]
+        supply = currents["i(vvpwr)"] + currents["i(vvpb)"]
         gmins.append(gmin)
         powers.append(-VDD * supply)
     # least-squares intercept written out
@@ -60,8 +60,8 @@ def test_every_state_solved(run):
 
 def test_transient_fallback_fails_every_state(run):
     log = run / "ngspice.log"
-    text = log.read_text().replace("muvec point 3 gmin 1e-17\n",
-                                   "muvec point 3 gmin 1e-17\nNote: Transient op started\n"
+    text = log.read_text().replace("muvec state 0 point 3 gmin 1e-17\n",
+                                   "muvec state 0 point 3 gmin 1e-17\nNote: Transient op started\n"
                                    "Note: Transient op finished successfully\n")
     log.write_text(text)
     result = measure.measure(run)
@@ -69,35 +69,52 @@ def test_transient_fallback_fails_every_state(run):
     assert "transient" in state(result, "A")["reason"]
 
 
-def test_failed_stepping_drops_the_point(run):
+def test_failed_stepping_drops_the_point_and_the_next(run):
     log = run / "ngspice.log"
-    log.write_text(log.read_text().replace("muvec point 2 gmin 2e-17\n",
-                                           "muvec point 2 gmin 2e-17\nWarning: Dynamic gmin stepping failed\n"))
-    (run / "point_2.raw").unlink()
+    log.write_text(log.read_text().replace("muvec state 1 point 2 gmin 2e-17\n",
+                                           "muvec state 1 point 2 gmin 2e-17\nWarning: Dynamic gmin stepping failed\n"))
+    (run / "state_1_point_2.raw").unlink()
     result = measure.measure(run)
+    points = state(result, "A")["points"]
     assert state(result, "A")["solved"]
-    assert state(result, "A")["points"][2]["status"].startswith("not converged")
+    assert points[2]["status"].startswith("not converged")
+    assert points[3]["status"] == "follows a point that did not converge"
+    assert "power" not in points[3]
+    assert points[4]["status"] == "converged"
+    assert all(point["status"] == "converged" for point in state(result, "!A")["points"])
+
+
+def test_failure_in_one_state_leaves_the_other(run):
+    log = run / "ngspice.log"
+    text = log.read_text()
+    for point in range(7):
+        text = text.replace(f"binary raw file \"state_1_point_{point}.raw\"", "DC solution failed -")
+    log.write_text(text)
+    result = measure.measure(run)
+    assert state(result, "!A")["solved"]
+    assert not state(result, "A")["solved"]
 
 
 def test_two_points_are_too_few(run):
     log = run / "ngspice.log"
     text = log.read_text()
-    for point in (0, 1, 2, 3, 4):
-        text = text.replace(f"binary raw file \"point_{point}.raw\"", "DC solution failed -")
+    for point in (0, 2, 4):
+        text = text.replace(f"binary raw file \"state_1_point_{point}.raw\"", "DC solution failed -")
     log.write_text(text)
     result = measure.measure(run)
     assert not state(result, "A")["solved"]
-    assert "2 converged" in state(result, "A")["reason"]
+    # points 1, 3 and 5 follow a failed point, so only 6 is left
+    assert "1 converged" in state(result, "A")["reason"]
 
 
 def test_missing_raw_fails(run):
-    (run / "point_4.raw").unlink()
+    (run / "state_1_point_4.raw").unlink()
     with pytest.raises(KitError):
         measure.measure(run)
 
 
 def test_garbled_raw_fails(run):
-    (run / "point_4.raw").write_bytes(b"Title: nothing\nNo. Variables: x\n")
+    (run / "state_1_point_4.raw").write_bytes(b"Title: nothing\nNo. Variables: x\n")
     with pytest.raises(KitError):
         measure.measure(run)
 
@@ -110,7 +127,15 @@ def test_missing_log_fails(run):
 
 def test_marker_off_the_ladder_fails(run):
     log = run / "ngspice.log"
-    log.write_text(log.read_text().replace("muvec point 2 gmin 2e-17", "muvec point 2 gmin 3e-17"))
+    log.write_text(log.read_text().replace("muvec state 1 point 2 gmin 2e-17", "muvec state 1 point 2 gmin 3e-17"))
+    with pytest.raises(KitError):
+        measure.measure(run)
+
+
+@pytest.mark.parametrize("marker", ["muvec state 2 point 0 gmin 1e-16", "muvec state 0 point 0 gmin 1e-16"])
+def test_marker_of_no_state_or_repeated_fails(run, marker):
+    log = run / "ngspice.log"
+    log.write_text(log.read_text() + marker + "\n")
     with pytest.raises(KitError):
         measure.measure(run)
 
@@ -132,7 +157,7 @@ def test_linearity_edge(factor, solved):
     assert (value is not None) == solved, reason
 
 
-@pytest.mark.parametrize("offset, solved", [(9.5e-15, True), (11.5e-15, False)])
+@pytest.mark.parametrize("offset, solved", [(0.95e-15, True), (1.15e-15, False)])
 def test_linearity_floor_edge(offset, solved):
     values = [20e-15] * 6 + [20e-15 + offset * 7 / 6]
     value, reason = measure.fit_ladder(ladder_points(values))

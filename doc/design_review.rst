@@ -1,0 +1,178 @@
+Design review
+=============
+
+The plan went to reviewers who had only the specification and the plan, before any design work, and every fault they could show changed it. Later work that changes the architecture gets the same review. This table keeps each failing case with its severity, the fix or the reason for none, and the test or run that covers it. Rows marked open belong to parts that are not built yet and stand in ``signoff/pending``.
+
+Review of the first plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Doubling L of the nand4_1 A-input nfet moves !A&B&C&D from 0.2051 to 0.2109 pW, inside 5% or 1 pW and inside signoff's 1.35, so a length fault on an nfet can never be caught.
+     - high
+     - The length fault targets the inv_1 pfet_01v8_hvt, the one device that sets state A. The sensitivity run recorded in the patch header moved state A from 2.708 to 0.0932 pW.
+     - ``[[fault]]`` pfet_length, caught by ``make check-direct-inv_1`` in signoff's faults check
+   * - R2
+     - The measured cells miss the kit median, so a library that holds only passing cells loses its inverter, and a library merged before the checks ships failing cells.
+     - high
+     - Cell files go to ``build/cells``, the checks run on them, and the library step merges only cells that pass both. It writes a header-only library when none pass, and each cell left out needs its ``present`` row with its measured kit median error.
+     - ``test_every_cell_misses_gives_a_header_only_library``; ``make pending`` in ``make test``
+   * - R3
+     - signoff simulates its own netlist at its own gmin, and reads the lowest state 7.6 times ours on the plain netlist and 1.48 times at its default gmin.
+     - high
+     - ``parasitics = "c"`` and gmin and abstol at 1e-18 in ``signoff/muvec.toml``. Our Magic netlist must equal ``signoff extract``'s device by device.
+     - ``make netcheck`` (nand4_1 and inv_1 match to 0.000%); ``signoff run signoff/muvec.toml -D files=cells`` put every compared leakage state within 1.35 (nand4_1 !A&!B&!C&!D 0.007768 pW against 0.007767 pW)
+   * - R4
+     - At gmin 1e-18 some a2111oi_2 and ebufn_8 states do not converge, and ngspice falls back to a transient operating point, prints success and reports values of either sign.
+     - high
+     - ``optran 1 1 1 0 0 0`` switches the fallback off. The deck is solved over a gmin ladder in one process, and a state fails when the log shows the fallback, when fewer than three points converge, when its power is negative or when its ladder is not linear.
+     - ``tests/test_measure.py`` (fallback, failed stepping, two points, negative power, line and ground-side edges); the direct run's own ladder tests
+   * - R5
+     - An equation 1 fit over one wide box misses 84% of unseen points, and the nand4_1 stack bias points lie outside it.
+     - high
+     - Open. Fit the channel current in two boxes declared from the measured stack points. A box that misses 5% on unseen points fails CI (case C3 below).
+     - open, ``use_case_3:physics``
+   * - R6
+     - The 1 pW floor hides the nand4_1 diffusion finding (7.8 against 55.4 fW) and every minimum-vector finding below 1 pW.
+     - medium
+     - Open. Findings use 5% with a 10 fW floor. The measured nand4_1 !A&!B&!C&!D is 7.77 fW extracted against 55.6 fW plain.
+     - open, ``use_case_2:findings``
+   * - R7
+     - sdfrtp_4 set state by state costs 48 model loads per view and runs over the CI budget on two cores.
+     - medium
+     - One instance per state in one deck, one model load per view, built for the combinational cells. Stored states are open.
+     - the two-core CI time in the README; open, ``first_release:cell:sdfrtp_4``
+   * - R8
+     - hdll ships no SPICE and no .mag, and tables only at three corners.
+     - medium
+     - Open, next release.
+     - open, ``next_release:hdll``
+
+Cases from the second review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A cell already listed for its kit median fails the direct run after a writer change, and CI stays green because the set of missing cells has not changed.
+     - high
+     - ``muvec pending`` fails when any characterised cell misses the direct run, listed or not, and when a listed cell's row gives a kit median error other than the measured one to 0.1%.
+     - ``test_listed_cell_that_misses_direct_still_fails``, ``test_figure_that_moved_fails``
+   * - C2
+     - One unsolved state drops out of a cell, the direct run checks only the states in the file, and the cell ships with a state missing.
+     - high
+     - One unsolved state fails its cell. The liberty step writes no file for it, only ``CELL.unsolved``, and the library step leaves it out. The writer refuses a state set that is not every input vector, and the direct run builds the full list from the pins and fails on a missing, extra or repeated minterm.
+     - ``tests/test_liberty.py`` (unsolved state, state sets), ``tests/test_direct.py`` (when strings)
+   * - C3
+     - A missed equation 1 fit box is listed and left out, so CI stays green and the stack prediction is silently absent.
+     - high
+     - Not built yet. The rule for it is that any box missing 5% on its unseen points fails CI and never stands on the list, and a missing stack prediction fails too.
+     - open, ``use_case_3:physics``
+   * - C4
+     - signoff's own runs at gmin 1e-18 meet the states that do not converge there, and a correct value is judged against a meaningless one.
+     - high
+     - A run of signoff on the cell files (``-D files=cells``) judged every compared state of nand4_1 and inv_1, and each matched within 0.5%, so gmin 1e-18 serves these cells. a2111oi_2 and ebufn_8 are not built yet, and their rows say that signoff's runs must be shown to converge on them.
+     - the ``-D files=cells`` run; open, ``first_release:cell:a2111oi_2`` and ``first_release:cell:ebufn_8``
+
+Found while building the first path
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - On the extracted nand4_1, ladder points of states below about 20 fW lie up to 1.5% (0.16 fW) off their line, and the scatter was the same at reltol 1e-3, 1e-4 and 1e-5, so a bare 1% line test fails every such state.
+     - medium
+     - The line test takes 1% of the point or 1 fW, whichever is larger. The largest residual measured over nand4_1, inv_1 and a2111oi_2 in both views was 0.52 of that limit (0.52 fW on nand4_1 plain). A first choice of 10 fW, the ground-side floor, left no margin to reject a loosely converged point (row D2).
+     - ``test_linearity_edge``, ``test_linearity_floor_edge``
+   * - B2
+     - With ngspice's stdout redirected, its stderr messages land ahead of the buffered point markers, so a failed gmin step was read as belonging to the point before it.
+     - medium
+     - ngspice writes its own log (``-o ngspice.log``), which keeps both streams in order.
+     - ``test_failed_stepping_drops_the_point_and_the_next``
+   * - B3
+     - A failed operating point still wrote a raw file in a trial, so the existence of a raw file says nothing about convergence.
+     - medium
+     - Convergence is read from each point's log section only, and a raw file is read only for a converged point.
+     - ``test_failed_stepping_drops_the_point_and_the_next``, ``test_two_points_are_too_few``
+   * - B4
+     - make deleted ``build/extracted`` as intermediate files, so the direct run in a fault copy found no netlist.
+     - medium
+     - ``.SECONDARY`` keeps every built file.
+     - signoff's faults check
+   * - B5
+     - Extracted from the kit GDS, Magic wrote the nand4_1 ports in another order than the kit's SPICE.
+     - low
+     - Magic extracts the kit's .mag, which carries the port labels in SPICE order, and the extract step fails on any other port set.
+     - ``tests/test_extract.py`` (real inv_1 extraction, port order cases)
+
+Review of the changes to the measurement
+----------------------------------------
+
+The changes above went to one more reviewer with only the specification and the plan, who ran each case below on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - With all 32 a2111oi_2 states as instances of one deck, every gmin point printed 'DC solution failed', also with itl1=1000 and gminsteps=100, while each state in a deck of its own converged at every point.
+     - high
+     - The product deck holds one instance and sets the input sources with ``alter`` state after state, so a state is solved alone and the models still load once. On a2111oi_2 this solved all 32 states in both views in 2.2 s. The direct run puts each state in a deck and process of its own, which keeps it independent of the product's method. This departs from the plan's one instance per state, which stored states will need again for their nodesets.
+     - a2111oi_2 run in a scratch build; ``test_failure_in_one_state_leaves_the_other``; the direct run's tests
+   * - D2
+     - A point that converged right after a failed one read 262.1 fW as 277.3 fW (5.8% high), and a 10 fW line floor would not have caught it.
+     - medium
+     - A point right after one that did not converge is not used, and the line floor is 1 fW (row B1).
+     - ``test_failed_stepping_drops_the_point_and_the_next``, ``test_linearity_floor_edge``
+   * - D3
+     - While no cell passes, the header-only library fails signoff's ``liberty`` item tt/opensta because OpenSTA reads no cell.
+     - medium
+     - The item stands in ``signoff/pending`` with that reason, and our own read of the header-only library must show no warning. The plan keeps a header-only library rather than dropping the corner's ``lib``, so that the written library always exists and is read.
+     - ``test_every_cell_misses_gives_a_header_only_library``; ``make read``
+   * - D4
+     - For a cell with unsolved states, the direct run has no Liberty file to read and there is no kit median to put in its row.
+     - medium
+     - A cell with an unsolved state is not characterised. It needs its ``present`` row, which then carries no kit figure, and the direct run is not required of it. Every cell with a Liberty file must pass the direct run.
+     - ``muvec pending`` (``check_pending``); ``tests/test_gates.py``
+   * - D5
+     - The spread that chooses between the 10% and the 20% figure is pooled over the characterised cells, so one cell moves every cell's bound (inv_1 alone 4.1%, nand4_1 alone 79.7%, pooled 77.6%).
+     - low
+     - No fix yet. The pooled figure, each cell's figure and the reason are all written in the report. Open until the release cells are all characterised, when the set the spread is measured on should be fixed.
+     - ``build/report/tt/kit.md``
+   * - D6
+     - Magic and ``signoff extract`` name four internal nets of a2111oi_2 differently, so a comparison by net name fails although devices and sizes agree.
+     - low
+     - The netlist comparison matches ports by name and internal nets by structure.
+     - ``tests/test_extract.py`` (renamed internal nets)
+   * - D7
+     - A least-squares fit with gmin in siemens through ``numpy.linalg.lstsq`` at its default rcond treats the matrix as rank-deficient and returns the mean of the points as the intercept.
+     - low
+     - Both fits use ``numpy.polyfit``, which scales its columns. A test fits a line of known slope and intercept to 1e-9.
+     - ``test_linear_ladder_gives_intercept``
