@@ -29,7 +29,7 @@ Review of the first plan
      - signoff simulates its own netlist at its own gmin, and reads the lowest state 7.6 times ours on the plain netlist and 1.48 times at its default gmin.
      - high
      - ``parasitics = "c"`` and gmin and abstol at 1e-18 in ``signoff/muvec.toml``. Our Magic netlist must equal ``signoff extract``'s device by device.
-     - ``make netcheck`` (nand4_1 and inv_1 match to 0.000%); ``signoff run signoff/muvec.toml -D files=cells`` put every compared leakage state within 1.35 (nand4_1 !A&!B&!C&!D 0.007768 pW against 0.007767 pW)
+     - ``make netcheck`` (nand4_1 and inv_1 match to 0.000%); ``make signoff-cells`` put every compared leakage state within 1.35 (nand4_1 !A&!B&!C&!D 0.007768 pW against 0.007767 pW)
    * - R4
      - At gmin 1e-18 some a2111oi_2 and ebufn_8 states do not converge, and ngspice falls back to a transient operating point, prints success and reports values of either sign.
      - high
@@ -86,8 +86,8 @@ Cases from the second review of the plan
    * - C4
      - signoff's own runs at gmin 1e-18 meet the states that do not converge there, and a correct value is judged against a meaningless one.
      - high
-     - A run of signoff on the cell files (``-D files=cells``) judged every compared state of nand4_1 and inv_1, and each matched within 0.5%, so gmin 1e-18 serves these cells. a2111oi_2 and ebufn_8 are not built yet, and their rows say that signoff's runs must be shown to converge on them.
-     - the ``-D files=cells`` run; open, ``first_release:cell:a2111oi_2`` and ``first_release:cell:ebufn_8``
+     - ``make signoff-cells``, signoff on the cell files, judged every compared state of nand4_1 and inv_1, and each matched within 0.5%, so gmin 1e-18 serves these cells. a2111oi_2 and ebufn_8 are not built yet, and their rows say that signoff's runs must be shown to converge on them.
+     - ``make signoff-cells``; open, ``first_release:cell:a2111oi_2`` and ``first_release:cell:ebufn_8``
 
 Found while building the first path
 -----------------------------------
