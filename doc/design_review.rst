@@ -29,7 +29,7 @@ Review of the first plan
      - signoff simulates its own netlist at its own gmin, and reads the lowest state 7.6 times ours on the plain netlist and 1.48 times at its default gmin.
      - high
      - ``parasitics = "c"`` and gmin and abstol at 1e-18 in ``signoff/muvec.toml``. Our Magic netlist must equal ``signoff extract``'s device by device.
-     - ``make netcheck`` (nand4_1 and inv_1 match to 0.000%); ``make signoff-cells`` put every compared leakage state within 1.35 (nand4_1 !A&!B&!C&!D 0.007768 pW against 0.007767 pW)
+     - ``make netcheck`` (nand4_1 and inv_1 match to 0.000%); ``make signoff-cells`` put every compared leakage state within 1.35 (nand4_1 !A&!B&!C&!D 0.00777 pW in our file against 0.007767 pW in signoff's run)
    * - R4
      - At gmin 1e-18 some a2111oi_2 and ebufn_8 states do not converge, and ngspice falls back to a transient operating point, prints success and reports values of either sign.
      - high

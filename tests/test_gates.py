@@ -151,3 +151,22 @@ def test_every_cell_misses_gives_a_header_only_library(tmp_path, monkeypatch):
     assert read.returncode == 0, read.stdout + read.stderr
     assert "Warning" not in read.stdout + read.stderr
     assert f"read_liberty {library}: 0 cells" in read.stdout
+
+
+def unsolved(cell):
+    return {"cell": cell, "unsolved": "1 of 2 states unsolved", "misses": ["states not solved"], "merged": False}
+
+
+def test_unsolved_cell_must_be_listed():
+    assert gates.check_pending(result(unsolved("inv_1")), {})
+    assert gates.check_pending(result(unsolved("inv_1")), {ROW: "state A not solved"}) == []
+
+
+def test_unsolved_cell_is_left_out(tmp_path, monkeypatch):
+    monkeypatch.setattr(gates.project, "BUILD", tmp_path)
+    folder = tmp_path / "cells" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cell.unsolved").write_text("cell tt: 1 of 2 states unsolved\n")
+    decision = gates.decide("tt", ["cell"])
+    assert decision["cells"]["cell"]["merged"] is False
+    assert decision["cells"]["cell"]["misses"] == ["states not solved"]
