@@ -8,6 +8,7 @@ CELLS ?= $(shell python3 -m muvec cells)
 FULL := sky130_fd_sc_hd__
 VIEWS := extracted plain
 JOBS ?= $(shell nproc)
+MAKEFLAGS += --jobs=$(JOBS)
 
 KIT := build/kit/$(CORNER).json
 SIGNOFF_NETLISTS := $(CELLS:%=build/extracted/$(FULL)%.spice)
@@ -116,7 +117,7 @@ signoff-cells: $(CELL_FILES)
 
 test: | $(SETUP)
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) -j$(JOBS) all
+	$(MAKE) all
 	$(MAKE) read
 	$(MAKE) pending
 	$(MAKE) signoff

@@ -22,7 +22,7 @@ The project needs the `signoff` command that is installed on the machine. `make 
 
 ## Data flow
 
-Every step is a make target that reads and writes files under `build/`, and `python -m muvec STEP` runs it.
+Every step is a make target that reads and writes files under `build/`, and `python -m muvec STEP` runs it. make runs as many jobs as the machine has cores (`JOBS` overrides it), and each ngspice process runs single-threaded in its own folder.
 
 | Target | Writes |
 |---|---|
@@ -60,7 +60,7 @@ A cell that misses the kit median is left out of the written library and stands 
 
 ## Results at tt
 
-These figures come from `make -j8 all` on this tree (ngspice 45, sky130A combined models, tt, 25 C, 1.8 V).
+These figures come from `make` on this tree (ngspice 45, sky130A combined models, tt, 25 C, 1.8 V).
 
 | Cell | States | Kit median error | Extraction-versus-plain spread (median) | Worst direct-run error | Written library |
 |---|---|---|---|---|---|
