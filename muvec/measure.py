@@ -102,16 +102,19 @@ def measure(folder):
     for path in (setup_path, log_path):
         if not path.is_file():
             raise project.KitError(f"{path} is missing; run the decks and simulate steps first")
-    setup = json.loads(setup_path.read_text())
-    ladder = setup["ladder"]
-    vdd = setup["vdd"]
+    try:
+        setup = json.loads(setup_path.read_text())
+        ladder, vdd = setup["ladder"], setup["vdd"]
+        whens = [(state["when"], state["vector"]) for state in setup["states"]]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise project.KitError(f"{setup_path} is not a deck's state list: {error}")
     log_text = log_path.read_text(errors="replace")
-    sections = split_log(log_text, len(setup["states"]), ladder)
+    sections = split_log(log_text, len(whens), ladder)
     status = statuses(sections)
     fallback = FALLBACK.search(log_text) is not None
 
     states = []
-    for number, state in enumerate(setup["states"]):
+    for number, (when, vector) in enumerate(whens):
         points = []
         for index, gmin in enumerate(ladder):
             point = {"gmin": gmin, "status": status.get((number, index), "not reached")}
@@ -121,7 +124,7 @@ def measure(folder):
                 values = rawfile.operating_point(folder / raw_name(number, index))
                 point["power"], point["ground"] = state_power(values, vdd)
             points.append(point)
-        states.append({"when": state["when"], "vector": state["vector"], "points": points})
+        states.append({"when": when, "vector": vector, "points": points})
 
     for state in states:
         if fallback:

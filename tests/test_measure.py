@@ -193,3 +193,10 @@ def test_ground_side_floor(ground, solved):
         point["ground"] = ground
     value, reason = measure.fit_ladder(points)
     assert (value is not None) == solved, reason
+
+
+@pytest.mark.parametrize("text", ["{\"ladder\": [1e-16]", "{\"vdd\": 1.8, \"ladder\": [1e-16]}"])
+def test_garbled_state_list_fails(run, text):
+    (run / "states.json").write_text(text)
+    with pytest.raises(KitError):
+        measure.measure(run)
