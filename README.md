@@ -71,4 +71,4 @@ The spread over all 18 states is 77.6%, so the 20% class figure applies, and bot
 
 ## CI time
 
-`.ci/run` on a clean clone took 3 min 5 s on this machine's 8 cores (124 s of it in `make test`) and 3 min 29 s on two cores under `taskset -c 0,1` (142 s in `make test`). Most of the rest is the venv and pip install, and most of `make test` is pytest and signoff's three fault builds.
+`.ci/run` on a clean clone took 2 min 43 s on this machine's 8 cores (104 s of it in `make test`) and 3 min 18 s on two cores under `taskset -c 0,1` (136 s in `make test`). Most of the rest is the venv and pip install, and most of `make test` is pytest and signoff's three fault builds.
