@@ -8,8 +8,8 @@ from . import project, rawfile
 from .decks import MARKER, raw_name, source
 
 LINEAR_TOLERANCE = 0.01
-# Points of states below about 20 fW scatter by up to 0.6 fW about their
-# line whatever reltol is set, so the line test has a 1 fW floor.
+# Points of states below about 20 fW lie up to 1.5% off their line whatever
+# reltol is set, so the line test has a 1 fW floor.
 LINEAR_FLOOR = 1e-15
 GROUND_TOLERANCE = 0.01
 GROUND_FLOOR = 10e-15
@@ -53,10 +53,10 @@ def statuses(sections):
     previous = "converged"
     for key, section in sections.items():
         status = point_status(section)
-        if status == "converged" and previous != "converged":
-            status = "follows a point that did not converge"
         result[key] = status
-        previous = point_status(section)
+        if status == "converged" and previous != "converged":
+            result[key] = "follows a point that did not converge"
+        previous = status
     return result
 
 
