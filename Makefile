@@ -4,13 +4,24 @@ PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 MUVEC := $(PYTHON) -m muvec
 CORNER ?= tt
-CELLS ?= $(shell python3 -m muvec cells)
 FULL := sky130_fd_sc_hd__
 VIEWS := extracted plain
 JOBS ?= $(shell nproc)
 MAKEFLAGS += --jobs=$(JOBS)
 
+# cell list
+# The cells are [library] cells of signoff/muvec.toml, which signoff judges too,
+# so a list given to make alone is refused.
+ifneq ($(filter command line environment override,$(origin CELLS)),)
+$(error the cell list is [library] cells in signoff/muvec.toml; add or remove cells there and run make, not with CELLS)
+endif
 KIT := build/kit/$(CORNER).json
+KIT_CELLS := build/kit/$(CORNER).mk
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include $(KIT_CELLS)
+endif
+CELLS := $(CHARACTERISED)
+
 SIGNOFF_NETLISTS := $(CELLS:%=build/extracted/$(FULL)%.spice)
 EXTRACTED := $(CELLS:%=build/netlist/extracted/%.spice)
 PLAIN := $(CELLS:%=build/netlist/plain/%.spice)
@@ -24,10 +35,15 @@ DIRECTS := $(CELLS:%=build/check/$(CORNER)/%.direct.csv)
 COMPARES := $(CELLS:%=build/check/$(CORNER)/%.kit.json)
 LIBRARY := build/lib/$(CORNER)/muvec.lib
 
+# a step that leaves its file unwritten fails
+written = test -f $(1) || { echo "make: $(1) was not written" >&2; exit 1; }
+
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all kit extract plain states decks simulate measure liberty netcheck direct compare library \
-	pending read signoff signoff-cells test clean
+FORCE:
+
+.PHONY: FORCE all kit extract plain states decks simulate measure liberty netcheck direct compare library \
+	pending read signoff signoff-cells report check-report test clean
 
 all: library
 
@@ -36,7 +52,7 @@ $(SETUP): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-kit: $(KIT)
+kit: $(KIT_CELLS)
 extract: $(EXTRACTED)
 plain: $(PLAIN)
 states: $(STATES)
@@ -49,49 +65,71 @@ direct: $(DIRECTS)
 compare: $(COMPARES)
 library: $(LIBRARY)
 
-$(KIT): muvec/kit.py signoff/muvec.toml | $(SETUP)
-	$(MUVEC) kit --corner $(CORNER) $(CELLS)
+# The kit step runs on every make, while make reads its makefiles, because the
+# kit's files carry no useful dates. It writes the kit file, the cell files and
+# the cell lists only when their content changes, so make sees them as sources
+# and a run that changes nothing rebuilds nothing.
+$(KIT_CELLS): FORCE | $(SETUP)
+	$(MUVEC) kit --corner $(CORNER)
+	@$(call written,$(KIT))
+	@$(call written,$(KIT_CELLS))
 
-build/extracted/$(FULL)%.spice: signoff/muvec.toml
+build/extracted/$(FULL)%.spice: signoff/muvec.toml build/kit/$(CORNER)/%.json
 	signoff extract signoff/muvec.toml $(FULL)$*
+	@$(call written,$@)
 
-build/netlist/extracted/%.spice: templates/extract.tcl muvec/extract.py | $(SETUP)
+build/netlist/extracted/%.spice: build/kit/$(CORNER)/%.json templates/extract.tcl muvec/extract.py | $(SETUP)
 	$(MUVEC) extract $*
+	@$(call written,$@)
 
-build/netlist/plain/%.spice: muvec/extract.py | $(SETUP)
+build/netlist/plain/%.spice: build/kit/$(CORNER)/%.json muvec/extract.py | $(SETUP)
 	$(MUVEC) plain $*
+	@$(call written,$@)
 
-build/states/%.json: $(KIT) muvec/states.py | $(SETUP)
+build/states/%.json: build/kit/$(CORNER)/%.json muvec/states.py | $(SETUP)
 	$(MUVEC) states $* --corner $(CORNER)
+	@$(call written,$@)
 
 define view_rules
 build/runs/$(CORNER)/%/$(1)/deck.sp: build/states/%.json build/netlist/$(1)/%.spice templates/leakage.sp muvec/decks.py | $(SETUP)
+	rm -f $$@
 	$(MUVEC) decks $$* --view $(1) --corner $(CORNER)
+	@$$(call written,$$@)
 
 build/runs/$(CORNER)/%/$(1)/ngspice.log: build/runs/$(CORNER)/%/$(1)/deck.sp | $(SETUP)
 	$(MUVEC) simulate $$* --view $(1) --corner $(CORNER)
+	@$$(call written,$$@)
 
 build/measure/$(CORNER)/%.$(1).json: build/runs/$(CORNER)/%/$(1)/ngspice.log muvec/measure.py muvec/rawfile.py | $(SETUP)
+	rm -f $$@
 	$(MUVEC) measure $$* --view $(1) --corner $(CORNER)
+	@$$(call written,$$@)
 endef
 $(foreach view,$(VIEWS),$(eval $(call view_rules,$(view))))
 
 # A cell with an unsolved state gets no file, only CELL.unsolved, and the
 # library step leaves it out.
-build/cells/$(CORNER)/%.lib: build/measure/$(CORNER)/%.extracted.json $(KIT) muvec/liberty.py | $(SETUP)
+build/cells/$(CORNER)/%.lib: build/measure/$(CORNER)/%.extracted.json build/kit/$(CORNER)/%.json muvec/liberty.py | $(SETUP)
 	$(MUVEC) liberty $* --corner $(CORNER)
+	@test -f $@ -o -f build/cells/$(CORNER)/$*.unsolved || { echo "make: the liberty step wrote neither $@ nor $*.unsolved" >&2; exit 1; }
 
 build/check/$(CORNER)/%.netlist.txt: build/netlist/extracted/%.spice build/extracted/$(FULL)%.spice | $(SETUP)
 	$(MUVEC) netcheck $* --corner $(CORNER)
+	@$(call written,$@)
 
 build/check/$(CORNER)/%.direct.csv: build/cells/$(CORNER)/%.lib build/extracted/$(FULL)%.spice muvec/direct.py | $(SETUP)
-	if [ -f build/cells/$(CORNER)/$*.unsolved ]; then rm -f $@; else $(MUVEC) direct $* --corner $(CORNER); fi
+	if [ -f build/cells/$(CORNER)/$*.unsolved ]; then rm -f $@; else \
+		$(MUVEC) direct $* --corner $(CORNER) || exit 1; $(call written,$@); fi
 
-build/check/$(CORNER)/%.kit.json: build/measure/$(CORNER)/%.extracted.json build/measure/$(CORNER)/%.plain.json $(KIT) muvec/compare.py | $(SETUP)
+build/check/$(CORNER)/%.kit.json: build/measure/$(CORNER)/%.extracted.json build/measure/$(CORNER)/%.plain.json build/kit/$(CORNER)/%.json muvec/compare.py | $(SETUP)
+	rm -f $@
 	$(MUVEC) compare $* --corner $(CORNER)
+	@$(call written,$@)
 
-$(LIBRARY): $(NETCHECKS) $(DIRECTS) $(COMPARES) muvec/gates.py | $(SETUP)
+$(LIBRARY): $(NETCHECKS) $(DIRECTS) $(COMPARES) $(KIT) muvec/gates.py | $(SETUP)
+	rm -f $@
 	$(MUVEC) library --corner $(CORNER)
+	@$(call written,$@)
 
 # direct run of one cell on what is built, with no remake
 check-direct-%: | $(SETUP)
@@ -99,7 +137,7 @@ check-direct-%: | $(SETUP)
 
 # OpenSTA and Yosys read every written file, one file a run
 read: $(LIBRARY) | $(SETUP)
-	for file in $(wildcard build/cells/$(CORNER)/*.lib) $(LIBRARY); do \
+	for file in $(wildcard $(CELL_FILES)) $(LIBRARY); do \
 		MUVEC_LIBERTY=$$file sta -no_init -no_splash -exit scripts/read_liberty.tcl || exit 1; \
 		yosys -q -p "read_liberty -lib $$file" || exit 1; \
 	done
@@ -109,6 +147,13 @@ pending: $(LIBRARY) | $(SETUP)
 
 signoff: $(LIBRARY)
 	signoff run signoff/muvec.toml
+
+# the committed report, made anew and compared with this build
+report: $(LIBRARY) | $(SETUP)
+	$(MUVEC) report --corner $(CORNER)
+
+check-report: $(LIBRARY) | $(SETUP)
+	$(MUVEC) report --corner $(CORNER) --check
 
 # signoff's model checks on every cell file, the written library's rows aside;
 # its verdict names those rows as having nothing under them
@@ -120,6 +165,7 @@ test: | $(SETUP)
 	$(MAKE) all
 	$(MAKE) read
 	$(MAKE) pending
+	$(MAKE) check-report
 	$(MAKE) signoff
 
 clean:

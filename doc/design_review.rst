@@ -176,3 +176,131 @@ The changes above went to one more reviewer with only the specification and the 
      - low
      - Both fits use ``numpy.polyfit``, which scales its columns. A test fits a line of known slope and intercept to 1e-9.
      - ``test_linear_ladder_gives_intercept``
+
+Review of the cell route and refused cells
+------------------------------------------
+
+The plan for one cell list, refused cells and step outputs went to one fresh reviewer with only the specification and the plan. The reviewer ran each case on small makefiles written from the plan's rules, and the rows below say what the built flow does with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - sdfrtp_4 has an ``ff`` and a ``test_cell`` group, so the kit step refuses it, and the ``test_cell`` rule would still refuse every scan flop of the kit once stored states are built.
+     - high
+     - Open. Stored states are not built yet, so the refusal is true today and sdfrtp_4 is not in the list. The stored-state work must carry ``test_cell`` (it describes scan mode only) and lift both refusals.
+     - open, ``first_release:cell:sdfrtp_4``
+   * - E2
+     - Write-if-changed targets that a recipe removes first are always rewritten, and targets it does not rewrite stay older than their prerequisites and run again on every make.
+     - medium
+     - Only the kit step writes if changed, and it runs while make reads its makefiles, so its files are sources to the rest of the flow. A first version with a stamp and an empty-recipe rule made GNU make 4.4.1 remake the second consumer of a cell file for unknown reasons, so it was dropped. Every other step rewrites its file.
+     - ``test_added_cell_builds_beside_a_refused_latch`` (no measurement runs again after a list change); ``test_list_change_rewrites_only_what_changed``
+   * - E3
+     - A kit step that crashes while it writes ``tt.mk`` leaves a cut list that later runs keep.
+     - medium
+     - Every kit file is written to a staged name and renamed, and ``.DELETE_ON_ERROR`` removes the list when the step fails.
+     - none; no test crashes the kit step during a write
+   * - E4
+     - A cell that was unsolved and is solved later could keep its old ``CELL.unsolved`` beside the new file, and an unsolved cell's missing ``CELL.lib`` makes every make run the liberty step again.
+     - medium
+     - The liberty step removes the ``.unsolved`` note when it writes the cell file and the cell file when it writes the note. The rerun of the liberty step for an unsolved cell stays, because it costs well under a second.
+     - ``test_unsolved_state``, ``test_solved_removes_stale_note``
+   * - E5
+     - Every file under ``$PDK_ROOT`` is dated 1970, so a changed kit Liberty, layout or SPICE never rebuilds anything.
+     - medium
+     - The kit step runs on every make and keeps digests of each cell's ``.mag`` and SPICE subcircuit in its cell file, on which the extraction, the plain netlist and signoff's extraction depend.
+     - ``test_sources_follow_the_kit_content``
+   * - E6
+     - A report committed with a code change names the commit before it.
+     - low
+     - The report names its commit and says "with uncommitted changes" where the tree had them, and ``make check-report`` in ``make test`` fails when the committed figures differ from the build.
+     - ``tests/test_report.py``; ``make check-report``
+   * - E7
+     - ``python -m muvec extract`` runs on a refused latch, because only a cell missing from the kit file was stopped.
+     - low
+     - extract, plain, states, liberty and compare stop on a refused cell with its reason.
+     - ``test_added_cell_builds_beside_a_refused_latch``
+   * - E8
+     - Read literally, the port rule compares the SPICE ports with the pin groups alone and refuses every cell.
+     - low
+     - The ports are compared with the pins and pg_pins together.
+     - ``test_spice_ports_unlike_liberty_refuse_the_cell``
+   * - E9
+     - A misspelt cell name makes ``make clean`` fail, because make first remakes the included list.
+     - low
+     - The list is not included for ``make clean``.
+     - ``test_clean_with_a_misspelt_cell``
+   * - E10
+     - In the route test nand2_1 may miss its kit median, and pending then fails for nand2_1 rather than for the latch.
+     - low
+     - The test checks the message that names dlrtp_1 and its reason, then lists both cells with their figures and requires pending to pass.
+     - ``test_added_cell_builds_beside_a_refused_latch``
+   * - E11
+     - Yosys 0.69 keeps a merged-library cache under ``/tmp`` keyed by path, so a mapping test that rewrites one Liberty path within a second can map onto the old cells.
+     - low
+     - Open. No mapping runs yet. The Yosys acceptance must map from a fresh path each time.
+     - open, ``first_release:yosys_map``
+
+Repairs after trying the project as a new user
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - ``make CELLS=...`` did nothing on a built tree, the kit file did not follow the list, and on a fresh clone the library step read another list and advised the wrong step.
+     - high
+     - One cell list, ``[library] cells`` of ``signoff/muvec.toml``. make refuses ``CELLS`` from its command line or the environment, the kit step reads the list itself, and the library and pending steps fail on a kit file or decision made for another list.
+     - ``tests/test_route.py``; ``test_kit_file_of_another_list_fails``; ``test_pending_of_another_list_fails``
+   * - F2
+     - A latch in the list stopped the kit step, and nothing was built for any cell.
+     - high
+     - The kit step refuses the cell with its reason in ``CELL.refused``, the other cells build, and pending fails until the cell stands on the list with that reason.
+     - ``test_added_cell_builds_beside_a_refused_latch``; ``test_refusal``; ``test_refused_cell_must_be_listed_with_its_reason``
+   * - F3
+     - Two trees extracting one cell at once collided on Magic's lock of the kit's ``.mag``. Magic printed "is already locked by pid", opened the layout read-only and exited 0.
+     - high
+     - Magic extracts a copy of the ``.mag`` in the cell's work folder, so the kit's file is never locked. A lock message fails the extraction and no netlist is written. Two extractions of one cell in one tree still share a work folder.
+     - ``test_locked_layout_fails``, ``test_extract_of_locked_layout_fails``, ``test_extract_loads_work_copy``
+   * - F4
+     - A change of the ground-side sum made two nand4_1 states unsolved, and pending passed because nand4_1 was listed for its kit median.
+     - high
+     - A row must give the figure of the actual miss, so a cell listed for its kit median that is now unsolved fails pending. The ground side of one point is also held to a hand sum of the raw currents.
+     - ``test_unsolved_cell_listed_for_another_miss_fails``; ``test_ground_side_from_raw_currents``
+   * - F5
+     - A library step that returned without writing let ``make all`` pass.
+     - high
+     - A step that ends with no exit status fails, and each make recipe fails when its target was not written. A target left from an earlier run is removed first for the steps that do not write if changed.
+     - ``test_step_without_an_exit_status_fails``; ``test_main_writes_the_library``
+   * - F6
+     - A repeated gmin point moved nand4_1 by 0.19% unnoticed.
+     - medium
+     - A ladder must be positive and strictly falling, in the decks, in the measurement's read-back and in the direct run.
+     - ``tests/test_decks.py``; ``test_ladder_that_does_not_fall_fails``
+   * - F7
+     - ``itl1=200`` was never shown to matter. ngspice 45 raises any ``itl1`` below 100 to 100, and over 1008 ladder points of seven cells in both views 200 changed one a2111oi_2 state by 2.3 ppm.
+     - low
+     - The option was removed, and the decks use ngspice's default.
+     - scratch run recorded in the README
+   * - F8
+     - The fallbacks for a pin without ``related_power_pin`` and an output without ``function`` were never run, and no hd cell needs them.
+     - low
+     - The kit step refuses such a cell, and the writer requires both attributes.
+     - ``test_kit_pin_without_attribute_fails``; ``test_pin_without_related_power_refuses_the_cell``
+   * - F9
+     - The README's results table gave nand4_1's spread as 79.6% where make printed 79.7%.
+     - low
+     - ``make report`` writes ``reports/tt/kit.md`` from the build, the README points at it, and ``make check-report`` fails on drift.
+     - ``tests/test_report.py``; ``make check-report``

@@ -4,7 +4,6 @@ import sys
 from .project import KitError
 
 STEPS = {
-    "cells": "project_cli",
     "kit": "kit",
     "extract": "extract",
     "plain": "extract",
@@ -18,6 +17,7 @@ STEPS = {
     "compare": "compare",
     "library": "gates",
     "pending": "gates",
+    "report": "report",
 }
 
 
@@ -29,10 +29,16 @@ def main(argv=None):
     step, rest = argv[0], argv[1:]
     module = importlib.import_module(f"muvec.{STEPS[step]}")
     try:
-        return module.main(step, rest)
+        status = module.main(step, rest)
     except KitError as error:
         print(f"muvec {step}: {error}", file=sys.stderr)
         return 1
+
+    # A step that ends without a status may have skipped its work.
+    if not isinstance(status, int) or isinstance(status, bool):
+        print(f"muvec {step}: the step ended with no exit status ({status!r})", file=sys.stderr)
+        return 1
+    return status
 
 
 if __name__ == "__main__":

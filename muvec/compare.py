@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from . import project
+from . import kit, project
 
 PIN = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
 
@@ -90,12 +90,10 @@ def main(step, argv):
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
 
-    kit = load_json(project.kit_json(args.corner), "kit")
-    if args.cell not in kit.get("cells", {}):
-        raise project.KitError(f"{args.cell} is not in {project.kit_json(args.corner)}")
+    kit_cell = kit.usable(kit.load_cell(args.corner, args.cell), args.cell)
     extracted = load_json(project.measure_json(args.corner, args.cell, "extracted"), "measure")
     plain = load_json(project.measure_json(args.corner, args.cell, "plain"), "measure")
-    rows = compare(kit["cells"][args.cell], extracted, plain)
+    rows = compare(kit_cell, extracted, plain)
     result = summary(args.cell, rows)
 
     folder = project.check_folder(args.corner)

@@ -7,7 +7,6 @@ from . import project
 # Above 1e-16 gmin moves the stack nodes and the current bends; at 1e-19 the
 # smallest nand4_1 states read about 4% low, so the ladder stays in between.
 LADDER = (1e-16, 5e-17, 2e-17, 1e-17, 5e-18, 2e-18, 1e-18)
-ITERATIONS = 200
 MARKER = "muvec state"
 
 
@@ -55,6 +54,7 @@ def ladder_lines(states, inputs, vdd, ladder):
 
 
 def write_deck(corner, cell, view, ladder=LADDER):
+    project.check_ladder(ladder)
     states_path = project.states_json(cell)
     if not states_path.is_file():
         raise project.KitError(f"{states_path} is missing; run the states step first")
@@ -75,7 +75,6 @@ def write_deck(corner, cell, view, ladder=LADDER):
         models="\n".join(project.model_lines(corner)),
         netlist=netlist.resolve(),
         temperature=f"{settings.temperature:g}",
-        iterations=ITERATIONS,
         instance="\n".join(instance_lines(states["ports"], states["inputs"], states["name"], settings.vdd)),
         ladder="\n".join(ladder_lines(states["states"], states["inputs"], settings.vdd, ladder)),
     )

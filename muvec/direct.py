@@ -295,6 +295,7 @@ VECTORS = [f"i({source(supply)})" for supply in ("VPWR", "VPB")]
 
 
 def write_deck(cell, ports, netlist_path, corner, state):
+    project.check_ladder(LADDER)
     pins = set(cell.inputs) | set(cell.outputs) | set(project.SUPPLIES)
     problems = [f"port {port} is not a pin of the cell file" for port in ports if port not in pins]
     problems += [f"pin {pin} is not a port of the netlist" for pin in sorted(pins) if pin not in ports]
@@ -551,14 +552,14 @@ def main(step, argv):
             print(f"direct {full}: {line}", file=sys.stderr)
         return 1
     rows = []
-    unsolved = 0
+    unsolved = []
     for state, index in sorted(cell.states.items()):
         try:
             direct_w = state_power(points[state], vdd)
         except CheckError as error:
             print(f"direct {full} {cell.whens[index]}: {error}", file=sys.stderr)
             direct_w = None
-            unsolved += 1
+            unsolved.append(cell.whens[index])
         rows.append(compare_row(cell.whens[index], cell.watts[index], direct_w))
 
     # Comparison
@@ -570,10 +571,10 @@ def main(step, argv):
         print(f"direct {full} {row['when']}: liberty {row['liberty_W']:.4g} W, "
               f"direct {row['direct_W']:.4g} W, error {row['error_W']:+.3g} W{percent}, "
               f"limit {row['limit_W']:.3g} W")
-    summary = (f"direct {full} {args.corner}: {len(rows) - len(failed) - unsolved} of {len(rows)} "
+    summary = (f"direct {full} {args.corner}: {len(rows) - len(failed) - len(unsolved)} of {len(rows)} "
                f"states within tolerance")
     if unsolved:
-        summary += f", {unsolved} without a solution"
+        summary += f", {len(unsolved)} without a solution ({', '.join(unsolved)})"
     top = worst(rows)
     if top:
         summary += (f", worst {top['when']} error {top['error_W']:+.3g} W "

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field, replace
 
 from scipy.optimize import linear_sum_assignment
 
-from . import project
+from . import kit, project
 
 TEMPLATE = project.TEMPLATES / "extract.tcl"
 TOLERANCE = 0.01
@@ -663,10 +663,62 @@ def summary(cell, comparison, ours, signoff):
 
 # Steps
 
+def copy_layout(layout, work):
+    """Copies a kit layout, and the layouts its use lines name, into work. Returns the copy of layout."""
+    pending = [layout]
+    while pending:
+        source = pending.pop()
+        copy = work / source.name
+        if copy.exists():
+            continue
+
+        # Magic takes a write lock on every layout it can open for writing, so it
+        # is given copies and never the kit's own files. copyfile, unlike copy,
+        # makes a writable copy of a read-only kit file. Magic would open a
+        # read-only layout without an edit cell, and the script would stop.
+        shutil.copyfile(source, copy)
+        for line in copy.read_text().splitlines():
+            if line.startswith("use "):
+                pending.append(project.kit_file("libs.ref", "sky130_fd_sc_hd", "mag", f"{line.split()[1]}.mag"))
+    return work / layout.name
+
+
+def run_magic(magic, layout, work):
+    """Extracts layout with extract.tcl in work. Returns the reasons it failed, none on success."""
+    full = layout.stem
+    output = work / f"{full}.spice"
+    output.unlink(missing_ok=True)
+
+    # stdin is closed so that a script error ends Magic instead of leaving it at
+    # its prompt.
+    script = work / "extract.tcl"
+    script.write_text(TclTemplate(TEMPLATE.read_text()).substitute(
+        layout=layout, cell=full, netlist=output.name))
+    log = work / "extract.log"
+    with open(log, "w") as handle:
+        run = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(project.magic_rc()), script.name],
+                             cwd=work, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
+
+    # Magic reports a lock held by another process, opens the layout read-only
+    # and still exits with status 0.
+    text = log.read_text(errors="replace")
+    locked = [" ".join(line.split()).rstrip(".") for line in text.splitlines() if "is already locked" in line]
+    failed = [line for line in text.splitlines() if line.startswith("extract.tcl failed")]
+    reasons = locked[:1] or failed[:1]
+    if run.returncode != 0:
+        reasons.append(f"exit status {run.returncode}")
+    if "extract.tcl finished" not in text:
+        reasons.append("script did not finish")
+    if not output.is_file():
+        reasons.append(f"no netlist {output.name}")
+    if reasons:
+        output.unlink(missing_ok=True)
+    return reasons
+
+
 def extract(cell):
     full = project.full_name(cell)
-    layout = project.kit_file("libs.ref", "sky130_fd_sc_hd", "mag", f"{full}.mag")
-    rcfile = project.magic_rc()
+    layout = project.kit_layout(cell)
     ports = kit_ports(cell)
     magic = shutil.which("magic")
     if magic is None:
@@ -680,28 +732,12 @@ def extract(cell):
     work.mkdir(parents=True)
 
     # Magic run
-    # stdin is closed so that a script error ends Magic instead of leaving it at
-    # its prompt.
-    output = work / f"{full}.spice"
-    script = work / "extract.tcl"
-    script.write_text(TclTemplate(TEMPLATE.read_text()).substitute(
-        layout=layout, cell=full, netlist=output.name))
-    log = work / "extract.log"
-    with open(log, "w") as handle:
-        run = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
-                             cwd=work, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines() if line.startswith("extract.tcl failed")]
-    reasons = failed[:1]
-    if run.returncode != 0:
-        reasons.append(f"exit status {run.returncode}")
-    if "extract.tcl finished" not in text:
-        reasons.append("script did not finish")
-    if not output.is_file():
-        reasons.append(f"no netlist {output.name}")
+    reasons = run_magic(magic, copy_layout(layout, work), work)
     if reasons:
-        print(f"muvec extract {cell}: Magic failed ({', '.join(reasons)}), see {shown(log)}", file=sys.stderr)
+        print(f"muvec extract {cell}: Magic failed ({', '.join(reasons)}), see {shown(work / 'extract.log')}",
+              file=sys.stderr)
         return 1
+    output = work / f"{full}.spice"
 
     # Kit port order
     lines = output.read_text().splitlines()
@@ -791,6 +827,8 @@ def main(step, argv):
         parser.add_argument("--corner", default="tt", choices=sorted(project.CORNERS))
     args = parser.parse_args(argv)
     cell = project.short_name(args.cell)
+    if step in ("extract", "plain"):
+        kit.usable(kit.load_cell(project.LAYOUT_CORNER, cell), cell)
 
     if step == "extract":
         return extract(cell)

@@ -3,8 +3,9 @@ import csv
 import json
 import re
 import sys
+from pathlib import Path
 
-from . import project
+from . import kit, liberty, project
 from .compare import load_json, median
 
 KIT_LIMIT_PCT = 10.0
@@ -56,27 +57,50 @@ def read_direct(path):
     return {"worst_ratio": worst, "worst_error_W": worst_error, "failed": failed}
 
 
-def decide(corner, cells):
+def unsolved_states(path):
+    """The when strings of an .unsolved note, one state a line after its first."""
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    states = [line.split(":", 1)[0].strip() for line in lines[1:] if ":" in line]
+    if not states or len(states) != len(lines) - 1:
+        raise project.KitError(f"{path} names no unsolved state on each line after its first")
+    return states
+
+
+def checked(folder, cell, suffix):
+    path = folder / f"{cell}.{suffix}"
+    if not path.is_file():
+        raise project.KitError(f"{path} is missing; make builds it for every listed cell before the library")
+    return path
+
+
+def decide(corner, cells, refused=None):
+    refused = refused or {}
     folder = project.check_folder(corner)
     records = {}
     spreads = []
     for cell in cells:
         record = {"cell": cell}
-        if project.unsolved_file(corner, cell).is_file():
-            record["unsolved"] = project.unsolved_file(corner, cell).read_text().strip()
+        if cell in refused:
+            record["refused"] = refused[cell]
+        elif project.unsolved_file(corner, cell).is_file():
+            note = project.unsolved_file(corner, cell)
+            record["unsolved"] = note.read_text().strip()
+            record["unsolved_states"] = unsolved_states(note)
         else:
-            summary = load_json(folder / f"{cell}.kit.json", "compare")
+            summary = load_json(checked(folder, cell, "kit.json"), "compare")
             record["kit_median_pct"] = summary["median_error_pct"]
             record["spread_pct"] = summary["median_spread_pct"]
             spreads += summary["spreads_pct"]
-            record.update(read_direct(folder / f"{cell}.direct.csv"))
+            record.update(read_direct(checked(folder, cell, "direct.csv")))
         records[cell] = record
 
     limit, reason = class_limit(spreads)
     for record in records.values():
         misses = []
-        if "unsolved" in record:
-            misses.append("states not solved")
+        if "refused" in record:
+            misses.append(f"refused by the kit step: {record['refused']}")
+        elif "unsolved" in record:
+            misses.append(f"states not solved: {' '.join(record['unsolved_states'])}")
         else:
             if record["failed"]:
                 misses.append(f"direct run misses in {' '.join(record['failed'])}")
@@ -97,8 +121,8 @@ def report(result):
         "|---|---|---|---|---|",
     ]
     for cell, record in result["cells"].items():
-        if "unsolved" in record:
-            lines.append(f"| {cell} | not solved | | | left out |")
+        if "refused" in record or "unsolved" in record:
+            lines.append(f"| {cell} | | | | left out: {'; '.join(record['misses'])} |")
             continue
         spread = "not measured" if record["spread_pct"] is None else f"{record['spread_pct']:.1f}%"
         verdict = "merged" if record["merged"] else "left out: " + "; ".join(record["misses"])
@@ -109,10 +133,11 @@ def report(result):
 
 
 def library(corner):
-    from . import liberty
 
-    cells = project.library_cells()
-    result = decide(corner, cells)
+    data = kit.load(corner)
+    cells = data["listed"]
+    refused = {cell: entry["refused"] for cell, entry in data["cells"].items() if entry["refused"] is not None}
+    result = decide(corner, cells, refused)
     merged = [project.cell_liberty(corner, cell) for cell, record in result["cells"].items() if record["merged"]]
     output = project.library_file(corner)
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -145,6 +170,28 @@ def read_pending(path):
     return rows
 
 
+def row_problem(record, reason):
+    """What the row of a cell left out fails to say of its actual miss, or None."""
+    if "refused" in record:
+        if record["refused"] not in reason:
+            return f"refused by the kit step, and the row does not give its reason '{record['refused']}'"
+        return None
+    if "unsolved" in record:
+        words = set(re.split(r"[\s,;]+", reason))
+        missing = [when for when in record["unsolved_states"] if when not in words]
+        if "unsolved" not in reason.lower() or missing:
+            return (f"states {' '.join(record['unsolved_states'])} are unsolved, and the row does not say "
+                    f"'unsolved' with each of them")
+        return None
+    figure = KIT_FIGURE.search(reason)
+    measured = f"{record['kit_median_pct']:.1f}"
+    if not figure:
+        return f"row gives no 'kit median error N%' figure (measured {measured}%)"
+    if figure.group(1) != measured:
+        return f"row gives kit median error {figure.group(1)}%, measured {measured}%"
+    return None
+
+
 def check_pending(result, rows):
     """Problems between the library decision and the pending rows."""
     problems = []
@@ -159,7 +206,7 @@ def check_pending(result, rows):
             problems.append(f"{key}: an accuracy gate stands on the list")
 
     for cell, record in result["cells"].items():
-        if "failed" in record and record["failed"]:
+        if record.get("failed"):
             problems.append(f"{cell}: direct run misses in {' '.join(record['failed'])}")
         if record["merged"]:
             if cell in listed:
@@ -168,13 +215,9 @@ def check_pending(result, rows):
         if cell not in listed:
             problems.append(f"{cell}: left out ({'; '.join(record['misses'])}) but not on the list")
             continue
-        if "kit_median_pct" in record:
-            figure = KIT_FIGURE.search(listed[cell])
-            measured = f"{record['kit_median_pct']:.1f}"
-            if not figure:
-                problems.append(f"{cell}: row gives no 'kit median error N%' figure (measured {measured}%)")
-            elif figure.group(1) != measured:
-                problems.append(f"{cell}: row gives kit median error {figure.group(1)}%, measured {measured}%")
+        problem = row_problem(record, listed[cell])
+        if problem:
+            problems.append(f"{cell}: {problem}")
     for cell in listed:
         if cell not in result["cells"]:
             problems.append(f"{cell}: on the list but not characterised")
@@ -183,6 +226,9 @@ def check_pending(result, rows):
 
 def pending(corner, path):
     result = load_json(project.check_folder(corner) / "library.json", "library")
+    if list(result["cells"]) != project.library_cells():
+        raise project.KitError(f"library.json was made for the cells {' '.join(result['cells'])}, not for "
+                               f"[library] cells of {project.SIGNOFF_CONFIG.name}; run make")
     if not path.is_file():
         raise project.KitError(f"{path} is missing")
     problems = check_pending(result, read_pending(path))
@@ -202,5 +248,4 @@ def main(step, argv):
     args = parser.parse_args(argv)
     if step == "library":
         return library(args.corner)
-    from pathlib import Path
     return pending(args.corner, Path(args.pending))

@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import json
 import re
 import time
@@ -199,7 +200,7 @@ def read_cell(group, scale, source):
     where = f"{source} cell {name}"
     for kind in UNCARRIED:
         if group.get_groups(kind):
-            raise KitError(f"{where}: has a {kind} group, which muvec does not carry")
+            raise KitError(f"has a {kind} group, which muvec does not carry")
     cell = {"name": name, "liberty_area": number_of(group, "area", where)}
 
     cell["pg_pins"] = []
@@ -214,7 +215,7 @@ def read_cell(group, scale, source):
     for pin in group.get_groups("pin"):
         entry = {"name": plain(pin.args[0])}
         for key in PIN_ATTRIBUTES:
-            if key in pin or key == "direction":
+            if key in pin or key != "function":
                 entry[key] = text_of(pin, key, f"{where} pin {entry['name']}")
         cell["pins"].append(entry)
     if not cell["pins"]:
@@ -239,43 +240,98 @@ def read_cell(group, scale, source):
     return cell
 
 
-def lef_areas(path, names):
-    text = read_text(path, "LEF")
-    if not re.search(r"^\s*MACRO\s", text, re.M):
-        raise KitError(f"{path}: no MACRO found")
-    areas = {}
-    for name in names:
-        start = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$", text, re.M)
-        if not start:
-            raise KitError(f"cell {name} is not in the kit LEF {path}")
-        end = re.compile(rf"^\s*END\s+{re.escape(name)}\s*$", re.M).search(text, start.end())
-        if not end:
-            raise KitError(f"{path}: MACRO {name} has no END")
-        size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text[start.end():end.start()], re.M)
-        try:
-            width, height = float(size.group(1)), float(size.group(2))
-        except (AttributeError, ValueError):
-            raise KitError(f"{path}: MACRO {name} has no readable SIZE") from None
-        areas[name] = round(width * height, 6)
-    return areas
+def lef_area(text, name, path):
+    start = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$", text, re.M)
+    if not start:
+        raise KitError(f"cell {name} is not in the kit LEF {path}")
+    end = re.compile(rf"^\s*END\s+{re.escape(name)}\s*$", re.M).search(text, start.end())
+    if not end:
+        raise KitError(f"{path}: MACRO {name} has no END")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text[start.end():end.start()], re.M)
+    try:
+        width, height = float(size.group(1)), float(size.group(2))
+    except (AttributeError, ValueError):
+        raise KitError(f"{path}: MACRO {name} has no readable SIZE") from None
+    return round(width * height, 6)
 
 
-def spice_ports(path, names):
+def spice_subcircuits(path):
+    """Ports and text digest of each subcircuit of a SPICE file."""
     text = read_text(path, "SPICE netlist")
     lines = re.sub(r"\n\+", " ", text).splitlines()
     subckts = {}
+    name = None
     for line in lines:
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
-            subckts.setdefault(words[1], [word for word in words[2:] if "=" not in word])
+            name = words[1] if words[1] not in subckts else None
+            if name:
+                subckts[name] = {"ports": [word for word in words[2:] if "=" not in word], "text": []}
+        if name:
+            subckts[name]["text"].append(line)
+        if words[:1] and words[0].lower() == ".ends":
+            name = None
     if not subckts:
         raise KitError(f"{path}: no .subckt found")
-    ports = {}
-    for name in names:
-        if name not in subckts:
-            raise KitError(f"cell {name} is not in the kit SPICE {path}")
-        ports[name] = subckts[name]
-    return ports
+    return {name: {"ports": entry["ports"], "digest": digest("\n".join(entry["text"]).encode())}
+            for name, entry in subckts.items()}
+
+
+def digest(data):
+    return hashlib.sha256(data).hexdigest()
+
+
+def layout_digest(name):
+    path = project.kit_layout(name)
+    try:
+        return digest(path.read_bytes())
+    except OSError as error:
+        raise KitError(f"cannot read the layout {path}: {error}") from None
+
+
+def refusal(entry):
+    """Why muvec cannot characterise this cell today, or None."""
+    if entry["ff"] is not None:
+        return "stores state in an ff group, and stored states are not built yet"
+    pg_pins = {pg_pin["name"] for pg_pin in entry["pg_pins"]}
+    if pg_pins != set(SUPPLIES):
+        return f"has pg_pins {' '.join(sorted(pg_pins))}, and muvec supplies only {' '.join(SUPPLIES)}"
+    if not entry["inputs"]:
+        return "has no input pin, so it has no input vector to solve"
+    for pin in entry["pins"]:
+        if pin["direction"] not in ("input", "output"):
+            return f"has pin {pin['name']} of direction {pin['direction']}, and muvec carries only inputs and outputs"
+        if pin["direction"] == "output" and "function" not in pin:
+            return f"has output {pin['name']} without a function"
+    return None
+
+
+def read_entry(library, name, area, ports, scale, source):
+    """The kit data of one cell; a cell muvec cannot carry gets its reason only."""
+    groups = library.get_groups("cell", name)
+    try:
+        entry = read_cell(groups[0], scale, source)
+        liberty_ports = {pin["name"] for pin in entry["pins"] + entry["pg_pins"]}
+        if liberty_ports != set(ports):
+            raise KitError(f"has SPICE ports {' '.join(ports)}, which are not its Liberty pins "
+                           f"{' '.join(sorted(liberty_ports))}")
+    except KitError as error:
+        return {"name": name, "refused": str(error)}
+    directions = {pin["name"]: pin["direction"] for pin in entry["pins"]}
+    cell = {
+        "name": name,
+        "area": area,
+        "liberty_area": entry["liberty_area"],
+        "ports": ports,
+        "pg_pins": entry["pg_pins"],
+        "pins": entry["pins"],
+        "inputs": [port for port in ports if directions.get(port) == "input"],
+        "ff": entry["ff"],
+        "leakage": entry["leakage"],
+        "cell_leakage_power": entry["cell_leakage_power"],
+    }
+    cell["refused"] = refusal(cell)
+    return cell
 
 
 def read_kit(corner, cells, liberty=None, lef=None, spice=None):
@@ -307,48 +363,116 @@ def read_kit(corner, cells, liberty=None, lef=None, spice=None):
     check_header(header, corner, liberty.name)
     scale = power_scale(header["leakage_power_unit"])
 
-    areas = lef_areas(lef, names)
-    ports = spice_ports(spice, names)
-    data = {"corner": corner, "source": liberty.name, "header": header, "cells": {}}
+    lef_text = read_text(lef, "LEF")
+    if not re.search(r"^\s*MACRO\s", lef_text, re.M):
+        raise KitError(f"{lef}: no MACRO found")
+    areas = {name: lef_area(lef_text, name, lef) for name in names}
+    subckts = spice_subcircuits(spice)
+    missing = [name for name in names if name not in subckts]
+    if missing:
+        raise KitError(f"cell {' '.join(missing)} is not in the kit SPICE {spice}")
+
+    listed = [project.short_name(name) for name in names]
+    data = {"corner": corner, "source": liberty.name, "header": header, "listed": listed, "cells": {}}
     for cell, name in zip(cells, names):
-        groups = library.get_groups("cell", name)
-        entry = read_cell(groups[0], scale, liberty.name)
-        liberty_ports = {pin["name"] for pin in entry["pins"] + entry["pg_pins"]}
-        if liberty_ports != set(ports[name]):
-            raise KitError(f"cell {name}: SPICE ports {' '.join(ports[name])} "
-                           f"are not the Liberty pins {' '.join(sorted(liberty_ports))}")
-        directions = {pin["name"]: pin["direction"] for pin in entry["pins"]}
-        data["cells"][project.short_name(name)] = {
-            "name": name,
-            "area": areas[name],
-            "liberty_area": entry["liberty_area"],
-            "ports": ports[name],
-            "pg_pins": entry["pg_pins"],
-            "pins": entry["pins"],
-            "inputs": [port for port in ports[name] if directions.get(port) == "input"],
-            "ff": entry["ff"],
-            "leakage": entry["leakage"],
-            "cell_leakage_power": entry["cell_leakage_power"],
-        }
+        entry = read_entry(library, name, areas[name], subckts[name]["ports"], scale, liberty.name)
+
+        # The kit's files carry no useful dates, so the extraction follows their content.
+        try:
+            entry["sources"] = {"spice": subckts[name]["digest"], "layout": layout_digest(name)}
+        except KitError as error:
+            entry["sources"] = {"spice": subckts[name]["digest"], "layout": None}
+            entry["refused"] = entry.get("refused") or str(error)
+        data["cells"][project.short_name(name)] = entry
     return data, {"cut": cutting, "parse": parsing}
 
 
-def write_kit(data, output):
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(json.dumps(data, indent=1) + "\n")
+def load(corner, path=None):
+    """The kit step's file, which must be for this corner and the present cell list."""
+    built = path is None
+    path = Path(path or project.kit_json(corner))
+    if not path.is_file():
+        raise KitError(f"{path} is missing; run make, which runs the kit step first")
+    try:
+        data = json.loads(path.read_text())
+        made_for, cells = data["corner"], data["cells"]
+        listed = data["listed"] if built else list(cells)
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise KitError(f"{path} is not the kit step's file: {error}") from None
+    if made_for != corner:
+        raise KitError(f"{path} is for corner {made_for}, not {corner}")
+    if built and listed != project.library_cells():
+        raise KitError(f"{path} was made for the cells {' '.join(map(str, listed))}, not for [library] cells of "
+                       f"{project.SIGNOFF_CONFIG.name}; run make")
+    return data
+
+
+def load_cell(corner, cell):
+    """The kit step's file of one listed cell."""
+    path = project.kit_cell_json(corner, cell)
+    if not path.is_file():
+        raise project.not_listed(cell)
+    return load(corner, path)
+
+
+def usable(data, cell):
+    """The entry of a listed cell that the kit step did not refuse."""
+    entry = data.get("cells", {}).get(cell) if isinstance(data.get("cells"), dict) else None
+    if entry is None:
+        raise project.not_listed(cell)
+    if entry.get("refused") is not None:
+        raise KitError(f"{entry.get('name', cell)} was refused by the kit step: {entry['refused']}")
+    return entry
+
+
+def make_lines(data):
+    characterised = [cell for cell, entry in data["cells"].items() if entry["refused"] is None]
+    refused = [cell for cell, entry in data["cells"].items() if entry["refused"] is not None]
+    return [f"# Generated by python -m muvec kit from [library] cells of {project.SIGNOFF_CONFIG.name}",
+            f"CHARACTERISED := {' '.join(characterised)}",
+            f"REFUSED := {' '.join(refused)}"]
+
+
+def write_cell_files(data):
+    """One file a listed cell, so that a change of one cell's entry or of the list
+    remakes nothing for the others."""
+    for stale in project.kit_cell_json(data["corner"], "*").parent.glob("*.json"):
+        if stale.stem not in data["cells"]:
+            stale.unlink()
+    for cell, entry in data["cells"].items():
+        single = {key: value for key, value in data.items() if key not in ("cells", "listed")}
+        single["cells"] = {cell: entry}
+        project.write_if_changed(project.kit_cell_json(data["corner"], cell), json.dumps(single, indent=1) + "\n")
+
+
+def write_notes(data):
+    """One CELL.refused note a refused cell, and none for the others."""
+    folder = project.cells_folder(data["corner"])
+    for stale in folder.glob("*.refused"):
+        if data["cells"].get(stale.stem, {}).get("refused") is None:
+            stale.unlink()
+    for cell, entry in data["cells"].items():
+        if entry["refused"] is not None:
+            project.write_if_changed(project.refused_file(data["corner"], cell),
+                                     f"{entry['name']} refused by the kit step: {entry['refused']}\n")
 
 
 def main(step, argv):
     parser = argparse.ArgumentParser(prog=f"muvec {step}")
     parser.add_argument("--corner", default="tt", choices=sorted(project.CORNERS))
-    parser.add_argument("cells", nargs="+", metavar="CELL")
     args = parser.parse_args(argv)
 
-    cells = [project.short_name(cell) for cell in args.cells]
+    cells = project.library_cells()
     data, seconds = read_kit(args.corner, cells)
     output = project.kit_json(args.corner)
-    write_kit(data, output)
+    changed = project.write_if_changed(output, json.dumps(data, indent=1) + "\n")
+    project.write_if_changed(project.kit_make(args.corner), "\n".join(make_lines(data)) + "\n")
+    write_cell_files(data)
+    write_notes(data)
     print(f"kit {args.corner}: {' '.join(cells)} from {data['source']}, "
-          f"cut {seconds['cut']:.2f} s, parsed {seconds['parse']:.2f} s, wrote {output}")
+          f"cut {seconds['cut']:.2f} s, parsed {seconds['parse']:.2f} s, "
+          f"{'wrote' if changed else 'no change to'} {output.relative_to(project.BUILD.parent)}")
+    for cell, entry in data["cells"].items():
+        if entry["refused"] is not None:
+            print(f"kit {args.corner}: {entry['name']} refused: {entry['refused']}")
     return 0

@@ -8,7 +8,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 
 from . import project
-from .kit import CELL_GROUP, SUPPLIES, THRESHOLDS, UNITS, group_end, power_scale
+from .kit import CELL_GROUP, SUPPLIES, THRESHOLDS, UNITS, group_end, power_scale, usable
 from .project import KitError
 
 COMMENT = "/* Written by muvec from its own ngspice runs of the extracted cell layouts. */"
@@ -83,16 +83,17 @@ def load_kit(path, corner):
 
 def kit_cell(data, cell, path):
     where = f"kit data {path} cell {cell}"
-    if cell not in data["cells"]:
-        raise KitError(f"cell {cell} is not in kit data {path}; run the kit step for it")
-    entry = data["cells"][cell]
+    entry = usable(data, cell)
     field(entry, "name", str, where)
     field(entry, "area", float, where)
     for key in ("pg_pins", "pins", "leakage"):
         for item in field(entry, key, list, where):
             field(item, "name" if key != "leakage" else "when", str, f"{where} {key}")
     for pin in entry["pins"]:
-        field(pin, "direction", str, f"{where} pin {pin['name']}")
+        for key in ("direction", "related_power_pin", "related_ground_pin"):
+            field(pin, key, str, f"{where} pin {pin['name']}")
+        if pin["direction"] == "output":
+            field(pin, "function", str, f"{where} pin {pin['name']}")
     if entry.get("ff") is not None:
         flop = field(entry, "ff", dict, where)
         field(flop, "names", list, f"{where} ff")
@@ -178,15 +179,6 @@ def header_lines(corner, header):
     return lines
 
 
-def related(entry, pin, key, pg_type):
-    if key in pin:
-        return pin[key]
-    names = [pg_pin["name"] for pg_pin in entry["pg_pins"] if pg_pin.get("pg_type") == pg_type]
-    if len(names) != 1:
-        raise KitError(f"cell {entry['name']} pin {pin['name']}: no {key} and {len(names)} {pg_type} pg_pins")
-    return names[0]
-
-
 def cell_lines(entry, powers, unit):
     """The cell group, with leakage as (when, watts) pairs written in the header's unit."""
     scale = power_scale(unit)
@@ -216,12 +208,10 @@ def cell_lines(entry, powers, unit):
 
     for pin in entry["pins"]:
         lines += [f"    pin ({quoted(pin['name'])}) {{", f"      direction : {quoted(pin['direction'])};"]
-        if pin["direction"] == "output" and "function" in pin:
+        if pin["direction"] == "output":
             lines.append(f"      function : {quoted(pin['function'])};")
-        power = related(entry, pin, "related_power_pin", "primary_power")
-        ground = related(entry, pin, "related_ground_pin", "primary_ground")
-        lines += [f"      related_power_pin : {quoted(power)};",
-                  f"      related_ground_pin : {quoted(ground)};",
+        lines += [f"      related_power_pin : {quoted(pin['related_power_pin'])};",
+                  f"      related_ground_pin : {quoted(pin['related_ground_pin'])};",
                   "    }"]
 
     for when, power in powers:
@@ -244,7 +234,11 @@ def write_text(path, lines):
 
 def write_cell(corner, cell, kit=None, measurement=None, output=None, unsolved=None):
     """Write the cell's Liberty, or its .unsolved note when a state failed; returns the path written."""
-    kit = Path(kit or project.kit_json(corner))
+    if kit is None:
+        kit = project.kit_cell_json(corner, cell)
+        if not kit.is_file():
+            raise project.not_listed(cell)
+    kit = Path(kit)
     measurement = Path(measurement or project.measure_json(corner, cell, "extracted"))
     output = Path(output or project.cell_liberty(corner, cell))
     unsolved = Path(unsolved or project.unsolved_file(corner, cell))

@@ -36,8 +36,6 @@ def split_log(text, states, ladder):
 
 
 def point_status(section):
-    if section is None:
-        return "not reached"
     if FALLBACK.search(section):
         return "transient fallback"
     match = FAILURE.search(section)
@@ -106,7 +104,8 @@ def measure(folder):
         setup = json.loads(setup_path.read_text())
         ladder, vdd = setup["ladder"], setup["vdd"]
         whens = [(state["when"], state["vector"]) for state in setup["states"]]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        project.check_ladder(ladder)
+    except (json.JSONDecodeError, KeyError, TypeError, project.KitError) as error:
         raise project.KitError(f"{setup_path} is not a deck's state list: {error}")
     log_text = log_path.read_text(errors="replace")
     sections = split_log(log_text, len(whens), ladder)

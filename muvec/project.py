@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import tomllib
@@ -32,6 +33,8 @@ class Corner:
 CORNERS = {
     "tt": Corner("tt", "tt", 1.8, 25.0, "sky130_fd_sc_hd__tt_025C_1v80.lib"),
 }
+# the corner whose kit file decides a cell's netlists, which every corner shares
+LAYOUT_CORNER = "tt"
 
 
 def pdk_root():
@@ -63,8 +66,8 @@ def kit_spice():
     return kit_file("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 
-def kit_gds():
-    return kit_file("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
+def kit_layout(cell):
+    return kit_file("libs.ref", "sky130_fd_sc_hd", "mag", f"{full_name(cell)}.mag")
 
 
 def magic_rc():
@@ -95,6 +98,20 @@ def model_lines(corner):
     return lines
 
 
+def check_ladder(ladder):
+    """Refuse a gmin ladder unless its points are positive and strictly falling."""
+    if not isinstance(ladder, (list, tuple)) or not ladder:
+        raise KitError(f"gmin ladder {ladder!r} is not a list of points")
+    for gmin in ladder:
+        if isinstance(gmin, bool) or not isinstance(gmin, (int, float)) or not (math.isfinite(gmin) and gmin > 0):
+            raise KitError(f"gmin ladder point {gmin!r} is not a positive conductance")
+
+    # A repeated point weighs twice in the fit and moves the intercept.
+    for higher, lower in zip(ladder, ladder[1:]):
+        if not lower < higher:
+            raise KitError(f"gmin ladder does not fall strictly: {lower:g} follows {higher:g}")
+
+
 def full_name(cell):
     return cell if cell.startswith(PREFIX) else PREFIX + cell
 
@@ -103,10 +120,40 @@ def short_name(cell):
     return cell[len(PREFIX):] if cell.startswith(PREFIX) else cell
 
 
-def library_cells(config=SIGNOFF_CONFIG):
-    with open(config, "rb") as handle:
-        data = tomllib.load(handle)
-    return [short_name(name) for name in data["library"]["cells"]]
+def library_cells(config=None):
+    """The cell list, [library] cells of the signoff configuration, the one place it is set."""
+    config = config or SIGNOFF_CONFIG
+    try:
+        with open(config, "rb") as handle:
+            names = tomllib.load(handle)["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise KitError(f"{config} has no readable [library] cells: {error}") from None
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+        raise KitError(f"[library] cells in {config} is not a list of cell names")
+    wrong = [name for name in names if not name.startswith(PREFIX)]
+    if wrong:
+        raise KitError(f"[library] cells in {config} names {' '.join(wrong)}, not {PREFIX}CELL")
+    cells = [short_name(name) for name in names]
+    if len(set(cells)) != len(cells):
+        raise KitError(f"[library] cells in {config} names a cell twice")
+    return cells
+
+
+def not_listed(cell):
+    return KitError(f"{cell} is not in the cell list; add {full_name(cell)} to [library] cells in "
+                    f"signoff/{SIGNOFF_CONFIG.name} and run make")
+
+
+def write_if_changed(path, text):
+    """Write text unless the file already holds it, so that make sees no change."""
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    staged = path.with_name(path.name + ".staged")
+    staged.write_text(text)
+    staged.replace(path)
+    return True
 
 
 def signoff_netlist(cell):
@@ -121,6 +168,14 @@ def kit_json(corner):
     return BUILD / "kit" / f"{corner}.json"
 
 
+def kit_cell_json(corner, cell):
+    return BUILD / "kit" / corner / f"{cell}.json"
+
+
+def kit_make(corner):
+    return BUILD / "kit" / f"{corner}.mk"
+
+
 def states_json(cell):
     return BUILD / "states" / f"{cell}.json"
 
@@ -133,12 +188,20 @@ def measure_json(corner, cell, view):
     return BUILD / "measure" / corner / f"{cell}.{view}.json"
 
 
+def cells_folder(corner):
+    return BUILD / "cells" / corner
+
+
 def cell_liberty(corner, cell):
-    return BUILD / "cells" / corner / f"{cell}.lib"
+    return cells_folder(corner) / f"{cell}.lib"
 
 
 def unsolved_file(corner, cell):
-    return BUILD / "cells" / corner / f"{cell}.unsolved"
+    return cells_folder(corner) / f"{cell}.unsolved"
+
+
+def refused_file(corner, cell):
+    return cells_folder(corner) / f"{cell}.refused"
 
 
 def check_folder(corner):

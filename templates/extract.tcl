@@ -4,8 +4,13 @@ drc off
 
 if {[catch {
     load {@layout}
-    if {[cellname list self] ne "@cell"} {
-        error "loaded [cellname list self] instead of @cell"
+    # Magic opens a locked or read-only layout without an edit cell.
+    set loaded [cellname list self]
+    if {$loaded eq ""} {
+        error "@cell opened read-only"
+    }
+    if {$loaded ne "@cell"} {
+        error "loaded $loaded instead of @cell"
     }
     select top cell
 

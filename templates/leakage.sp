@@ -2,7 +2,7 @@
 $models
 .include $netlist
 .temp $temperature
-.options abstol=1e-18 itl1=$iterations
+.options abstol=1e-18
 
 $instance
 

@@ -233,6 +233,17 @@ def test_missing_subckt_fails():
         direct.subckt_ports(NETLIST, "sky130_fd_sc_hd__inv_2")
 
 
+def test_ladder_falls():
+    project.check_ladder(direct.LADDER)
+
+
+def test_deck_refuses_a_ladder_that_does_not_fall(monkeypatch):
+    monkeypatch.setattr(direct, "LADDER", (1e-16, 3e-17, 1e-17, 3e-17, 1e-18))
+    cell = direct.read_cell(INV_1, "inv_1")
+    with pytest.raises(project.KitError, match="does not fall strictly"):
+        direct.write_deck(cell, direct.subckt_ports(NETLIST, cell.name), Path("inv_1.spice"), "tt", (0,))
+
+
 # Log and fit
 
 VECTORS = direct.VECTORS
@@ -563,6 +574,24 @@ def test_garbled_file_fails_end_to_end(tmp_path):
     assert run.returncode == 1
     assert "not a Liberty file" in run.stderr
     assert not output.exists()
+
+
+def test_unsolved_state_is_named_in_the_summary(tmp_path, monkeypatch, capsys):
+    cells = tmp_path / "cells" / "tt"
+    cells.mkdir(parents=True)
+    shutil.copy(CASES / "inv_1.lib", cells / "inv_1.lib")
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    solved = direct.read_log(log_text([GOOD] * len(direct.LADDER)), VECTORS)
+    unsolved = [None] * len(direct.LADDER)
+    monkeypatch.setattr(direct, "simulate", lambda cell, corner: {(0,): solved, (1,): unsolved})
+
+    assert direct.main("direct", ["inv_1"]) == 1
+    out, err = capsys.readouterr()
+    assert ("direct sky130_fd_sc_hd__inv_1 tt: 1 of 2 states within tolerance, "
+            "1 without a solution (A), worst !A error") in out
+    assert "direct sky130_fd_sc_hd__inv_1 A: 0 converged points, 3 needed" in err
+    rows = read_rows(tmp_path / "check" / "tt" / "inv_1.direct.csv")
+    assert [(row["when"], row["result"]) for row in rows] == [("!A", "pass"), ("A", "no solution")]
 
 
 def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):

@@ -1,3 +1,5 @@
+import fcntl
+import os
 import re
 import shutil
 import subprocess
@@ -6,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from muvec import __main__ as cli
-from muvec import extract, project
+from muvec import extract, kit, project
 
 CASES = Path(__file__).parent / "cases" / "netlist"
 # netlists written by Magic and by signoff extract, copied unchanged
@@ -367,22 +369,32 @@ def test_netcheck_garbled_file_fails(tmp_path, monkeypatch, capsys):
 
 # extract and plain steps
 
-def test_extract_without_kit_fails(monkeypatch, capsys):
+def listed(monkeypatch, build):
+    """The kit step's files of the cell list in a build folder of the test's own."""
+    monkeypatch.setattr(project, "BUILD", build)
+    assert kit.main("kit", ["--corner", "tt"]) == 0
+
+
+def test_extract_without_kit_fails(tmp_path, monkeypatch, capsys):
+    listed(monkeypatch, tmp_path)
     monkeypatch.setenv("PDK", "nokit")
     assert cli.main(["extract", "inv_1"]) == 1
     assert "no kit at" in capsys.readouterr().err
 
 
 def test_extract_unknown_cell_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(project, "BUILD", tmp_path)
-    assert cli.main(["extract", "nocell_1"]) == 1
-    assert "kit file missing" in capsys.readouterr().err
-    assert cli.main(["plain", "nocell_1"]) == 1
-    assert "no subcircuit sky130_fd_sc_hd__nocell_1" in capsys.readouterr().err
+    listed(monkeypatch, tmp_path)
+    for step in ("extract", "plain"):
+        assert cli.main([step, "nocell_1"]) == 1
+        assert "nocell_1 is not in the cell list; add sky130_fd_sc_hd__nocell_1" in capsys.readouterr().err
+    with pytest.raises(project.KitError, match="kit file missing"):
+        extract.extract("nocell_1")
+    with pytest.raises(project.KitError, match="no subcircuit sky130_fd_sc_hd__nocell_1"):
+        extract.plain("nocell_1")
 
 
 def test_extract_without_netlist_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(project, "BUILD", tmp_path)
+    listed(monkeypatch, tmp_path)
     template = tmp_path / "extract.tcl"
     template.write_text("load {@layout}\nputs {extract.tcl finished}\nquit -noprompt\n")
     monkeypatch.setattr(extract, "TEMPLATE", template)
@@ -392,7 +404,7 @@ def test_extract_without_netlist_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_extract_follows_kit_port_order(tmp_path, monkeypatch):
-    monkeypatch.setattr(project, "BUILD", tmp_path)
+    listed(monkeypatch, tmp_path)
     order = ["Y", "VPWR", "VPB", "VNB", "VGND", "A"]
     monkeypatch.setattr(extract, "kit_ports", lambda cell: order)
     assert extract.main("extract", ["inv_1"]) == 0
@@ -400,11 +412,51 @@ def test_extract_follows_kit_port_order(tmp_path, monkeypatch):
 
 
 def test_extract_with_other_ports_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(project, "BUILD", tmp_path)
+    listed(monkeypatch, tmp_path)
     monkeypatch.setattr(extract, "kit_ports", lambda cell: ["A", "VGND", "VNB", "VPB", "VPWR", "Z"])
     assert extract.main("extract", ["inv_1"]) == 1
     assert "differ from kit ports" in capsys.readouterr().err
     assert not project.netlist("inv_1", "extracted").exists()
+
+
+def test_locked_layout_fails(tmp_path):
+    """Magic finds the layout locked by this process, opens it read-only and writes no netlist."""
+    magic = shutil.which("magic")
+    assert magic, "magic is not on PATH"
+    full = project.full_name("inv_1")
+    layout = tmp_path / f"{full}.mag"
+    shutil.copyfile(project.kit_file("libs.ref", "sky130_fd_sc_hd", "mag", f"{full}.mag"), layout)
+    with open(layout, "r+") as handle:
+        fcntl.lockf(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        reasons = extract.run_magic(magic, layout, tmp_path)
+    assert reasons[0] == f"File <{layout}> is already locked by pid {os.getpid()}. Opening read-only"
+    assert f"extract.tcl failed: {full} opened read-only" in (tmp_path / "extract.log").read_text()
+    assert not (tmp_path / f"{full}.spice").exists()
+
+
+def test_extract_of_locked_layout_fails(tmp_path, monkeypatch, capsys):
+    listed(monkeypatch, tmp_path)
+    target = project.netlist("inv_1", "extracted")
+    target.parent.mkdir(parents=True)
+    target.write_text("stale\n")
+
+    # Lock the copy as soon as it is made
+    copy_layout = extract.copy_layout
+    handles = []
+
+    def locked_copy(layout, work):
+        copy = copy_layout(layout, work)
+        handles.append(open(copy, "r+"))
+        fcntl.lockf(handles[-1], fcntl.LOCK_EX | fcntl.LOCK_NB)
+        return copy
+
+    monkeypatch.setattr(extract, "copy_layout", locked_copy)
+    assert extract.main("extract", ["inv_1"]) == 1
+    handles[0].close()
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert "is already locked by pid" in error
+    assert not target.exists()
 
 
 @pytest.fixture(scope="module")
@@ -416,7 +468,7 @@ def inv_1(tmp_path_factory):
                        cwd=project.ROOT, check=True)
     build = tmp_path_factory.mktemp("build")
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(project, "BUILD", build)
+        listed(patch, build)
         place("inv_1", None, signoff)
         assert extract.main("extract", ["inv_1"]) == 0
         assert extract.main("plain", ["inv_1"]) == 0
@@ -430,6 +482,16 @@ def test_extract_matches_signoff(inv_1, monkeypatch, capsys):
     assert (inv_1 / "netlist" / "extracted" / "work" / "inv_1" / "extract.log").is_file()
     assert extract.main("netcheck", ["inv_1"]) == 0
     assert capsys.readouterr().out.startswith("inv_1: 2 devices match")
+
+
+def test_extract_loads_work_copy(inv_1):
+    """Magic is given a copy of the kit layout in the work folder, never the kit file itself."""
+    full = project.full_name("inv_1")
+    work = inv_1 / "netlist" / "extracted" / "work" / "inv_1"
+    kit = project.kit_file("libs.ref", "sky130_fd_sc_hd", "mag", f"{full}.mag")
+    assert (work / f"{full}.mag").read_bytes() == kit.read_bytes()
+    assert f"load {{{work / full}.mag}}" in (work / "extract.tcl").read_text()
+    assert f"Cell {full} read from path {work}" in (work / "extract.log").read_text().splitlines()
 
 
 def device_line(path, model):

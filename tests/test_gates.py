@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from muvec import gates
@@ -28,12 +30,7 @@ def test_class_limit_takes_the_median():
 
 @pytest.mark.parametrize("median, merged", [(9.95, True), (10.05, False)])
 def test_kit_median_edge(tmp_path, monkeypatch, median, merged):
-    folder = tmp_path / "check" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "cell.kit.json").write_text(
-        '{"median_error_pct": %r, "median_spread_pct": 1.0, "spreads_pct": [1.0, 2.0]}' % median)
-    (folder / "cell.direct.csv").write_text(
-        "when,liberty_W,direct_W,error_W,error_pct,limit_W,result\nA,1e-12,1e-12,0,0,1e-12,pass\n")
+    checked(tmp_path, ["cell"], median)
     monkeypatch.setattr(gates.project, "BUILD", tmp_path)
     decision = gates.decide("tt", ["cell"])
     assert decision["kit_limit_pct"] == 10.0
@@ -42,6 +39,17 @@ def test_kit_median_edge(tmp_path, monkeypatch, median, merged):
 
 def write_direct(path, rows):
     path.write_text("when,liberty_W,direct_W,error_W,error_pct,limit_W,result\n" + "".join(rows))
+
+
+def checked(build, cells, median, spreads=(1.0, 2.0)):
+    """Kit comparison and passing direct run of each cell, as the compare and direct steps write them."""
+    folder = build / "check" / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        (folder / f"{cell}.kit.json").write_text(json.dumps(
+            {"median_error_pct": median, "median_spread_pct": spreads[0], "spreads_pct": list(spreads)}))
+        write_direct(folder / f"{cell}.direct.csv", ["A,1e-12,1e-12,0,0,1e-12,pass\n"])
+    return folder
 
 
 def test_direct_rows(tmp_path):
@@ -124,20 +132,14 @@ def test_garbled_pending_fails(tmp_path, text):
 
 # every cell misses
 def test_every_cell_misses_gives_a_header_only_library(tmp_path, monkeypatch):
-    import json
     import os
     import subprocess
 
     from muvec import kit, project
 
     monkeypatch.setattr(project, "BUILD", tmp_path)
-    assert kit.main("kit", ["--corner", "tt", "nand4_1", "inv_1"]) == 0
-    folder = tmp_path / "check" / "tt"
-    folder.mkdir(parents=True)
-    for cell in ("nand4_1", "inv_1"):
-        (folder / f"{cell}.kit.json").write_text(json.dumps(
-            {"median_error_pct": 50.0, "median_spread_pct": 30.0, "spreads_pct": [30.0, 30.0]}))
-        write_direct(folder / f"{cell}.direct.csv", ["A,1e-12,1e-12,0,0,1e-12,pass\n"])
+    assert kit.main("kit", ["--corner", "tt"]) == 0
+    folder = checked(tmp_path, ["nand4_1", "inv_1"], 50.0, (30.0, 30.0))
     assert gates.library("tt") == 0
 
     decision = json.loads((folder / "library.json").read_text())
@@ -153,20 +155,107 @@ def test_every_cell_misses_gives_a_header_only_library(tmp_path, monkeypatch):
     assert f"read_liberty {library}: 0 cells" in read.stdout
 
 
-def unsolved(cell):
-    return {"cell": cell, "unsolved": "1 of 2 states unsolved", "misses": ["states not solved"], "merged": False}
+def unsolved(cell, states=("A",)):
+    return {"cell": cell, "unsolved": f"{len(states)} of 2 states unsolved", "unsolved_states": list(states),
+            "misses": ["states not solved"], "merged": False}
+
+
+def refused(cell, reason="has a latch group, which muvec does not carry"):
+    return {"cell": cell, "refused": reason, "misses": [f"refused by the kit step: {reason}"], "merged": False}
 
 
 def test_unsolved_cell_must_be_listed():
     assert gates.check_pending(result(unsolved("inv_1")), {})
-    assert gates.check_pending(result(unsolved("inv_1")), {ROW: "state A not solved"}) == []
+    assert gates.check_pending(result(unsolved("inv_1")), {ROW: "unsolved in state A (ngspice log)"}) == []
+
+
+@pytest.mark.parametrize("reason", ["kit median error 39.3% over the 20% figure", "unsolved in state !A",
+                                    "state A did not converge", "unsolved in state A&B"])
+def test_unsolved_cell_listed_for_another_miss_fails(reason):
+    assert gates.check_pending(result(unsolved("inv_1")), {ROW: reason})
+
+
+@pytest.mark.parametrize("states", [("A", "!A"), ("!A", "A")])
+def test_unsolved_row_names_every_state(states):
+    assert gates.check_pending(result(unsolved("inv_1", states)), {ROW: f"unsolved: {states[0]}"})
+    assert gates.check_pending(result(unsolved("inv_1", states)), {ROW: "unsolved: A, !A"}) == []
+
+
+def test_refused_cell_must_be_listed_with_its_reason():
+    reason = "has a latch group, which muvec does not carry"
+    assert gates.check_pending(result(refused("inv_1")), {})
+    assert gates.check_pending(result(refused("inv_1")), {ROW: "refused: has a latch group"})
+    assert gates.check_pending(result(refused("inv_1")), {ROW: "kit median error 39.3%"})
+    assert gates.check_pending(result(refused("inv_1")), {ROW: f"refused by the kit step: {reason}"}) == []
 
 
 def test_unsolved_cell_is_left_out(tmp_path, monkeypatch):
     monkeypatch.setattr(gates.project, "BUILD", tmp_path)
     folder = tmp_path / "cells" / "tt"
     folder.mkdir(parents=True)
-    (folder / "cell.unsolved").write_text("cell tt: 1 of 2 states unsolved\n")
+    (folder / "cell.unsolved").write_text("cell tt: 2 of 4 states unsolved, no Liberty written\n"
+                                          "A&!B: 2 converged ladder points, 3 needed (log x)\n"
+                                          "A&B: negative power -1e-15 W at zero gmin (log x)\n")
     decision = gates.decide("tt", ["cell"])
     assert decision["cells"]["cell"]["merged"] is False
-    assert decision["cells"]["cell"]["misses"] == ["states not solved"]
+    assert decision["cells"]["cell"]["unsolved_states"] == ["A&!B", "A&B"]
+    assert decision["cells"]["cell"]["misses"] == ["states not solved: A&!B A&B"]
+
+
+@pytest.mark.parametrize("text", ["cell tt: 1 of 2 states unsolved\n",
+                                  "cell tt: 2 of 2 states unsolved\nA: no points\nstray line\n", ""])
+def test_garbled_unsolved_note_fails(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(gates.project, "BUILD", tmp_path)
+    folder = tmp_path / "cells" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cell.unsolved").write_text(text)
+    with pytest.raises(KitError, match="names no unsolved state"):
+        gates.decide("tt", ["cell"])
+
+
+def test_refused_cell_is_left_out_and_others_decided(tmp_path, monkeypatch):
+    monkeypatch.setattr(gates.project, "BUILD", tmp_path)
+    checked(tmp_path, ["cell"], 5.0)
+    decision = gates.decide("tt", ["cell", "latch"], {"latch": "has a latch group, which muvec does not carry"})
+    assert decision["cells"]["cell"]["merged"] is True
+    assert decision["cells"]["latch"]["merged"] is False
+    assert decision["cells"]["latch"]["misses"] == [
+        "refused by the kit step: has a latch group, which muvec does not carry"]
+
+
+def test_missing_comparison_names_make(tmp_path, monkeypatch):
+    monkeypatch.setattr(gates.project, "BUILD", tmp_path)
+    with pytest.raises(KitError, match="make builds it for every listed cell"):
+        gates.decide("tt", ["cell"])
+
+
+def test_pending_of_another_list_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(gates.project, "BUILD", tmp_path)
+    folder = tmp_path / "check" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "library.json").write_text(json.dumps(result(record("inv_1", 39.3, False))))
+    pending = tmp_path / "pending"
+    pending.write_text(f"{ROW}  kit median error 39.3% over the 20% figure\n")
+    with pytest.raises(KitError, match="library.json was made for the cells inv_1"):
+        gates.pending("tt", pending)
+
+
+def test_main_writes_the_library(tmp_path, monkeypatch):
+    from muvec import kit, project
+
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    assert kit.main("kit", ["--corner", "tt"]) == 0
+    folder = checked(tmp_path, ["nand4_1", "inv_1"], 50.0, (30.0,))
+    assert gates.main("library", ["--corner", "tt"]) == 0
+    assert project.library_file("tt").read_text().startswith("/* Written by muvec")
+    assert (folder / "library.json").is_file()
+
+
+@pytest.mark.parametrize("status, code", [(None, 1), (True, 1), ("0", 1), (0, 0), (1, 1)])
+def test_step_without_an_exit_status_fails(monkeypatch, capsys, status, code):
+    from muvec import __main__ as cli
+
+    monkeypatch.setattr(gates, "main", lambda step, argv: status)
+    assert cli.main(["library"]) == code
+    if code and status != 1:
+        assert "the step ended with no exit status" in capsys.readouterr().err

@@ -1,3 +1,4 @@
+import hashlib
 import json
 from pathlib import Path
 
@@ -58,6 +59,7 @@ def test_inverter():
     assert cell["leakage"][0]["power"] == pytest.approx(12.5e-12, rel=1e-12, abs=0)
     assert cell["leakage"][1]["power"] == pytest.approx(0.3e-12, rel=1e-12, abs=0)
     assert cell["cell_leakage_power"] == pytest.approx(6.4e-12, rel=1e-12, abs=0)
+    assert cell["refused"] is None
 
 
 def test_flip_flop_inputs_in_port_order():
@@ -67,18 +69,150 @@ def test_flip_flop_inputs_in_port_order():
     assert cell["inputs"] == ["CLK", "D"]
     assert cell["ff"] == {"names": ["IQ", "IQ_N"], "attributes": {"clocked_on": "CLK", "next_state": "D"}}
     assert cell["area"] == 20.0192
+    assert "stored states are not built yet" in cell["refused"]
 
 
-def test_main_writes_json(tmp_path, monkeypatch):
-    output = tmp_path / "kit" / "tt.json"
-    monkeypatch.setattr(project, "kit_liberty", lambda corner: CASES / "tt_inv.lib")
+# Cell list and refusals
+
+def configure(tmp_path, monkeypatch, cells, liberty="tt_pair.lib"):
+    config = tmp_path / "muvec.toml"
+    config.write_text("[library]\ncells = [%s]\n" % ", ".join(f'"sky130_fd_sc_hd__{cell}"' for cell in cells))
+    monkeypatch.setattr(project, "SIGNOFF_CONFIG", config)
+    monkeypatch.setattr(project, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(project, "kit_liberty", lambda corner: CASES / liberty)
     monkeypatch.setattr(project, "kit_lef", lambda: LEF)
     monkeypatch.setattr(project, "kit_spice", lambda: SPICE)
-    monkeypatch.setattr(project, "kit_json", lambda corner: output)
-    assert kit.main("kit", ["--corner", "tt", "inv_1"]) == 0
-    data = json.loads(output.read_text())
-    assert list(data["cells"]) == ["inv_1"]
+    return config
+
+
+def test_main_reads_the_list_and_refuses_one_cell(tmp_path, monkeypatch):
+    configure(tmp_path, monkeypatch, ["inv_1", "dfxtp_1"])
+    assert kit.main("kit", ["--corner", "tt"]) == 0
+
+    data = kit.load("tt")
+    assert data["listed"] == ["inv_1", "dfxtp_1"]
     assert data["header"]["default_operating_conditions"] == "tt_025C_1v80"
+    assert kit.usable(kit.load_cell("tt", "inv_1"), "inv_1")["inputs"] == ["A"]
+    with pytest.raises(KitError, match="dfxtp_1 was refused by the kit step: stores state"):
+        kit.usable(kit.load_cell("tt", "dfxtp_1"), "dfxtp_1")
+
+    note = project.refused_file("tt", "dfxtp_1")
+    assert note.read_text().startswith("sky130_fd_sc_hd__dfxtp_1 refused by the kit step: stores state")
+    assert not project.refused_file("tt", "inv_1").exists()
+    assert project.kit_make("tt").read_text().splitlines()[1:] == ["CHARACTERISED := inv_1", "REFUSED := dfxtp_1"]
+
+
+def test_list_change_rewrites_only_what_changed(tmp_path, monkeypatch):
+    config = configure(tmp_path, monkeypatch, ["inv_1", "dfxtp_1"])
+    assert kit.main("kit", ["--corner", "tt"]) == 0
+    inverter = project.kit_cell_json("tt", "inv_1")
+    stamp = inverter.stat().st_mtime_ns
+
+    config.write_text('[library]\ncells = ["sky130_fd_sc_hd__inv_1"]\n')
+    assert kit.main("kit", ["--corner", "tt"]) == 0
+    assert inverter.stat().st_mtime_ns == stamp
+    assert not project.kit_cell_json("tt", "dfxtp_1").exists()
+    assert not project.refused_file("tt", "dfxtp_1").exists()
+    assert kit.load("tt")["listed"] == ["inv_1"]
+    with pytest.raises(KitError, match=r"add sky130_fd_sc_hd__dfxtp_1 to \[library\] cells"):
+        kit.load_cell("tt", "dfxtp_1")
+
+
+def test_kit_file_of_another_list_fails(tmp_path, monkeypatch):
+    config = configure(tmp_path, monkeypatch, ["inv_1"])
+    assert kit.main("kit", ["--corner", "tt"]) == 0
+    config.write_text('[library]\ncells = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1"]\n')
+    with pytest.raises(KitError, match=r"was made for the cells inv_1, not for \[library\] cells"):
+        kit.load("tt")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("this is not toml", "no readable"),
+    ("[other]\ncells = []\n", "no readable"),
+    ("[library]\ncells = []\n", "not a list of cell names"),
+    ('[library]\ncells = "sky130_fd_sc_hd__inv_1"\n', "not a list of cell names"),
+    ('[library]\ncells = ["inv_1"]\n', "names inv_1, not sky130_fd_sc_hd__CELL"),
+    ('[library]\ncells = ["nokit__inv_1"]\n', "names nokit__inv_1"),
+    ('[library]\ncells = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_1"]\n', "names a cell twice"),
+])
+def test_garbled_cell_list_fails(tmp_path, text, message):
+    config = tmp_path / "muvec.toml"
+    config.write_text(text)
+    with pytest.raises(KitError, match=message):
+        project.library_cells(config)
+
+
+def test_missing_cell_list_fails(tmp_path):
+    with pytest.raises(KitError, match="no readable"):
+        project.library_cells(tmp_path / "none.toml")
+
+
+def test_cell_outside_the_kit_stops_the_kit_step(tmp_path, monkeypatch):
+    configure(tmp_path, monkeypatch, ["inv_1", "nand2_1"])
+    with pytest.raises(KitError, match="sky130_fd_sc_hd__nand2_1 is not in the kit Liberty"):
+        kit.main("kit", ["--corner", "tt"])
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing; run make"),
+    ("{", "is not the kit step's file"),
+    ('{"corner": "tt"}', "is not the kit step's file"),
+    ('{"corner": "ss", "cells": {}, "listed": []}', "is for corner ss, not tt"),
+])
+def test_garbled_kit_file_fails(tmp_path, text, message):
+    path = tmp_path / "tt.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(KitError, match=message):
+        kit.load("tt", path)
+
+
+def entry(**changes):
+    cell = read(["inv_1"])["cells"]["inv_1"]
+    cell.update(changes)
+    return cell
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({}, None),
+    ({"ff": {"names": ["IQ", "IQ_N"], "attributes": {}}}, "stored states are not built yet"),
+    ({"inputs": []}, "has no input pin"),
+    ({"pg_pins": [{"name": name} for name in ("VPWR", "VGND", "VPB", "VNB", "KAPWR")]},
+     "has pg_pins KAPWR VGND VNB VPB VPWR"),
+    ({"pg_pins": [{"name": name} for name in ("VPWR", "VGND", "VPB")]}, "has pg_pins VGND VPB VPWR"),
+    ({"pins": [{"name": "A", "direction": "input"}, {"name": "Y", "direction": "output"}]},
+     "has output Y without a function"),
+    ({"pins": [{"name": "A", "direction": "inout"}]}, "has pin A of direction inout"),
+])
+def test_refusal(changes, reason):
+    refused = kit.refusal(entry(**changes))
+    assert refused == reason if reason is None else reason in refused
+
+
+def test_sources_follow_the_kit_content(tmp_path):
+    sources = read(["inv_1"])["cells"]["inv_1"]["sources"]
+    assert sources["layout"] == hashlib.sha256(project.kit_layout("inv_1").read_bytes()).hexdigest()
+    spice = tmp_path / "cells.spice"
+    spice.write_text(SPICE.read_text().replace("inv_1 A VGND VNB VPB VPWR Y\n", "inv_1 A VGND VNB VPB VPWR Y\n* x\n"))
+    changed = read(["inv_1"], spice=spice)["cells"]["inv_1"]["sources"]
+    assert changed["spice"] != sources["spice"] and changed["layout"] == sources["layout"]
+
+
+def test_cell_without_layout_is_refused(monkeypatch):
+    def missing(cell):
+        raise KitError(f"kit file missing: {cell}.mag")
+    monkeypatch.setattr(project, "kit_layout", missing)
+    assert read(["inv_1"])["cells"]["inv_1"]["refused"] == "kit file missing: sky130_fd_sc_hd__inv_1.mag"
+
+
+def test_written_only_when_changed(tmp_path):
+    path = tmp_path / "file.txt"
+    assert project.write_if_changed(path, "one\n")
+    stamp = path.stat().st_mtime_ns
+    assert not project.write_if_changed(path, "one\n")
+    assert path.stat().st_mtime_ns == stamp
+    assert project.write_if_changed(path, "two\n")
+    assert path.read_text() == "two\n"
 
 
 # Power units
@@ -132,11 +266,18 @@ def test_unclosed_cell_fails(tmp_path):
         read(["inv_1"], path)
 
 
-def test_uncarried_group_fails(tmp_path):
+def test_uncarried_group_refuses_the_cell(tmp_path):
     latch = '        latch ("IQ","IQ_N") {\n        }\n'
     path = variant(tmp_path, "        area : 3.75", latch + "        area : 3.75")
-    with pytest.raises(KitError, match="latch group"):
-        read(["inv_1"], path)
+    cell = read(["inv_1"], path)["cells"]["inv_1"]
+    assert cell["refused"] == "has a latch group, which muvec does not carry"
+    assert set(cell) == {"name", "refused", "sources"}
+
+
+def test_pin_without_related_power_refuses_the_cell(tmp_path):
+    path = variant(tmp_path, '            related_power_pin : "VPWR";\n        }\n        pin ("Y")',
+                   '        }\n        pin ("Y")')
+    assert "pin A: no related_power_pin" in read(["inv_1"], path)["cells"]["inv_1"]["refused"]
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -200,10 +341,16 @@ def test_missing_spice_fails(tmp_path):
         read(["inv_1"], spice=tmp_path / "none.spice")
 
 
-def test_spice_ports_unlike_liberty_fail(tmp_path):
+def test_spice_ports_unlike_liberty_refuse_the_cell(tmp_path):
     spice = tmp_path / "cells.spice"
     spice.write_text(SPICE.read_text().replace("inv_1 A VGND", "inv_1 A B VGND"))
-    with pytest.raises(KitError, match="are not the Liberty pins"):
+    assert "which are not its Liberty pins" in read(["inv_1"], spice=spice)["cells"]["inv_1"]["refused"]
+
+
+def test_cell_not_in_spice_fails(tmp_path):
+    spice = tmp_path / "cells.spice"
+    spice.write_text(SPICE.read_text().replace("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"))
+    with pytest.raises(KitError, match="is not in the kit SPICE"):
         read(["inv_1"], spice=spice)
 
 

@@ -26,8 +26,13 @@ def kit_json(tmp_path):
     flop, _ = kit.read_kit("tt", ["dfxtp_1"], liberty=CASES / "tt_dfxtp.lib",
                            lef=CASES / "cells.lef", spice=CASES / "cells.spice")
     data["cells"].update(flop["cells"])
+
+    # The writer carries ff groups ahead of the stored-state decks, so the
+    # kit step's refusal of the flip-flop is lifted here.
+    data["cells"]["dfxtp_1"]["refused"] = None
     path = tmp_path / "kit" / "tt.json"
-    kit.write_kit(data, path)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(data))
     return path
 
 
@@ -155,7 +160,7 @@ def test_solved_removes_stale_note(tmp_path, kit_json):
 
 def test_main(tmp_path, kit_json, monkeypatch, capsys):
     source = measurement(tmp_path, "inv_1", INVERTER)
-    monkeypatch.setattr(project, "kit_json", lambda corner: kit_json)
+    monkeypatch.setattr(project, "kit_cell_json", lambda corner, cell: kit_json)
     monkeypatch.setattr(project, "measure_json", lambda corner, cell, view: source)
     monkeypatch.setattr(project, "cell_liberty", lambda corner, cell: tmp_path / "out" / f"{cell}.lib")
     monkeypatch.setattr(project, "unsolved_file", lambda corner, cell: tmp_path / "out" / f"{cell}.unsolved")
@@ -217,8 +222,26 @@ def test_missing_kit_data_fails(tmp_path):
 
 
 def test_cell_not_in_kit_data_fails(tmp_path, kit_json):
-    with pytest.raises(KitError, match="nand4_1 is not in kit data"):
+    with pytest.raises(KitError, match=r"nand4_1 is not in the cell list; add sky130_fd_sc_hd__nand4_1 to \[library\] cells"):
         write(tmp_path, kit_json, "nand4_1", INVERTER)
+
+
+@pytest.mark.parametrize("pin, key", [(0, "related_power_pin"), (0, "related_ground_pin"), (1, "function"),
+                                      (1, "related_power_pin")])
+def test_kit_pin_without_attribute_fails(tmp_path, kit_json, pin, key):
+    data = json.loads(kit_json.read_text())
+    del data["cells"]["inv_1"]["pins"][pin][key]
+    kit_json.write_text(json.dumps(data))
+    with pytest.raises(KitError, match=f"no {key}"):
+        write(tmp_path, kit_json)
+
+
+def test_refused_cell_fails(tmp_path, kit_json):
+    data = json.loads(kit_json.read_text())
+    data["cells"]["inv_1"]["refused"] = "has a latch group, which muvec does not carry"
+    kit_json.write_text(json.dumps(data))
+    with pytest.raises(KitError, match="refused by the kit step: has a latch group"):
+        write(tmp_path, kit_json)
 
 
 def test_kit_data_without_unit_fails(tmp_path, kit_json):

@@ -2,7 +2,6 @@ import json
 import shutil
 from pathlib import Path
 
-import numpy as np
 import pytest
 from spicelib import RawRead
 
@@ -49,6 +48,16 @@ def test_state_power_from_raw_currents(run):
     assert state(result, "A")["power"] == pytest.approx(intercept, rel=1e-9, abs=0)
     assert intercept == pytest.approx(2.708e-12, rel=0.01, abs=0)
     assert state(result, "!A")["power"] < state(result, "A")["power"]
+
+
+# ground side of one point from the raw currents
+def test_ground_side_from_raw_currents(run):
+    result = measure.measure(run)
+    raw = RawRead(str(run / "state_0_point_6.raw"), verbose=False)
+    currents = {name.lower(): raw.get_trace(name).get_wave(0)[0] for name in raw.get_trace_names()}
+    assert abs(currents["i(vvnb)"]) > 1e-3 * abs(currents["i(vvgnd)"])
+    ground = VDD * (currents["i(vvgnd)"] + currents["i(vvnb)"])
+    assert state(result, "!A")["points"][6]["ground"] == pytest.approx(ground, rel=1e-9, abs=0)
 
 
 def test_every_state_solved(run):
@@ -170,10 +179,29 @@ def test_negative_power_fails():
 
 
 def test_negative_intercept_fails():
-    gmins = (1e-16, 5e-17, 2e-17, 1e-17, 5e-18, 2e-18, 1e-18)
-    points = ladder_points([-1e-16 + 2.0 * g for g in gmins][:3], gmins[:3])
+    gmins = (1e-16, 8e-17, 6e-17)
+    points = ladder_points([-1e-16 + 2.0 * g for g in gmins], gmins)
+    assert all(point["power"] > 0 for point in points)
     value, reason = measure.fit_ladder(points)
-    assert value is None and "negative" in reason
+    assert value is None
+    assert reason.startswith("negative power") and reason.endswith("at zero gmin")
+
+
+def test_negative_intercept_leaves_the_state_unsolved(run, monkeypatch):
+    # Every point of state A is positive, but its line crosses zero at -1 aW.
+    ladder = json.loads((run / "states.json").read_text())["ladder"]
+    powers = {}
+    for point, gmin in enumerate(ladder):
+        powers[f"state_0_point_{point}.raw"] = 2e-13
+        powers[f"state_1_point_{point}.raw"] = -1e-18 + 3.0 * gmin
+    monkeypatch.setattr(measure.rawfile, "operating_point", lambda path: path.name)
+    monkeypatch.setattr(measure, "state_power", lambda name, vdd: (powers[name], powers[name]))
+    result = measure.measure(run)
+    assert state(result, "!A")["solved"]
+    item = state(result, "A")
+    assert all(point["power"] > 0 for point in item["points"])
+    assert not item["solved"] and item["power"] is None and item["ground"] is None
+    assert item["reason"].startswith("negative power") and item["reason"].endswith("at zero gmin")
 
 
 @pytest.mark.parametrize("ground, solved", [(1.0095e-12, True), (1.0105e-12, False), (0.9905e-12, True),
@@ -199,4 +227,16 @@ def test_ground_side_floor(ground, solved):
 def test_garbled_state_list_fails(run, text):
     (run / "states.json").write_text(text)
     with pytest.raises(KitError):
+        measure.measure(run)
+
+
+# The second ladder has the 5e-18 point moved to 5e-17, which repeats a point out of order.
+@pytest.mark.parametrize("ladder", [[1e-16, 5e-17, 5e-17, 1e-17, 5e-18, 2e-18, 1e-18],
+                                    [1e-16, 5e-17, 2e-17, 1e-17, 5e-17, 2e-18, 1e-18],
+                                    [1e-16, 2e-17, 5e-17, 1e-17, 5e-18, 2e-18, 1e-18]])
+def test_ladder_that_does_not_fall_fails(run, ladder):
+    setup = json.loads((run / "states.json").read_text())
+    setup["ladder"] = ladder
+    (run / "states.json").write_text(json.dumps(setup))
+    with pytest.raises(KitError, match="does not fall strictly"):
         measure.measure(run)

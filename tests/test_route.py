@@ -1,0 +1,123 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+VENV = ROOT / ".venv"
+LATCH_REASON = "has a latch group, which muvec does not carry"
+
+
+def cell_list(*cells):
+    return "cells = [" + ", ".join(f'"sky130_fd_sc_hd__{cell}"' for cell in cells) + "]"
+
+
+@pytest.fixture(scope="module")
+def copy(tmp_path_factory):
+    """The project's files in a folder of their own, built with the project's venv."""
+    assert (VENV / "installed").is_file(), "the project's venv is not set up; run make first"
+    folder = tmp_path_factory.mktemp("route") / "muvec"
+    listed = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout.split()
+    for name in listed:
+        if (ROOT / name).is_file():
+            (folder / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / name, folder / name)
+    return folder
+
+
+def make(folder, *targets, environment=None):
+    command = ["make", f"VENV={VENV}", "JOBS=2", *targets]
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, **(environment or {})})
+
+
+def set_list(folder, *cells):
+    config = folder / "signoff" / "muvec.toml"
+    text = config.read_text()
+    config.write_text(re.sub(r"^cells = \[.*\]$", cell_list(*cells), text, count=1, flags=re.M))
+
+
+@pytest.mark.parametrize("where", ["command line", "environment"])
+def test_cell_list_given_to_make_is_refused(copy, where):
+    if where == "command line":
+        run = make(copy, "CELLS=nand2_1", "liberty")
+    else:
+        run = make(copy, "liberty", environment={"CELLS": "nand2_1"})
+    assert run.returncode == 2
+    assert "the cell list is [library] cells in signoff/muvec.toml" in run.stderr
+    assert not (copy / "build").exists()
+
+
+def test_added_cell_builds_beside_a_refused_latch(copy):
+    set_list(copy, "nand2_1", "dlrtp_1")
+    run = make(copy, "library")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert f"sky130_fd_sc_hd__dlrtp_1 refused: {LATCH_REASON}" in run.stdout
+    assert "direct sky130_fd_sc_hd__nand2_1 tt: 4 of 4 states within tolerance" in run.stdout
+
+    cells = copy / "build" / "cells" / "tt"
+    assert (cells / "nand2_1.lib").is_file()
+    assert (copy / "build" / "check" / "tt" / "nand2_1.kit.csv").is_file()
+    assert (cells / "dlrtp_1.refused").read_text() == f"sky130_fd_sc_hd__dlrtp_1 refused by the kit step: {LATCH_REASON}\n"
+    assert not [path for path in (copy / "build").glob("**/dlrtp_1*") if "kit" not in path.parts
+                and path.suffix != ".refused"]
+
+    for step in ("extract", "plain", "states"):
+        refused = subprocess.run([str(VENV / "bin" / "python"), "-m", "muvec", step, "dlrtp_1"], cwd=copy,
+                                 capture_output=True, text=True)
+        assert refused.returncode == 1
+        assert f"sky130_fd_sc_hd__dlrtp_1 was refused by the kit step: {LATCH_REASON}" in refused.stderr
+
+    # pending holds every cell left out, with the figure of its miss
+    pending = copy / "signoff" / "pending"
+    pending.write_text("")
+    run = make(copy, "pending")
+    assert run.returncode != 0
+    assert f"dlrtp_1: left out (refused by the kit step: {LATCH_REASON}) but not on the list" in run.stderr
+
+    decision = json.loads((copy / "build" / "check" / "tt" / "library.json").read_text())
+    rows = [f"muvec:liberty:sky130_fd_sc_hd__dlrtp_1/tt/present  refused by the kit step: {LATCH_REASON}"]
+    if not decision["cells"]["nand2_1"]["merged"]:
+        rows.append(f"muvec:liberty:sky130_fd_sc_hd__nand2_1/tt/present  kit median error "
+                    f"{decision['cells']['nand2_1']['kit_median_pct']:.1f}% over the class figure")
+    pending.write_text("\n".join(rows) + "\n")
+    run = make(copy, "pending")
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    # A change of the list remakes the library and no measurement of the cells
+    # kept. signoff's extraction follows its configuration, so it runs again
+    # with the netlist comparison and the direct run.
+    logs = [copy / "build" / "runs" / "tt" / "nand2_1" / view / "ngspice.log" for view in ("extracted", "plain")]
+    simulated = [log.stat().st_mtime_ns for log in logs]
+    set_list(copy, "nand2_1")
+    run = make(copy, "library")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert [log.stat().st_mtime_ns for log in logs] == simulated
+    assert "muvec library" in run.stdout
+    assert not re.search(r"muvec (states|decks|simulate|measure|extract|plain) ", run.stdout)
+    assert not (cells / "dlrtp_1.refused").exists()
+    decision = json.loads((copy / "build" / "check" / "tt" / "library.json").read_text())
+    assert list(decision["cells"]) == ["nand2_1"]
+
+
+def test_step_for_a_cell_off_the_list_names_the_list(copy):
+    python = VENV / "bin" / "python"
+    run = subprocess.run([str(python), "-m", "muvec", "states", "inv_2", "--corner", "tt"], cwd=copy,
+                         capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "add sky130_fd_sc_hd__inv_2 to [library] cells in signoff/muvec.toml" in run.stderr
+
+
+def test_clean_with_a_misspelt_cell(copy):
+    set_list(copy, "nand2_x")
+    run = make(copy, "library")
+    assert run.returncode != 0
+    assert "sky130_fd_sc_hd__nand2_x is not in the kit Liberty" in run.stderr
+    run = make(copy, "clean")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert not (copy / "build").exists()

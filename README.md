@@ -26,24 +26,45 @@ Every step is a make target that reads and writes files under `build/`, and `pyt
 
 | Target | Writes |
 |---|---|
-| `kit` | `build/kit/tt.json`: the shipped header, pins, functions, shipped states and LEF areas |
-| `extract` | `build/netlist/extracted/CELL.spice`, from Magic through `templates/extract.tcl` |
+| `kit` | `build/kit/tt.json` and one `build/kit/tt/CELL.json` a cell: the shipped header, pins, functions, shipped states, LEF areas and digests of the kit's layout and SPICE; `build/kit/tt.mk`, the cells characterised and refused; `build/cells/tt/CELL.refused` for a refused cell |
+| `extract` | `build/netlist/extracted/CELL.spice`, from Magic through `templates/extract.tcl` on a copy of the kit's `.mag` |
 | `plain` | `build/netlist/plain/CELL.spice`, the kit's SPICE subcircuit |
 | `netcheck` | the device-by-device comparison with `signoff extract`'s netlist |
 | `states`, `decks` | every input vector with its `when` string, and one deck per cell and view from `templates/leakage.sp` |
 | `simulate`, `measure` | ngspice logs and raw files in `build/runs`, then `build/measure/tt/CELL.VIEW.json` |
-| `liberty` | `build/cells/tt/CELL.lib` |
+| `liberty` | `build/cells/tt/CELL.lib`, or `CELL.unsolved` when a state has no solution |
 | `direct` | `build/check/tt/CELL.direct.csv`, the independent run of every state |
 | `compare` | `build/check/tt/CELL.kit.csv` and `.kit.json`, the errors against the shipped table |
-| `library` | `build/lib/tt/muvec.lib` and `build/report/tt/kit.md` |
-| `pending` | fails when the cells left out differ from the cells listed, or a listed figure has moved |
+| `library` | `build/lib/tt/muvec.lib`, `build/check/tt/library.json` and `build/report/tt/kit.md` |
+| `pending` | fails when the cells left out differ from the cells listed, or a row does not give the measured miss |
 | `read` | OpenSTA and Yosys read every written Liberty file |
+| `report` | `reports/tt/kit.md`, the committed comparison with the shipped table; `check-report` fails when it differs from the build |
+
+The kit step runs on every make, while make reads its makefiles, because the kit's files carry no useful dates. It rewrites its files only when their content changes, so a run that changes nothing rebuilds nothing, and a changed layout or SPICE subcircuit in the kit rebuilds that cell. A step that leaves its target unwritten fails, and so does a step that ends with no exit status.
+
+## Adding a cell
+
+The cell list is `[library] cells` in `signoff/muvec.toml`, the list that signoff judges too. To add a cell, add its full name there and run `make`:
+
+    cells = ["sky130_fd_sc_hd__nand4_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+
+Only the new cell is extracted and simulated. The other cells' measurements are kept, while signoff's extraction, the netlist comparison and the direct run follow the configuration file and run again. make refuses a `CELLS` given on its command line or in the environment, and a step run by hand for a cell that is not listed names the list to add it to. A name that is not in the kit stops the kit step.
+
+A cell that misses the kit median or the direct run keeps its cell file `build/cells/tt/CELL.lib` and its kit table `build/check/tt/CELL.kit.csv`, and is left out of the written library. Every cell left out must stand in `signoff/pending` as `muvec:liberty:sky130_fd_sc_hd__CELL/tt/present` with the figure of its miss, or `make pending` fails:
+
+| Miss | The row must give |
+|---|---|
+| kit median | `kit median error N%`, the measured figure to 0.1% |
+| a state with no solution | the word unsolved and the `when` string of every such state, as in `CELL.unsolved` |
+| refused by the kit step | the reason in `CELL.refused` |
+
+The kit step refuses the cells that muvec cannot characterise today, and the other cells build as usual. These are the cells with a `latch`, `statetable`, `test_cell`, `bus`, `bundle` or `ff` group (stored states are not built yet), a pg_pin other than VPWR, VGND, VPB and VNB, no input pin, a pin that is neither an input nor an output, an output without `function`, a pin without `related_power_pin` or `related_ground_pin`, SPICE ports other than the Liberty pins, or no `.mag` layout. `tests/test_route.py` runs this route on a copy of the project with `sky130_fd_sc_hd__nand2_1`, a cell outside the release list, and the latch `sky130_fd_sc_hd__dlrtp_1` in the list.
 
 ## Measurement
 
-Each cell and view has one deck and one ngspice process, so the models load once. The deck includes the files of the combined models' tt section directly, which loads in well under a second. One instance of the cell with its own VPWR, VPB, VGND, VNB and input sources is solved state after state: the input sources are set with `alter`, and each state is solved at gmin 1e-16, 5e-17, 2e-17, 1e-17, 5e-18, 2e-18 and 1e-18, each point written to its own binary raw file. A deck that held every state as an instance of its own did not converge at any gmin for a2111oi_2, while each state alone did, which is why the states take turns.
+Each cell and view has one deck and one ngspice process, so the models load once. The deck includes the files of the combined models' tt section directly, which loads in well under a second. One instance of the cell with its own VPWR, VPB, VGND, VNB and input sources is solved state after state: the input sources are set with `alter`, and each state is solved at gmin 1e-16, 5e-17, 2e-17, 1e-17, 5e-18, 2e-18 and 1e-18, each point written to its own binary raw file. A deck that held every state as an instance of its own did not converge at any gmin for a2111oi_2, while each state alone did, which is why the states take turns. A ladder whose points are not positive and strictly falling is refused.
 
-The transient operating-point fallback is off (`optran 1 1 1 0 0 0`), and convergence is read from each point's section of ngspice's own log. A state's value is the zero-gmin intercept of its converged points. A state fails when the log shows the fallback, when fewer than three points converge, when its power is negative, when a point lies off the line by more than 1% or 1 fW, or when a point misses the ground-side check by more than 1% or 10 fW. A point right after one that did not converge is not used. A cell with a failed state gets no Liberty file.
+The transient operating-point fallback is off (`optran 1 1 1 0 0 0`), and convergence is read from each point's section of ngspice's own log. The Newton iteration limit is ngspice's default. ngspice 45 raises any `itl1` below 100 to 100, and in a scratch run over nand4_1, inv_1, a2111oi_2, mux2i_1, fa_1, ebufn_8 and buf_1 a limit of 200 changed one a2111oi_2 state by 2.3 ppm. A state's value is the zero-gmin intercept of its converged points. A state fails when the log shows the fallback, when fewer than three points converge, when its power is negative, when a point lies off the line by more than 1% or 1 fW, or when a point misses the ground-side check by more than 1% or 10 fW. A point right after one that did not converge is not used. A cell with a failed state gets no Liberty file.
 
 P_state is VDD × (I(VPWR) + I(VPB)). `cell_leakage_power` is the plain mean of the states. Each `leakage_power` group is related to VPWR, because OpenSTA counts only groups of the primary power pin.
 
@@ -55,19 +76,13 @@ P_state is VDD × (I(VPWR) + I(VPB)). `cell_leakage_power` is the plain mean of 
 | median per-state error against the shipped tt table | 10%, or the one 20% figure for the leakage class when the extraction-versus-plain spread is measured above 10% |
 | our Magic netlist against `signoff extract`'s | same devices and nets, W, L, AD, AS, PD and PS within 1% |
 | OpenSTA and Yosys read every written file | no warning or error |
+| the committed `reports/tt/kit.md` against the build | every figure within 0.5% or 0.01 of its printed unit |
 
 A cell that misses the kit median is left out of the written library and stands in `signoff/pending` with its measured error. A cell that misses the direct run fails CI whether it is listed or not.
 
 ## Results at tt
 
-These figures come from `make` on this tree (ngspice 45, sky130A combined models, tt, 25 C, 1.8 V).
-
-| Cell | States | Kit median error | Extraction-versus-plain spread (median) | Worst direct-run error | Written library |
-|---|---|---|---|---|---|
-| nand4_1 | 16 | 57.3% | 79.6% | 0.16 fW against a 1 pW limit | left out |
-| inv_1 | 2 | 39.4% | 4.1% | 0.01 fW against a 1 pW limit | left out |
-
-The spread over all 18 states is 77.6%, so the 20% class figure applies, and both cells still miss it. The largest differences are in the single-pfet states: inv_1 A measures 2.708 pW against the shipped 10.46 pW, and nand4_1 A&B&C&D measures 10.83 pW against the shipped 6.72 pW. The written library is therefore header-only for now.
+The results are in `reports/tt/kit.md`, which `make report` writes from the build and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. Both cells characterised so far miss the kit median and are left out, so the written library is header-only for now.
 
 ## CI time
 
