@@ -133,7 +133,6 @@ def report(result):
 
 
 def library(corner):
-
     data = kit.load(corner)
     cells = data["listed"]
     refused = {cell: entry["refused"] for cell, entry in data["cells"].items() if entry["refused"] is not None}

@@ -86,4 +86,4 @@ The results are in `reports/tt/kit.md`, which `make report` writes from the buil
 
 ## CI time
 
-`.ci/run` on a clean clone took 2 min 43 s on this machine's 8 cores (104 s of it in `make test`) and 3 min 18 s on two cores under `taskset -c 0,1` (136 s in `make test`). Most of the rest is the venv and pip install, and most of `make test` is pytest and signoff's three fault builds.
+`.ci/run` on a clean clone of commit ca8f0a8 took 3 min 33 s on this machine's 8 cores (148 s of it in `make test`) and 3 min 42 s on two cores under `taskset -c 0,1` (166 s in `make test`). Most of the rest is the venv and pip install. Most of `make test` is pytest (about 75 s, of which the route test on a copy of the project takes about 40 s) and signoff's three fault builds.
