@@ -379,10 +379,11 @@ def read_kit(corner, cells, liberty=None, lef=None, spice=None):
 
         # The kit's files carry no useful dates, so the extraction follows their content.
         try:
-            entry["sources"] = {"spice": subckts[name]["digest"], "layout": layout_digest(name)}
+            layout = layout_digest(name)
         except KitError as error:
-            entry["sources"] = {"spice": subckts[name]["digest"], "layout": None}
-            entry["refused"] = entry.get("refused") or str(error)
+            layout = None
+            entry["refused"] = entry["refused"] or str(error)
+        entry["sources"] = {"spice": subckts[name]["digest"], "layout": layout}
         data["cells"][project.short_name(name)] = entry
     return data, {"cut": cutting, "parse": parsing}
 
@@ -417,7 +418,7 @@ def load_cell(corner, cell):
 
 def usable(data, cell):
     """The entry of a listed cell that the kit step did not refuse."""
-    entry = data.get("cells", {}).get(cell) if isinstance(data.get("cells"), dict) else None
+    entry = data["cells"].get(cell)
     if entry is None:
         raise project.not_listed(cell)
     if entry.get("refused") is not None:
@@ -436,7 +437,7 @@ def make_lines(data):
 def write_cell_files(data):
     """One file a listed cell, so that a change of one cell's entry or of the list
     remakes nothing for the others."""
-    for stale in project.kit_cell_json(data["corner"], "*").parent.glob("*.json"):
+    for stale in project.kit_folder(data["corner"]).glob("*.json"):
         if stale.stem not in data["cells"]:
             stale.unlink()
     for cell, entry in data["cells"].items():

@@ -168,8 +168,12 @@ def kit_json(corner):
     return BUILD / "kit" / f"{corner}.json"
 
 
+def kit_folder(corner):
+    return BUILD / "kit" / corner
+
+
 def kit_cell_json(corner, cell):
-    return BUILD / "kit" / corner / f"{cell}.json"
+    return kit_folder(corner) / f"{cell}.json"
 
 
 def kit_make(corner):
