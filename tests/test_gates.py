@@ -139,7 +139,7 @@ def test_every_cell_misses_gives_a_header_only_library(tmp_path, monkeypatch):
 
     monkeypatch.setattr(project, "BUILD", tmp_path)
     assert kit.main("kit", ["--corner", "tt"]) == 0
-    folder = checked(tmp_path, ["nand4_1", "inv_1"], 50.0, (30.0, 30.0))
+    folder = checked(tmp_path, project.library_cells(), 50.0, (30.0, 30.0))
     assert gates.library("tt") == 0
 
     decision = json.loads((folder / "library.json").read_text())
@@ -245,7 +245,7 @@ def test_main_writes_the_library(tmp_path, monkeypatch):
 
     monkeypatch.setattr(project, "BUILD", tmp_path)
     assert kit.main("kit", ["--corner", "tt"]) == 0
-    folder = checked(tmp_path, ["nand4_1", "inv_1"], 50.0, (30.0,))
+    folder = checked(tmp_path, project.library_cells(), 50.0, (30.0,))
     assert gates.main("library", ["--corner", "tt"]) == 0
     assert project.library_file("tt").read_text().startswith("/* Written by muvec")
     assert (folder / "library.json").is_file()

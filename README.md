@@ -82,7 +82,7 @@ A cell that misses the kit median is left out of the written library and stands 
 
 ## Results at tt
 
-The results are in `reports/tt/kit.md`, which `make report` writes from the build and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. Both cells characterised so far miss the kit median and are left out, so the written library is header-only for now.
+The results are in `reports/tt/kit.md`, which `make report` writes from the build and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. All six cells characterised so far (nand4_1, inv_1, a2111oi_2, mux2i_1, fa_1 and buf_1) miss the kit median and are left out, so the written library is header-only for now. Every state of every cell is solved in both views and agrees with the direct run.
 
 ## CI time
 
