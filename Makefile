@@ -155,6 +155,11 @@ report: $(LIBRARY) | $(SETUP)
 check-report: $(LIBRARY) | $(SETUP)
 	$(MUVEC) report --corner $(CORNER) --check
 
+# abc maps a small design onto every cell file, and Yosys proves the netlist
+.PHONY: check-map
+check-map: $(CELL_FILES) | $(SETUP)
+	$(MUVEC) map --corner $(CORNER)
+
 # signoff's model checks on every cell file, the written library's rows aside;
 # its verdict names those rows as having nothing under them
 signoff-cells: $(CELL_FILES)

@@ -1,0 +1,13 @@
+// Hand-written netlist of pick with a Yosys internal gate left in
+module pick (a, b, s, y, n);
+  input a;
+  input b;
+  input s;
+  output y;
+  output n;
+  wire yn;
+
+  mux2i select (.A0(b), .A1(a), .S(s), .Y(yn));
+  inv out (.A(yn), .Y(y));
+  \$_NAND_ both (.A(a), .B(b), .Y(n));
+endmodule
