@@ -169,6 +169,7 @@ test: | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) all
 	$(MAKE) read
+	$(MAKE) check-map
 	$(MAKE) pending
 	$(MAKE) check-report
 	$(MAKE) signoff

@@ -12,6 +12,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 
 from . import liberty, project
+from .kit import load as load_kit
 from .project import KitError
 
 SCRIPT = project.ROOT / "scripts" / "map.tcl"
@@ -110,17 +111,22 @@ def yosys(step, output, design, top, library=None, netlist=None):
     environment = dict(os.environ, MUVEC_STEP=step, MUVEC_DESIGN=str(design), MUVEC_TOP=top,
                        MUVEC_OUTPUT=str(output), MUVEC_LIBERTY=str(library or ""), MUVEC_NETLIST=str(netlist or ""))
 
-    # abc hangs on a long TMPDIR, so Yosys gets the short one.
-    environment["TMPDIR"] = "/tmp"
-    process = subprocess.Popen([program, "-c", str(SCRIPT)], env=environment, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True, errors="replace", start_new_session=True)
+    # abc hangs on a long TMPDIR and leaves its folders behind when it
+    # crashes, so each run gets a short folder of its own under /tmp.
+    scratch = tempfile.mkdtemp(prefix="muvec-abc-", dir="/tmp")
+    environment["TMPDIR"] = scratch
     try:
-        text, _ = process.communicate(timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
-        text, _ = process.communicate()
-        (Path(output) / f"{step}.log").write_text(text)
-        raise KitError(f"yosys {step} did not finish within {TIMEOUT_S} s (log {Path(output) / f'{step}.log'})")
+        process = subprocess.Popen([program, "-c", str(SCRIPT)], env=environment, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, errors="replace", start_new_session=True)
+        try:
+            text, _ = process.communicate(timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            text, _ = process.communicate()
+            (Path(output) / f"{step}.log").write_text(text)
+            raise KitError(f"yosys {step} did not finish within {TIMEOUT_S} s (log {Path(output) / f'{step}.log'})")
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
     (Path(output) / f"{step}.log").write_text(text)
     return process.returncode, text
 
@@ -277,12 +283,26 @@ def mapped(library, design, top, output, name):
     return result
 
 
-def run(corner, folder, design, top, output, kit=None):
-    """Merge every cell file of the folder into one library and map the design onto it."""
+def listed_files(corner):
+    """The cell file of every listed cell that the kit step did not refuse."""
+    data = load_kit(corner)
+    files = []
+    for cell in data["listed"]:
+        if data["cells"][cell]["refused"] is not None:
+            continue
+        path = project.cell_liberty(corner, cell)
+        if not path.is_file():
+            raise KitError(f"{cell} has no cell file {path}, so the mapping cannot use it; run make liberty")
+        files.append(path)
+    return files
+
+
+def run(corner, folder, design, top, output, kit=None, files=None):
+    """Merge the cell files (every one in the folder unless named) into one library and map the design onto it."""
     if shutil.which("yosys") is None:
         raise KitError("yosys is not on PATH, so the mapping cannot run")
     folder = Path(folder)
-    files = sorted(folder.glob("*.lib"))
+    files = sorted(folder.glob("*.lib")) if files is None else list(files)
     if not files:
         raise KitError(f"{folder} holds no cell file; run make liberty first")
     work = Path(tempfile.mkdtemp(prefix="muvec-merge-", dir="/tmp"))
@@ -306,8 +326,9 @@ def main(step, argv):
     args = parser.parse_args(argv)
     folder = args.cells or project.cells_folder(args.corner)
     output = args.output or project.BUILD / "map" / args.corner
+    files = None if args.cells else listed_files(args.corner)
 
-    result = run(args.corner, folder, args.design, args.top, output)
+    result = run(args.corner, folder, args.design, args.top, output, files=files)
     print(f"map {args.corner}: {args.top} onto {len(result['cell_files'])} cell files, "
           f"area {result['area']:g}, {result['equivalence']}")
     for kind, count in result["cells"].items():
