@@ -142,6 +142,11 @@ read: $(LIBRARY) | $(SETUP)
 		yosys -q -p "read_liberty -lib $$file" || exit 1; \
 	done
 
+# OpenSTA's report_power on the cell files against the hand figures
+.PHONY: check-power
+check-power: $(CELL_FILES) | $(SETUP)
+	$(MUVEC) power --corner $(CORNER)
+
 pending: $(LIBRARY) | $(SETUP)
 	$(MUVEC) pending --corner $(CORNER)
 

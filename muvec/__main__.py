@@ -18,6 +18,7 @@ STEPS = {
     "library": "gates",
     "pending": "gates",
     "report": "report",
+    "power": "power",
 }
 
 

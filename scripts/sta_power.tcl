@@ -1,0 +1,59 @@
+# Usage: MUVEC_POWER_LIBERTY=cells.lib MUVEC_POWER_NETLIST=top.v MUVEC_POWER_TOP=top MUVEC_POWER_CASE=forced
+#   MUVEC_POWER_LEVELS="port 1 port 0 ..." sta -no_init -no_splash -exit scripts/sta_power.tcl
+
+proc setting {name} {
+  global env
+  if {![info exists env($name)] || $env($name) eq ""} {
+    puts "Error: $name is not set"
+    exit 1
+  }
+  return $env($name)
+}
+
+set library [setting MUVEC_POWER_LIBERTY]
+set netlist [setting MUVEC_POWER_NETLIST]
+set top [setting MUVEC_POWER_TOP]
+set case [setting MUVEC_POWER_CASE]
+
+# Design
+# Every muvec cell file names the same library (muvec_tt), and a second library
+# of that name gives warning 1140 and is not read as its own. The caller
+# therefore merges the cell files into one fresh library, as the library step
+# does, and this script reads that one file.
+read_liberty $library
+read_verilog $netlist
+link_design $top
+puts "sta_power.tcl: OpenSTA [sta::version], case $case"
+
+# Input states
+# report_power evaluates each when string with the constant simulator first,
+# which set_case_analysis and set_logic_zero/one feed, and a when that holds
+# gives its group's value alone. Duties from set_power_activity only reach the
+# duty-weighted sum of the groups, which is the route of the half case.
+if {$case eq "forced"} {
+  array set levels [setting MUVEC_POWER_LEVELS]
+  foreach port [get_ports [all_inputs]] {
+    set name [get_full_name $port]
+    if {![info exists levels($name)]} {
+      puts "Error: input $name has no level in MUVEC_POWER_LEVELS"
+      exit 1
+    }
+    set_case_analysis $levels($name) $port
+    puts "case $name $levels($name)"
+  }
+} elseif {$case eq "half"} {
+  foreach port [get_ports [all_inputs]] {
+    set_power_activity -input_ports $port -density 0 -duty 0.5
+    puts "duty [get_full_name $port] 0.5"
+  }
+} else {
+  puts "Error: case $case is neither forced nor half"
+  exit 1
+}
+
+# Reports
+puts "report design"
+report_power -digits 6
+puts "report instances"
+report_power -instances [get_cells *] -digits 6
+puts "report end"

@@ -1,0 +1,359 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from muvec import power, project
+from muvec.project import KitError
+
+CASES = Path(__file__).parent / "cases" / "power"
+NAND2 = CASES / "nand2_1.lib"
+SWAPPED = CASES / "nand2_1.swapped.lib"
+INV = CASES / "inv_1.lib"
+CAPTURED = (CASES / "nand2_1_inv_1.forced.txt").read_text()
+CAPTURED_PORTS = {"nand2_1_A": 1, "nand2_1_B": 0, "inv_1_A": 1}
+NAND2_STATES = {"!A&!B": 0.0201e-9, "!A&B": 0.0347e-9, "A&!B": 0.0412e-9, "A&B": 1.234e-9}
+ROW = " 0.000000e+00 0.000000e+00 2.640000e-11 2.640000e-11 inv_1\n"
+
+
+def variant(tmp_path, name, changes, source=NAND2):
+    text = source.read_text()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def without_group(tmp_path, name, when, cell_leakage):
+    """The nand2 case with the group of one state left out."""
+    text = NAND2.read_text()
+    start = text.index(f'    leakage_power () {{\n      when : "{when}";')
+    end = text.index("    }\n", start) + len("    }\n")
+    text = text[:start] + text[end:]
+    text = text.replace("cell_leakage_power : 0.3325;", f"cell_leakage_power : {cell_leakage};")
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def half(path):
+    return power.hand_figures([power.read_cell(path)], "half")
+
+
+# Hand figures
+
+def test_forced_state_in_watts():
+    cell = power.read_cell(NAND2)
+    assert power.forced_levels(cell) == {"A": 1, "B": 0}
+    when, watts = power.forced_leakage(cell, power.forced_levels(cell))
+    assert when == "A&!B"
+    assert watts == pytest.approx(0.0412e-9, rel=1e-12)
+
+
+def test_every_state_distinct():
+    cell = power.read_cell(NAND2)
+    for state in cell.states:
+        levels = {pin: int(f"!{pin}" not in state.when) for pin in cell.inputs}
+        assert power.forced_leakage(cell, levels) == (state.when, pytest.approx(NAND2_STATES[state.when]))
+    assert len(set(NAND2_STATES.values())) == 4
+
+
+def test_unit_scale(tmp_path):
+    picowatts = variant(tmp_path, "nand2_1.pW.lib", [('"1nW"', '"1pW"')])
+    cell = power.read_cell(picowatts)
+    assert power.forced_leakage(cell, power.forced_levels(cell))[1] == pytest.approx(0.0412e-12, rel=1e-12)
+    assert cell.cell_leakage == pytest.approx(0.3325e-12, rel=1e-12)
+
+
+def test_factor_1000_caught(tmp_path):
+    picowatts = variant(tmp_path, "nand2_1.pW.lib", [('"1nW"', '"1pW"')])
+    figures, _ = power.hand_figures([power.read_cell(picowatts)], "forced")
+    _, problems = power.compare(figures, {"nand2_1": 4.12e-11}, 4.12e-11)
+    assert any("nand2_1 A&!B" in problem for problem in problems), problems
+    figures, _ = power.hand_figures([power.read_cell(NAND2)], "forced")
+    assert power.compare(figures, {"nand2_1": 4.12e-11}, 4.12e-11)[1] == []
+
+
+def test_bad_unit_fails(tmp_path):
+    with pytest.raises(KitError, match="not a Liberty power unit"):
+        power.read_cell(variant(tmp_path, "unit.lib", [('"1nW"', '"1xW"')]))
+
+
+@pytest.mark.parametrize("count", [1, 2, 3, 4, 5, 6])
+def test_forced_vector_alternates(count):
+    inputs = [f"I{position}" for position in range(count)]
+    cell = power.Cell("sky130_fd_sc_hd__test", NAND2, inputs, ["Y"], [], 1e-12)
+    levels = power.forced_levels(cell)
+    assert [levels[pin] for pin in inputs] == [1, 0, 1, 0, 1, 0][:count]
+
+
+def test_forced_without_its_state_fails(tmp_path):
+    cell = power.read_cell(without_group(tmp_path, "three.lib", "A&!B", 0.032))
+    with pytest.raises(KitError, match=r"0 when strings hold at A=1 B=0 \(none\), not one"):
+        power.forced_leakage(cell, power.forced_levels(cell))
+
+
+def test_forced_with_two_states_fails(tmp_path):
+    cell = power.read_cell(variant(tmp_path, "twice.lib", [('when : "!A&B"', 'when : "A"')]))
+    with pytest.raises(KitError, match='2 when strings hold at A=1 B=0 \\("A" "A&!B"\\)'):
+        power.forced_leakage(cell, power.forced_levels(cell))
+
+
+def test_half_even_count():
+    figures, problems = half(NAND2)
+    assert problems == []
+    assert figures["nand2_1"][1] == pytest.approx(sum(NAND2_STATES.values()) / 4, rel=1e-12)
+    figures, problems = half(INV)
+    assert problems == []
+    assert figures["inv_1"][1] == pytest.approx((0.0158e-9 + 0.0264e-9) / 2, rel=1e-12)
+
+
+def test_half_odd_count(tmp_path):
+    # Three of the four states, so cell_leakage_power fills the quarter that no group covers.
+    figures, problems = half(without_group(tmp_path, "three.lib", "A&B", 0.032))
+    assert problems == []
+    assert figures["nand2_1"][1] == pytest.approx((0.0201e-9 + 0.0347e-9 + 0.0412e-9) / 3, rel=1e-12)
+
+
+def test_half_cell_leakage_off_mean_fails(tmp_path):
+    figures, problems = half(without_group(tmp_path, "three.lib", "A&B", 0.5))
+    assert figures["nand2_1"][1] == pytest.approx((0.0201e-9 + 0.0347e-9 + 0.0412e-9) / 4 + 0.5e-9 / 4)
+    assert any("mean of the states" in problem for problem in problems), problems
+    _, problems = half(variant(tmp_path, "off.lib", [("cell_leakage_power : 0.3325;", "cell_leakage_power : 0.334;")]))
+    assert len(problems) == 1 and "cell_leakage_power 3.340000e-10 W" in problems[0], problems
+
+
+def test_other_power_pin_fails(tmp_path):
+    path = variant(tmp_path, "vpb.lib", [('related_pg_pin : "VPWR";\n    }\n    leakage_power () {\n      when : "!A&B"',
+                                          'related_pg_pin : "VPB";\n    }\n    leakage_power () {\n      when : "!A&B"')])
+    with pytest.raises(KitError, match="related to VPB, not the primary power pin VPWR"):
+        power.read_cell(path)
+
+
+def test_when_on_unknown_pin_fails(tmp_path):
+    with pytest.raises(KitError, match="names C, not an input pin"):
+        power.read_cell(variant(tmp_path, "pin.lib", [('when : "A&B"', 'when : "A&C"')]))
+
+
+def test_missing_cell_file_fails(tmp_path):
+    with pytest.raises(KitError, match="cell file missing"):
+        power.read_cell(tmp_path / "none.lib")
+
+
+# Limit
+
+def test_limit_edges():
+    assert power.within(1.000999e-12, 1e-12)
+    assert power.within(0.999001e-12, 1e-12)
+    assert not power.within(1.001001e-12, 1e-12)
+    assert not power.within(0.998999e-12, 1e-12)
+
+
+@pytest.mark.parametrize("reported, failing", [(4.12411e-11, False), (4.12419e-11, True),
+                                               (4.11589e-11, False), (4.11581e-11, True)])
+def test_limit_in_comparison(reported, failing):
+    figures, _ = power.hand_figures([power.read_cell(NAND2)], "forced")
+    _, problems = power.compare(figures, {"nand2_1": reported}, reported)
+    assert bool(problems) == failing, problems
+
+
+# sta's output
+
+def test_parse_captured_output():
+    version, instances, total = power.parse_report(CAPTURED, "forced", CAPTURED_PORTS)
+    assert version == "3.1.0"
+    assert instances == {"nand2_1": 4.12e-11, "inv_1": 2.64e-11}
+    assert total == 6.76e-11
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (ROW, " 0.000000e+00 0.000000e+00 2.640000e-11 inv_1\n", "unparsed line 22"),
+    (ROW, " 0.000000e+00 0.000000e+00 -nan 2.640000e-11 inv_1\n", "unparsed line 22"),
+    (ROW, ROW + "inv_1 2.64e-11\n", "unparsed line 23"),
+    ("case inv_1_A 1\n", "case inv_1_A 0\n", "different inv_1_A"),
+    ("case inv_1_A 1\n", "", "missing inv_1_A"),
+    ("case forced", "case half", "ran case half"),
+    ("report end\n", "", "not design, instances and end"),
+    ("Total ", "Totals ", "unparsed line 15"),
+    ("report design\n", "report design\nWarning 1140: cells.lib line 2, library muvec_tt already exists.\n",
+     "sta: Warning 1140"),
+    ("report end\n", "report end\nError: report_power failed\n", "sta: Error"),
+    (CAPTURED, "", "printed nothing"),
+])
+def test_garbled_output_fails(old, new, message):
+    assert old in CAPTURED
+    with pytest.raises(KitError, match=message):
+        power.parse_report(CAPTURED.replace(old, new), "forced", CAPTURED_PORTS)
+
+
+def half_output(line="duty inv_1_A 0.5\n"):
+    text = CAPTURED.replace("case forced", "case half")
+    text = text.replace("case nand2_1_A 1\n", "duty nand2_1_A 0.5\n").replace("case nand2_1_B 0\n", "duty nand2_1_B 0.5\n")
+    return text.replace("case inv_1_A 1\n", line)
+
+
+def test_half_output():
+    ports = {"nand2_1_A": 0.5, "nand2_1_B": 0.5, "inv_1_A": 0.5}
+    assert power.parse_report(half_output(), "half", ports)[1] == {"nand2_1": 4.12e-11, "inv_1": 2.64e-11}
+    with pytest.raises(KitError, match="unparsed line 4: duty inv_1_A half"):
+        power.parse_report(half_output("duty inv_1_A half\n"), "half", ports)
+    with pytest.raises(KitError, match="different inv_1_A"):
+        power.parse_report(half_output("duty inv_1_A 1\n"), "half", ports)
+
+
+def test_total_row_required():
+    text = "".join(line + "\n" for line in CAPTURED.splitlines() if not line.startswith(("Total", "    ")))
+    with pytest.raises(KitError, match="no Total row"):
+        power.parse_report(text, "forced", CAPTURED_PORTS)
+
+
+def test_missing_instance_fails():
+    ports = {"nand2_1_A": 1, "nand2_1_B": 0, "inv_1_A": 1}
+    _, instances, total = power.parse_report(CAPTURED.replace(ROW, ""), "forced", ports)
+    figures, _ = power.hand_figures([power.read_cell(NAND2), power.read_cell(INV)], "forced")
+    _, problems = power.compare(figures, instances, total)
+    assert "inv_1: missing from sta's report" in problems
+
+
+def test_extra_instance_fails():
+    _, instances, total = power.parse_report(CAPTURED, "forced", CAPTURED_PORTS)
+    figures, _ = power.hand_figures([power.read_cell(NAND2)], "forced")
+    _, problems = power.compare(figures, instances, total)
+    assert "inv_1: in sta's report but not a checked cell" in problems
+    assert any(problem.startswith("total:") for problem in problems)
+
+
+def test_duplicate_instance_fails():
+    with pytest.raises(KitError, match="inv_1 is reported twice"):
+        power.parse_report(CAPTURED.replace(ROW, ROW + ROW), "forced", CAPTURED_PORTS)
+
+
+# Library for the run
+
+def test_two_cell_files_warn_in_one_run(tmp_path):
+    assert shutil.which("sta"), "sta is not on PATH"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {NAND2}\nread_liberty {INV}\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert "Warning 1140" in result.stdout + result.stderr
+
+
+def test_merge_keeps_every_cell(tmp_path):
+    merged = power.merge_cells([NAND2, INV], tmp_path / "cells.lib")
+    text = merged.read_text()
+    assert text.count('library ("muvec_tt")') == 1
+    assert 'cell ("sky130_fd_sc_hd__nand2_1")' in text and 'cell ("sky130_fd_sc_hd__inv_1")' in text
+
+
+def test_merge_of_other_header_fails(tmp_path):
+    other = variant(tmp_path, "inv_1.lib", [("nom_temperature : 25;", "nom_temperature : 85;")], source=INV)
+    with pytest.raises(KitError, match="another library header"):
+        power.merge_cells([NAND2, other], tmp_path / "cells.lib")
+
+
+def test_merge_of_cell_twice_fails(tmp_path):
+    with pytest.raises(KitError, match="is in both"):
+        power.merge_cells([NAND2, SWAPPED], tmp_path / "cells.lib")
+
+
+def test_merge_of_missing_file_fails(tmp_path):
+    with pytest.raises(KitError, match="cell file missing"):
+        power.merge_cells([NAND2, tmp_path / "none.lib"], tmp_path / "cells.lib")
+
+
+# Runs of sta
+
+def test_cases_pass(tmp_path):
+    lines, problems = power.check([NAND2, INV], [NAND2, INV], tmp_path)
+    assert problems == [], "\n".join(lines + problems)
+    assert any("nand2_1      A&!B" in line for line in lines)
+    assert sum(line.startswith("  total") for line in lines) == 2
+
+
+def test_swapped_when_fails(tmp_path):
+    lines, problems = power.check([SWAPPED], [NAND2], tmp_path)
+    assert any(problem.startswith("nand2_1 A&!B: sta 3.470000e-11 W, hand 4.120000e-11 W") for problem in problems), \
+        "\n".join(lines + problems)
+
+
+def test_unit_on_sta_side(tmp_path):
+    picowatts = variant(tmp_path, "nand2_1.pW.lib", [('"1nW"', '"1pW"')])
+    _, problems = power.check([picowatts], [picowatts], tmp_path / "pW")
+    assert problems == []
+    _, problems = power.check([NAND2], [picowatts], tmp_path / "mixed")
+    assert len(problems) == 4 and all("+99900.000%" in problem for problem in problems), problems
+
+
+def test_odd_count_follows_opensta(tmp_path):
+    # sta's own figure for three groups and a cell_leakage_power off their mean
+    path = without_group(tmp_path, "three.lib", "A&B", 0.5)
+    lines, problems = power.check([path], [path], tmp_path / "run")
+    assert [problem for problem in problems if "sta " in problem] == [], "\n".join(lines + problems)
+    assert any("mean of the states" in problem for problem in problems)
+
+
+def test_sta_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(KitError, match="sta is not on PATH"):
+        power.run_sta(NAND2, tmp_path / "top.v", "forced", {}, tmp_path / "forced.log")
+    _, problems = power.check([NAND2], [NAND2], tmp_path / "run")
+    assert problems == ["forced: sta is not on PATH", "half: sta is not on PATH"]
+
+
+def test_sta_error_fails(tmp_path):
+    netlist = power.write_netlist([power.read_cell(NAND2)], tmp_path / "top.v")
+    with pytest.raises(KitError, match="sta exited with 1"):
+        power.run_sta(tmp_path / "none.lib", netlist, "forced", {"nand2_1_A": 1, "nand2_1_B": 0},
+                      tmp_path / "forced.log")
+
+
+def test_input_without_level_fails(tmp_path):
+    library = power.merge_cells([NAND2], tmp_path / "cells.lib")
+    netlist = power.write_netlist([power.read_cell(NAND2)], tmp_path / "top.v")
+    with pytest.raises(KitError, match="sta exited with 1"):
+        power.run_sta(library, netlist, "forced", {"nand2_1_A": 1}, tmp_path / "forced.log")
+    assert "input nand2_1_B has no level" in (tmp_path / "forced.log").read_text()
+
+
+# Step
+
+def step(tmp_path, monkeypatch, cells):
+    data = {"listed": list(cells), "cells": {cell: {"refused": refused} for cell, (_, refused) in cells.items()}}
+    folder = tmp_path / "cells"
+    folder.mkdir(exist_ok=True)
+    for cell, (source, _) in cells.items():
+        if source == "unsolved":
+            (folder / f"{cell}.unsolved").write_text(f"{cell} tt: 1 of 2 states unsolved\n")
+        elif source is not None:
+            shutil.copy(source, folder / f"{cell}.lib")
+    monkeypatch.setattr(power.kit, "load", lambda corner: data)
+    monkeypatch.setattr(project, "cell_liberty", lambda corner, cell: folder / f"{cell}.lib")
+    monkeypatch.setattr(project, "unsolved_file", lambda corner, cell: folder / f"{cell}.unsolved")
+    monkeypatch.setattr(project, "check_folder", lambda corner: tmp_path / "check")
+    return power.main("power", ["--corner", "tt"])
+
+
+def test_step_names_cells_not_checked(tmp_path, monkeypatch, capsys):
+    status = step(tmp_path, monkeypatch, {"nand2_1": (NAND2, None), "inv_1": ("unsolved", None),
+                                          "dlrtp_1": (None, "has a latch group")})
+    out = capsys.readouterr().out
+    assert status == 0, out
+    assert "inv_1: not checked, unsolved states" in out
+    assert "dlrtp_1: not checked, refused by the kit step" in out
+    assert "nand2_1      A&!B" in out
+    assert (tmp_path / "check" / "power" / "power.txt").read_text().endswith("PASS\n")
+
+
+def test_step_without_cell_file_fails(tmp_path, monkeypatch, capsys):
+    status = step(tmp_path, monkeypatch, {"nand2_1": (NAND2, None), "inv_1": (None, None)})
+    assert status == 1
+    assert "inv_1: no cell file" in capsys.readouterr().err
+
+
+def test_step_with_nothing_to_check_fails(tmp_path, monkeypatch, capsys):
+    status = step(tmp_path, monkeypatch, {"inv_1": ("unsolved", None)})
+    assert status == 1
+    assert "no cell file to check" in capsys.readouterr().err
