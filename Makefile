@@ -142,6 +142,11 @@ read: $(LIBRARY) | $(SETUP)
 		yosys -q -p "read_liberty -lib $$file" || exit 1; \
 	done
 
+# OpenSTA's report_power on the cell files against the hand figures
+.PHONY: check-power
+check-power: $(CELL_FILES) | $(SETUP)
+	$(MUVEC) power --corner $(CORNER)
+
 pending: $(LIBRARY) | $(SETUP)
 	$(MUVEC) pending --corner $(CORNER)
 
@@ -170,6 +175,7 @@ test: | $(SETUP)
 	$(MAKE) all
 	$(MAKE) read
 	$(MAKE) check-map
+	$(MAKE) check-power
 	$(MAKE) pending
 	$(MAKE) check-report
 	$(MAKE) signoff

@@ -19,6 +19,7 @@ STEPS = {
     "pending": "gates",
     "report": "report",
     "map": "mapping",
+    "power": "power",
 }
 
 
