@@ -18,7 +18,7 @@ from .project import KitError
 
 SCRIPT = project.ROOT / "scripts" / "sta_power.tcl"
 TOP = "muvec_power"
-CASES = ("forced", "half")
+CASES = ("forced", "vectors", "half")
 HALF = 0.5
 LIMIT = 0.001
 
@@ -162,17 +162,32 @@ def merge_cells(paths, output):
     return output
 
 
-def write_netlist(cells, output):
-    ports = [cell.port(pin) for cell in cells for pin in cell.inputs + cell.outputs]
-    lines = ["// Written by python -m muvec power: one instance of each cell, every pin on a port",
+def placements(cells, case):
+    """Instance name, cell and input levels of every instance of a case's netlist.
+
+    The vectors case places one instance for every input vector of every cell,
+    so that OpenSTA reads each when string of the file at least once.
+    """
+    if case == "vectors":
+        return [(f"{cell.instance}_{''.join(str(level) for level in levels)}", cell, dict(zip(cell.inputs, levels)))
+                for cell in cells for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
+    if case == "forced":
+        return [(cell.instance, cell, forced_levels(cell)) for cell in cells]
+    return [(cell.instance, cell, {pin: HALF for pin in cell.inputs}) for cell in cells]
+
+
+def write_netlist(cells, output, case="forced"):
+    placed = placements(cells, case)
+    ports = [f"{name}_{pin}" for name, cell, _ in placed for pin in cell.inputs + cell.outputs]
+    lines = [f"// Written by python -m muvec power: the {case} case, every pin on a port",
              f"module {TOP} ({', '.join(ports)});"]
-    for cell in cells:
-        lines.append(f"  input {', '.join(cell.port(pin) for pin in cell.inputs)};")
+    for name, cell, _ in placed:
+        lines.append(f"  input {', '.join(f'{name}_{pin}' for pin in cell.inputs)};")
         if cell.outputs:
-            lines.append(f"  output {', '.join(cell.port(pin) for pin in cell.outputs)};")
-    for cell in cells:
-        connections = ", ".join(f".{pin}({cell.port(pin)})" for pin in cell.inputs + cell.outputs)
-        lines.append(f"  {cell.name} {cell.instance} ({connections});")
+            lines.append(f"  output {', '.join(f'{name}_{pin}' for pin in cell.outputs)};")
+    for name, cell, _ in placed:
+        connections = ", ".join(f".{pin}({name}_{pin})" for pin in cell.inputs + cell.outputs)
+        lines.append(f"  {cell.name} {name} ({connections});")
     lines.append("endmodule")
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -236,12 +251,12 @@ def hand_figures(cells, case):
     """Instance name to (state, watts) for one case, with the problems of the cell files."""
     figures = {}
     problems = []
-    for cell in cells:
-        if case == "forced":
-            figures[cell.instance] = forced_leakage(cell, forced_levels(cell))
+    for name, cell, levels in placements(cells, case):
+        if case != "half":
+            figures[name] = forced_leakage(cell, levels)
             continue
         watts = duty_leakage(cell, {pin: HALF for pin in cell.inputs})
-        figures[cell.instance] = (f"duty {HALF:g}, {len(cell.states)} states", watts)
+        figures[name] = (f"duty {HALF:g}, {len(cell.states)} states", watts)
 
         # With every vector listed once the duty sum is the plain mean, which
         # the liberty step also writes as cell_leakage_power.
@@ -264,9 +279,7 @@ def error_percent(reported, expected):
 # OpenSTA
 
 def settings(cells, case):
-    if case == "forced":
-        return {cell.port(pin): level for cell in cells for pin, level in forced_levels(cell).items()}
-    return {cell.port(pin): HALF for cell in cells for pin in cell.inputs}
+    return {f"{name}_{pin}": level for name, _, levels in placements(cells, case) for pin, level in levels.items()}
 
 
 def run_sta(library, netlist, case, ports, log):
@@ -275,7 +288,7 @@ def run_sta(library, netlist, case, ports, log):
     environment = dict(os.environ, MUVEC_POWER_LIBERTY=str(library), MUVEC_POWER_NETLIST=str(netlist),
                        MUVEC_POWER_TOP=TOP, MUVEC_POWER_CASE=case,
                        MUVEC_POWER_LEVELS=" ".join(f"{port} {level}" for port, level in ports.items()
-                                                   if case == "forced"))
+                                                   if case != "half"))
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
                             capture_output=True, text=True)
     text = result.stdout + result.stderr
@@ -314,9 +327,9 @@ def parse_report(text, case, ports):
             markers.append(section)
             continue
         if section is None:
-            match = CASE_LINE.match(line) if case == "forced" else DUTY_LINE.match(line)
+            match = CASE_LINE.match(line) if case != "half" else DUTY_LINE.match(line)
             if match:
-                value = int(match.group(2)) if case == "forced" else float(match.group(2))
+                value = int(match.group(2)) if case != "half" else float(match.group(2))
                 applied[match.group(1)] = value
                 continue
         elif section in ("design", "instances") and (words in HEADINGS or RULE.match(line)):
@@ -381,7 +394,7 @@ def check_case(cells, case, library, netlist, folder):
     rows, mismatches = compare(figures, instances, total)
     lines = [f"{case} (OpenSTA {version}):"]
     for instance, state, watts, reported in rows:
-        lines.append(f"  {instance:<12} {state:<20} hand {watts:.6e} W  sta {reported:.6e} W  "
+        lines.append(f"  {instance:<16} {state:<20} hand {watts:.6e} W  sta {reported:.6e} W  "
                      f"{error_percent(reported, watts):+.5f}%")
     return lines, problems + mismatches
 
@@ -391,9 +404,9 @@ def check(sta_files, hand_files, folder):
     folder = Path(folder)
     cells = [read_cell(path) for path in hand_files]
     library = merge_cells(sta_files, folder / "cells.lib")
-    netlist = write_netlist(cells, folder / f"{TOP}.v")
     lines, problems = [], []
     for case in CASES:
+        netlist = write_netlist(cells, folder / f"{TOP}.{case}.v", case)
         try:
             case_lines, case_problems = check_case(cells, case, library, netlist, folder)
         except KitError as error:

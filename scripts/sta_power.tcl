@@ -1,4 +1,4 @@
-# Usage: MUVEC_POWER_LIBERTY=cells.lib MUVEC_POWER_NETLIST=top.v MUVEC_POWER_TOP=top MUVEC_POWER_CASE=forced
+# Usage: MUVEC_POWER_LIBERTY=cells.lib MUVEC_POWER_NETLIST=top.v MUVEC_POWER_TOP=top MUVEC_POWER_CASE=forced|vectors|half
 #   MUVEC_POWER_LEVELS="port 1 port 0 ..." sta -no_init -no_splash -exit scripts/sta_power.tcl
 
 proc setting {name} {
@@ -30,7 +30,7 @@ puts "sta_power.tcl: OpenSTA [sta::version], case $case"
 # which set_case_analysis and set_logic_zero/one feed, and a when that holds
 # gives its group's value alone. Duties from set_power_activity only reach the
 # duty-weighted sum of the groups, which is the route of the half case.
-if {$case eq "forced"} {
+if {$case eq "forced" || $case eq "vectors"} {
   array set levels [setting MUVEC_POWER_LEVELS]
   foreach port [get_ports [all_inputs]] {
     set name [get_full_name $port]
@@ -47,7 +47,7 @@ if {$case eq "forced"} {
     puts "duty [get_full_name $port] 0.5"
   }
 } else {
-  puts "Error: case $case is neither forced nor half"
+  puts "Error: case $case is not forced, vectors or half"
   exit 1
 }
 

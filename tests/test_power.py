@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -269,8 +270,13 @@ def test_merge_of_missing_file_fails(tmp_path):
 def test_cases_pass(tmp_path):
     lines, problems = power.check([NAND2, INV], [NAND2, INV], tmp_path)
     assert problems == [], "\n".join(lines + problems)
-    assert any("nand2_1      A&!B" in line for line in lines)
-    assert sum(line.startswith("  total") for line in lines) == 2
+    assert any(re.match(r"^  nand2_1 +A&!B ", line) for line in lines)
+    assert sum(line.startswith("  total") for line in lines) == 3
+
+    # every vector of both cells in the vectors case
+    for name, when in (("nand2_1_00", "!A&!B"), ("nand2_1_01", "!A&B"), ("nand2_1_10", "A&!B"),
+                       ("nand2_1_11", "A&B"), ("inv_1_0", "!A"), ("inv_1_1", "A")):
+        assert any(re.match(rf"^  {name} +{re.escape(when)} ", line) for line in lines), name
 
 
 def test_swapped_when_fails(tmp_path):
@@ -284,7 +290,8 @@ def test_unit_on_sta_side(tmp_path):
     _, problems = power.check([picowatts], [picowatts], tmp_path / "pW")
     assert problems == []
     _, problems = power.check([NAND2], [picowatts], tmp_path / "mixed")
-    assert len(problems) == 4 and all("+99900.000%" in problem for problem in problems), problems
+    # forced: one instance and the total; vectors: four instances and the total; half: one and the total
+    assert len(problems) == 9 and all("+99900.000%" in problem for problem in problems), problems
 
 
 def test_odd_count_follows_opensta(tmp_path):
@@ -300,7 +307,8 @@ def test_sta_missing_fails(tmp_path, monkeypatch):
     with pytest.raises(KitError, match="sta is not on PATH"):
         power.run_sta(NAND2, tmp_path / "top.v", "forced", {}, tmp_path / "forced.log")
     _, problems = power.check([NAND2], [NAND2], tmp_path / "run")
-    assert problems == ["forced: sta is not on PATH", "half: sta is not on PATH"]
+    assert problems == ["forced: sta is not on PATH", "vectors: sta is not on PATH",
+                        "half: sta is not on PATH"]
 
 
 def test_sta_error_fails(tmp_path):
@@ -343,7 +351,7 @@ def test_step_names_cells_not_checked(tmp_path, monkeypatch, capsys):
     assert status == 0, out
     assert "inv_1: not checked, unsolved states" in out
     assert "dlrtp_1: not checked, refused by the kit step" in out
-    assert "nand2_1      A&!B" in out
+    assert re.search(r"nand2_1 +A&!B ", out)
     assert (tmp_path / "check" / "power" / "power.txt").read_text().endswith("PASS\n")
 
 
