@@ -33,6 +33,7 @@ CELL_FILES := $(CELLS:%=build/cells/$(CORNER)/%.lib)
 NETCHECKS := $(CELLS:%=build/check/$(CORNER)/%.netlist.txt)
 DIRECTS := $(CELLS:%=build/check/$(CORNER)/%.direct.csv)
 COMPARES := $(CELLS:%=build/check/$(CORNER)/%.kit.json)
+HISTOGRAM := build/check/$(CORNER)/kit_errors.json
 LIBRARY := build/lib/$(CORNER)/muvec.lib
 
 # a step that leaves its file unwritten fails
@@ -42,7 +43,7 @@ written = test -f $(1) || { echo "make: $(1) was not written" >&2; exit 1; }
 .SECONDARY:
 FORCE:
 
-.PHONY: FORCE all kit extract plain states decks simulate measure liberty netcheck direct compare library \
+.PHONY: FORCE all kit extract plain states decks simulate measure liberty netcheck direct compare histogram library \
 	pending read signoff signoff-cells report check-report test clean
 
 all: library
@@ -63,6 +64,7 @@ liberty: $(CELL_FILES)
 netcheck: $(NETCHECKS)
 direct: $(DIRECTS)
 compare: $(COMPARES)
+histogram: $(HISTOGRAM)
 library: $(LIBRARY)
 
 # The kit step runs on every make, while make reads its makefiles, because the
@@ -131,6 +133,14 @@ $(LIBRARY): $(NETCHECKS) $(DIRECTS) $(COMPARES) $(KIT) muvec/gates.py | $(SETUP)
 	$(MUVEC) library --corner $(CORNER)
 	@$(call written,$@)
 
+# every cell's kit comparison in one table and one histogram; the summary is written last
+$(HISTOGRAM): $(COMPARES) $(KIT) muvec/histogram.py muvec/gates.py | $(SETUP)
+	rm -f $@
+	$(MUVEC) histogram --corner $(CORNER)
+	@$(call written,build/check/$(CORNER)/kit.csv)
+	@$(call written,build/check/$(CORNER)/kit_errors.png)
+	@$(call written,$@)
+
 # direct run of one cell on what is built, with no remake
 check-direct-%: | $(SETUP)
 	$(MUVEC) direct $* --corner $(CORNER)
@@ -149,10 +159,10 @@ signoff: $(LIBRARY)
 	signoff run signoff/muvec.toml
 
 # the committed report, made anew and compared with this build
-report: $(LIBRARY) | $(SETUP)
+report: $(LIBRARY) $(HISTOGRAM) | $(SETUP)
 	$(MUVEC) report --corner $(CORNER)
 
-check-report: $(LIBRARY) | $(SETUP)
+check-report: $(LIBRARY) $(HISTOGRAM) | $(SETUP)
 	$(MUVEC) report --corner $(CORNER) --check
 
 # signoff's model checks on every cell file, the written library's rows aside;

@@ -15,6 +15,7 @@ STEPS = {
     "liberty": "liberty",
     "direct": "direct",
     "compare": "compare",
+    "histogram": "histogram",
     "library": "gates",
     "pending": "gates",
     "report": "report",

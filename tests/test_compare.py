@@ -51,6 +51,16 @@ def test_worst_error_in_both_orders(order):
     assert compare.summary("cell", rows)["worst_error_pct"] == pytest.approx(50.0)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_even_median_of_unequal_errors_in_both_orders(order):
+    # errors 10, 45, 0 and 75, so the median is the mean of 10 and 45
+    values = {"!A&!B": 1.1e-12, "!A&B": 2.9e-12, "A&B": 4.0e-12, "A&!B": 2.0e-12}
+    items = dict(list(values.items())[::order])
+    result = compare.summary("cell", compare.compare(KIT_CELL, measurement(items), measurement(items)))
+    assert result["median_error_pct"] == pytest.approx(27.5)
+    assert result["worst_error_pct"] == pytest.approx(75.0)
+
+
 def test_unsolved_state_has_no_error():
     extracted = measurement({"!A&!B": 1.0e-12, "!A&B": 2.0e-12, "A&B": 4.0e-12, "A&!B": 8.0e-12})
     extracted["states"][0]["solved"] = False

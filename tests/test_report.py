@@ -1,17 +1,21 @@
+import copy
 import json
+import shutil
+from pathlib import Path
 
 import pytest
 
-from muvec import project, report
+from muvec import gates, histogram, project, report
 from muvec.project import KitError
 
+CASES = Path(__file__).parent / "cases" / "histogram"
 DECISION = {
-    "corner": "tt", "kit_limit_pct": 20.0,
-    "limit_reason": "extraction-versus-plain spread measured at 77.6% (median over 18 states), above 10%, "
-                    "so the leakage class takes the 20% figure",
+    "corner": "tt", "kit_limit_pct": 10.0,
+    "limit_reason": "extraction-versus-plain spread measured at 4.1% (median over 2 states), not above 10%, "
+                    "so the 10% figure applies",
     "cells": {
         "inv_1": {"cell": "inv_1", "kit_median_pct": 39.37, "spread_pct": 4.1, "worst_ratio": 1.2e-05,
-                  "worst_error_W": 1.2e-17, "failed": [], "misses": ["kit median error 39.4% over the 20% figure"],
+                  "worst_error_W": 1.2e-17, "failed": [], "misses": ["kit median error 39.4% over the 10% figure"],
                   "merged": False},
         "dlrtp_1": {"cell": "dlrtp_1", "refused": "has a latch group, which muvec does not carry",
                     "misses": ["refused by the kit step: has a latch group, which muvec does not carry"],
@@ -31,8 +35,14 @@ def build(tmp_path, monkeypatch):
     folder.mkdir(parents=True)
     (folder / "library.json").write_text(json.dumps(DECISION))
     (folder / "inv_1.kit.csv").write_text(TABLE)
+    histogram.run("tt", ["inv_1", "dlrtp_1"], {"dlrtp_1": DECISION["cells"]["dlrtp_1"]["refused"]},
+                  "commit 0000000")
     monkeypatch.setattr(report, "commit", lambda: "commit 0000000")
     return tmp_path
+
+
+def committed(build):
+    return build / "reports" / "tt" / "kit.md"
 
 
 @pytest.mark.parametrize("value, text", [(7.77016, "7.770"), (55.7003, "55.70"), (10827.3, "10827"),
@@ -100,3 +110,96 @@ def test_garbled_state_table_fails(build, table):
         path.write_text(table)
     with pytest.raises(KitError):
         report.main("report", ["--corner", "tt"])
+
+
+# histogram section
+
+def test_histogram_section(build):
+    assert report.main("report", ["--corner", "tt"]) == 0
+    text = committed(build).read_text()
+    assert "![Per-state error against the shipped tt table](kit_errors.png)" in text
+    assert (build / "reports" / "tt" / "kit_errors.png").read_bytes() == histogram.figure_file("tt").read_bytes()
+    assert "no kit comparison: dlrtp_1 (refused by the kit step: has a latch group" in text
+
+    # errors 4.63752 and 74.1076 fall in the first and the last of five bins
+    assert ("| errors above | up to | states |\n|---|---|---|\n| 2% | 5% | 1 |\n| 5% | 10% | 0 |\n"
+            "| 10% | 20% | 0 |\n| 20% | 50% | 0 |\n| 50% | 100% | 1 |\n") in text
+    assert "| inv_1 | 2 | 39.4% | 74.1% | 4.1% | 7.6% |" in text
+    assert "dotted line" not in text
+
+
+@pytest.mark.parametrize("old, new", [("| 50% | 100% | 1 |", "| 50% | 100% | 2 |"),
+                                      ("| 5% | 10% | 0 |", "| 5% | 10% | 1 |"),
+                                      ("| 2% | 5% | 1 |\n", "")])
+def test_changed_bin_count_fails(build, old, new):
+    assert report.main("report", ["--corner", "tt"]) == 0
+    path = committed(build)
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    assert report.main("report", ["--corner", "tt", "--check"]) == 1
+
+
+def test_bin_counts_are_exact():
+    # 301 against 300 is inside the drift limits, so the counts need their own check
+    before = f"{report.BIN_HEADER}\n|---|---|---|\n| 50% | 100% | 300 |\n"
+    after = before.replace("300", "301")
+    assert report.drift(before, after) == []
+    assert report.count_problems(before, after) == ["histogram bin '| 50% | 100% | 300 |' is now '| 50% | 100% | 301 |'"]
+    assert report.count_problems(before, before) == []
+    assert report.count_problems("no table\n", before) == ["the committed report has no histogram bin table"]
+
+
+def test_committed_figure_missing_or_different_fails(build):
+    assert report.main("report", ["--corner", "tt"]) == 0
+    figure = build / "reports" / "tt" / "kit_errors.png"
+    figure.unlink()
+    assert report.main("report", ["--corner", "tt", "--check"]) == 1
+
+    # a figure of other counts
+    (build / "build" / "check" / "tt" / "inv_1.kit.csv").write_text(TABLE.replace("4.63752", "14.6375"))
+    histogram.run("tt", ["inv_1", "dlrtp_1"], {"dlrtp_1": "has a latch group"}, "commit 0000000")
+    shutil.copyfile(histogram.figure_file("tt"), figure)
+    (build / "build" / "check" / "tt" / "inv_1.kit.csv").write_text(TABLE)
+    histogram.run("tt", ["inv_1", "dlrtp_1"], {"dlrtp_1": "has a latch group"}, "commit 0000000")
+    assert report.main("report", ["--corner", "tt", "--check"]) == 1
+
+    figure.write_bytes(b"not a picture")
+    assert report.main("report", ["--corner", "tt", "--check"]) == 1
+
+
+def test_missing_histogram_fails(build):
+    histogram.figure_file("tt").unlink()
+    with pytest.raises(KitError, match="run make histogram"):
+        report.main("report", ["--corner", "tt"])
+    histogram.summary_file("tt").unlink()
+    with pytest.raises(KitError, match="missing"):
+        report.main("report", ["--corner", "tt"])
+
+
+def test_stale_histogram_fails(build):
+    decision = copy.deepcopy(DECISION)
+    decision["cells"]["buf_1"] = dict(decision["cells"]["inv_1"], cell="buf_1")
+    (build / "build" / "check" / "tt" / "library.json").write_text(json.dumps(decision))
+    with pytest.raises(KitError, match="while the library step compared inv_1 buf_1"):
+        report.main("report", ["--corner", "tt"])
+
+
+def test_class_figure_and_spread_in_report(build):
+    folder = build / "build" / "check" / "tt"
+    shutil.copyfile(CASES / "wide.kit.csv", folder / "wide.kit.csv")
+    summary = histogram.run("tt", ["wide"], {}, "commit 0000000")
+    limit, reason = gates.class_limit([50.0, 60.0, 70.0, 55.0])
+    decision = {"corner": "tt", "kit_limit_pct": limit, "limit_reason": reason, "cells": {
+        "wide": {"cell": "wide", "kit_median_pct": 20.0, "spread_pct": 57.5, "worst_ratio": 0.1,
+                 "worst_error_W": 1e-16, "failed": [], "misses": [], "merged": True}}}
+    (folder / "library.json").write_text(json.dumps(decision))
+    assert summary["kit_limit_pct"] == limit == 20.0
+
+    assert report.main("report", ["--corner", "tt"]) == 0
+    text = committed(build).read_text()
+    assert ("The kit median limit is 20%. The extraction-versus-plain spread measured at 57.5% (median over 4 states), "
+            "above 10%, so the leakage class takes the 20% figure.") in text
+    assert "the dotted line is the 20% class figure, which applies here" in text
+    assert "| wide | 4 | 20.0% | 35.0% | 57.5% | 70.0% |" in text
+    assert "Every listed cell has a kit comparison" in text
+    assert report.main("report", ["--corner", "tt", "--check"]) == 0
