@@ -45,24 +45,24 @@ def set_list(folder, *cells):
 @pytest.mark.parametrize("where", ["command line", "environment"])
 def test_cell_list_given_to_make_is_refused(copy, where):
     if where == "command line":
-        run = make(copy, "CELLS=nand2_1", "liberty")
+        run = make(copy, "CELLS=nor2_1", "liberty")
     else:
-        run = make(copy, "liberty", environment={"CELLS": "nand2_1"})
+        run = make(copy, "liberty", environment={"CELLS": "nor2_1"})
     assert run.returncode == 2
     assert "the cell list is [library] cells in signoff/muvec.toml" in run.stderr
     assert not (copy / "build").exists()
 
 
 def test_added_cell_builds_beside_a_refused_latch(copy):
-    set_list(copy, "nand2_1", "dlrtp_1")
+    set_list(copy, "nor2_1", "dlrtp_1")
     run = make(copy, "library")
     assert run.returncode == 0, run.stdout + run.stderr
     assert f"sky130_fd_sc_hd__dlrtp_1 refused: {LATCH_REASON}" in run.stdout
-    assert "direct sky130_fd_sc_hd__nand2_1 tt: 4 of 4 states within tolerance" in run.stdout
+    assert "direct sky130_fd_sc_hd__nor2_1 tt: 4 of 4 states within tolerance" in run.stdout
 
     cells = copy / "build" / "cells" / "tt"
-    assert (cells / "nand2_1.lib").is_file()
-    assert (copy / "build" / "check" / "tt" / "nand2_1.kit.csv").is_file()
+    assert (cells / "nor2_1.lib").is_file()
+    assert (copy / "build" / "check" / "tt" / "nor2_1.kit.csv").is_file()
     assert (cells / "dlrtp_1.refused").read_text() == f"sky130_fd_sc_hd__dlrtp_1 refused by the kit step: {LATCH_REASON}\n"
     assert not [path for path in (copy / "build").glob("**/dlrtp_1*") if "kit" not in path.parts
                 and path.suffix != ".refused"]
@@ -82,9 +82,9 @@ def test_added_cell_builds_beside_a_refused_latch(copy):
 
     decision = json.loads((copy / "build" / "check" / "tt" / "library.json").read_text())
     rows = [f"muvec:liberty:sky130_fd_sc_hd__dlrtp_1/tt/present  refused by the kit step: {LATCH_REASON}"]
-    if not decision["cells"]["nand2_1"]["merged"]:
-        rows.append(f"muvec:liberty:sky130_fd_sc_hd__nand2_1/tt/present  kit median error "
-                    f"{decision['cells']['nand2_1']['kit_median_pct']:.1f}% over the class figure")
+    if not decision["cells"]["nor2_1"]["merged"]:
+        rows.append(f"muvec:liberty:sky130_fd_sc_hd__nor2_1/tt/present  kit median error "
+                    f"{decision['cells']['nor2_1']['kit_median_pct']:.1f}% over the class figure")
     pending.write_text("\n".join(rows) + "\n")
     run = make(copy, "pending")
     assert run.returncode == 0, run.stdout + run.stderr
@@ -92,9 +92,9 @@ def test_added_cell_builds_beside_a_refused_latch(copy):
     # A change of the list remakes the library and no measurement of the cells
     # kept. signoff's extraction follows its configuration, so it runs again
     # with the netlist comparison and the direct run.
-    logs = [copy / "build" / "runs" / "tt" / "nand2_1" / view / "ngspice.log" for view in ("extracted", "plain")]
+    logs = [copy / "build" / "runs" / "tt" / "nor2_1" / view / "ngspice.log" for view in ("extracted", "plain")]
     simulated = [log.stat().st_mtime_ns for log in logs]
-    set_list(copy, "nand2_1")
+    set_list(copy, "nor2_1")
     run = make(copy, "library")
     assert run.returncode == 0, run.stdout + run.stderr
     assert [log.stat().st_mtime_ns for log in logs] == simulated
@@ -102,7 +102,7 @@ def test_added_cell_builds_beside_a_refused_latch(copy):
     assert not re.search(r"muvec (states|decks|simulate|measure|extract|plain) ", run.stdout)
     assert not (cells / "dlrtp_1.refused").exists()
     decision = json.loads((copy / "build" / "check" / "tt" / "library.json").read_text())
-    assert list(decision["cells"]) == ["nand2_1"]
+    assert list(decision["cells"]) == ["nor2_1"]
 
 
 def test_step_for_a_cell_off_the_list_names_the_list(copy):

@@ -35,18 +35,22 @@ Every step is a make target that reads and writes files under `build/`, and `pyt
 | `liberty` | `build/cells/tt/CELL.lib`, or `CELL.unsolved` when a state has no solution |
 | `direct` | `build/check/tt/CELL.direct.csv`, the independent run of every state |
 | `compare` | `build/check/tt/CELL.kit.csv` and `.kit.json`, the errors against the shipped table |
+| `histogram` | `build/check/tt/kit.csv`, every cell's states in one table, and `kit_errors.png`, the histogram of per-state error with the 10% line |
 | `library` | `build/lib/tt/muvec.lib`, `build/check/tt/library.json` and `build/report/tt/kit.md` |
 | `pending` | fails when the cells left out differ from the cells listed, or a row does not give the measured miss |
 | `read` | OpenSTA and Yosys read every written Liberty file |
-| `report` | `reports/tt/kit.md`, the committed comparison with the shipped table; `check-report` fails when it differs from the build |
+| `check-power` | OpenSTA's report_power on every cell file against the hand figures, in `build/check/tt/power/` |
+| `check-map` | a small design mapped with Yosys `abc -liberty` onto the cell files and proven equivalent, in `build/map/tt/` |
+| `report` | `reports/tt/kit.md` and `reports/tt/kit_errors.png`, the committed comparison with the shipped table; `check-report` fails when it differs from the build |
 
 The kit step runs on every make, while make reads its makefiles, because the kit's files carry no useful dates. It rewrites its files only when their content changes, so a run that changes nothing rebuilds nothing, and a changed layout or SPICE subcircuit in the kit rebuilds that cell. A step that leaves its target unwritten fails, and so does a step that ends with no exit status.
 
 ## Adding a cell
 
-The cell list is `[library] cells` in `signoff/muvec.toml`, the list that signoff judges too. To add a cell, add its full name there and run `make`:
+The cell list is `[library] cells` in `signoff/muvec.toml`, the list that signoff judges too. To add a cell, add its full name at the end of that list and run `make`. For example, nor2_1 is added as
 
-    cells = ["sky130_fd_sc_hd__nand4_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+    cells = ["sky130_fd_sc_hd__nand4_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a2111oi_2", "sky130_fd_sc_hd__mux2i_1",
+             "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1"]
 
 Only the new cell is extracted and simulated. The other cells' measurements are kept, while signoff's extraction, the netlist comparison and the direct run follow the configuration file and run again. make refuses a `CELLS` given on its command line or in the environment, and a step run by hand for a cell that is not listed names the list to add it to. A name that is not in the kit stops the kit step.
 
@@ -58,7 +62,7 @@ A cell that misses the kit median or the direct run keeps its cell file `build/c
 | a state with no solution | the word unsolved and the `when` string of every such state, as in `CELL.unsolved` |
 | refused by the kit step | the reason in `CELL.refused` |
 
-The kit step refuses the cells that muvec cannot characterise today, and the other cells build as usual. These are the cells with a `latch`, `statetable`, `test_cell`, `bus`, `bundle` or `ff` group (stored states are not built yet), a pg_pin other than VPWR, VGND, VPB and VNB, no input pin, a pin that is neither an input nor an output, an output without `function`, a pin without `related_power_pin` or `related_ground_pin`, SPICE ports other than the Liberty pins, or no `.mag` layout. `tests/test_route.py` runs this route on a copy of the project with `sky130_fd_sc_hd__nand2_1`, a cell outside the release list, and the latch `sky130_fd_sc_hd__dlrtp_1` in the list.
+The kit step refuses the cells that muvec cannot characterise today, and the other cells build as usual. These are the cells with a `latch`, `statetable`, `test_cell`, `bus`, `bundle` or `ff` group (stored states are not built yet), a pg_pin other than VPWR, VGND, VPB and VNB, no input pin, a pin that is neither an input nor an output, an output without `function`, a pin without `related_power_pin` or `related_ground_pin`, SPICE ports other than the Liberty pins, or no `.mag` layout. `tests/test_route.py` runs this route on a copy of the project with `sky130_fd_sc_hd__nor2_1`, a cell outside the release list, and the latch `sky130_fd_sc_hd__dlrtp_1` in the list.
 
 ## Measurement
 
@@ -68,6 +72,14 @@ The transient operating-point fallback is off (`optran 1 1 1 0 0 0`), and conver
 
 P_state is VDD × (I(VPWR) + I(VPB)). `cell_leakage_power` is the plain mean of the states. Each `leakage_power` group is related to VPWR, because OpenSTA counts only groups of the primary power pin.
 
+## OpenSTA and Yosys acceptance
+
+The acceptance runs on the cell files in `build/cells/tt`, so that it tests what the writer produces whatever the gates decide. The cell files all name the library `muvec_tt`, and OpenSTA reads a second library of one name with warning 1140, so `check-power` and `check-map` merge them into one fresh file first.
+
+`check-power` places the cells in a netlist with every pin on a port and runs `scripts/sta_power.tcl` three times. The forced case holds the inputs of one instance of each cell at 1 and 0 in turn with `set_case_analysis`, and the vectors case places one instance for every input vector of every cell, so that OpenSTA reads each `when` string. With constant inputs OpenSTA 3.1 takes the value of the one `when` that holds and ignores `cell_leakage_power`. The half case sets a duty of 0.5 on every input with `set_power_activity`, where OpenSTA weights each group by the probability of its `when` and lets `cell_leakage_power` fill what the groups leave uncovered, so the figure is the mean of the states. The hand figures come from the same cell files, and a copy of a cell file with two `when` strings swapped fails the check (`tests/test_power.py`).
+
+`check-map` maps `tests/cases/mapping/compare2.v`, a two-bit comparator, with `synth`, `abc -liberty` and `opt_clean`, and proves the mapped netlist equivalent to the design with Yosys's equivalence commands, each cell read as its Liberty function. Yosys caches Liberty data by path, so every run copies the library into a new folder. The abc of Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or NOR cell. It stops with an assertion on the six cells of the first release, which have no two-input gate, so inv_1, buf_1 and nand2_1 are characterised as support cells on the same path and under the same checks. abc leaves out fa_1, which has two outputs.
+
 ## Checks and limits
 
 | Check | Limit |
@@ -76,13 +88,15 @@ P_state is VDD × (I(VPWR) + I(VPB)). `cell_leakage_power` is the plain mean of 
 | median per-state error against the shipped tt table | 10%, or the one 20% figure for the leakage class when the extraction-versus-plain spread is measured above 10% |
 | our Magic netlist against `signoff extract`'s | same devices and nets, W, L, AD, AS, PD and PS within 1% |
 | OpenSTA and Yosys read every written file | no warning or error |
-| the committed `reports/tt/kit.md` against the build | every figure within 0.5% or 0.01 of its printed unit |
+| report_power on one instance of every cell at a forced vector, on one instance for every vector, and at a duty of 0.5 on every input | each instance and the total within 0.1% of the hand figure from the same cell file |
+| `abc -liberty` mapping of `tests/cases/mapping/compare2.v` onto the cell files | library cells only, every port kept, equivalent to the design under the cells' Liberty functions |
+| the committed `reports/tt/kit.md` against the build | every figure within 0.5% or 0.01 of its printed unit, histogram bin counts exactly, and the committed PNG's pixels equal to the build's |
 
 A cell that misses the kit median is left out of the written library and stands in `signoff/pending` with its measured error. A cell that misses the direct run fails CI whether it is listed or not.
 
 ## Results at tt
 
-The results are in `reports/tt/kit.md`, which `make report` writes from the build and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. All six cells characterised so far (nand4_1, inv_1, a2111oi_2, mux2i_1, fa_1 and buf_1) miss the kit median and are left out, so the written library is header-only for now. Every state of every cell is solved in both views and agrees with the direct run.
+The results are in `reports/tt/kit.md`, which `make report` writes from the build and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. All seven cells characterised so far (nand4_1, inv_1, a2111oi_2, mux2i_1, fa_1, buf_1 and nand2_1) miss the kit median and are left out, so the written library is header-only for now. Every state of every cell is solved in both views and agrees with the direct run.
 
 ## CI time
 
