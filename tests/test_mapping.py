@@ -187,3 +187,30 @@ def test_hung_yosys_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(mapping, "TIMEOUT_S", 1)
     with pytest.raises(KitError, match="did not finish within 1 s"):
         mapping.map_library(COMPLETE, COMPARE, "compare2", tmp_path / "out")
+
+
+# Listed cell files
+
+def listed(tmp_path, monkeypatch, cells):
+    from muvec import project
+
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    data = {"listed": list(cells), "cells": {cell: {"refused": refused} for cell, refused in cells.items()}}
+    monkeypatch.setattr(mapping, "load_kit", lambda corner: data)
+    folder = project.cells_folder("tt")
+    folder.mkdir(parents=True)
+    return folder
+
+
+def test_listed_files_skip_refused_cells(tmp_path, monkeypatch):
+    folder = listed(tmp_path, monkeypatch, {"inv_1": None, "dlrtp_1": "has a latch group", "nand2_1": None})
+    for cell in ("inv_1", "nand2_1", "nor2_1"):
+        (folder / f"{cell}.lib").write_text("")
+    assert mapping.listed_files("tt") == [folder / "inv_1.lib", folder / "nand2_1.lib"]
+
+
+def test_listed_cell_without_file_fails(tmp_path, monkeypatch):
+    folder = listed(tmp_path, monkeypatch, {"inv_1": None, "nand2_1": None})
+    (folder / "inv_1.lib").write_text("")
+    with pytest.raises(KitError, match="nand2_1 has no cell file"):
+        mapping.listed_files("tt")
