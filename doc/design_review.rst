@@ -304,3 +304,68 @@ Repairs after trying the project as a new user
      - low
      - ``make report`` writes ``reports/tt/kit.md`` from the build, the README points at it, and ``make check-report`` fails on drift.
      - ``tests/test_report.py``; ``make check-report``
+
+Review of the combinational cells, capacitance and acceptance plan
+------------------------------------------------------------------
+
+The plan for the combinational cells, pin capacitance, the kit histogram and the OpenSTA and Yosys acceptance went to one fresh reviewer with only the specification and the plan. The reviewer read the two documents and ran nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - report_power is held to a hand figure from the same cell file, so a swapped ``when`` written by the writer agrees with itself, and a single forced state per cell never reads the other ``when`` strings.
+     - high
+     - A vectors case places one instance for every input vector of every cell, so OpenSTA reads every ``when`` string and each must give exactly one state. A swap made by the writer is the direct run's to catch, because it re-simulates each parsed ``when`` on ``signoff extract``'s netlist.
+     - ``test_cases_pass``, ``test_swapped_when_fails``; ``[[fault]]`` swapped_when
+   * - G2
+     - The acceptance runs on ``build/cells``, while the written library that signoff judges holds no cell, so a library that cannot be mapped passes.
+     - high
+     - The acceptance stays on the cell files, as the architecture decides, because every cell misses the kit median and the written library is header-only. The written library's OpenSTA read and mapping stand in ``signoff/pending`` (``muvec:liberty:tt/opensta``, ``first_release:yosys_map``).
+     - ``make check-power``, ``make check-map``, ``make pending``
+   * - G3
+     - The three faults are not planned as patches, and a direct run that shared the product's reader or netlist would move with them.
+     - high
+     - None needed. The three faults are ``[[fault]]`` patches in ``tests/faults`` from the first path, and the direct run parses the written Liberty and simulates ``signoff extract``'s netlist.
+     - signoff's faults check, 3 of 3
+   * - G4
+     - nand4_1 misses by 57% and inv_1 by 39%, which suggests a shared method error that the new cells inherit.
+     - high
+     - Measured. The plain kit netlist misses by the same amount (spread 1.2% to 4.3% for five of the seven cells), the ground side agrees with the supply side within 1% or 10 fW in every state, the decks run at the header's 25 C, and the direct run reads the written unit. The shipped states do not scale with device width: a2111oi_2's A1&A2&B1&C1&D1 is 0.086 pW shipped against 5.40 pW measured, while its plain netlist gives 5.45 pW.
+     - ``reports/tt/kit.md``; direct run of every cell
+   * - G5
+     - States matched to the shipped table as text drop a state written in another order.
+     - medium
+     - None needed. The comparison matches minterms, and a ``when`` that is not a full minterm over the inputs fails.
+     - ``test_minterm_order_does_not_matter``, ``test_garbled_minterm_fails``
+   * - G6
+     - The 20% class figure is taken whole when the spread is just above 10%.
+     - medium
+     - No change. The class figure is one figure over every state of every cell, and it is 20% when the median spread is above 10%, as the issue for this work sets it. Over the seven cells the spread is 5.7%, so the 10% figure applies.
+     - ``tests/test_gates.py`` class figure cases
+   * - G9
+     - A histogram with a fixed range drops states outside it, and a check of the committed report against its own commit line can never pass.
+     - medium
+     - The 1-2-5 bins are drawn to cover every state, and the bin counts must add up to the state count. ``check-report`` leaves out the generator line, holds bin counts exactly and compares the PNG's pixels, with matplotlib pinned to the version that drew it.
+     - ``tests/test_histogram.py``; ``make check-report``
+   * - G10
+     - report_power prints three digits, and a warning printed on stdout would pass unseen.
+     - medium
+     - report_power runs with ``-digits 6``, every line of sta's output must parse, and any line with a warning or error fails the check.
+     - ``tests/test_power.py`` parser cases
+   * - G11
+     - A design that optimises down to wires passes "library cells only", and abc drops multi-output cells silently.
+     - medium
+     - A netlist with no cell fails, the netlist is proven equivalent to the design with the cells' Liberty functions, and the check prints the cells abc leaves out (fa_1).
+     - ``tests/test_mapping.py``; ``make check-map``
+   * - G12
+     - A built check that fails could leave the pending list, and a cell that crashes could be neither merged nor listed.
+     - medium
+     - A row leaves the list only when its check passes in ``make test``. ``make pending`` fails unless every listed cell is merged or stands in its row with its measured miss.
+     - ``make pending``; ``tests/test_gates.py``

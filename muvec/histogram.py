@@ -154,6 +154,9 @@ def bins(errors):
     # The first bin also takes an error of zero.
     places = np.searchsorted(np.asarray(edges[1:]), errors, side="left")
     counts = np.bincount(places, minlength=len(edges) - 1)
+    held = int(counts[:len(edges) - 1].sum())
+    if held != len(errors):
+        raise project.KitError(f"the bins hold {held} of {len(errors)} errors")
     return edges, [int(count) for count in counts]
 
 

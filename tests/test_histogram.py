@@ -187,3 +187,10 @@ def test_figure_metadata_and_reproducible(folder):
     assert "Software" not in chunks and "tIME" not in chunks
     histogram.run("tt", ["small", "large"], {}, "commit 0000000")
     assert figure.read_bytes() == first
+
+
+def test_bins_hold_every_error(monkeypatch):
+    # edges that stop short of the greatest error must fail, not drop it
+    monkeypatch.setattr(histogram, "ladder", lambda lower, upper: [lower * 2])
+    with pytest.raises(project.KitError, match="the bins hold 1 of 2 errors"):
+        histogram.bins([1.5, 300.0])
