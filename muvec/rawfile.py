@@ -30,3 +30,23 @@ def branch_current(values, source):
         if key in values:
             return values[key]
     raise KitError(f"no current of source {source} in raw file")
+
+
+def plots(path):
+    """Every plot of a binary raw file, each a dict of arrays keyed by lower-case trace name."""
+    if not path.is_file():
+        raise KitError(f"raw file missing: {path}")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        result = [{name.lower(): np.asarray(plot.get_trace(name).get_wave(0)) for name in plot.get_trace_names()}
+                  for plot in raw.plots]
+    except Exception as error:
+        raise KitError(f"{path} is not a readable raw file: {error}")
+    if not result or not all(result):
+        raise KitError(f"{path} holds no traces")
+    for values in result:
+        lengths = {wave.size for wave in values.values()}
+        if len(lengths) != 1 or 0 in lengths:
+            raise KitError(f"{path}: traces of unequal or zero length {sorted(lengths)}")
+    return result
+

@@ -4,13 +4,13 @@ import subprocess
 from . import project
 
 
-def run(folder):
+def run(folder, outputs="state_*_point_*.raw"):
     if shutil.which("ngspice") is None:
         raise project.KitError("ngspice is not on PATH")
     deck = folder / "deck.sp"
     if not deck.is_file():
         raise project.KitError(f"{deck} is missing; run the decks step first")
-    for stale in folder.glob("state_*_point_*.raw"):
+    for stale in folder.glob(outputs):
         stale.unlink()
     log = folder / "ngspice.log"
     log.unlink(missing_ok=True)
