@@ -34,6 +34,8 @@ NETCHECKS := $(CELLS:%=build/check/$(CORNER)/%.netlist.txt)
 DIRECTS := $(CELLS:%=build/check/$(CORNER)/%.direct.csv)
 COMPARES := $(CELLS:%=build/check/$(CORNER)/%.kit.json)
 LIBRARY := build/lib/$(CORNER)/muvec.lib
+CAPACITANCES := $(CELLS:%=build/measure/$(CORNER)/%.capacitance.json)
+ADMITTANCES := $(CELLS:%=build/check/$(CORNER)/%.capacitance.csv)
 
 # a step that leaves its file unwritten fails
 written = test -f $(1) || { echo "make: $(1) was not written" >&2; exit 1; }
@@ -43,7 +45,7 @@ written = test -f $(1) || { echo "make: $(1) was not written" >&2; exit 1; }
 FORCE:
 
 .PHONY: FORCE all kit extract plain states decks simulate measure liberty netcheck direct compare library \
-	pending read signoff signoff-cells report check-report test clean
+	pending read signoff signoff-cells report check-report test clean capacitance
 
 all: library
 
@@ -106,6 +108,31 @@ build/measure/$(CORNER)/%.$(1).json: build/runs/$(CORNER)/%/$(1)/ngspice.log muv
 	@$$(call written,$$@)
 endef
 $(foreach view,$(VIEWS),$(eval $(call view_rules,$(view))))
+
+# pin capacitance, and its check against the ac admittance, which stops the library on a miss
+capacitance: $(CAPACITANCES) $(ADMITTANCES)
+
+build/runs/$(CORNER)/%/capacitance/deck.sp: build/states/%.json build/netlist/extracted/%.spice templates/capacitance.sp muvec/capacitance.py | $(SETUP)
+	rm -f $@
+	$(MUVEC) capacitance-deck $* --corner $(CORNER)
+	@$(call written,$@)
+
+build/runs/$(CORNER)/%/capacitance/ngspice.log: build/runs/$(CORNER)/%/capacitance/deck.sp | $(SETUP)
+	$(MUVEC) capacitance-run $* --corner $(CORNER)
+	@$(call written,$@)
+
+build/measure/$(CORNER)/%.capacitance.json: build/runs/$(CORNER)/%/capacitance/ngspice.log muvec/capacitance.py muvec/rawfile.py | $(SETUP)
+	rm -f $@
+	$(MUVEC) capacitance $* --corner $(CORNER)
+	@$(call written,$@)
+
+build/check/$(CORNER)/%.capacitance.csv: build/measure/$(CORNER)/%.capacitance.json build/netlist/extracted/%.spice templates/admittance.sp muvec/capacitance.py muvec/rawfile.py | $(SETUP)
+	rm -f $@
+	$(MUVEC) admittance $* --corner $(CORNER)
+	@$(call written,$@)
+
+$(CELL_FILES): build/cells/$(CORNER)/%.lib: build/measure/$(CORNER)/%.capacitance.json
+$(LIBRARY): $(ADMITTANCES)
 
 # A cell with an unsolved state gets no file, only CELL.unsolved, and the
 # library step leaves it out.

@@ -1,0 +1,485 @@
+import argparse
+import csv
+import itertools
+import json
+import math
+import re
+from string import Template
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+from . import project, rawfile, simulate
+from .project import KitError
+from .states import when_string
+
+# pin waveform, seconds
+# Stack nodes left floating by the side inputs keep charging in subthreshold
+# after the ramp, so the pin current falls off as 1/t and the charge grows by
+# a fraction of a percent each time the hold doubles. Holds of 2, 10 and 20 ns
+# moved no pin mean of the six first cells by more than 0.3% from the 5 ns we
+# use (one side state by up to 0.9%), and a 1 ns ramp moved pin means by up to
+# 0.3%.
+RAMP = 100e-12
+HOLD = 5e-9
+STEP = 100e-12
+
+# With a 1/t tail the closing current times the window length is the charge
+# gained per e-fold of hold, about 0.6% at worst in nand4_1 at any hold from
+# 2 ns to 20 ns. Holds cut short at 200 ps (nand4_1) or 50 ps (inv_1) give
+# 2% and more.
+SETTLE_LIMIT = 1e-2
+SETTLE_SHARE = 0.1
+
+# admittance sweep
+# The C(V) of fa_1 has peaks about 10 mV wide (73 fF at 0.775 V on A), which
+# steps of 10 mV left 7% short. At 1 mV, halving the step again moved no pin
+# of the six first cells by more than 0.2%.
+FREQUENCY = 1e6
+BIAS_STEPS = 1800
+
+# Both methods give the charge between the same two end states, and they agreed
+# within 1.4% on the six first cells. 5% leaves room for the steps of C(V) and
+# still catches a factor of 2.
+AGREEMENT_LIMIT = 0.05
+
+EDGES = ("rise", "fall")
+TRANSIENT_RAW = "capacitance.raw"
+ADMITTANCE_RAW = "admittance.raw"
+
+# ngspice log lines that fail a run
+FAILURE = re.compile(r"error|fail|abort|too small|singular|could not|no writable vector", re.I)
+
+
+# Names
+
+def node(port, number):
+    return f"{port.lower()}_{number}"
+
+
+def source(port, number):
+    return f"v{port.lower()}_{number}"
+
+
+def side_when(vector):
+    return when_string(list(vector), list(vector.values()))
+
+
+def shown(when):
+    return when or "none"
+
+
+def side_states(inputs, pin):
+    """Every vector of the other inputs, in the order of the leakage states."""
+    others = [name for name in inputs if name != pin]
+    return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+
+
+# Decks
+
+def instance_lines(ports, name, vdd, number, pin, vector, drive):
+    """One cell with its own supplies, side inputs at their levels and the pin driven; other ports float."""
+    supply_levels = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+    lines = [f"x{number} {' '.join(node(port, number) for port in ports)} {name}"]
+    for port in ports:
+        if port == pin:
+            lines.append(f"{source(port, number)} {node(port, number)} 0 {drive}")
+        elif port in supply_levels:
+            lines.append(f"{source(port, number)} {node(port, number)} 0 {supply_levels[port]:g}")
+        elif port in vector:
+            lines.append(f"{source(port, number)} {node(port, number)} 0 {vdd * vector[port]:g}")
+    return lines
+
+
+def timing(ramp, hold):
+    """Corners of the pin's waveform and the rise and fall windows."""
+    rise_start = hold
+    fall_start = 2 * hold + ramp
+    stop = 3 * hold + 2 * ramp
+    corners = [0.0, rise_start, rise_start + ramp, fall_start, fall_start + ramp, stop]
+    return corners, {"rise": [rise_start, fall_start], "fall": [fall_start, stop]}
+
+
+def pulse(vdd, ramp, hold):
+    corners, _ = timing(ramp, hold)
+    levels = [0.0, 0.0, vdd, vdd, 0.0, 0.0]
+    return "pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in zip(corners, levels)) + ")"
+
+
+def read_states(cell):
+    path = project.states_json(cell)
+    if not path.is_file():
+        raise KitError(f"{path} is missing; run the states step first")
+    try:
+        states = json.loads(path.read_text())
+        ports, inputs, name = states["ports"], states["inputs"], states["name"]
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise KitError(f"{path} is not a state list: {error}") from None
+    missing = [port for port in project.SUPPLIES if port not in ports]
+    if missing:
+        raise KitError(f"{cell} has no port {' '.join(missing)}")
+    if not inputs or any(pin not in ports for pin in inputs):
+        raise KitError(f"{path}: inputs {inputs} are not ports of {name}")
+    return name, ports, inputs
+
+
+def extracted_netlist(cell):
+    netlist = project.netlist(cell, "extracted")
+    if not netlist.is_file():
+        raise KitError(f"{netlist} is missing; run the extract step first")
+    return netlist
+
+
+def write_text(folder, deck, setup):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "setup.json").write_text(json.dumps(setup, indent=1) + "\n")
+    (folder / "deck.sp").write_text(deck)
+    return folder
+
+
+def write_deck(corner, cell, folder=None, ramp=RAMP, hold=HOLD, step=STEP):
+    """The transient deck: one instance for each input pin, one transient for each side state."""
+    name, ports, inputs = read_states(cell)
+    netlist = extracted_netlist(cell)
+    settings = project.CORNERS[corner]
+    drive = pulse(settings.vdd, ramp, hold)
+    corners, windows = timing(ramp, hold)
+    sides = {pin: side_states(inputs, pin) for pin in inputs}
+
+    lines = []
+    for number, pin in enumerate(inputs):
+        lines.append(f"* {pin} driven")
+        lines += instance_lines(ports, name, settings.vdd, number, pin, sides[pin][0], drive)
+
+    # ngspice spent most of a2111oi_2's run expanding subcircuits when each
+    # side state had an instance of its own, so the side states take turns.
+    runs, control = [], []
+    saves = " ".join(f"i({source(pin, number)})" for number, pin in enumerate(inputs))
+    for index in range(len(sides[inputs[0]])):
+        items = []
+        control.append(f"* side state {index}")
+        for number, pin in enumerate(inputs):
+            vector = sides[pin][index]
+            control += [f"alter {source(port, number)} dc={settings.vdd * level:g}" for port, level in vector.items()]
+            items.append({"pin": pin, "when": side_when(vector), "vector": vector, "source": source(pin, number)})
+        control += [f"tran {step:g} {corners[-1]:g} 0 {step:g}", f"write {TRANSIENT_RAW} {saves}"]
+        runs.append(items)
+
+    deck = Template((project.TEMPLATES / "capacitance.sp").read_text()).substitute(
+        cell=name, corner=corner, models="\n".join(project.model_lines(corner)), netlist=netlist.resolve(),
+        temperature=f"{settings.temperature:g}", instances="\n".join(lines), saves=saves,
+        runs="\n".join(control))
+    setup = {"generator": "python -m muvec capacitance-deck", "cell": cell, "name": name, "corner": corner,
+             "view": "extracted", "vdd": settings.vdd, "ramp": ramp, "hold": hold, "step": step,
+             "windows": windows, "runs": runs}
+    return write_text(folder or project.run_folder(corner, cell, "capacitance"), deck, setup)
+
+
+# Reading a run
+
+def check_log(folder):
+    log = folder / "ngspice.log"
+    if not log.is_file():
+        raise KitError(f"{log} is missing; run ngspice on {folder / 'deck.sp'} first")
+    text = log.read_text(errors="replace")
+    problems = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    if problems:
+        raise KitError(f"{log}: {problems[0]}")
+    return log
+
+
+def read_setup(folder, keys):
+    path = folder / "setup.json"
+    if not path.is_file():
+        raise KitError(f"{path} is missing; write the deck first")
+    try:
+        setup = json.loads(path.read_text())
+        for key in keys:
+            setup[key]
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise KitError(f"{path} is not a deck's setup: {error}") from None
+    return setup
+
+
+def branch(values, name, path):
+    for key in (f"i({name})", f"{name}#branch"):
+        if key in values:
+            return values[key]
+    raise KitError(f"{path}: no current of source {name}")
+
+
+def relative(path):
+    return str(path.relative_to(project.ROOT)) if path.is_relative_to(project.ROOT) else str(path)
+
+
+# Transient charge
+
+def window_charge(time, current, start, end):
+    """Integral of the current from start to end over ngspice's own time points."""
+    inside = (time > start) & (time < end)
+    times = np.concatenate(([start], time[inside], [end]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(end, time, current)]))
+    return float(trapezoid(values, times))
+
+
+def settle_share(time, current, start, end, charge):
+    """Charge the window's closing current would carry over the whole window, as a share of its charge."""
+    tail = (time >= end - SETTLE_SHARE * (end - start)) & (time <= end)
+    closing = float(np.max(np.abs(current[tail])))
+    return closing * (end - start) / abs(charge)
+
+
+def edge_values(time, current, windows, vdd):
+    """Rise and fall capacitance of one instance in farads, each window's settle share, and the
+    share of the rise charge that the pin's resting current would carry over both windows."""
+    # ngspice's branch current flows into the source's positive terminal, so
+    # the charge delivered to the pin is minus its integral.
+    delivered = -window_charge(time, current, *windows["rise"])
+    returned = window_charge(time, current, *windows["fall"])
+    values = {"rise": delivered / vdd, "fall": returned / vdd}
+    settle = {}
+    for edge, charge in (("rise", delivered), ("fall", returned)):
+        settle[edge] = settle_share(time, current, *windows[edge], charge) if charge > 0 else math.inf
+    start, stop = windows["rise"][0], windows["fall"][1]
+    resting = abs(float(np.interp(start, time, current))) * (stop - start)
+    leakage = resting / delivered if delivered > 0 else math.inf
+    return values, settle, leakage
+
+
+def check_instance(cell, item):
+    """Problems of one instance: a window with the wrong sense or one that has not settled."""
+    problems = []
+    where = f"{cell} pin {item['pin']} side state {shown(item['when'])}"
+    if not item["rise"] > 0:
+        problems.append(f"{where}: rise draws {item['rise'] * item['vdd']:.4g} C, no positive charge")
+    if not item["fall"] > 0:
+        problems.append(f"{where}: fall returns {item['fall'] * item['vdd']:.4g} C, no positive charge")
+    for edge in EDGES:
+        if item[edge] > 0 and not item["settle"][edge] <= SETTLE_LIMIT:
+            problems.append(f"{where}: {edge} window has not settled, its closing current carries "
+                            f"{item['settle'][edge]:.3g} of its charge, limit {SETTLE_LIMIT:g}")
+    return problems
+
+
+def pin_summary(states):
+    """Means over the side states, and the least and greatest of each edge with its side state."""
+    summary = {f"{edge}_capacitance": float(np.mean([state[edge] for state in states])) for edge in EDGES}
+    summary["capacitance"] = (summary["rise_capacitance"] + summary["fall_capacitance"]) / 2
+    for name, pick in (("least", min), ("greatest", max)):
+        summary[name] = {}
+        for edge in EDGES:
+            chosen = pick(states, key=lambda state: state[edge])
+            summary[name][edge] = {"value": chosen[edge], "when": chosen["when"]}
+    return summary
+
+
+def run_time(values, stop, raw):
+    if "time" not in values:
+        raise KitError(f"{raw}: a plot has no time trace, not a transient")
+    time = np.real(values["time"]).astype(float)
+    if np.any(np.diff(time) < 0) or time[0] != 0 or not math.isclose(time[-1], stop, rel_tol=1e-9):
+        raise KitError(f"{raw}: time runs from {time[0]:g} to {time[-1]:g} s, not from 0 to {stop:g} s in order")
+    return time
+
+
+def measure(folder):
+    setup = read_setup(folder, ("cell", "name", "corner", "view", "vdd", "ramp", "hold", "step",
+                                "windows", "runs"))
+    log = check_log(folder)
+    raw = folder / TRANSIENT_RAW
+    plots = rawfile.plots(raw)
+    if len(plots) != len(setup["runs"]):
+        raise KitError(f"{raw} holds {len(plots)} transients, the deck runs {len(setup['runs'])}")
+
+    cell, vdd = setup["cell"], setup["vdd"]
+    pins, problems = {}, []
+    for values, items in zip(plots, setup["runs"]):
+        time = run_time(values, setup["windows"]["fall"][1], raw)
+        for instance in items:
+            current = np.real(branch(values, instance["source"], raw)).astype(float)
+            edges, settle, leakage = edge_values(time, current, setup["windows"], vdd)
+            item = {"when": instance["when"], "vector": instance["vector"], **edges, "settle": settle,
+                    "leakage": leakage}
+            problems += check_instance(cell, {**item, "pin": instance["pin"], "vdd": vdd})
+            pins.setdefault(instance["pin"], {"side_states": []})["side_states"].append(item)
+    if problems:
+        raise KitError("\n".join(problems))
+
+    for entry in pins.values():
+        entry.update(pin_summary(entry["side_states"]))
+    states = [state for entry in pins.values() for state in entry["side_states"]]
+    return {"cell": cell, "name": setup["name"], "corner": setup["corner"], "view": setup["view"], "vdd": vdd,
+            "ramp": setup["ramp"], "hold": setup["hold"], "step": setup["step"], "windows": setup["windows"],
+            "settle_limit": SETTLE_LIMIT,
+            "settle_worst": max(state["settle"][edge] for state in states for edge in EDGES),
+            "leakage_worst": max(state["leakage"] for state in states),
+            "log": relative(log), "pins": pins}
+
+
+# Admittance
+
+def checked_side(entry):
+    """The side state with the greatest mean of rise and fall."""
+    return max(entry["side_states"], key=lambda state: (state["rise"] + state["fall"]) / 2)
+
+
+def biases(vdd, steps=BIAS_STEPS):
+    return [vdd * step / steps for step in range(steps + 1)]
+
+
+def read_measurement(path, corner, cell):
+    if not path.is_file():
+        raise KitError(f"capacitance measurement missing: {path}")
+    try:
+        data = json.loads(path.read_text())
+        made = (data["cell"], data["corner"])
+        for entry in data["pins"].values():
+            for state in entry["side_states"]:
+                state["when"], state["vector"], state["rise"], state["fall"]
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise KitError(f"{path} is not a capacitance measurement: {error}") from None
+    if made != (cell, corner):
+        raise KitError(f"{path} is for {made[0]} at {made[1]}, not {cell} at {corner}")
+    return data
+
+
+def write_admittance_deck(corner, cell, measured, folder=None, frequency=FREQUENCY, steps=BIAS_STEPS):
+    """One instance for each input pin at its checked side state, all biased alike point by point."""
+    name, ports, inputs = read_states(cell)
+    netlist = extracted_netlist(cell)
+    settings = project.CORNERS[corner]
+    if sorted(measured["pins"]) != sorted(inputs):
+        raise KitError(f"{cell}: the measurement has pins {' '.join(sorted(measured['pins']))}, "
+                       f"the cell has inputs {' '.join(sorted(inputs))}")
+
+    lines, pins = [], []
+    for number, pin in enumerate(inputs):
+        chosen = checked_side(measured["pins"][pin])
+        lines.append(f"* {pin} at {shown(chosen['when'])}")
+        lines += instance_lines(ports, name, settings.vdd, number, pin, chosen["vector"], "dc 0 ac 1")
+        pins.append({"pin": pin, "when": chosen["when"], "source": source(pin, number)})
+
+    sweep = []
+    currents = " ".join(f"i({item['source']})" for item in pins)
+    for bias in biases(settings.vdd, steps):
+        sweep += [f"alter {item['source']} dc={bias:.9g}" for item in pins]
+        sweep += [f"ac lin 1 {frequency:g} {frequency:g}", f"write {ADMITTANCE_RAW} {currents}", "destroy all"]
+
+    deck = Template((project.TEMPLATES / "admittance.sp").read_text()).substitute(
+        cell=name, corner=corner, models="\n".join(project.model_lines(corner)), netlist=netlist.resolve(),
+        temperature=f"{settings.temperature:g}", instances="\n".join(lines), sweep="\n".join(sweep))
+    setup = {"generator": "python -m muvec admittance", "cell": cell, "corner": corner, "vdd": settings.vdd,
+             "frequency": frequency, "biases": biases(settings.vdd, steps), "pins": pins}
+    return write_text(folder or project.run_folder(corner, cell, "admittance"), deck, setup)
+
+
+def admittance_values(folder):
+    """Charge per volt of each pin from C(V) = Im(Y) / (2 pi f), integrated over the bias, in farads."""
+    setup = read_setup(folder, ("vdd", "frequency", "biases", "pins"))
+    check_log(folder)
+    raw = folder / ADMITTANCE_RAW
+    points = rawfile.plots(raw)
+    bias = np.array(setup["biases"], dtype=float)
+    if len(points) != bias.size:
+        raise KitError(f"{raw} holds {len(points)} ac runs, the deck has {bias.size} bias points")
+    if np.any(np.diff(bias) <= 0) or bias[0] != 0 or not math.isclose(bias[-1], setup["vdd"]):
+        raise KitError(f"{folder / 'setup.json'}: the biases do not run from 0 to {setup['vdd']} V")
+    for values in points:
+        frequency = values.get("frequency")
+        if frequency is None or frequency.size != 1 or not math.isclose(abs(frequency[0]), setup["frequency"],
+                                                                        rel_tol=1e-9):
+            raise KitError(f"{raw} is not a one-frequency ac run at {setup['frequency']:g} Hz")
+
+    result = {}
+    for item in setup["pins"]:
+        # The pin's admittance is minus the source's branch current per volt of ac drive.
+        current = np.array([complex(branch(values, item["source"], raw)[0]) for values in points])
+        capacitance = -current.imag / (2 * math.pi * setup["frequency"])
+        result[item["pin"]] = {"when": item["when"], "value": float(trapezoid(capacitance, bias)) / setup["vdd"]}
+    return result
+
+
+def compare(cell, measured, admittance, limit=AGREEMENT_LIMIT):
+    """Rows of the check: the transient rise and fall at the checked side state against the ac value."""
+    rows = []
+    for pin, entry in measured["pins"].items():
+        if pin not in admittance:
+            raise KitError(f"{cell}: no admittance value of pin {pin}")
+        reference = admittance[pin]
+        state = next((state for state in entry["side_states"] if state["when"] == reference["when"]), None)
+        if state is None:
+            raise KitError(f"{cell}: pin {pin} has no transient value at side state {shown(reference['when'])}")
+        for edge in EDGES:
+            if reference["value"] > 0:
+                error = state[edge] / reference["value"] - 1
+                result = "pass" if abs(error) <= limit else "miss"
+            else:
+                error, result = math.nan, "miss"
+            rows.append({"pin": pin, "side_state": shown(reference["when"]), "edge": edge,
+                         "transient_f": state[edge], "ac_f": reference["value"], "error": error,
+                         "limit": limit, "result": result})
+    extra = sorted(set(admittance) - set(measured["pins"]))
+    if extra:
+        raise KitError(f"{cell}: admittance values of pins {' '.join(extra)} that were not measured")
+    return rows
+
+
+def write_rows(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    columns = ["pin", "side_state", "edge", "transient_f", "ac_f", "error", "limit", "result"]
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value for key, value in row.items()})
+
+
+# Steps
+
+def check_csv(corner, cell):
+    return project.check_folder(corner) / f"{cell}.capacitance.csv"
+
+
+def main(step, argv):
+    parser = argparse.ArgumentParser(prog=f"muvec {step}")
+    parser.add_argument("cell")
+    parser.add_argument("--corner", choices=sorted(project.CORNERS), default="tt")
+    args = parser.parse_args(argv)
+    cell = project.short_name(args.cell)
+    if not project.kit_cell_json(args.corner, cell).is_file():
+        raise project.not_listed(cell)
+    folder = project.run_folder(args.corner, cell, "capacitance")
+
+    if step == "capacitance-deck":
+        print(write_deck(args.corner, cell) / "deck.sp")
+        return 0
+
+    if step == "capacitance-run":
+        print(simulate.run(folder, TRANSIENT_RAW))
+        return 0
+
+    if step == "capacitance":
+        result = measure(folder)
+        output = project.measure_json(args.corner, cell, "capacitance")
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(json.dumps(result, indent=1) + "\n")
+        for pin, entry in result["pins"].items():
+            print(f"{cell} {pin}: rise {entry['rise_capacitance'] * 1e15:.4f} fF, "
+                  f"fall {entry['fall_capacitance'] * 1e15:.4f} fF, "
+                  f"{len(entry['side_states'])} side states")
+        print(f"{cell}: worst settle share {result['settle_worst']:.3g}, limit {SETTLE_LIMIT:g}, "
+              f"worst resting-current share {result['leakage_worst']:.3g}")
+        return 0
+
+    measured = read_measurement(project.measure_json(args.corner, cell, "capacitance"), args.corner, cell)
+    folder = write_admittance_deck(args.corner, cell, measured)
+    simulate.run(folder, ADMITTANCE_RAW)
+    rows = compare(cell, measured, admittance_values(folder))
+    write_rows(check_csv(args.corner, cell), rows)
+    for row in rows:
+        print(f"{cell} {row['pin']} {row['edge']} at {row['side_state']}: "
+              f"transient {row['transient_f'] * 1e15:.4f} fF, ac {row['ac_f'] * 1e15:.4f} fF, "
+              f"error {row['error']:+.2%}, limit {row['limit']:.0%}: {row['result']}")
+    misses = [row for row in rows if row["result"] != "pass"]
+    return 1 if misses else 0

@@ -1,0 +1,14 @@
+* muvec admittance: $cell, extracted view, corner $corner
+$models
+.include $netlist
+.temp $temperature
+
+$instances
+
+.control
+* Each bias point appends its own plot to one raw file.
+set filetype=binary
+set appendwrite
+$sweep
+.endc
+.end

@@ -1,0 +1,400 @@
+import csv
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from muvec import capacitance, project, simulate
+from muvec.project import KitError
+
+CASES = Path(__file__).parent / "cases" / "capacitance"
+WINDOWS = {"rise": [1.0, 2.0], "fall": [2.0, 3.0]}
+
+
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "capacitance"
+    shutil.copytree(CASES / "inv_1", folder)
+    return folder
+
+
+@pytest.fixture
+def sweep(tmp_path):
+    folder = tmp_path / "admittance"
+    shutil.copytree(CASES / "inv_1_admittance", folder)
+    return folder
+
+
+def state(when, rise, fall):
+    return {"when": when, "vector": {}, "rise": rise, "fall": fall}
+
+
+def item(rise=1e-15, fall=1e-15, settle=1e-4):
+    return {"pin": "A", "when": "B&!C", "vdd": 1.8, "rise": rise, "fall": fall,
+            "settle": {"rise": settle, "fall": settle}}
+
+
+# Transient run of inv_1
+
+def test_inverter_run(run):
+    result = capacitance.measure(run)
+    assert list(result["pins"]) == ["A"]
+    pin = result["pins"]["A"]
+    assert pin["rise_capacitance"] == pytest.approx(2.4218e-15, rel=1e-4)
+    assert pin["fall_capacitance"] == pytest.approx(2.4211e-15, rel=1e-4)
+    assert pin["capacitance"] == pytest.approx((pin["rise_capacitance"] + pin["fall_capacitance"]) / 2, rel=1e-12)
+    assert pin["least"]["rise"] == {"value": pin["rise_capacitance"], "when": ""}
+    assert result["settle_worst"] < capacitance.SETTLE_LIMIT
+    assert result["leakage_worst"] < 1e-9
+
+
+def test_missing_raw_fails(run):
+    (run / capacitance.TRANSIENT_RAW).unlink()
+    with pytest.raises(KitError, match="raw file missing"):
+        capacitance.measure(run)
+
+
+def test_garbled_raw_fails(run):
+    raw = run / capacitance.TRANSIENT_RAW
+    data = raw.read_bytes()
+    raw.write_bytes(data[:len(data) // 2])
+    with pytest.raises(KitError, match="not a readable raw file"):
+        capacitance.measure(run)
+
+
+def test_raw_of_text_fails(run):
+    (run / capacitance.TRANSIENT_RAW).write_text("Title: not a raw file\n")
+    with pytest.raises(KitError, match="not a readable raw file|holds no traces"):
+        capacitance.measure(run)
+
+
+def test_stale_plot_fails(run):
+    # ngspice appends to the raw file, so a plot left from another run shows as an extra transient.
+    raw = run / capacitance.TRANSIENT_RAW
+    raw.write_bytes(raw.read_bytes() * 2)
+    with pytest.raises(KitError, match="holds 2 transients, the deck runs 1"):
+        capacitance.measure(run)
+
+
+def test_short_run_fails(run):
+    setup = json.loads((run / "setup.json").read_text())
+    setup["windows"]["fall"][1] *= 1.01
+    (run / "setup.json").write_text(json.dumps(setup))
+    with pytest.raises(KitError, match="time runs from 0 to"):
+        capacitance.measure(run)
+
+
+def test_missing_log_fails(run):
+    (run / "ngspice.log").unlink()
+    with pytest.raises(KitError, match="ngspice.log is missing"):
+        capacitance.measure(run)
+
+
+def test_log_with_error_fails(run):
+    with open(run / "ngspice.log", "a") as handle:
+        handle.write("doAnalyses: TRAN:  Timestep too small; time = 5.1e-09, timestep = 1.25e-22: trouble\n")
+    with pytest.raises(KitError, match="Timestep too small"):
+        capacitance.measure(run)
+
+
+def test_missing_setup_fails(run):
+    (run / "setup.json").unlink()
+    with pytest.raises(KitError, match="setup.json is missing"):
+        capacitance.measure(run)
+
+
+def test_setup_of_other_source_fails(run):
+    setup = json.loads((run / "setup.json").read_text())
+    setup["runs"][0][0]["source"] = "vb_0"
+    (run / "setup.json").write_text(json.dumps(setup))
+    with pytest.raises(KitError, match="no current of source vb_0"):
+        capacitance.measure(run)
+
+
+# Charge and its checks
+
+def test_window_charge_between_time_points():
+    time = np.array([0.0, 1.0, 2.0, 4.0])
+    current = np.array([0.0, 2.0, 2.0, 0.0])
+    # trapezoids from 0.5 to 3: (1 + 2) / 2 * 0.5 + 2 * 1 + (2 + 1) / 2 * 1 = 4.25
+    assert capacitance.window_charge(time, current, 0.5, 3.0) == pytest.approx(4.25, rel=1e-12)
+
+
+def pulse_current(charge, closing):
+    """A branch current that delivers charge in the rise window's first tenth and then
+    draws closing amperes to its end, returning it all in the fall window."""
+    time = np.array([0.0, 1.0, 1.0001, 1.0999, 1.1, 2.0, 2.0001, 2.0999, 2.1, 3.0])
+    level = charge / 0.0999
+    current = np.array([0.0, 0.0, -level, -level, -closing, -closing, level, level, closing, closing])
+    return time, current
+
+
+@pytest.mark.parametrize("share, settled", [(capacitance.SETTLE_LIMIT * 1.001, False),
+                                            (capacitance.SETTLE_LIMIT * 0.999, True)])
+def test_settle_limit(share, settled):
+    # closing current I over the unit window against the charge Q + 0.9 I: I = share Q / (1 - 0.9 share)
+    charge = 1e-15
+    closing = share * charge / (1 - 0.9 * share)
+    time, current = pulse_current(charge, closing)
+    values, settle, _ = capacitance.edge_values(time, current, WINDOWS, 1.0)
+    assert settle["rise"] == pytest.approx(share, rel=1e-3 * share)
+    problems = capacitance.check_instance("nand2_1", {"pin": "A", "when": "B", "vdd": 1.0, **values,
+                                                       "settle": settle})
+    assert (problems == []) == settled, problems
+    if not settled:
+        assert "nand2_1 pin A side state B: rise window has not settled" in problems[0]
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_settle_limit_on_each_edge(edge):
+    settle = {"rise": 1e-4, "fall": 1e-4, edge: capacitance.SETTLE_LIMIT * 1.001}
+    problems = capacitance.check_instance("nand2_1", {**item(), "settle": settle})
+    assert len(problems) == 1 and f"{edge} window has not settled" in problems[0]
+
+
+def test_resting_current_share():
+    time, current = pulse_current(1e-15, 0.0)
+    current = current - 1e-18
+    _, _, leakage = capacitance.edge_values(time, current, WINDOWS, 1.0)
+    # 1e-18 A over two seconds against about 1e-15 C
+    assert leakage == pytest.approx(2e-3, rel=1e-2)
+
+
+@pytest.mark.parametrize("rise, fall, message", [
+    (-1e-21, 1e-15, "nand2_1 pin A side state B&!C: rise draws -1.8e-21 C, no positive charge"),
+    (0.0, 1e-15, "rise draws 0 C"),
+    (1e-15, -1e-21, "nand2_1 pin A side state B&!C: fall returns -1.8e-21 C, no positive charge"),
+    (1e-15, 0.0, "fall returns 0 C"),
+])
+def test_wrong_sense_fails(rise, fall, message):
+    problems = capacitance.check_instance("nand2_1", item(rise, fall))
+    assert any(message in problem for problem in problems), problems
+
+
+def test_least_positive_sense_passes():
+    assert capacitance.check_instance("nand2_1", item(1e-21, 1e-21)) == []
+
+
+def test_reversed_current_fails_the_run(run):
+    # The run read with the source's current reversed draws no charge on the rise.
+    setup = json.loads((run / "setup.json").read_text())
+    setup["windows"] = {"rise": setup["windows"]["fall"], "fall": setup["windows"]["rise"]}
+    setup["windows"]["fall"] = [setup["windows"]["rise"][1], setup["windows"]["rise"][1]]
+    (run / "setup.json").write_text(json.dumps(setup))
+    with pytest.raises(KitError, match="inv_1 pin A side state none: rise draws -.* C, no positive charge"):
+        capacitance.measure(run)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_and_greatest(order):
+    states = [state("B", 1.0e-15, 3.0e-15), state("!B", 2.0e-15, 1.0e-15), state("", 1.5e-15, 2.0e-15)][::order]
+    summary = capacitance.pin_summary(states)
+    assert summary["least"]["rise"] == {"value": 1.0e-15, "when": "B"}
+    assert summary["greatest"]["rise"] == {"value": 2.0e-15, "when": "!B"}
+    assert summary["least"]["fall"] == {"value": 1.0e-15, "when": "!B"}
+    assert summary["greatest"]["fall"] == {"value": 3.0e-15, "when": "B"}
+    assert summary["rise_capacitance"] == pytest.approx(1.5e-15, rel=1e-12)
+    assert summary["fall_capacitance"] == pytest.approx(2.0e-15, rel=1e-12)
+    assert summary["capacitance"] == pytest.approx(1.75e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_checked_side_is_greatest_mean(order):
+    states = [state("B", 1.0e-15, 3.1e-15), state("!B", 2.0e-15, 2.0e-15)][::order]
+    assert capacitance.checked_side({"side_states": states})["when"] == "B"
+
+
+# Decks
+
+def test_side_states():
+    assert capacitance.side_states(["A", "B", "C"], "B") == [
+        {"A": 0, "C": 0}, {"A": 0, "C": 1}, {"A": 1, "C": 0}, {"A": 1, "C": 1}]
+    assert capacitance.side_states(["A"], "A") == [{}]
+    assert capacitance.side_when({"A": 0, "C": 1}) == "!A&C"
+
+
+def test_pulse_and_windows():
+    corners, windows = capacitance.timing(1e-10, 5e-9)
+    assert corners == pytest.approx([0, 5e-9, 5.1e-9, 10.1e-9, 10.2e-9, 15.2e-9], rel=1e-12)
+    assert windows == {"rise": [5e-9, 10.1e-9], "fall": [10.1e-9, 15.2e-9]}
+    assert capacitance.pulse(1.8, 1e-10, 5e-9) == "pwl(0 0 5e-09 0 5.1e-09 1.8 1.01e-08 1.8 1.02e-08 0 1.52e-08 0)"
+
+
+@pytest.fixture
+def nand2(tmp_path, monkeypatch):
+    states = tmp_path / "nand2_1.json"
+    states.write_text(json.dumps({"cell": "nand2_1", "name": "sky130_fd_sc_hd__nand2_1", "inputs": ["A", "B"],
+                                  "ports": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]}))
+    netlist = tmp_path / "nand2_1.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\n.ends\n")
+    monkeypatch.setattr(project, "states_json", lambda cell: states)
+    monkeypatch.setattr(project, "netlist", lambda cell, view: netlist)
+    return tmp_path
+
+
+def test_deck_runs_each_side_state(nand2):
+    folder = capacitance.write_deck("tt", "nand2_1", folder=nand2 / "run")
+    deck = (folder / "deck.sp").read_text()
+    setup = json.loads((folder / "setup.json").read_text())
+    assert deck.startswith("* muvec capacitance: sky130_fd_sc_hd__nand2_1, extracted view, corner tt\n")
+    assert (folder / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert deck.count("\nx") == 2 and deck.count("\ntran ") == 2
+    assert "x0 a_0 b_0 vgnd_0 vnb_0 vpb_0 vpwr_0 y_0 sky130_fd_sc_hd__nand2_1" in deck
+    assert "va_0 a_0 0 pwl(0 0 5e-09 0 5.1e-09 1.8" in deck
+    assert "vy_0" not in deck and "vy_1" not in deck
+    assert "alter vb_0 dc=1.8\nalter va_1 dc=1.8\ntran" in deck
+    assert [[item["when"] for item in items] for items in setup["runs"]] == [["!B", "!A"], ["B", "A"]]
+    assert setup["generator"] == "python -m muvec capacitance-deck"
+
+
+def test_deck_without_states_fails(nand2, monkeypatch):
+    monkeypatch.setattr(project, "states_json", lambda cell: nand2 / "none.json")
+    with pytest.raises(KitError, match="run the states step first"):
+        capacitance.write_deck("tt", "nand2_1", folder=nand2 / "run")
+
+
+def test_admittance_deck_biases_every_pin(nand2):
+    measured = {"pins": {"A": {"side_states": [state("!B", 1e-15, 1e-15), state("B", 2e-15, 2e-15)]},
+                         "B": {"side_states": [state("!A", 3e-15, 3e-15), state("A", 1e-15, 1e-15)]}}}
+    measured["pins"]["A"]["side_states"][1]["vector"] = {"B": 1}
+    measured["pins"]["B"]["side_states"][0]["vector"] = {"A": 0}
+    folder = capacitance.write_admittance_deck("tt", "nand2_1", measured, folder=nand2 / "ac", steps=4)
+    deck = (folder / "deck.sp").read_text()
+    setup = json.loads((folder / "setup.json").read_text())
+    assert setup["biases"] == pytest.approx([0, 0.45, 0.9, 1.35, 1.8])
+    assert [(item["pin"], item["when"]) for item in setup["pins"]] == [("A", "B"), ("B", "!A")]
+    assert "vb_0 b_0 0 1.8" in deck and "va_1 a_1 0 0" in deck
+    assert deck.count("\nac lin 1 1e+06 1e+06\n") == 5
+    assert "alter va_0 dc=1.35\nalter vb_1 dc=1.35\nac lin" in deck
+
+
+def test_admittance_deck_of_other_pins_fails(nand2):
+    measured = {"pins": {"A": {"side_states": [state("B", 1e-15, 1e-15)]}}}
+    with pytest.raises(KitError, match="the measurement has pins A, the cell has inputs A B"):
+        capacitance.write_admittance_deck("tt", "nand2_1", measured, folder=nand2 / "ac")
+
+
+# Admittance
+
+def test_admittance_of_inverter(sweep):
+    values = capacitance.admittance_values(sweep)
+    # 18 steps of 0.1 V on a committed run of inv_1; the build uses finer steps
+    assert values == {"A": {"when": "", "value": pytest.approx(2.4409e-15, rel=1e-4)}}
+
+
+def test_admittance_missing_raw_fails(sweep):
+    (sweep / capacitance.ADMITTANCE_RAW).unlink()
+    with pytest.raises(KitError, match="raw file missing"):
+        capacitance.admittance_values(sweep)
+
+
+def test_admittance_truncated_raw_fails(sweep):
+    raw = sweep / capacitance.ADMITTANCE_RAW
+    raw.write_bytes(raw.read_bytes()[:-100])
+    with pytest.raises(KitError, match="holds 18 ac runs, the deck has 19 bias points"):
+        capacitance.admittance_values(sweep)
+
+
+def test_admittance_garbled_raw_fails(sweep):
+    raw = sweep / capacitance.ADMITTANCE_RAW
+    data = raw.read_bytes()
+    second = data.index(b"Variables:", data.index(b"Variables:") + 1)
+    raw.write_bytes(data[:second] + b"Garbled" + data[second + 7:])
+    with pytest.raises(KitError, match="not a readable raw file"):
+        capacitance.admittance_values(sweep)
+
+
+def test_admittance_points_must_match_biases(sweep):
+    setup = json.loads((sweep / "setup.json").read_text())
+    setup["biases"] = setup["biases"][:-1]
+    (sweep / "setup.json").write_text(json.dumps(setup))
+    with pytest.raises(KitError, match="holds 19 ac runs, the deck has 18 bias points"):
+        capacitance.admittance_values(sweep)
+
+
+def test_admittance_of_other_frequency_fails(sweep):
+    setup = json.loads((sweep / "setup.json").read_text())
+    setup["frequency"] = 1e7
+    (sweep / "setup.json").write_text(json.dumps(setup))
+    with pytest.raises(KitError, match="not a one-frequency ac run at 1e\\+07 Hz"):
+        capacitance.admittance_values(sweep)
+
+
+def measured_pin(rise, fall):
+    return {"pins": {"A": {"side_states": [state("B", 9e-15, 9e-15), state("!B", rise, fall)]}}}
+
+
+@pytest.mark.parametrize("ratio, result", [
+    (1 + capacitance.AGREEMENT_LIMIT * 1.002, "miss"),
+    (1 + capacitance.AGREEMENT_LIMIT * 0.998, "pass"),
+    (1 - capacitance.AGREEMENT_LIMIT * 1.002, "miss"),
+    (1 - capacitance.AGREEMENT_LIMIT * 0.998, "pass"),
+    (2.0, "miss"),
+    (0.5, "miss"),
+])
+def test_agreement_limit(ratio, result):
+    rows = capacitance.compare("nand2_1", measured_pin(2e-15 * ratio, 2e-15), {"A": {"when": "!B", "value": 2e-15}})
+    assert [(row["edge"], row["side_state"], row["result"]) for row in rows] == [
+        ("rise", "!B", result), ("fall", "!B", "pass")]
+    assert rows[0]["error"] == pytest.approx(ratio - 1, rel=1e-9)
+    assert rows[0]["limit"] == capacitance.AGREEMENT_LIMIT
+
+
+def test_factor_two_misses_on_fall():
+    rows = capacitance.compare("nand2_1", measured_pin(2e-15, 1e-15), {"A": {"when": "!B", "value": 2e-15}})
+    assert [row["result"] for row in rows] == ["pass", "miss"]
+
+
+def test_agreement_with_no_ac_value_misses():
+    rows = capacitance.compare("nand2_1", measured_pin(2e-15, 2e-15), {"A": {"when": "!B", "value": 0.0}})
+    assert [row["result"] for row in rows] == ["miss", "miss"]
+    assert math.isnan(rows[0]["error"])
+
+
+@pytest.mark.parametrize("admittance, message", [
+    ({}, "no admittance value of pin A"),
+    ({"A": {"when": "C", "value": 1e-15}}, "pin A has no transient value at side state C"),
+    ({"A": {"when": "B", "value": 9e-15}, "B": {"when": "A", "value": 1e-15}}, "pins B that were not measured"),
+])
+def test_agreement_of_other_pins_fails(admittance, message):
+    with pytest.raises(KitError, match=message):
+        capacitance.compare("nand2_1", measured_pin(2e-15, 2e-15), admittance)
+
+
+def test_check_step_fails_on_a_miss(tmp_path, monkeypatch):
+    measured = {"cell": "nand2_1", "corner": "tt", **measured_pin(2e-15, 2e-15)}
+    source = tmp_path / "nand2_1.capacitance.json"
+    source.write_text(json.dumps(measured))
+    output = tmp_path / "nand2_1.capacitance.csv"
+    monkeypatch.setattr(project, "kit_cell_json", lambda corner, cell: source)
+    monkeypatch.setattr(project, "measure_json", lambda corner, cell, view: source)
+    monkeypatch.setattr(capacitance, "check_csv", lambda corner, cell: output)
+    monkeypatch.setattr(capacitance, "write_admittance_deck", lambda *args: tmp_path)
+    monkeypatch.setattr(simulate, "run", lambda folder, outputs: folder / "ngspice.log")
+    for value, status in ((1e-15, 1), (2e-15, 0)):
+        monkeypatch.setattr(capacitance, "admittance_values", lambda folder: {"A": {"when": "!B", "value": value}})
+        assert capacitance.main("admittance", ["nand2_1"]) == status
+        with open(output) as handle:
+            rows = list(csv.DictReader(handle))
+        assert [row["result"] for row in rows] == (["miss", "miss"] if status else ["pass", "pass"])
+
+
+def test_measurement_of_other_cell_fails(tmp_path):
+    source = tmp_path / "inv_1.capacitance.json"
+    source.write_text(json.dumps({"cell": "inv_1", "corner": "tt", **measured_pin(2e-15, 2e-15)}))
+    with pytest.raises(KitError, match="is for inv_1 at tt, not nand2_1 at tt"):
+        capacitance.read_measurement(source, "tt", "nand2_1")
+    source.write_text('{"cell": "inv_1", "pins": {')
+    with pytest.raises(KitError, match="not a capacitance measurement"):
+        capacitance.read_measurement(source, "tt", "inv_1")
+    with pytest.raises(KitError, match="capacitance measurement missing"):
+        capacitance.read_measurement(tmp_path / "none.json", "tt", "inv_1")
+
+
+def test_step_for_unlisted_cell_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(project, "kit_cell_json", lambda corner, cell: tmp_path / "none.json")
+    with pytest.raises(KitError, match="nand2_1 is not in the cell list"):
+        capacitance.main("capacitance", ["nand2_1"])
