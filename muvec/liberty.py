@@ -12,6 +12,8 @@ from .kit import CELL_GROUP, SUPPLIES, THRESHOLDS, UNITS, group_end, power_scale
 from .project import KitError
 
 COMMENT = "/* Written by muvec from its own ngspice runs of the extracted cell layouts. */"
+CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
+CAPACITANCE_KEYS = ("capacitance", "rise_capacitance", "fall_capacitance")
 LITERAL = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)")
 
 
@@ -125,6 +127,54 @@ def load_measurement(path, corner, cell, vdd):
     return data
 
 
+def capacitance_scale(load):
+    """Farads per unit of a capacitive_load_unit such as (1, "pf")."""
+    scale, unit = load
+    factor = CAPACITANCE_UNITS.get(unit.strip().lower()) if isinstance(unit, str) else None
+    if factor is None or isinstance(scale, bool) or not isinstance(scale, (int, float)) or not scale > 0:
+        raise KitError(f"capacitive_load_unit {load!r} is not a Liberty capacitance unit")
+    return scale * factor
+
+
+def load_capacitance(path, corner, entry, vdd):
+    """Capacitance of each pin in farads; every input pin must have one, and no pin the cell lacks."""
+    data = read_json(path, "capacitance measurement")
+    where = f"capacitance measurement {path}"
+    cell = project.short_name(entry["name"])
+    for key, expected in (("cell", cell), ("corner", corner), ("view", "extracted")):
+        if field(data, key, str, where) != expected:
+            raise KitError(f"{where}: {key} is {data[key]}, not {expected}")
+    if field(data, "vdd", float, where) != vdd:
+        raise KitError(f"{where}: vdd {data['vdd']} V is not the kit's nom_voltage {vdd} V")
+    pins = field(data, "pins", dict, where)
+    names = [pin["name"] for pin in entry["pins"]]
+    extra = sorted(set(pins) - set(names))
+    if extra:
+        raise KitError(f"{where} names pin {' '.join(extra)}, which {entry['name']} does not have")
+    missing = [pin["name"] for pin in entry["pins"] if pin["direction"] == "input" and pin["name"] not in pins]
+    if missing:
+        raise KitError(f"{where}: no capacitance of input pin {' '.join(missing)} of {entry['name']}")
+
+    values = {}
+    for name, pin in pins.items():
+        values[name] = {key: field(pin, key, float, f"{where} pin {name}") for key in CAPACITANCE_KEYS}
+        for key, value in values[name].items():
+            if not value > 0:
+                raise KitError(f"{where} pin {name}: {key} {value} F is not positive")
+    return values
+
+
+def with_capacitance(entry, values, load):
+    """A copy of the kit entry whose measured pins carry their capacitance in the header's unit."""
+    scale = capacitance_scale(load)
+    pins = []
+    for pin in entry["pins"]:
+        if pin["name"] in values:
+            pin = dict(pin, capacitance={key: values[pin["name"]][key] / scale for key in CAPACITANCE_KEYS})
+        pins.append(pin)
+    return dict(entry, pins=pins)
+
+
 def literals(when, where):
     """A when string of ANDed literals as a set of (pin, level) pairs."""
     terms = [term.strip() for term in when.split("&")]
@@ -208,6 +258,10 @@ def cell_lines(entry, powers, unit):
 
     for pin in entry["pins"]:
         lines += [f"    pin ({quoted(pin['name'])}) {{", f"      direction : {quoted(pin['direction'])};"]
+        values = pin.get("capacitance")
+        if values is None and pin["direction"] == "input":
+            raise KitError(f"cell {entry['name']}: input pin {pin['name']} has no capacitance")
+        lines += [f"      {key} : {value:.6g};" for key, value in (values or {}).items()]
         if pin["direction"] == "output":
             lines.append(f"      function : {quoted(pin['function'])};")
         lines += [f"      related_power_pin : {quoted(pin['related_power_pin'])};",
@@ -232,7 +286,7 @@ def write_text(path, lines):
 
 # Steps
 
-def write_cell(corner, cell, kit=None, measurement=None, output=None, unsolved=None):
+def write_cell(corner, cell, kit=None, measurement=None, output=None, unsolved=None, capacitance=None):
     """Write the cell's Liberty, or its .unsolved note when a state failed; returns the path written."""
     if kit is None:
         kit = project.kit_cell_json(corner, cell)
@@ -240,6 +294,7 @@ def write_cell(corner, cell, kit=None, measurement=None, output=None, unsolved=N
             raise project.not_listed(cell)
     kit = Path(kit)
     measurement = Path(measurement or project.measure_json(corner, cell, "extracted"))
+    capacitance = Path(capacitance or project.measure_json(corner, cell, "capacitance"))
     output = Path(output or project.cell_liberty(corner, cell))
     unsolved = Path(unsolved or project.unsolved_file(corner, cell))
 
@@ -248,6 +303,8 @@ def write_cell(corner, cell, kit=None, measurement=None, output=None, unsolved=N
     header = data["header"]
     measured = load_measurement(measurement, corner, cell, header["nom_voltage"])
     states = measured["states"]
+    pins = load_capacitance(capacitance, corner, entry, header["nom_voltage"])
+    entry = with_capacitance(entry, pins, header["capacitive_load_unit"])
 
     failed = [state for state in states if not state["solved"]]
     if failed:

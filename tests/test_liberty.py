@@ -17,6 +17,9 @@ DIGITS = 5e-6  # half a unit in the sixth significant digit of a written value
 INVERTER = [("A", {"A": 1}, 3.0e-12), ("!A", {"A": 0}, 1.234567e-12)]
 FLOP = [("!CLK&!D", {"CLK": 0, "D": 0}, 8.1e-12), ("!CLK&D", {"CLK": 0, "D": 1}, 8.3e-12),
         ("CLK&!D", {"CLK": 1, "D": 0}, 7.9e-12), ("CLK&D", {"CLK": 1, "D": 1}, 8.6e-12)]
+# rise and fall capacitance in farads
+PINS = {"inv_1": {"A": (2.4254e-15, 2.4197e-15)},
+        "dfxtp_1": {"CLK": (1.8e-15, 1.7e-15), "D": (1.9e-15, 1.95e-15)}}
 
 
 @pytest.fixture
@@ -47,11 +50,23 @@ def measurement(folder, cell, states, changes=None):
     return path
 
 
-def write(tmp_path, kit_json, cell="inv_1", states=INVERTER, changes=None):
+def capacitance(folder, cell, pins=None, changes=None):
+    pins = PINS.get(cell, {}) if pins is None else pins
+    data = {"cell": cell, "corner": "tt", "view": "extracted", "vdd": 1.8,
+            "pins": {pin: {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+                     for pin, (rise, fall) in pins.items()}}
+    data.update(changes or {})
+    path = Path(folder) / f"{cell}.capacitance.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def write(tmp_path, kit_json, cell="inv_1", states=INVERTER, changes=None, pins=None, pin_changes=None):
     source = measurement(tmp_path, cell, states, changes)
     return liberty.write_cell("tt", cell, kit=kit_json, measurement=source,
                               output=tmp_path / "cells" / f"{cell}.lib",
-                              unsolved=tmp_path / "cells" / f"{cell}.unsolved")
+                              unsolved=tmp_path / "cells" / f"{cell}.unsolved",
+                              capacitance=capacitance(tmp_path, cell, pins, pin_changes))
 
 
 def cell_group(path):
@@ -104,7 +119,6 @@ def test_cell_file_layout(tmp_path, kit_json):
     path = write(tmp_path, kit_json)
     text = path.read_text()
     assert text.startswith("/* Written by muvec from its own ngspice runs")
-    assert "capacitance" not in text
     library = parse_liberty(text)
     assert library.args[0].value == "muvec_tt"
     assert library["leakage_power_unit"].value == "1nW"
@@ -121,6 +135,9 @@ def test_cell_file_layout(tmp_path, kit_json):
     assert output["function"].value == "(!A)"
     assert output["related_ground_pin"].value == "VGND"
     assert "function" not in group.get_group("pin", "A")
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        assert key in group.get_group("pin", "A")
+        assert key not in group.get_group("pin", "Y")
 
 
 def test_flip_flop(tmp_path, kit_json):
@@ -141,7 +158,8 @@ def test_unsolved_state(tmp_path, kit_json):
     data["states"][1].update(solved=False, power=None, reason="no convergence at 1e-15 S")
     source.write_text(json.dumps(data))
     path = liberty.write_cell("tt", "inv_1", kit=kit_json, measurement=source, output=stale,
-                              unsolved=tmp_path / "cells" / "inv_1.unsolved")
+                              unsolved=tmp_path / "cells" / "inv_1.unsolved",
+                              capacitance=capacitance(tmp_path, "inv_1"))
     assert path == tmp_path / "cells" / "inv_1.unsolved"
     assert not stale.exists()
     text = path.read_text()
@@ -159,9 +177,9 @@ def test_solved_removes_stale_note(tmp_path, kit_json):
 
 
 def test_main(tmp_path, kit_json, monkeypatch, capsys):
-    source = measurement(tmp_path, "inv_1", INVERTER)
+    sources = {"extracted": measurement(tmp_path, "inv_1", INVERTER), "capacitance": capacitance(tmp_path, "inv_1")}
     monkeypatch.setattr(project, "kit_cell_json", lambda corner, cell: kit_json)
-    monkeypatch.setattr(project, "measure_json", lambda corner, cell, view: source)
+    monkeypatch.setattr(project, "measure_json", lambda corner, cell, view: sources[view])
     monkeypatch.setattr(project, "cell_liberty", lambda corner, cell: tmp_path / "out" / f"{cell}.lib")
     monkeypatch.setattr(project, "unsolved_file", lambda corner, cell: tmp_path / "out" / f"{cell}.unsolved")
     assert liberty.main("liberty", ["inv_1", "--corner", "tt"]) == 0
@@ -174,7 +192,8 @@ def test_main(tmp_path, kit_json, monkeypatch, capsys):
 def test_missing_measurement_fails(tmp_path, kit_json):
     with pytest.raises(KitError, match="measurement missing"):
         liberty.write_cell("tt", "inv_1", kit=kit_json, measurement=tmp_path / "none.json",
-                           output=tmp_path / "inv_1.lib", unsolved=tmp_path / "inv_1.unsolved")
+                           output=tmp_path / "inv_1.lib", unsolved=tmp_path / "inv_1.unsolved",
+                           capacitance=capacitance(tmp_path, "inv_1"))
     assert not (tmp_path / "inv_1.lib").exists()
 
 
@@ -183,7 +202,8 @@ def test_garbled_measurement_fails(tmp_path, kit_json):
     source.write_text('{"cell": "inv_1", "states": [')
     with pytest.raises(KitError, match="not readable JSON"):
         liberty.write_cell("tt", "inv_1", kit=kit_json, measurement=source,
-                           output=tmp_path / "inv_1.lib", unsolved=tmp_path / "inv_1.unsolved")
+                           output=tmp_path / "inv_1.lib", unsolved=tmp_path / "inv_1.unsolved",
+                           capacitance=capacitance(tmp_path, "inv_1"))
     assert not (tmp_path / "inv_1.lib").exists()
 
 
@@ -250,6 +270,92 @@ def test_kit_data_without_unit_fails(tmp_path, kit_json):
     kit_json.write_text(json.dumps(data))
     with pytest.raises(KitError, match="no leakage_power_unit"):
         write(tmp_path, kit_json)
+
+
+# Pin capacitance
+
+@pytest.mark.parametrize("load, written", [
+    # 2.4254e-15 F is 0.0024254 pF, 2.4254 fF and 0.24254 of a 10 fF unit
+    ([1.0, "pf"], 0.0024254),
+    ([1.0, "ff"], 2.4254),
+    ([10.0, "ff"], 0.24254),
+    ([1.0, "PF"], 0.0024254),
+])
+def test_capacitance_units_by_hand(tmp_path, kit_json, load, written):
+    data = json.loads(kit_json.read_text())
+    data["header"]["capacitive_load_unit"] = load
+    kit_json.write_text(json.dumps(data))
+    pin = cell_group(write(tmp_path, kit_json, pins={"A": (2.4254e-15, 2.4254e-15)})).get_group("pin", "A")
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        assert pin[key] == pytest.approx(written, rel=DIGITS, abs=0)
+
+
+def test_capacitance_mean_of_rise_and_fall(tmp_path, kit_json):
+    pin = cell_group(write(tmp_path, kit_json)).get_group("pin", "A")
+    assert pin["rise_capacitance"] == pytest.approx(0.0024254, rel=DIGITS, abs=0)
+    assert pin["fall_capacitance"] == pytest.approx(0.0024197, rel=DIGITS, abs=0)
+    assert pin["capacitance"] == pytest.approx(0.00242255, rel=DIGITS, abs=0)
+
+
+def test_flip_flop_pins_carry_capacitance(tmp_path, kit_json):
+    group = cell_group(write(tmp_path, kit_json, "dfxtp_1", FLOP))
+    assert group.get_group("pin", "CLK")["rise_capacitance"] == pytest.approx(0.0018, rel=DIGITS, abs=0)
+    assert group.get_group("pin", "D")["fall_capacitance"] == pytest.approx(0.00195, rel=DIGITS, abs=0)
+
+
+@pytest.mark.parametrize("load", [[1.0, "nf"], [0.0, "ff"], [1.0, "1pf"]])
+def test_capacitance_unit_not_liberty_fails(tmp_path, kit_json, load):
+    data = json.loads(kit_json.read_text())
+    data["header"]["capacitive_load_unit"] = load
+    kit_json.write_text(json.dumps(data))
+    with pytest.raises(KitError, match="not a Liberty capacitance unit"):
+        write(tmp_path, kit_json)
+
+
+@pytest.mark.parametrize("cell, pins, message", [
+    ("inv_1", {}, "no capacitance of input pin A of sky130_fd_sc_hd__inv_1"),
+    ("dfxtp_1", {"CLK": (1e-15, 1e-15)}, "no capacitance of input pin D"),
+    ("inv_1", {"A": (1e-15, 1e-15), "B": (1e-15, 1e-15)}, "names pin B, which sky130_fd_sc_hd__inv_1 does not have"),
+    ("inv_1", {"A": (1e-15, 0.0)}, "fall_capacitance 0.0 F is not positive"),
+    ("inv_1", {"A": (-1e-15, 3e-15)}, "rise_capacitance -1e-15 F is not positive"),
+])
+def test_capacitance_pins_must_match(tmp_path, kit_json, cell, pins, message):
+    states = INVERTER if cell == "inv_1" else FLOP
+    with pytest.raises(KitError, match=message):
+        write(tmp_path, kit_json, cell, states, pins=pins)
+    assert not (tmp_path / "cells" / f"{cell}.lib").exists()
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"cell": "nand4_1"}, "cell is nand4_1, not inv_1"),
+    ({"corner": "nokit"}, "corner is nokit, not tt"),
+    ({"view": "plain"}, "view is plain"),
+    ({"vdd": 1.7}, "vdd 1.7 V"),
+    ({"pins": [1e-15]}, "pins is"),
+])
+def test_capacitance_of_other_cell_or_corner_fails(tmp_path, kit_json, changes, message):
+    with pytest.raises(KitError, match=message):
+        write(tmp_path, kit_json, pin_changes=changes)
+    assert not (tmp_path / "cells" / "inv_1.lib").exists()
+
+
+def test_capacitance_missing_or_garbled_fails(tmp_path, kit_json):
+    source = measurement(tmp_path, "inv_1", INVERTER)
+    arguments = dict(kit=kit_json, measurement=source, output=tmp_path / "inv_1.lib",
+                     unsolved=tmp_path / "inv_1.unsolved")
+    with pytest.raises(KitError, match="capacitance measurement missing"):
+        liberty.write_cell("tt", "inv_1", capacitance=tmp_path / "none.json", **arguments)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"cell": "inv_1", "pins": {')
+    with pytest.raises(KitError, match="not readable JSON"):
+        liberty.write_cell("tt", "inv_1", capacitance=garbled, **arguments)
+    assert not (tmp_path / "inv_1.lib").exists()
+
+
+def test_input_without_capacitance_is_not_written(kit_json):
+    entry = json.loads(kit_json.read_text())["cells"]["inv_1"]
+    with pytest.raises(KitError, match="input pin A has no capacitance"):
+        liberty.cell_lines(entry, [("A", 1e-12)], "1nW")
 
 
 # Library merge
