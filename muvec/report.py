@@ -101,6 +101,54 @@ def histogram_section(corner, result):
     return lines + [""]
 
 
+def capacitance_rows(corner, cell):
+    measured = load_json(project.measure_json(corner, cell, "capacitance"), "capacitance")
+    if measured.get("cell") != cell or measured.get("corner") != corner:
+        raise project.KitError(f"the capacitance measurement of {cell} at {corner} is for "
+                               f"{measured.get('cell')} at {measured.get('corner')}")
+    path = project.check_folder(corner) / f"{cell}.capacitance.csv"
+    if not path.is_file():
+        raise project.KitError(f"{path} is missing; run make")
+    with open(path, newline="") as handle:
+        checks = list(csv.DictReader(handle))
+    rows = []
+    for pin, entry in measured.get("pins", {}).items():
+        try:
+            extremes = []
+            for name, pick in (("least", min), ("greatest", max)):
+                edge = pick(("rise", "fall"), key=lambda edge: entry[name][edge]["value"])
+                chosen = entry[name][edge]
+                extremes.append(f"{figure(chosen['value'] * 1e15)} ({edge}, {chosen['when'] or 'none'})")
+            means = [figure(entry[key] * 1e15) for key in ("rise_capacitance", "fall_capacitance", "capacitance")]
+            ours = [row for row in checks if row["pin"] == pin]
+            if len(ours) != 2 or any(row["result"] != "pass" for row in ours):
+                raise project.KitError(f"{path}: pin {pin} has no passing rise and fall rows")
+            worst = max(ours, key=lambda row: abs(float(row["error"])))
+            check = (f"{figure(float(worst['ac_f']) * 1e15)} at {worst['side_state']}, "
+                     f"{100 * float(worst['error']):+.2f}%")
+        except (KeyError, TypeError, ValueError) as error:
+            raise project.KitError(f"{cell}: unreadable capacitance figures: {error}") from None
+        rows.append(f"| {cell} | {pin} | " + " | ".join(means + extremes + [check]) + " |")
+    if not rows:
+        raise project.KitError(f"{cell}: the capacitance measurement holds no pin")
+    return rows
+
+
+def capacitance_section(corner, result):
+    lines = ["## Pin capacitance", "",
+             "Each input pin's capacitance is the charge its source delivers over a full-swing ramp, divided by VDD, "
+             "for rise and for fall, each the mean over the side states of the other inputs. Least and greatest are "
+             "the extreme side-state values of either edge. The ac column is the second method, the integral of the "
+             "ac input capacitance over a bias sweep at the pin's side state of greatest value, with the worse of the "
+             "rise and fall errors against it. Every figure is in fF.", "",
+             "| cell | pin | rise | fall | capacitance | least | greatest | ac check |",
+             "|---|---|---|---|---|---|---|---|"]
+    for cell, record in result["cells"].items():
+        if "refused" not in record:
+            lines += capacitance_rows(corner, cell)
+    return lines + [""]
+
+
 def body(corner):
     result = load_json(project.check_folder(corner) / "library.json", "library")
     settings = project.CORNERS[corner]
@@ -108,6 +156,7 @@ def body(corner):
              f"Every figure comes from ngspice runs at {corner} ({settings.temperature:g} C, {settings.vdd:g} V). "
              "A cell left out of the written library keeps its cell file and its state table below.", ""]
     lines += histogram_section(corner, result)
+    lines += capacitance_section(corner, result)
     lines += ["## States", ""]
     for cell, record in result["cells"].items():
         if "kit_median_pct" in record:

@@ -155,6 +155,16 @@ def test_settle_limit_on_each_edge(edge):
     assert len(problems) == 1 and f"{edge} window has not settled" in problems[0]
 
 
+def test_rise_and_fall_take_their_own_windows():
+    # 3 fC delivered in the rise window and 2 fC returned in the fall window, at 2 V
+    time, current = pulse_current(3e-15, 0.0)
+    fall = time >= 2.0
+    current[fall] = current[fall] * 2.0 / 3.0
+    values, _, _ = capacitance.edge_values(time, current, WINDOWS, 2.0)
+    assert values["rise"] == pytest.approx(1.5e-15, rel=1e-9)
+    assert values["fall"] == pytest.approx(1.0e-15, rel=1e-9)
+
+
 def test_resting_current_share():
     time, current = pulse_current(1e-15, 0.0)
     current = current - 1e-18

@@ -27,6 +27,25 @@ TABLE = ("when,extracted_W,plain_W,kit_W,error_pct,spread_pct\n"
          "A,2.70773e-12,2.72463e-12,1.04575e-11,-74.1076,-0.620187\n")
 
 
+CAPACITANCE = {
+    "cell": "inv_1", "corner": "tt",
+    "pins": {"A": {"rise_capacitance": 2.4218e-15, "fall_capacitance": 2.4211e-15, "capacitance": 2.42145e-15,
+                   "least": {"rise": {"value": 2.4218e-15, "when": ""}, "fall": {"value": 2.4211e-15, "when": ""}},
+                   "greatest": {"rise": {"value": 2.4218e-15, "when": ""},
+                                "fall": {"value": 2.4211e-15, "when": ""}}}},
+}
+CHECK = ("pin,side_state,edge,transient_f,ac_f,error,limit,result\n"
+         "A,none,rise,2.4218e-15,2.4231e-15,-0.000536,0.05,pass\n"
+         "A,none,fall,2.4211e-15,2.4231e-15,-0.000825,0.05,pass\n")
+
+
+def write_capacitance(build, measured=CAPACITANCE, check=CHECK):
+    measure = build / "build" / "measure" / "tt"
+    measure.mkdir(parents=True, exist_ok=True)
+    (measure / "inv_1.capacitance.json").write_text(json.dumps(measured))
+    (build / "build" / "check" / "tt" / "inv_1.capacitance.csv").write_text(check)
+
+
 @pytest.fixture
 def build(tmp_path, monkeypatch):
     monkeypatch.setattr(project, "BUILD", tmp_path / "build")
@@ -35,6 +54,7 @@ def build(tmp_path, monkeypatch):
     folder.mkdir(parents=True)
     (folder / "library.json").write_text(json.dumps(DECISION))
     (folder / "inv_1.kit.csv").write_text(TABLE)
+    write_capacitance(tmp_path)
     histogram.run("tt", ["inv_1", "dlrtp_1"], {"dlrtp_1": DECISION["cells"]["dlrtp_1"]["refused"]},
                   "commit 0000000")
     monkeypatch.setattr(report, "commit", lambda: "commit 0000000")
@@ -193,6 +213,8 @@ def test_class_figure_and_spread_in_report(build):
         "wide": {"cell": "wide", "kit_median_pct": 20.0, "spread_pct": 57.5, "worst_ratio": 0.1,
                  "worst_error_W": 1e-16, "failed": [], "misses": [], "merged": True}}}
     (folder / "library.json").write_text(json.dumps(decision))
+    (build / "build" / "measure" / "tt" / "wide.capacitance.json").write_text(json.dumps({**CAPACITANCE, "cell": "wide"}))
+    (folder / "wide.capacitance.csv").write_text(CHECK)
     assert summary["kit_limit_pct"] == limit == 20.0
 
     assert report.main("report", ["--corner", "tt"]) == 0
@@ -203,3 +225,58 @@ def test_class_figure_and_spread_in_report(build):
     assert "| wide | 4 | 20.0% | 35.0% | 57.5% | 70.0% |" in text
     assert "Every listed cell has a kit comparison" in text
     assert report.main("report", ["--corner", "tt", "--check"]) == 0
+
+
+# Pin capacitance
+
+def test_capacitance_row(build):
+    assert report.capacitance_rows("tt", "inv_1") == [
+        "| inv_1 | A | 2.422 | 2.421 | 2.421 | 2.421 (fall, none) | 2.422 (rise, none) | 2.423 at none, -0.08% |"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_capacitance_extremes_in_both_orders(build, order):
+    measured = copy.deepcopy(CAPACITANCE)
+    low, high = {"value": 1.5e-15, "when": "B"}, {"value": 3.5e-15, "when": "!B"}
+    edges = ("rise", "fall")[::order]
+    measured["pins"]["A"]["least"] = {edges[0]: low, edges[1]: {"value": 2.0e-15, "when": "!B"}}
+    measured["pins"]["A"]["greatest"] = {edges[0]: {"value": 3.0e-15, "when": "B"}, edges[1]: high}
+    write_capacitance(build, measured)
+    row = report.capacitance_rows("tt", "inv_1")[0]
+    assert f"| 1.500 ({edges[0]}, B) | 3.500 ({edges[1]}, !B) |" in row
+
+
+def test_capacitance_worse_error_in_both_orders(build):
+    lines = CHECK.splitlines()
+    for rows in (lines[1:], lines[:0:-1]):
+        write_capacitance(build, check="\n".join([lines[0]] + rows) + "\n")
+        assert report.capacitance_rows("tt", "inv_1")[0].endswith("2.423 at none, -0.08% |")
+
+
+@pytest.mark.parametrize("check, message", [
+    (None, "inv_1.capacitance.csv is missing"),
+    (CHECK.replace("pass\n", "miss\n", 1), "pin A has no passing rise and fall rows"),
+    (CHECK.splitlines()[0] + "\n" + CHECK.splitlines()[1] + "\n", "pin A has no passing rise and fall rows"),
+    (CHECK.replace("-0.000536", "garbled"), "unreadable capacitance figures"),
+])
+def test_capacitance_check_missing_or_garbled_fails(build, check, message):
+    write_capacitance(build)
+    path = build / "build" / "check" / "tt" / "inv_1.capacitance.csv"
+    if check is None:
+        path.unlink()
+    else:
+        path.write_text(check)
+    with pytest.raises(KitError, match=message):
+        report.capacitance_rows("tt", "inv_1")
+
+
+def test_capacitance_measurement_missing_fails(build):
+    (build / "build" / "measure" / "tt" / "inv_1.capacitance.json").unlink()
+    with pytest.raises(KitError, match="missing"):
+        report.capacitance_rows("tt", "inv_1")
+
+
+def test_capacitance_of_another_cell_fails(build):
+    write_capacitance(build, {**CAPACITANCE, "cell": "nand2_1"})
+    with pytest.raises(KitError, match="is for nand2_1 at tt"):
+        report.capacitance_rows("tt", "inv_1")
