@@ -308,7 +308,7 @@ Repairs after trying the project as a new user
 Review of the combinational cells, capacitance and acceptance plan
 ------------------------------------------------------------------
 
-The plan for the combinational cells, pin capacitance, the kit histogram and the OpenSTA and Yosys acceptance went to one fresh reviewer with only the specification and the plan. The reviewer read the two documents and ran nothing.
+The plan for the combinational cells, pin capacitance, the kit histogram and the OpenSTA and Yosys acceptance went to one fresh reviewer with only the specification and the plan. The reviewer read the two documents and ran nothing. Rows G13 and G14 were found while the capacitance step was built.
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +349,16 @@ The plan for the combinational cells, pin capacitance, the kit histogram and the
      - medium
      - No change. The class figure is one figure over every state of every cell, and it is 20% when the median spread is above 10%, as the issue for this work sets it. Over the seven cells the spread is 5.7%, so the 10% figure applies.
      - ``tests/test_gates.py`` class figure cases
+   * - G7
+     - The ac check compares quasi-static values in farads, so a unit error of the writer or swapped rise and fall attributes pass it.
+     - medium
+     - The writer's conversion to the header's unit is held to hand figures for 1 pF, 1 fF and 10 fF units, and each edge's charge is tested against its own window with unequal rise and fall. signoff's arcs check simulates the charge over a swing for every pin of the cell files, and ``make signoff-cells`` put all 19 pins of the seven cells inside its range. Rise and fall differ by at most 3.5% for any pin, so a swap is below what the ac check can see.
+     - ``test_capacitance_units_by_hand``, ``test_rise_and_fall_take_their_own_windows``; ``make signoff-cells``
+   * - G8
+     - ebufn_8's Z gets no capacitance, and A's side states include TE_B low, with the driver on.
+     - medium
+     - Open. ebufn_8 is the three-state work, which must hold TE_B high for Z and carry ``three_state`` from the kit.
+     - open, ``first_release:cell:ebufn_8``
    * - G9
      - A histogram with a fixed range drops states outside it, and a check of the committed report against its own commit line can never pass.
      - medium
@@ -369,3 +379,14 @@ The plan for the combinational cells, pin capacitance, the kit histogram and the
      - medium
      - A row leaves the list only when its check passes in ``make test``. ``make pending`` fails unless every listed cell is merged or stands in its row with its measured miss.
      - ``make pending``; ``tests/test_gates.py``
+   * - G13
+     - The settle limit of a capacitance window was first set at 0.1%, and nand4_1, a2111oi_2, mux2i_1 and fa_1 failed it at every hold from 2 ns to 100 ns.
+     - medium
+     - The limit was raised to 1% after those results were seen, and this row records that. Floating stack nodes charge in subthreshold after the ramp, so the pin current falls off as 1/t and the closing current times the window length stays near 0.6% however long the hold. A window cut short still fails (a 200 ps hold gives 2% to 46%).
+     - ``test_settle_limit``, ``test_settle_limit_on_each_edge``
+   * - G14
+     - A 10 mV bias step left the ac integral of fa_1 A 8.3% short, because its C(V) has peaks about 10 mV wide.
+     - medium
+     - The sweep takes 1 mV steps. Halving them again moved no pin by more than 0.2%, and the 5% limit was not changed.
+     - ``make`` (every cell's ``CELL.capacitance.csv``)
+

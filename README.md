@@ -32,6 +32,7 @@ Every step is a make target that reads and writes files under `build/`, and `pyt
 | `netcheck` | the device-by-device comparison with `signoff extract`'s netlist |
 | `states`, `decks` | every input vector with its `when` string, and one deck per cell and view from `templates/leakage.sp` |
 | `simulate`, `measure` | ngspice logs and raw files in `build/runs`, then `build/measure/tt/CELL.VIEW.json` |
+| `capacitance` | `build/measure/tt/CELL.capacitance.json` from `templates/capacitance.sp`, and its check against the ac admittance, `build/check/tt/CELL.capacitance.csv`, from `templates/admittance.sp` |
 | `liberty` | `build/cells/tt/CELL.lib`, or `CELL.unsolved` when a state has no solution |
 | `direct` | `build/check/tt/CELL.direct.csv`, the independent run of every state |
 | `compare` | `build/check/tt/CELL.kit.csv` and `.kit.json`, the errors against the shipped table |
@@ -72,6 +73,14 @@ The transient operating-point fallback is off (`optran 1 1 1 0 0 0`), and conver
 
 P_state is VDD × (I(VPWR) + I(VPB)). `cell_leakage_power` is the plain mean of the states. Each `leakage_power` group is related to VPWR, because OpenSTA counts only groups of the primary power pin.
 
+## Pin capacitance
+
+A pin's capacitance is the charge its source delivers over a full-swing ramp, divided by VDD. Each cell has one deck in the extracted view, with one instance per input pin, and one transient per side state of the other inputs, which are set with `alter` between runs in one ngspice process. The pin holds 0 V for 5 ns, ramps to VDD in 100 ps, holds 5 ns, ramps back and holds 5 ns, and the outputs are unloaded. The rise charge is integrated over the rise and its hold and the fall charge over the fall and its hold, on ngspice's own time points, with Gear integration because the trapezoidal method rings after each ramp. `rise_capacitance` and `fall_capacitance` are the means over the side states, and `capacitance` is their mean, written in the header's `capacitive_load_unit`. The least and greatest side-state values are in `reports/tt/kit.md`.
+
+Floating stack nodes charge in subthreshold after a ramp, so the pin current falls off roughly as 1/t and a few side states gain about 1% per decade of hold. A hold of 2, 10 or 20 ns instead of 5 ns moved no pin mean by more than 0.3%, and a 1 ns ramp moved none by more than 0.3%. The resting current of the pin carries at most 1e-11 of the charge over both windows.
+
+The second method is an ac input admittance. At each pin's side state of greatest value, the pin's dc bias is swept from 0 to VDD in 1 mV steps with a 1 MHz `ac` point at each, C(V) is Im(Y)/2πf, and its integral over V divided by VDD is the quasi-static charge per volt. The transient rise and fall must each lie within 5% of it, and a miss stops the library.
+
 ## OpenSTA and Yosys acceptance
 
 The acceptance runs on the cell files in `build/cells/tt`, so that it tests what the writer produces whatever the gates decide. The cell files all name the library `muvec_tt`, and OpenSTA reads a second library of one name with warning 1140, so `check-power` and `check-map` merge them into one fresh file first.
@@ -90,6 +99,9 @@ The acceptance runs on the cell files in `build/cells/tt`, so that it tests what
 | OpenSTA and Yosys read every written file | no warning or error |
 | report_power on one instance of every cell at a forced vector, on one instance for every vector, and at a duty of 0.5 on every input | each instance and the total within 0.1% of the hand figure from the same cell file |
 | `abc -liberty` mapping of `tests/cases/mapping/compare2.v` onto the cell files | library cells only, every port kept, equivalent to the design under the cells' Liberty functions |
+| every rise draws and every fall returns charge | a charge of zero or less fails |
+| the closing current of a capacitance window times its length, against the window's charge | 1% |
+| transient rise and fall against the ac admittance at one side state a pin | 5% |
 | the committed `reports/tt/kit.md` against the build | every figure within 0.5% or 0.01 of its printed unit, histogram bin counts exactly, and the committed PNG's pixels equal to the build's |
 
 A cell that misses the kit median is left out of the written library and stands in `signoff/pending` with its measured error. A cell that misses the direct run fails CI whether it is listed or not.
