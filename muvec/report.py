@@ -186,7 +186,10 @@ def drift(committed, built):
             problems.append(f"line {number}: '{before}' is now '{after}'")
             continue
         for value, fresh in zip(NUMBER.findall(before), NUMBER.findall(after)):
-            if abs(float(value) - float(fresh)) > max(DRIFT_RELATIVE * abs(float(fresh)), DRIFT_FLOOR):
+            # Rounded so that a step of one in the last printed place, such as
+            # 0.42 against 0.41, is not pushed past the floor by binary fractions.
+            change = round(abs(float(value) - float(fresh)), 12)
+            if change > max(DRIFT_RELATIVE * abs(float(fresh)), DRIFT_FLOOR):
                 problems.append(f"line {number}: {value} is now {fresh}")
     return problems
 
