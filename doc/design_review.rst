@@ -347,7 +347,7 @@ The plan for the combinational cells, pin capacitance, the kit histogram and the
    * - G6
      - The 20% class figure is taken whole when the spread is just above 10%.
      - medium
-     - No change. The class figure is one figure over every state of every cell, and it is 20% when the median spread is above 10%, as the issue for this work sets it. Over the seven cells the spread is 5.7%, so the 10% figure applies.
+     - No change. The class figure is one figure over every state of every cell, and it is 20% when the median spread is above 10%, as the issue for this work sets it. Over the 72 states of the seven cells the median spread is 7.5%, so the 10% figure applies.
      - ``tests/test_gates.py`` class figure cases
    * - G7
      - The ac check compares quasi-static values in farads, so a unit error of the writer or swapped rise and fall attributes pass it.

@@ -716,6 +716,28 @@ def run_magic(magic, layout, work):
     return reasons
 
 
+def ordered_capacitors(lines):
+    """Parasitic capacitor lines sorted by their nodes and value and numbered afresh.
+
+    Magic numbers and orders the parasitic capacitors differently from run to
+    run, which moves a transient by up to 1e-4 through ngspice's step control,
+    so the netlist is written in one order.
+    """
+    places = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0][0] in "Cc"]
+    capacitors = []
+    for index in places:
+        fields = lines[index].split()
+        following = lines[index + 1] if index + 1 < len(lines) else ""
+        if len(fields) != 4 or following.lstrip().startswith("+"):
+            raise NetlistError(f"capacitor line '{lines[index]}' is not 'Cname node node value'")
+        capacitors.append(fields[1:])
+    capacitors.sort()
+    result = list(lines)
+    for number, (index, (first, second, value)) in enumerate(zip(places, capacitors)):
+        result[index] = f"C{number} {first} {second} {value}"
+    return result
+
+
 def extract(cell):
     full = project.full_name(cell)
     layout = project.kit_layout(cell)
@@ -755,6 +777,11 @@ def extract(cell):
         return 1
     lines[start:end + 1] = [f".subckt {full} {' '.join(ports)}"]
     header = f"* {full} extracted by Magic from libs.ref/sky130_fd_sc_hd/mag/{full}.mag, capacitance only"
+    try:
+        lines = ordered_capacitors(lines)
+    except NetlistError as error:
+        print(f"muvec extract {cell}: {shown(output)}: {error}", file=sys.stderr)
+        return 1
 
     # Check before publishing
     staged = work / "staged.spice"

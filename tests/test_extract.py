@@ -523,3 +523,25 @@ def test_plain_and_extracted_sizes_agree_in_ngspice(inv_1, tmp_path):
     plain_current, extracted_current = float(currents["vplain"]), float(currents["vextracted"])
     assert 1e-4 < abs(plain_current) < 1e-3
     assert extracted_current == pytest.approx(plain_current, rel=1e-4)
+
+
+# Capacitor order
+
+CAPACITORS = ["* header", ".subckt cell A Y VPWR", "X0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+              "C0 A VPWR 0.2f", "C1 Y A 0.1f", "C2 A Y 0.3f", ".ends"]
+
+
+def test_capacitors_in_one_order():
+    shuffled = CAPACITORS[:3] + ["C7 A Y 0.3f", "C3 A VPWR 0.2f", "c9 Y A 0.1f"] + CAPACITORS[-1:]
+    expected = CAPACITORS[:3] + ["C0 A VPWR 0.2f", "C1 A Y 0.3f", "C2 Y A 0.1f"] + CAPACITORS[-1:]
+    assert extract.ordered_capacitors(CAPACITORS) == expected
+    assert extract.ordered_capacitors(shuffled) == expected
+
+
+@pytest.mark.parametrize("lines", [
+    CAPACITORS[:3] + ["C0 A VPWR"] + CAPACITORS[-1:],
+    CAPACITORS[:3] + ["C0 A VPWR", "+ 0.2f"] + CAPACITORS[-1:],
+])
+def test_garbled_capacitor_fails(lines):
+    with pytest.raises(extract.NetlistError, match="is not 'Cname node node value'"):
+        extract.ordered_capacitors(lines)

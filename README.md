@@ -27,7 +27,7 @@ Every step is a make target that reads and writes files under `build/`, and `pyt
 | Target | Writes |
 |---|---|
 | `kit` | `build/kit/tt.json` and one `build/kit/tt/CELL.json` a cell: the shipped header, pins, functions, shipped states, LEF areas and digests of the kit's layout and SPICE; `build/kit/tt.mk`, the cells characterised and refused; `build/cells/tt/CELL.refused` for a refused cell |
-| `extract` | `build/netlist/extracted/CELL.spice`, from Magic through `templates/extract.tcl` on a copy of the kit's `.mag` |
+| `extract` | `build/netlist/extracted/CELL.spice`, from Magic through `templates/extract.tcl` on a copy of the kit's `.mag`, with the parasitic capacitors in one order, because Magic's order changes from run to run and moves a transient by up to 1e-4 |
 | `plain` | `build/netlist/plain/CELL.spice`, the kit's SPICE subcircuit |
 | `netcheck` | the device-by-device comparison with `signoff extract`'s netlist |
 | `states`, `decks` | every input vector with its `when` string, and one deck per cell and view from `templates/leakage.sp` |
