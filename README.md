@@ -112,4 +112,4 @@ The results are in `reports/tt/kit.md`, which `make report` writes from the buil
 
 ## CI time
 
-`.ci/run` on a clean clone of commit ca8f0a8 took 3 min 33 s on this machine's 8 cores (148 s of it in `make test`) and 3 min 42 s on two cores under `taskset -c 0,1` (166 s in `make test`). Most of the rest is the venv and pip install. Most of `make test` is pytest (about 75 s, of which the route test on a copy of the project takes about 40 s) and signoff's three fault builds.
+`.ci/run` on a clean clone of commit 21888e3 took 6 min 17 s on this machine's 8 cores (305 s of it in `make test`) and 8 min 8 s on two cores under `taskset -c 0,1` (426 s in `make test`). Most of the rest is the venv and pip install. Most of `make test` is pytest (about 100 s, of which the route test on a copy of the project took 51 s alone on 8 cores), the build of seven cells with their capacitance and ac sweeps (the ac sweeps of fa_1 and a2111oi_2 take about 45 s each), and signoff's three fault builds.
