@@ -46,7 +46,7 @@ written = test -f $(1) || { echo "make: $(1) was not written" >&2; exit 1; }
 FORCE:
 
 .PHONY: FORCE all kit extract plain states decks simulate measure capacitance liberty netcheck direct compare \
-	histogram library pending read signoff signoff-cells report check-report test clean
+	histogram library pending read check-power check-map signoff signoff-cells report check-report test clean
 
 all: library
 
@@ -180,7 +180,6 @@ read: $(LIBRARY) | $(SETUP)
 	done
 
 # OpenSTA's report_power on the cell files against the hand figures
-.PHONY: check-power
 check-power: $(CELL_FILES) | $(SETUP)
 	$(MUVEC) power --corner $(CORNER)
 
@@ -198,7 +197,6 @@ check-report: $(LIBRARY) $(HISTOGRAM) | $(SETUP)
 	$(MUVEC) report --corner $(CORNER) --check
 
 # abc maps a small design onto every cell file, and Yosys proves the netlist
-.PHONY: check-map
 check-map: $(CELL_FILES) | $(SETUP)
 	$(MUVEC) map --corner $(CORNER)
 

@@ -202,13 +202,6 @@ def read_setup(folder, keys):
     return setup
 
 
-def branch(values, name, path):
-    for key in (f"i({name})", f"{name}#branch"):
-        if key in values:
-            return values[key]
-    raise KitError(f"{path}: no current of source {name}")
-
-
 def relative(path):
     return str(path.relative_to(project.ROOT)) if path.is_relative_to(project.ROOT) else str(path)
 
@@ -297,7 +290,7 @@ def measure(folder):
     for values, items in zip(plots, setup["runs"]):
         time = run_time(values, setup["windows"]["fall"][1], raw)
         for instance in items:
-            current = np.real(branch(values, instance["source"], raw)).astype(float)
+            current = np.real(rawfile.branch_current(values, instance["source"], raw)).astype(float)
             edges, settle, leakage = edge_values(time, current, setup["windows"], vdd)
             item = {"when": instance["when"], "vector": instance["vector"], **edges, "settle": settle,
                     "leakage": leakage}
@@ -394,7 +387,7 @@ def admittance_values(folder):
     result = {}
     for item in setup["pins"]:
         # The pin's admittance is minus the source's branch current per volt of ac drive.
-        current = np.array([complex(branch(values, item["source"], raw)[0]) for values in points])
+        current = np.array([complex(rawfile.branch_current(values, item["source"], raw)[0]) for values in points])
         capacitance = -current.imag / (2 * math.pi * setup["frequency"])
         result[item["pin"]] = {"when": item["when"], "value": float(trapezoid(capacitance, bias)) / setup["vdd"]}
     return result

@@ -6,7 +6,7 @@ import math
 import numpy as np
 
 from . import kit, project
-from .compare import median
+from . import compare
 from .gates import CLASS_LIMIT_PCT, KIT_LIMIT_PCT, class_limit
 
 COLUMNS = ("when", "extracted_W", "plain_W", "kit_W", "error_pct", "spread_pct")
@@ -83,19 +83,11 @@ def number_or_none(text, path, number, column):
 
 
 def cell_figures(cell, rows):
-    errors = [abs(row["error_pct"]) for row in rows if row["error_pct"] is not None]
-    spreads = [abs(row["spread_pct"]) for row in rows if row["spread_pct"] is not None]
-    if not errors:
-        raise project.KitError(f"{cell}: no state has a shipped value to compare with")
-    return {
-        "states": len(rows),
-        "compared": len(errors),
-        "median_error_pct": median(errors),
-        "worst_error_pct": max(errors),
-        "spread_states": len(spreads),
-        "median_spread_pct": median(spreads) if spreads else None,
-        "worst_spread_pct": max(spreads) if spreads else None,
-    }
+    figures = compare.summary(cell, rows)
+    spreads = figures.pop("spreads_pct")
+    del figures["cell"]
+    figures["worst_spread_pct"] = max(spreads) if spreads else None
+    return figures
 
 
 # bins

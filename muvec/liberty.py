@@ -350,7 +350,11 @@ def cell_groups(path, header):
 def merge(corner, cell_files, output, kit=None):
     """One library of the cell files' groups in order, under the kit header."""
     kit = Path(kit or project.kit_json(corner))
-    header = header_lines(corner, load_kit(kit, corner)["header"])
+    return merge_under(header_lines(corner, load_kit(kit, corner)["header"]), cell_files, output)
+
+
+def merge_under(header, cell_files, output):
+    """One library of the cell files' groups in order, under the given header lines."""
     lines = list(header)
     seen = {}
     for path in cell_files:

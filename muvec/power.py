@@ -55,9 +55,6 @@ class Cell:
     def instance(self):
         return project.short_name(self.name)
 
-    def port(self, pin):
-        return f"{self.instance}_{pin}"
-
 
 # Cell files
 
@@ -135,8 +132,6 @@ def read_cell(path):
 def merge_cells(paths, output):
     """One library of the cell groups under the header the files share."""
     header = None
-    groups = []
-    seen = {}
     for path in paths:
         path = Path(path)
         if not path.is_file():
@@ -149,17 +144,9 @@ def merge_cells(paths, output):
             header = text[:match.start()].splitlines()
         elif text[:match.start()].splitlines() != header:
             raise KitError(f"{path} has another library header than {paths[0]}")
-        for name, group in liberty.cell_groups(path, header):
-            if name in seen:
-                raise KitError(f"cell {name} is in both {seen[name]} and {path}")
-            seen[name] = path
-            groups.append(group)
     if header is None:
         raise KitError("no cell file to merge")
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text("\n".join(header + groups + ["}"]) + "\n")
-    return output
+    return liberty.merge_under(header, paths, output)
 
 
 def placements(cells, case):

@@ -25,11 +25,11 @@ def operating_point(path):
     return values
 
 
-def branch_current(values, source):
+def branch_current(values, source, path=None):
     for key in (f"i({source})", f"{source}#branch"):
         if key in values:
             return values[key]
-    raise KitError(f"no current of source {source} in raw file")
+    raise KitError(f"no current of source {source} in {path or 'raw file'}")
 
 
 def plots(path):
@@ -49,4 +49,3 @@ def plots(path):
         if len(lengths) != 1 or 0 in lengths:
             raise KitError(f"{path}: traces of unequal or zero length {sorted(lengths)}")
     return result
-
