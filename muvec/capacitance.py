@@ -47,10 +47,6 @@ EDGES = ("rise", "fall")
 TRANSIENT_RAW = "capacitance.raw"
 ADMITTANCE_RAW = "admittance.raw"
 
-# ngspice log lines that fail a run
-FAILURE = re.compile(r"error|fail|abort|too small|singular|could not|no writable vector", re.I)
-
-
 # Names
 
 def node(port, number):
@@ -178,17 +174,6 @@ def write_deck(corner, cell, folder=None, ramp=RAMP, hold=HOLD, step=STEP):
 
 # Reading a run
 
-def check_log(folder):
-    log = folder / "ngspice.log"
-    if not log.is_file():
-        raise KitError(f"{log} is missing; run ngspice on {folder / 'deck.sp'} first")
-    text = log.read_text(errors="replace")
-    problems = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if problems:
-        raise KitError(f"{log}: {problems[0]}")
-    return log
-
-
 def read_setup(folder, keys):
     path = folder / "setup.json"
     if not path.is_file():
@@ -279,7 +264,7 @@ def run_time(values, stop, raw):
 def measure(folder):
     setup = read_setup(folder, ("cell", "name", "corner", "view", "vdd", "ramp", "hold", "step",
                                 "windows", "runs"))
-    log = check_log(folder)
+    log = simulate.check_log(folder)
     raw = folder / TRANSIENT_RAW
     plots = rawfile.plots(raw)
     if len(plots) != len(setup["runs"]):
@@ -370,7 +355,7 @@ def write_admittance_deck(corner, cell, measured, folder=None, frequency=FREQUEN
 def admittance_values(folder):
     """Charge per volt of each pin from C(V) = Im(Y) / (2 pi f), integrated over the bias, in farads."""
     setup = read_setup(folder, ("vdd", "frequency", "biases", "pins"))
-    check_log(folder)
+    simulate.check_log(folder)
     raw = folder / ADMITTANCE_RAW
     points = rawfile.plots(raw)
     bias = np.array(setup["biases"], dtype=float)

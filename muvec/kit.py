@@ -8,7 +8,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
-from . import project
+from . import project, storage
 from .project import KitError
 
 UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
@@ -27,7 +27,10 @@ THRESHOLDS = (
 CONDITIONS = ("process", "temperature", "voltage")
 PG_ATTRIBUTES = ("pg_type", "voltage_name", "related_bias_pin", "physical_connection")
 PIN_ATTRIBUTES = ("direction", "function", "related_power_pin", "related_ground_pin")
-UNCARRIED = ("latch", "statetable", "test_cell", "bus", "bundle")
+OPTIONAL_PIN_ATTRIBUTES = ("function", "three_state")
+TEST_PIN_ATTRIBUTES = ("direction", "function", "signal_type")
+FF_ATTRIBUTES = ("clocked_on", "next_state", "clear", "preset")
+UNCARRIED = ("latch", "statetable", "bus", "bundle")
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 PREFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -214,22 +217,27 @@ def read_cell(group, scale, source):
     cell["pins"] = []
     for pin in group.get_groups("pin"):
         entry = {"name": plain(pin.args[0])}
-        for key in PIN_ATTRIBUTES:
-            if key in pin or key != "function":
+        for key in PIN_ATTRIBUTES + OPTIONAL_PIN_ATTRIBUTES[1:]:
+            if key in pin or key not in OPTIONAL_PIN_ATTRIBUTES:
                 entry[key] = text_of(pin, key, f"{where} pin {entry['name']}")
         cell["pins"].append(entry)
     if not cell["pins"]:
         raise KitError(f"{where}: no pin groups")
 
-    flops = group.get_groups("ff")
-    if len(flops) > 1:
-        raise KitError(f"{where}: {len(flops)} ff groups")
-    cell["ff"] = None
-    if flops:
-        attributes = {attribute.name: plain(attribute.value) for attribute in flops[0].attributes}
-        cell["ff"] = {"names": [plain(arg) for arg in flops[0].args], "attributes": attributes}
-        if any(not isinstance(value, str) for value in cell["ff"]["attributes"].values()):
-            raise KitError(f"{where}: ff attributes {cell['ff']['attributes']}")
+    cell["ff"] = read_flop(group, where)
+    tests = group.get_groups("test_cell")
+    if len(tests) > 1:
+        raise KitError(f"{where}: {len(tests)} test_cell groups")
+    cell["test_cell"] = None
+    if tests:
+        pins = []
+        for pin in tests[0].get_groups("pin"):
+            entry = {"name": plain(pin.args[0])}
+            for key in TEST_PIN_ATTRIBUTES:
+                if key in pin or key == "direction":
+                    entry[key] = text_of(pin, key, f"{where} test_cell pin {entry['name']}")
+            pins.append(entry)
+        cell["test_cell"] = {"ff": read_flop(tests[0], f"{where} test_cell"), "pins": pins}
 
     cell["leakage"] = []
     for state in group.get_groups("leakage_power"):
@@ -238,6 +246,19 @@ def read_cell(group, scale, source):
         cell["leakage"].append({"when": when, "power": value * scale})
     cell["cell_leakage_power"] = number_of(group, "cell_leakage_power", where) * scale
     return cell
+
+
+def read_flop(group, where):
+    """The ff group's state names and attributes, or None."""
+    flops = group.get_groups("ff")
+    if len(flops) > 1:
+        raise KitError(f"{where}: {len(flops)} ff groups")
+    if not flops:
+        return None
+    attributes = {attribute.name: plain(attribute.value) for attribute in flops[0].attributes}
+    if any(not isinstance(value, str) for value in attributes.values()):
+        raise KitError(f"{where}: ff attributes {attributes}")
+    return {"names": [plain(arg) for arg in flops[0].args], "attributes": attributes}
 
 
 def lef_area(text, name, path):
@@ -289,10 +310,32 @@ def layout_digest(name):
         raise KitError(f"cannot read the layout {path}: {error}") from None
 
 
+def flop_refusal(entry):
+    """Why muvec cannot solve this flip-flop's stored states, or None."""
+    flop = entry["ff"]
+    extra = sorted(set(flop["attributes"]) - set(FF_ATTRIBUTES))
+    if extra:
+        return f"stores state with ff attributes {' '.join(extra)}, which muvec does not model"
+    if "clear" in flop["attributes"] and "preset" in flop["attributes"]:
+        return "stores state with both clear and preset, and muvec models one of them"
+    if not re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_]*", flop["attributes"].get("clocked_on", "").strip()):
+        return "stores state clocked on an expression, and muvec models a clock pin"
+    if len(flop["names"]) != 2:
+        return f"stores state in ff ({', '.join(flop['names'])}), not in a true and an inverted variable"
+    outputs = [pin for pin in entry["pins"] if pin["direction"] == "output"]
+    if len(outputs) != 1 or outputs[0].get("function", "").strip("() ") not in flop["names"]:
+        return "stores state and has no single output that is the stored variable"
+    if project.short_name(entry["name"]) not in storage.NODES:
+        return "stores state, and muvec has no latch nodes of its layout to read back"
+    return None
+
+
 def refusal(entry):
     """Why muvec cannot characterise this cell today, or None."""
     if entry["ff"] is not None:
-        return "stores state in an ff group, and stored states are not built yet"
+        reason = flop_refusal(entry)
+        if reason:
+            return reason
     pg_pins = {pg_pin["name"] for pg_pin in entry["pg_pins"]}
     if pg_pins != set(SUPPLIES):
         return f"has pg_pins {' '.join(sorted(pg_pins))}, and muvec supplies only {' '.join(SUPPLIES)}"
@@ -327,6 +370,7 @@ def read_entry(library, name, area, ports, scale, source):
         "pins": entry["pins"],
         "inputs": [port for port in ports if directions.get(port) == "input"],
         "ff": entry["ff"],
+        "test_cell": entry["test_cell"],
         "leakage": entry["leakage"],
         "cell_leakage_power": entry["cell_leakage_power"],
     }

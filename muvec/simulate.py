@@ -1,10 +1,14 @@
+import re
 import shutil
 import subprocess
 
 from . import project
 
+# ngspice log lines that fail a transient or ac run
+FAILURE = re.compile(r"error|fail|abort|too small|singular|could not|no writable vector", re.I)
 
-def run(folder, outputs="state_*_point_*.raw"):
+
+def run(folder, outputs="*point_*.raw"):
     if shutil.which("ngspice") is None:
         raise project.KitError("ngspice is not on PATH")
     deck = folder / "deck.sp"
@@ -24,6 +28,17 @@ def run(folder, outputs="state_*_point_*.raw"):
         raise project.KitError(f"ngspice exited {result.returncode}; see {folder / 'ngspice.out'}")
     if not log.is_file():
         raise project.KitError(f"ngspice wrote no log in {folder}")
+    return log
+
+
+def check_log(folder):
+    log = folder / "ngspice.log"
+    if not log.is_file():
+        raise project.KitError(f"{log} is missing; run ngspice on {folder / 'deck.sp'} first")
+    text = log.read_text(errors="replace")
+    problems = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    if problems:
+        raise project.KitError(f"{log}: {problems[0]}")
     return log
 
 

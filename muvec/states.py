@@ -2,7 +2,7 @@ import argparse
 import itertools
 import json
 
-from . import kit, project
+from . import kit, project, storage
 
 
 def when_string(inputs, levels):
@@ -28,7 +28,8 @@ def main(step, argv):
     args = parser.parse_args(argv)
 
     kit_cell = kit.usable(kit.load_cell(args.corner, args.cell), args.cell)
-    states = combinational_states(kit_cell["inputs"])
+    stored = kit_cell.get("ff") is not None
+    states = storage.stored_states(kit_cell) if stored else combinational_states(kit_cell["inputs"])
     output = project.states_json(args.cell)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(json.dumps({
@@ -36,7 +37,9 @@ def main(step, argv):
         "name": kit_cell["name"],
         "inputs": kit_cell["inputs"],
         "ports": kit_cell["ports"],
+        "stored": stored,
+        "clock": storage.clock(kit_cell) if stored else None,
         "states": states,
     }, indent=1) + "\n")
-    print(f"{args.cell}: {len(states)} states")
+    print(f"{args.cell}: {len(states)} {'stored states' if stored else 'states'}")
     return 0

@@ -69,7 +69,7 @@ def test_flip_flop_inputs_in_port_order():
     assert cell["inputs"] == ["CLK", "D"]
     assert cell["ff"] == {"names": ["IQ", "IQ_N"], "attributes": {"clocked_on": "CLK", "next_state": "D"}}
     assert cell["area"] == 20.0192
-    assert "stored states are not built yet" in cell["refused"]
+    assert cell["refused"] == "stores state, and muvec has no latch nodes of its layout to read back"
 
 
 # Cell list and refusals
@@ -175,7 +175,13 @@ def entry(**changes):
 
 @pytest.mark.parametrize("changes, reason", [
     ({}, None),
-    ({"ff": {"names": ["IQ", "IQ_N"], "attributes": {}}}, "stored states are not built yet"),
+    ({"ff": {"names": ["IQ", "IQ_N"], "attributes": {}}}, "stores state clocked on an expression"),
+    ({"ff": {"names": ["IQ", "IQ_N"], "attributes": {"clocked_on": "A", "next_state": "A", "clear": "A",
+                                                     "preset": "A"}}}, "both clear and preset"),
+    ({"ff": {"names": ["IQ", "IQ_N"], "attributes": {"clocked_on": "A", "next_state": "A",
+                                                     "clear_preset_var1": "L"}}}, "clear_preset_var1"),
+    ({"ff": {"names": ["IQ", "IQ_N"], "attributes": {"clocked_on": "A", "next_state": "A"}}},
+     "no single output that is the stored variable"),
     ({"inputs": []}, "has no input pin"),
     ({"pg_pins": [{"name": name} for name in ("VPWR", "VGND", "VPB", "VNB", "KAPWR")]},
      "has pg_pins KAPWR VGND VNB VPB VPWR"),
