@@ -1,13 +1,30 @@
 import json
 from string import Template
 
-from . import project
+import numpy as np
+
+from . import project, rawfile, simulate
 
 # gmin ladder, siemens
 # Above 1e-16 gmin moves the stack nodes and the current bends; at 1e-19 the
 # smallest nand4_1 states read about 4% low, so the ladder stays in between.
 LADDER = (1e-16, 5e-17, 2e-17, 1e-17, 5e-18, 2e-18, 1e-18)
 MARKER = "muvec state"
+
+# write transient, seconds
+# Each phase is long against the flip-flop's own delays, so every node has
+# settled before the next edge.
+PHASE = 1e-9
+RAMP = 100e-12
+WRITE_STEP = 10e-12
+WRITE_KEPT = 50e-12
+WRITE_LARGEST = 100e-12
+
+# stored states a circuit
+# ngspice's subcircuit expansion of the sky130 models took about 0.3 s an
+# instance of sdfrtp_4 up to 12 instances, and 88 s and 1.6 GB for 48, so the
+# states are loaded in groups, one circuit after another in one process.
+GROUP = 8
 
 
 def node(port):
@@ -53,6 +70,161 @@ def ladder_lines(states, inputs, vdd, ladder):
     return lines
 
 
+# Stored states
+
+def numbered(port, number):
+    return f"{port.lower()}_{number}"
+
+
+def numbered_source(port, number):
+    return f"v{port.lower()}_{number}"
+
+
+def groups(count, size=GROUP):
+    return [list(range(start, min(start + size, count))) for start in range(0, count, size)]
+
+
+def group_file(group):
+    return f"group_{group}.sp"
+
+
+def write_raw(group):
+    return f"write_{group}.raw"
+
+
+def point_raw(group, point):
+    return f"group_{group}_point_{point}.raw"
+
+
+def stored_instance(ports, name, number, supplies, inputs):
+    """One instance with its own supplies; inputs maps each input port to its source's value."""
+    lines = [f"x{number} {' '.join(numbered(port, number) for port in ports)} {name}"]
+    for port in ports:
+        if port in supplies:
+            lines.append(f"{numbered_source(port, number)} {numbered(port, number)} 0 {supplies[port]:g}")
+        elif port in inputs:
+            lines.append(f"{numbered_source(port, number)} {numbered(port, number)} 0 {inputs[port]}")
+    return lines
+
+
+def write_waves(state, inputs, clock, vdd, phase=PHASE, ramp=RAMP):
+    """PWL sources that write the stored level with one clock edge, then move the
+    other inputs to the target while the master holds, then the clock."""
+    pin, holding = clock
+    start, target = state["write"], state["vector"]
+
+    def wave(points):
+        return "pwl(" + " ".join(f"{time:.6g} {vdd * level:g}" for time, level in points) + ")"
+
+    waves = {}
+    for name in inputs:
+        if name == pin:
+            waves[name] = wave([(0, 1 - holding), (phase, 1 - holding), (phase + ramp, holding),
+                                (3 * phase, holding), (3 * phase + ramp, target[name]), (4 * phase, target[name])])
+        else:
+            waves[name] = wave([(0, start[name]), (2 * phase, start[name]), (2 * phase + ramp, target[name]),
+                                (4 * phase, target[name])])
+    return waves
+
+
+def supply_levels(vdd):
+    return {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+
+
+def circuit(template, states, netlist, corner, view, lines):
+    settings = project.CORNERS[corner]
+    return Template((project.TEMPLATES / template).read_text()).substitute(
+        cell=states["name"], view=view, corner=corner, models="\n".join(project.model_lines(corner)),
+        netlist=netlist.resolve(), temperature=f"{settings.temperature:g}", instances="\n".join(lines))
+
+
+def driver(what, states, corner, view, commands):
+    return Template((project.TEMPLATES / "driver.sp").read_text()).substitute(
+        what=what, cell=states["name"], view=view, corner=corner, commands="\n".join(commands))
+
+
+def write_phase(states, netlist, corner, view, folder, phase=PHASE):
+    """The write decks: one instance a stored state, each ending at its target vector."""
+    vdd = project.CORNERS[corner].vdd
+    folder.mkdir(parents=True, exist_ok=True)
+    commands = []
+    for group, members in enumerate(groups(len(states["states"]))):
+        lines = []
+        for number in members:
+            state = states["states"][number]
+            lines.append(f"* state {number}: {state['when']}")
+            waves = write_waves(state, states["inputs"], states["clock"], vdd, phase)
+            lines += stored_instance(states["ports"], states["name"], number, supply_levels(vdd), waves)
+        (folder / group_file(group)).write_text(circuit("write.sp", states, netlist, corner, view, lines))
+        # Only the last points are kept. tmax is given, because with a tstart
+        # ngspice takes a fiftieth of the kept span as its largest step.
+        commands += [f"source {group_file(group)}",
+                     f"tran {WRITE_STEP:g} {4 * phase:g} {4 * phase - WRITE_KEPT:g} {WRITE_LARGEST:g}",
+                     f"write {write_raw(group)} all", "remcirc"]
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.sp").write_text(driver("stored-state write", states, corner, view, commands))
+    return folder
+
+
+def voltage(values, node):
+    for key in (f"v({node})", node):
+        if key in values:
+            return values[key]
+    raise project.KitError(f"no voltage of node {node}")
+
+
+def final_voltages(folder, members, group):
+    """The last time point of every node inside each instance of a group's write run."""
+    raw = folder / write_raw(group)
+    plots = rawfile.plots(raw)
+    if len(plots) != 1 or "time" not in plots[0]:
+        raise project.KitError(f"{raw} is not one transient")
+    nodes = {number: {} for number in members}
+    for name, wave in plots[0].items():
+        inner = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        head, dot, node_name = inner.partition(".")
+        if not dot or not head.startswith("x") or not head[1:].isdigit():
+            continue
+        number = int(head[1:])
+        if number not in nodes:
+            raise project.KitError(f"{raw} names instance {head}, which is not in group {group}")
+        nodes[number][node_name] = float(np.real(wave[-1]))
+    empty = [number for number, found in nodes.items() if not found]
+    if empty:
+        raise project.KitError(f"{raw} holds no inner node of instance x{empty[0]}")
+    return nodes
+
+
+def nodeset_lines(nodes):
+    return [f".nodeset {' '.join(f'v(x{number}.{name})={level:.6g}' for name, level in sorted(found.items()))}"
+            for number, found in nodes.items()]
+
+
+def stored_decks(states, netlist, corner, view, folder, ladder):
+    """The operating-point decks, each instance started from its own write run's end."""
+    vdd = project.CORNERS[corner].vdd
+    write_folder = write_phase(states, netlist, corner, view, folder / "write")
+    simulate.run(write_folder, "write_*.raw")
+    simulate.check_log(write_folder)
+
+    commands = []
+    for group, members in enumerate(groups(len(states["states"]))):
+        lines = []
+        for number in members:
+            state = states["states"][number]
+            lines.append(f"* state {number}: {state['when']}")
+            levels = {pin: f"{vdd * level:g}" for pin, level in state["vector"].items()}
+            lines += stored_instance(states["ports"], states["name"], number, supply_levels(vdd), levels)
+        lines += [""] + nodeset_lines(final_voltages(write_folder, members, group))
+        (folder / group_file(group)).write_text(circuit("stored.sp", states, netlist, corner, view, lines))
+        commands += [f"source {group_file(group)}", "optran 1 1 1 0 0 0"]
+        for index, gmin in enumerate(ladder):
+            commands += [f"option gmin={gmin:g}", f"echo {MARKER} group {group} point {index} gmin {gmin:g}", "op",
+                         f"write {point_raw(group, index)} all"]
+        commands.append("remcirc")
+    return driver("stored-state leakage", states, corner, view, commands)
+
+
 def write_deck(corner, cell, view, ladder=LADDER):
     project.check_ladder(ladder)
     states_path = project.states_json(cell)
@@ -67,26 +239,31 @@ def write_deck(corner, cell, view, ladder=LADDER):
     if missing:
         raise project.KitError(f"{cell} has no port {' '.join(missing)}")
 
-    template = Template((project.TEMPLATES / "leakage.sp").read_text())
-    deck = template.substitute(
-        cell=states["name"],
-        view=view,
-        corner=corner,
-        models="\n".join(project.model_lines(corner)),
-        netlist=netlist.resolve(),
-        temperature=f"{settings.temperature:g}",
-        instance="\n".join(instance_lines(states["ports"], states["inputs"], states["name"], settings.vdd)),
-        ladder="\n".join(ladder_lines(states["states"], states["inputs"], settings.vdd, ladder)),
-    )
-
     folder = project.run_folder(corner, cell, view)
     folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("group_*.sp"):
+        stale.unlink()
+    if states.get("stored"):
+        deck = stored_decks(states, netlist, corner, view, folder, ladder)
+    else:
+        template = Template((project.TEMPLATES / "leakage.sp").read_text())
+        deck = template.substitute(
+            cell=states["name"],
+            view=view,
+            corner=corner,
+            models="\n".join(project.model_lines(corner)),
+            netlist=netlist.resolve(),
+            temperature=f"{settings.temperature:g}",
+            instance="\n".join(instance_lines(states["ports"], states["inputs"], states["name"], settings.vdd)),
+            ladder="\n".join(ladder_lines(states["states"], states["inputs"], settings.vdd, ladder)),
+        )
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
     (folder / "states.json").write_text(json.dumps({
         "cell": cell, "view": view, "corner": corner, "vdd": settings.vdd,
         "ladder": list(ladder), "ports": states["ports"], "inputs": states["inputs"],
-        "states": states["states"],
+        "stored": bool(states.get("stored")), "states": states["states"],
+        "groups": groups(len(states["states"])) if states.get("stored") else None,
     }, indent=1) + "\n")
     return folder
 

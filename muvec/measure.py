@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import project, rawfile
-from .decks import MARKER, raw_name, source
+from .decks import MARKER, numbered, numbered_source, point_raw, raw_name, source, voltage
 
 LINEAR_TOLERANCE = 0.01
 # Points of states below about 20 fW lie up to 1.5% off their line whatever
@@ -14,8 +14,13 @@ LINEAR_FLOOR = 1e-15
 GROUND_TOLERANCE = 0.01
 GROUND_FLOOR = 10e-15
 MINIMUM_POINTS = 3
+# a read-back node within this share of VDD of its intended rail
+LEVEL_TOLERANCE = 0.1
 
 FALLBACK = re.compile(r"transient op", re.I)
+# Gmin and source stepping start from their own guesses and drop the
+# nodesets, so a stored state solved that way may hold either value.
+STEPPING = re.compile(r"gmin stepping|source stepping", re.I)
 FAILURE = re.compile(r"fail|could not be simulated|no writable vector|error", re.I)
 
 
@@ -45,12 +50,38 @@ def point_status(section):
     return "converged"
 
 
-def statuses(sections):
-    """Status of each section; a point right after a failed one is not used."""
+def split_group_log(text, groups, ladder):
+    """Log section of each (group, point) of a stored-state run."""
+    marker = re.compile(rf"^{MARKER} group (\d+) point (\d+) gmin (\S+)\s*$", re.M)
+    found = list(marker.finditer(text))
+    sections = {}
+    for number, match in enumerate(found):
+        group, index, gmin = int(match.group(1)), int(match.group(2)), float(match.group(3))
+        if group >= groups or index >= len(ladder) or abs(gmin - ladder[index]) > 1e-3 * ladder[index]:
+            raise project.KitError(f"log marker '{match.group(0)}' is not a group and point of the deck")
+        if (group, index) in sections:
+            raise project.KitError(f"log marker '{match.group(0)}' appears twice")
+        end = found[number + 1].start() if number + 1 < len(found) else len(text)
+        sections[(group, index)] = text[match.end():end]
+    return sections
+
+
+def stored_status(section):
+    status = point_status(section)
+    if status == "converged" and STEPPING.search(section):
+        return "solved by stepping, which drops the nodesets"
+    return status
+
+
+def statuses(sections, circuit=lambda key: None, judge=point_status):
+    """Status of each section; a point right after a failed one of the same circuit is not used."""
     result = {}
     previous = "converged"
+    last = None
     for key, section in sections.items():
-        status = point_status(section)
+        if circuit(key) != last:
+            previous, last = "converged", circuit(key)
+        status = judge(section)
         result[key] = status
         if status == "converged" and previous != "converged":
             result[key] = "follows a point that did not converge"
@@ -58,12 +89,25 @@ def statuses(sections):
     return result
 
 
-def state_power(values, vdd):
-    supply = -(rawfile.branch_current(values, source("VPWR"))
-               + rawfile.branch_current(values, source("VPB")))
-    ground = (rawfile.branch_current(values, source("VGND"))
-              + rawfile.branch_current(values, source("VNB")))
+def state_power(values, vdd, name=source):
+    supply = -(rawfile.branch_current(values, name("VPWR"))
+               + rawfile.branch_current(values, name("VPB")))
+    ground = (rawfile.branch_current(values, name("VGND"))
+              + rawfile.branch_current(values, name("VNB")))
     return vdd * supply, vdd * ground
+
+
+def read_back(values, state, number, vdd):
+    """Voltages of the output and the latch nodes, and each one off its intended rail."""
+    read = {}
+    wrong = []
+    expected = {numbered(pin, number): (pin, level) for pin, level in state["output"].items()}
+    expected.update({f"x{number}.{node}": (node, level) for node, level in state["nodes"].items()})
+    for key, (name, level) in expected.items():
+        read[name] = voltage(values, key)
+        if abs(read[name] - vdd * level) > LEVEL_TOLERANCE * vdd:
+            wrong.append(f"{name} reads {read[name]:.4g} V, intended {vdd * level:g} V")
+    return read, wrong
 
 
 def within(measured, reference, relative, floor):
@@ -94,6 +138,52 @@ def fit_ladder(points):
     return float(intercept), ""
 
 
+def combinational_points(folder, setup, log_text, vdd):
+    whens = setup["states"]
+    ladder = setup["ladder"]
+    status = statuses(split_log(log_text, len(whens), ladder))
+    states = []
+    for number, state in enumerate(whens):
+        points = []
+        for index, gmin in enumerate(ladder):
+            point = {"gmin": gmin, "status": status.get((number, index), "not reached")}
+            if point["status"] == "converged":
+                values = rawfile.operating_point(folder / raw_name(number, index))
+                point["power"], point["ground"] = state_power(values, vdd)
+            points.append(point)
+        states.append({"when": state["when"], "vector": state["vector"], "points": points})
+    return states
+
+
+def stored_points(folder, setup, log_text, vdd):
+    """Points of every stored state, each checked for the state it was meant to hold."""
+    ladder, groups = setup["ladder"], setup["groups"]
+    numbers = sorted(number for members in groups for number in members)
+    if numbers != list(range(len(setup["states"]))):
+        raise project.KitError(f"{folder / 'states.json'}: groups do not hold every state once")
+    status = statuses(split_group_log(log_text, len(groups), ladder), circuit=lambda key: key[0],
+                      judge=stored_status)
+    states = []
+    for group, members in enumerate(groups):
+        raws = {index: rawfile.operating_point(folder / point_raw(group, index))
+                for index in range(len(ladder)) if status.get((group, index)) == "converged"}
+        for number in members:
+            state = setup["states"][number]
+            points = []
+            for index, gmin in enumerate(ladder):
+                point = {"gmin": gmin, "status": status.get((group, index), "not reached")}
+                if point["status"] == "converged":
+                    values = raws[index]
+                    point["power"], point["ground"] = state_power(
+                        values, vdd, lambda port: numbered_source(port, number))
+                    point["read"], point["wrong"] = read_back(values, state, number, vdd)
+                points.append(point)
+            states.append({"when": state["when"], "vector": state["vector"], "output": state["output"],
+                           "points": points, "number": number})
+    states.sort(key=lambda state: state.pop("number"))
+    return states
+
+
 def measure(folder):
     setup_path = folder / "states.json"
     log_path = folder / "ngspice.log"
@@ -103,31 +193,29 @@ def measure(folder):
     try:
         setup = json.loads(setup_path.read_text())
         ladder, vdd = setup["ladder"], setup["vdd"]
-        whens = [(state["when"], state["vector"]) for state in setup["states"]]
+        for state in setup["states"]:
+            state["when"], state["vector"]
+            if setup.get("stored"):
+                state["output"], state["nodes"]
+        if setup.get("stored") and not isinstance(setup.get("groups"), list):
+            raise KeyError("groups")
         project.check_ladder(ladder)
     except (json.JSONDecodeError, KeyError, TypeError, project.KitError) as error:
         raise project.KitError(f"{setup_path} is not a deck's state list: {error}")
     log_text = log_path.read_text(errors="replace")
-    sections = split_log(log_text, len(whens), ladder)
-    status = statuses(sections)
     fallback = FALLBACK.search(log_text) is not None
-
-    states = []
-    for number, (when, vector) in enumerate(whens):
-        points = []
-        for index, gmin in enumerate(ladder):
-            point = {"gmin": gmin, "status": status.get((number, index), "not reached")}
-            if fallback:
-                point["status"] = "transient fallback"
-            if point["status"] == "converged":
-                values = rawfile.operating_point(folder / raw_name(number, index))
-                point["power"], point["ground"] = state_power(values, vdd)
-            points.append(point)
-        states.append({"when": when, "vector": vector, "points": points})
+    if setup.get("stored"):
+        states = stored_points(folder, setup, log_text, vdd)
+    else:
+        states = combinational_points(folder, setup, log_text, vdd)
 
     for state in states:
+        wrong = [f"{problem} at gmin {point['gmin']:g}" for point in state["points"]
+                 for problem in point.get("wrong", [])]
         if fallback:
             value, reason = None, "log shows the transient operating-point fallback"
+        elif wrong:
+            value, reason = None, f"does not hold its state: {wrong[0]}"
         else:
             value, reason = fit_ladder(state["points"])
         state["solved"] = value is not None

@@ -4,6 +4,16 @@ from spicelib import RawRead
 from .project import KitError
 
 
+def traces(plot):
+    """Every trace of a plot, read from the file in one pass.
+
+    spicelib reads a trace from the file on first use and finds it by a linear
+    search, which took 7 s for an operating point of 1300 vectors."""
+    names = plot.get_trace_names()
+    plot.read_trace_data(names)
+    return [(name, plot.get_trace(name)) for name in names]
+
+
 def operating_point(path):
     """Values of a one-row binary raw file, keyed by lower-case trace name."""
     if not path.is_file():
@@ -11,8 +21,8 @@ def operating_point(path):
     try:
         raw = RawRead(str(path), verbose=False)
         values = {}
-        for name in raw.get_trace_names():
-            wave = np.asarray(raw.get_trace(name).get_wave(0), dtype=float)
+        for name, trace in traces(raw.plots[0]):
+            wave = np.asarray(trace.get_wave(0), dtype=float)
             if wave.size != 1:
                 raise KitError(f"{path}: {name} has {wave.size} rows, an operating point has one")
             values[name.lower()] = float(wave[0])
@@ -38,7 +48,7 @@ def plots(path):
         raise KitError(f"raw file missing: {path}")
     try:
         raw = RawRead(str(path), verbose=False)
-        result = [{name.lower(): np.asarray(plot.get_trace(name).get_wave(0)) for name in plot.get_trace_names()}
+        result = [{name.lower(): np.asarray(trace.get_wave(0)) for name, trace in traces(plot)}
                   for plot in raw.plots]
     except Exception as error:
         raise KitError(f"{path} is not a readable raw file: {error}")
