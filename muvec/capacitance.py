@@ -9,7 +9,7 @@ from string import Template
 import numpy as np
 from scipy.integrate import trapezoid
 
-from . import project, rawfile, simulate
+from . import kit, project, rawfile, simulate, storage
 from .project import KitError
 from .states import when_string
 
@@ -46,6 +46,7 @@ AGREEMENT_LIMIT = 0.05
 EDGES = ("rise", "fall")
 TRANSIENT_RAW = "capacitance.raw"
 ADMITTANCE_RAW = "admittance.raw"
+DRIVER_ON_RAW = "driver_on.raw"
 
 # Names
 
@@ -69,6 +70,47 @@ def side_states(inputs, pin):
     """Every vector of the other inputs, in the order of the leakage states."""
     others = [name for name in inputs if name != pin]
     return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+
+
+def vectors(inputs):
+    return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def enabled(function, vector, where):
+    """Whether a three_state function turns the driver off at this input vector."""
+    try:
+        return storage.value(function, vector) == 1
+    except KitError as error:
+        raise KitError(f"{where}: three_state '{function}': {error}") from None
+
+
+def driver_off_states(inputs, function, where):
+    """The input vectors at which the three_state function is true, in the order of the leakage states."""
+    states = [vector for vector in vectors(inputs) if enabled(function, vector, where)]
+    if not states:
+        raise KitError(f"{where}: three_state '{function}' is true at no vector of {' '.join(inputs)}")
+    return states
+
+
+def three_state_pins(entry):
+    """The three_state function of each three-state output of a kit entry."""
+    functions = {}
+    for pin in entry["pins"]:
+        if pin.get("direction") == "output" and pin.get("three_state") is not None:
+            if not isinstance(pin["three_state"], str):
+                raise KitError(f"{entry['name']} pin {pin['name']}: three_state is {pin['three_state']!r}")
+            functions[pin["name"]] = pin["three_state"]
+    return functions
+
+
+def driven_pins(entry):
+    """Side states of every pin we drive: each input over the vectors of the others, and each
+    three-state output with its driver off over the vectors of all inputs."""
+    inputs = entry["inputs"]
+    sides = {pin: side_states(inputs, pin) for pin in inputs}
+    for pin, function in three_state_pins(entry).items():
+        sides[pin] = driver_off_states(inputs, function, f"{entry['name']} pin {pin}")
+    return sides
 
 
 # Decks
@@ -119,6 +161,23 @@ def read_states(cell):
     return name, ports, inputs
 
 
+def kit_entry(corner, cell, inputs):
+    """The kit entry of the cell, whose inputs must be those of its state list."""
+    entry = kit.usable(kit.load_cell(corner, cell), cell)
+    try:
+        entry["name"], entry["pins"], entry["inputs"]
+        names = [pin["name"] for pin in entry["pins"]]
+    except (KeyError, TypeError) as error:
+        raise KitError(f"{project.kit_cell_json(corner, cell)} is not the kit step's entry of {cell}: "
+                       f"{error}") from None
+    if entry["inputs"] != inputs:
+        raise KitError(f"{cell}: the kit data has inputs {' '.join(entry['inputs'])}, "
+                       f"the state list {' '.join(inputs)}; run the states step again")
+    if len(set(names)) != len(names):
+        raise KitError(f"{cell}: the kit data names a pin twice: {' '.join(names)}")
+    return entry
+
+
 def extracted_netlist(cell):
     netlist = project.netlist(cell, "extracted")
     if not netlist.is_file():
@@ -135,27 +194,36 @@ def write_text(folder, deck, setup):
 
 
 def write_deck(corner, cell, folder=None, ramp=RAMP, hold=HOLD, step=STEP):
-    """The transient deck: one instance for each input pin, one transient for each side state."""
+    """The transient deck: one instance for each driven pin, one transient for each side state."""
     name, ports, inputs = read_states(cell)
+    entry = kit_entry(corner, cell, inputs)
     netlist = extracted_netlist(cell)
     settings = project.CORNERS[corner]
     drive = pulse(settings.vdd, ramp, hold)
     corners, windows = timing(ramp, hold)
-    sides = {pin: side_states(inputs, pin) for pin in inputs}
+    sides = driven_pins(entry)
+    missing = [pin for pin in sides if pin not in ports]
+    if missing:
+        raise KitError(f"{cell}: pin {' '.join(missing)} is not a port of {name}")
+    driven = list(sides)
 
     lines = []
-    for number, pin in enumerate(inputs):
+    for number, pin in enumerate(driven):
         lines.append(f"* {pin} driven")
         lines += instance_lines(ports, name, settings.vdd, number, pin, sides[pin][0], drive)
 
     # ngspice spent most of a2111oi_2's run expanding subcircuits when each
     # side state had an instance of its own, so the side states take turns.
+    # A pin with fewer side states than the others keeps ramping in the runs
+    # past its list, but is not recorded there.
     runs, control = [], []
-    saves = " ".join(f"i({source(pin, number)})" for number, pin in enumerate(inputs))
-    for index in range(len(sides[inputs[0]])):
+    saves = " ".join(f"i({source(pin, number)})" for number, pin in enumerate(driven))
+    for index in range(max(len(states) for states in sides.values())):
         items = []
         control.append(f"* side state {index}")
-        for number, pin in enumerate(inputs):
+        for number, pin in enumerate(driven):
+            if index >= len(sides[pin]):
+                continue
             vector = sides[pin][index]
             control += [f"alter {source(port, number)} dc={settings.vdd * level:g}" for port, level in vector.items()]
             items.append({"pin": pin, "when": side_when(vector), "vector": vector, "source": source(pin, number)})
@@ -168,7 +236,7 @@ def write_deck(corner, cell, folder=None, ramp=RAMP, hold=HOLD, step=STEP):
         runs="\n".join(control))
     setup = {"generator": "python -m muvec capacitance-deck", "cell": cell, "name": name, "corner": corner,
              "view": "extracted", "vdd": settings.vdd, "ramp": ramp, "hold": hold, "step": step,
-             "windows": windows, "runs": runs}
+             "windows": windows, "three_state": three_state_pins(entry), "runs": runs}
     return write_text(folder or project.run_folder(corner, cell, "capacitance"), deck, setup)
 
 
@@ -263,7 +331,7 @@ def run_time(values, stop, raw):
 
 def measure(folder):
     setup = read_setup(folder, ("cell", "name", "corner", "view", "vdd", "ramp", "hold", "step",
-                                "windows", "runs"))
+                                "windows", "three_state", "runs"))
     log = simulate.check_log(folder)
     raw = folder / TRANSIENT_RAW
     plots = rawfile.plots(raw)
@@ -289,7 +357,7 @@ def measure(folder):
     states = [state for entry in pins.values() for state in entry["side_states"]]
     return {"cell": cell, "name": setup["name"], "corner": setup["corner"], "view": setup["view"], "vdd": vdd,
             "ramp": setup["ramp"], "hold": setup["hold"], "step": setup["step"], "windows": setup["windows"],
-            "settle_limit": SETTLE_LIMIT,
+            "three_state": setup["three_state"], "settle_limit": SETTLE_LIMIT,
             "settle_worst": max(state["settle"][edge] for state in states for edge in EDGES),
             "leakage_worst": max(state["leakage"] for state in states),
             "log": relative(log), "pins": pins}
@@ -322,17 +390,36 @@ def read_measurement(path, corner, cell):
     return data
 
 
+def check_driver_off(cell, measured, functions):
+    """Every side state of a three-state pin must set all inputs and leave the driver off,
+    by the kit's own three_state function."""
+    inputs = sorted(set(measured["pins"]) - set(functions))
+    for pin, function in functions.items():
+        if pin not in measured["pins"]:
+            raise KitError(f"{cell}: no transient value of three-state pin {pin}")
+        for state in measured["pins"][pin]["side_states"]:
+            where = f"{cell} pin {pin} side state {shown(state['when'])}"
+            if not isinstance(state["vector"], dict) or sorted(state["vector"]) != inputs:
+                raise KitError(f"{where}: vector {state['vector']!r} does not set the inputs {' '.join(inputs)}")
+            if not enabled(function, state["vector"], where):
+                raise KitError(f"{where} leaves the driver on (three_state '{function}' is false), "
+                               f"but a three-state pin is measured with its driver off")
+
+
 def write_admittance_deck(corner, cell, measured, folder=None, frequency=FREQUENCY, steps=BIAS_STEPS):
-    """One instance for each input pin at its checked side state, all biased alike point by point."""
+    """One instance for each driven pin at its checked side state, all biased alike point by point."""
     name, ports, inputs = read_states(cell)
+    entry = kit_entry(corner, cell, inputs)
     netlist = extracted_netlist(cell)
     settings = project.CORNERS[corner]
-    if sorted(measured["pins"]) != sorted(inputs):
+    driven = inputs + list(three_state_pins(entry))
+    if sorted(measured["pins"]) != sorted(driven):
         raise KitError(f"{cell}: the measurement has pins {' '.join(sorted(measured['pins']))}, "
-                       f"the cell has inputs {' '.join(sorted(inputs))}")
+                       f"the cell drives {' '.join(sorted(driven))}")
+    check_driver_off(cell, measured, three_state_pins(entry))
 
     lines, pins = [], []
-    for number, pin in enumerate(inputs):
+    for number, pin in enumerate(driven):
         chosen = checked_side(measured["pins"][pin])
         lines.append(f"* {pin} at {shown(chosen['when'])}")
         lines += instance_lines(ports, name, settings.vdd, number, pin, chosen["vector"], "dc 0 ac 1")
@@ -378,8 +465,9 @@ def admittance_values(folder):
     return result
 
 
-def compare(cell, measured, admittance, limit=AGREEMENT_LIMIT):
+def compare(cell, measured, admittance, functions, limit=AGREEMENT_LIMIT):
     """Rows of the check: the transient rise and fall at the checked side state against the ac value."""
+    check_driver_off(cell, measured, functions)
     rows = []
     for pin, entry in measured["pins"].items():
         if pin not in admittance:
@@ -404,8 +492,96 @@ def compare(cell, measured, admittance, limit=AGREEMENT_LIMIT):
 
 
 def write_rows(path, rows):
+    write_table(path, rows, ["pin", "side_state", "edge", "transient_f", "ac_f", "error", "limit", "result"])
+
+
+# Three-state outputs with the driver on
+
+def write_driver_on_deck(corner, cell, entry, folder=None, frequency=FREQUENCY):
+    """One instance for each three-state output at each input vector that turns its driver on,
+    with the pin biased at the level the driver holds and one ac point."""
+    name, ports, _ = read_states(cell)
+    netlist = extracted_netlist(cell)
+    settings = project.CORNERS[corner]
+    outputs = {pin["name"]: pin for pin in entry["pins"]}
+
+    lines, pins = [], []
+    for pin, function in three_state_pins(entry).items():
+        where = f"{entry['name']} pin {pin}"
+        if not isinstance(outputs[pin].get("function"), str):
+            raise KitError(f"{where}: a three-state output without a function")
+        for vector in vectors(entry["inputs"]):
+            if enabled(function, vector, where):
+                continue
+            try:
+                level = storage.value(outputs[pin]["function"], vector)
+            except KitError as error:
+                raise KitError(f"{where}: function '{outputs[pin]['function']}': {error}") from None
+            number = len(pins)
+            bias = settings.vdd * level
+            lines.append(f"* {pin} driven to {bias:g} V at {side_when(vector)}")
+            lines += instance_lines(ports, name, settings.vdd, number, pin, vector, f"dc {bias:g} ac 1")
+            pins.append({"pin": pin, "when": side_when(vector), "vector": vector, "bias": bias,
+                         "source": source(pin, number)})
+    if not pins:
+        raise KitError(f"{cell}: no three-state output with a vector that turns its driver on")
+
+    currents = " ".join(f"i({item['source']})" for item in pins)
+    sweep = [f"ac lin 1 {frequency:g} {frequency:g}", f"write {DRIVER_ON_RAW} {currents}"]
+    deck = Template((project.TEMPLATES / "admittance.sp").read_text()).substitute(
+        cell=name, corner=corner, models="\n".join(project.model_lines(corner)), netlist=netlist.resolve(),
+        temperature=f"{settings.temperature:g}", instances="\n".join(lines), sweep="\n".join(sweep))
+    setup = {"generator": "python -m muvec admittance", "cell": cell, "corner": corner, "vdd": settings.vdd,
+             "frequency": frequency, "pins": pins}
+    return write_text(folder or project.run_folder(corner, cell, "driver_on"), deck, setup)
+
+
+def driver_on_values(folder):
+    """Im(Y) / (2 pi f) of each driven three-state output at its one bias, in farads."""
+    setup = read_setup(folder, ("frequency", "pins"))
+    simulate.check_log(folder)
+    raw = folder / DRIVER_ON_RAW
+    points = rawfile.plots(raw)
+    if len(points) != 1:
+        raise KitError(f"{raw} holds {len(points)} ac runs, the deck has one")
+    values = points[0]
+    frequency = values.get("frequency")
+    if frequency is None or frequency.size != 1 or not math.isclose(abs(frequency[0]), setup["frequency"],
+                                                                    rel_tol=1e-9):
+        raise KitError(f"{raw} is not a one-frequency ac run at {setup['frequency']:g} Hz")
+    result = []
+    for item in setup["pins"]:
+        current = complex(rawfile.branch_current(values, item["source"], raw)[0])
+        result.append({"pin": item["pin"], "when": item["when"], "bias": item["bias"],
+                       "value": -current.imag / (2 * math.pi * setup["frequency"])})
+    return result
+
+
+def three_state_rows(measured, admittance, driver_on, functions, vdd):
+    """Driver-off values of each three-state output, transient and ac, beside its driver-on values."""
+    rows = []
+    swing = f"0 to {vdd:g}"
+    for pin in functions:
+        entry = measured["pins"][pin]
+        missing = [key for key in ("rise_capacitance", "fall_capacitance", "capacitance") if key not in entry]
+        if missing or pin not in admittance:
+            raise KitError(f"pin {pin} has no {' '.join(missing) or 'admittance value'} to report")
+        every = " ".join(shown(state["when"]) for state in entry["side_states"])
+        for key, method in (("rise_capacitance", "transient rise mean"), ("fall_capacitance", "transient fall mean"),
+                            ("capacitance", "transient capacitance")):
+            rows.append({"pin": pin, "driver": "off", "side_state": every, "bias_v": swing, "method": method,
+                         "capacitance_f": entry[key]})
+        rows.append({"pin": pin, "driver": "off", "side_state": shown(admittance[pin]["when"]), "bias_v": swing,
+                     "method": "ac charge per volt", "capacitance_f": admittance[pin]["value"]})
+        for item in driver_on:
+            if item["pin"] == pin:
+                rows.append({"pin": pin, "driver": "on", "side_state": shown(item["when"]),
+                             "bias_v": f"{item['bias']:g}", "method": "ac one point", "capacitance_f": item["value"]})
+    return rows
+
+
+def write_table(path, rows, columns):
     path.parent.mkdir(parents=True, exist_ok=True)
-    columns = ["pin", "side_state", "edge", "transient_f", "ac_f", "error", "limit", "result"]
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=columns)
         writer.writeheader()
@@ -417,6 +593,10 @@ def write_rows(path, rows):
 
 def check_csv(corner, cell):
     return project.check_folder(corner) / f"{cell}.capacitance.csv"
+
+
+def three_state_csv(corner, cell):
+    return project.check_folder(corner) / f"{cell}.three_state.csv"
 
 
 def main(step, argv):
@@ -451,9 +631,26 @@ def main(step, argv):
         return 0
 
     measured = read_measurement(project.measure_json(args.corner, cell, "capacitance"), args.corner, cell)
+    entry = kit_entry(args.corner, cell, read_states(cell)[2])
+    functions = three_state_pins(entry)
     folder = write_admittance_deck(args.corner, cell, measured)
     simulate.run(folder, ADMITTANCE_RAW)
-    rows = compare(cell, measured, admittance_values(folder))
+    admittance = admittance_values(folder)
+    rows = compare(cell, measured, admittance, functions)
+
+    # driver on, a reported figure with no limit
+    table = three_state_csv(args.corner, cell)
+    table.unlink(missing_ok=True)
+    if functions:
+        driver_on = write_driver_on_deck(args.corner, cell, entry)
+        simulate.run(driver_on, DRIVER_ON_RAW)
+        figures = three_state_rows(measured, admittance, driver_on_values(driver_on), functions,
+                                   project.CORNERS[args.corner].vdd)
+        write_table(table, figures, ["pin", "driver", "side_state", "bias_v", "method", "capacitance_f"])
+        for row in figures:
+            print(f"{cell} {row['pin']} driver {row['driver']} at {row['side_state']}, {row['bias_v']} V, "
+                  f"{row['method']}: {row['capacitance_f'] * 1e15:.4f} fF")
+
     write_rows(check_csv(args.corner, cell), rows)
     for row in rows:
         print(f"{cell} {row['pin']} {row['edge']} at {row['side_state']}: "

@@ -96,6 +96,10 @@ def kit_cell(data, cell, path):
             field(pin, key, str, f"{where} pin {pin['name']}")
         if pin["direction"] == "output":
             field(pin, "function", str, f"{where} pin {pin['name']}")
+        if pin.get("three_state") is not None:
+            if pin["direction"] != "output":
+                raise KitError(f"{where} pin {pin['name']}: three_state on an {pin['direction']} pin")
+            field(pin, "three_state", str, f"{where} pin {pin['name']}")
     if entry.get("ff") is not None:
         flop = field(entry, "ff", dict, where)
         field(flop, "names", list, f"{where} ff")
@@ -137,7 +141,8 @@ def capacitance_scale(load):
 
 
 def load_capacitance(path, corner, entry, vdd):
-    """Capacitance of each pin in farads; every input pin must have one, and no pin the cell lacks."""
+    """Capacitance of each pin in farads; every input and three-state output must have one,
+    and no pin the cell lacks."""
     data = read_json(path, "capacitance measurement")
     where = f"capacitance measurement {path}"
     cell = project.short_name(entry["name"])
@@ -151,9 +156,11 @@ def load_capacitance(path, corner, entry, vdd):
     extra = sorted(set(pins) - set(names))
     if extra:
         raise KitError(f"{where} names pin {' '.join(extra)}, which {entry['name']} does not have")
-    missing = [pin["name"] for pin in entry["pins"] if pin["direction"] == "input" and pin["name"] not in pins]
-    if missing:
-        raise KitError(f"{where}: no capacitance of input pin {' '.join(missing)} of {entry['name']}")
+    for kind, test in (("input", lambda pin: pin["direction"] == "input"),
+                       ("three-state output", lambda pin: pin.get("three_state") is not None)):
+        missing = [pin["name"] for pin in entry["pins"] if test(pin) and pin["name"] not in pins]
+        if missing:
+            raise KitError(f"{where}: no capacitance of {kind} pin {' '.join(missing)} of {entry['name']}")
 
     values = {}
     for name, pin in pins.items():
@@ -259,11 +266,14 @@ def cell_lines(entry, powers, unit):
     for pin in entry["pins"]:
         lines += [f"    pin ({quoted(pin['name'])}) {{", f"      direction : {quoted(pin['direction'])};"]
         values = pin.get("capacitance")
-        if values is None and pin["direction"] == "input":
-            raise KitError(f"cell {entry['name']}: input pin {pin['name']} has no capacitance")
+        kind = "input" if pin["direction"] == "input" else "three-state output"
+        if values is None and (pin["direction"] == "input" or pin.get("three_state") is not None):
+            raise KitError(f"cell {entry['name']}: {kind} pin {pin['name']} has no capacitance")
         lines += [f"      {key} : {value:.6g};" for key, value in (values or {}).items()]
         if pin["direction"] == "output":
             lines.append(f"      function : {quoted(pin['function'])};")
+        if pin.get("three_state") is not None:
+            lines.append(f"      three_state : {quoted(pin['three_state'])};")
         lines += [f"      related_power_pin : {quoted(pin['related_power_pin'])};",
                   f"      related_ground_pin : {quoted(pin['related_ground_pin'])};",
                   "    }"]

@@ -7,11 +7,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from muvec import capacitance, project, simulate
+from muvec import capacitance, kit, project, simulate
 from muvec.project import KitError
 
 CASES = Path(__file__).parent / "cases" / "capacitance"
 WINDOWS = {"rise": [1.0, 2.0], "fall": [2.0, 3.0]}
+# Im(Y) / (2 pi f) of ebufn_8 Z with the driver on, A low and high, from the committed run
+DRIVER_ON = [1.440138e-14, 1.900799e-14]
 
 
 @pytest.fixture
@@ -233,16 +235,39 @@ def test_pulse_and_windows():
     assert capacitance.pulse(1.8, 1e-10, 5e-9) == "pwl(0 0 5e-09 0 5.1e-09 1.8 1.01e-08 1.8 1.02e-08 0 1.52e-08 0)"
 
 
+@pytest.fixture(scope="module")
+def kit_cells():
+    data, _ = kit.read_kit("tt", ["nand2_1", "ebufn_8"])
+    return data["cells"]
+
+
+def stage(folder, monkeypatch, entry, three_state=None):
+    """State list, netlist and kit data of one cell in folder, where the steps look for them."""
+    cell = project.short_name(entry["name"])
+    entry = json.loads(json.dumps(entry))
+    if three_state is not None:
+        next(pin for pin in entry["pins"] if pin["name"] == "Z")["three_state"] = three_state
+    states = folder / f"{cell}.json"
+    states.write_text(json.dumps({"cell": cell, "name": entry["name"], "inputs": entry["inputs"],
+                                  "ports": entry["ports"]}))
+    netlist = folder / f"{cell}.spice"
+    netlist.write_text(f".subckt {entry['name']} {' '.join(entry['ports'])}\n.ends\n")
+    data = folder / f"{cell}.kit.json"
+    data.write_text(json.dumps({"corner": "tt", "cells": {cell: entry}}))
+    monkeypatch.setattr(project, "states_json", lambda name: states)
+    monkeypatch.setattr(project, "netlist", lambda name, view: netlist)
+    monkeypatch.setattr(project, "kit_cell_json", lambda corner, name: data)
+    return folder
+
+
 @pytest.fixture
-def nand2(tmp_path, monkeypatch):
-    states = tmp_path / "nand2_1.json"
-    states.write_text(json.dumps({"cell": "nand2_1", "name": "sky130_fd_sc_hd__nand2_1", "inputs": ["A", "B"],
-                                  "ports": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]}))
-    netlist = tmp_path / "nand2_1.spice"
-    netlist.write_text(".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\n.ends\n")
-    monkeypatch.setattr(project, "states_json", lambda cell: states)
-    monkeypatch.setattr(project, "netlist", lambda cell, view: netlist)
-    return tmp_path
+def nand2(tmp_path, monkeypatch, kit_cells):
+    return stage(tmp_path, monkeypatch, kit_cells["nand2_1"])
+
+
+@pytest.fixture
+def ebufn(tmp_path, monkeypatch, kit_cells):
+    return lambda three_state=None: stage(tmp_path, monkeypatch, kit_cells["ebufn_8"], three_state)
 
 
 def test_deck_runs_each_side_state(nand2):
@@ -283,7 +308,7 @@ def test_admittance_deck_biases_every_pin(nand2):
 
 def test_admittance_deck_of_other_pins_fails(nand2):
     measured = {"pins": {"A": {"side_states": [state("B", 1e-15, 1e-15)]}}}
-    with pytest.raises(KitError, match="the measurement has pins A, the cell has inputs A B"):
+    with pytest.raises(KitError, match="the measurement has pins A, the cell drives A B"):
         capacitance.write_admittance_deck("tt", "nand2_1", measured, folder=nand2 / "ac")
 
 
@@ -346,7 +371,8 @@ def measured_pin(rise, fall):
     (0.5, "miss"),
 ])
 def test_agreement_limit(ratio, result):
-    rows = capacitance.compare("nand2_1", measured_pin(2e-15 * ratio, 2e-15), {"A": {"when": "!B", "value": 2e-15}})
+    rows = capacitance.compare("nand2_1", measured_pin(2e-15 * ratio, 2e-15), {"A": {"when": "!B", "value": 2e-15}},
+                              {})
     assert [(row["edge"], row["side_state"], row["result"]) for row in rows] == [
         ("rise", "!B", result), ("fall", "!B", "pass")]
     assert rows[0]["error"] == pytest.approx(ratio - 1, rel=1e-9)
@@ -354,12 +380,12 @@ def test_agreement_limit(ratio, result):
 
 
 def test_factor_two_misses_on_fall():
-    rows = capacitance.compare("nand2_1", measured_pin(2e-15, 1e-15), {"A": {"when": "!B", "value": 2e-15}})
+    rows = capacitance.compare("nand2_1", measured_pin(2e-15, 1e-15), {"A": {"when": "!B", "value": 2e-15}}, {})
     assert [row["result"] for row in rows] == ["pass", "miss"]
 
 
 def test_agreement_with_no_ac_value_misses():
-    rows = capacitance.compare("nand2_1", measured_pin(2e-15, 2e-15), {"A": {"when": "!B", "value": 0.0}})
+    rows = capacitance.compare("nand2_1", measured_pin(2e-15, 2e-15), {"A": {"when": "!B", "value": 0.0}}, {})
     assert [row["result"] for row in rows] == ["miss", "miss"]
     assert math.isnan(rows[0]["error"])
 
@@ -371,17 +397,18 @@ def test_agreement_with_no_ac_value_misses():
 ])
 def test_agreement_of_other_pins_fails(admittance, message):
     with pytest.raises(KitError, match=message):
-        capacitance.compare("nand2_1", measured_pin(2e-15, 2e-15), admittance)
+        capacitance.compare("nand2_1", measured_pin(2e-15, 2e-15), admittance, {})
 
 
-def test_check_step_fails_on_a_miss(tmp_path, monkeypatch):
+def test_check_step_fails_on_a_miss(nand2, monkeypatch):
+    tmp_path = nand2
     measured = {"cell": "nand2_1", "corner": "tt", **measured_pin(2e-15, 2e-15)}
     source = tmp_path / "nand2_1.capacitance.json"
     source.write_text(json.dumps(measured))
     output = tmp_path / "nand2_1.capacitance.csv"
-    monkeypatch.setattr(project, "kit_cell_json", lambda corner, cell: source)
     monkeypatch.setattr(project, "measure_json", lambda corner, cell, view: source)
     monkeypatch.setattr(capacitance, "check_csv", lambda corner, cell: output)
+    monkeypatch.setattr(capacitance, "three_state_csv", lambda corner, cell: tmp_path / "nand2_1.three_state.csv")
     monkeypatch.setattr(capacitance, "write_admittance_deck", lambda *args: tmp_path)
     monkeypatch.setattr(simulate, "run", lambda folder, outputs: folder / "ngspice.log")
     for value, status in ((1e-15, 1), (2e-15, 0)):
@@ -390,6 +417,7 @@ def test_check_step_fails_on_a_miss(tmp_path, monkeypatch):
         with open(output) as handle:
             rows = list(csv.DictReader(handle))
         assert [row["result"] for row in rows] == (["miss", "miss"] if status else ["pass", "pass"])
+    assert not (tmp_path / "nand2_1.three_state.csv").exists()
 
 
 def test_measurement_of_other_cell_fails(tmp_path):
@@ -408,3 +436,294 @@ def test_step_for_unlisted_cell_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(project, "kit_cell_json", lambda corner, cell: tmp_path / "none.json")
     with pytest.raises(KitError, match="nand2_1 is not in the cell list"):
         capacitance.main("capacitance", ["nand2_1"])
+
+
+# Three-state outputs
+
+def test_three_state_side_states(kit_cells):
+    sides = capacitance.driven_pins(kit_cells["ebufn_8"])
+    assert sides == {"A": [{"TE_B": 0}, {"TE_B": 1}], "TE_B": [{"A": 0}, {"A": 1}],
+                     "Z": [{"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1}]}
+    assert list(capacitance.driven_pins(kit_cells["nand2_1"])) == ["A", "B"]
+
+
+@pytest.mark.parametrize("function, expected", [
+    ("(!TE_B)", [{"A": 0, "TE_B": 0}, {"A": 1, "TE_B": 0}]),
+    ("(TE_B&A)", [{"A": 1, "TE_B": 1}]),
+    ("A | TE_B", [{"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 0}, {"A": 1, "TE_B": 1}]),
+])
+def test_driver_off_states_follow_the_function(function, expected):
+    assert capacitance.driver_off_states(["A", "TE_B"], function, "ebufn_8 pin Z") == expected
+
+
+@pytest.mark.parametrize("function, message", [
+    ("TE_B & !TE_B", "three_state 'TE_B & !TE_B' is true at no vector of A TE_B"),
+    ("(EN)", "three_state '\\(EN\\)': function names EN, which has no level here"),
+    ("(TE_B &", "three_state '\\(TE_B &'"),
+    ("", "three_state '': function is empty"),
+])
+def test_bad_three_state_function_fails(function, message):
+    with pytest.raises(KitError, match=message):
+        capacitance.driver_off_states(["A", "TE_B"], function, "ebufn_8 pin Z")
+
+
+def test_three_state_of_wrong_type_fails(kit_cells):
+    entry = json.loads(json.dumps(kit_cells["ebufn_8"]))
+    entry["pins"][2]["three_state"] = 1
+    with pytest.raises(KitError, match="pin Z: three_state is 1"):
+        capacitance.driven_pins(entry)
+
+
+def test_deck_drives_three_state_output(ebufn):
+    folder = capacitance.write_deck("tt", "ebufn_8", folder=ebufn() / "run")
+    deck = (folder / "deck.sp").read_text()
+    setup = json.loads((folder / "setup.json").read_text())
+    assert setup["three_state"] == {"Z": "(TE_B)"}
+    assert [[(item["pin"], item["when"]) for item in items] for items in setup["runs"]] == [
+        [("A", "!TE_B"), ("TE_B", "!A"), ("Z", "!A&TE_B")], [("A", "TE_B"), ("TE_B", "A"), ("Z", "A&TE_B")]]
+    assert "vz_2 z_2 0 pwl(0 0 5e-09 0 5.1e-09 1.8" in deck
+    assert "va_2 a_2 0 0\nvte_b_2 te_b_2 0 1.8\n" in deck
+    assert ".save i(va_0) i(vte_b_1) i(vz_2)" in deck
+    assert "alter vte_b_0 dc=1.8\nalter va_1 dc=1.8\nalter va_2 dc=1.8\nalter vte_b_2 dc=1.8\ntran" in deck
+
+
+@pytest.mark.parametrize("function, runs", [
+    # Z with fewer side states than the inputs, and with more
+    ("(TE_B&A)", [["A", "TE_B", "Z"], ["A", "TE_B"]]),
+    ("(TE_B|A)", [["A", "TE_B", "Z"], ["A", "TE_B", "Z"], ["Z"]]),
+])
+def test_deck_with_unequal_side_states(ebufn, function, runs):
+    folder = capacitance.write_deck("tt", "ebufn_8", folder=ebufn(function) / "run")
+    deck = (folder / "deck.sp").read_text()
+    setup = json.loads((folder / "setup.json").read_text())
+    assert [[item["pin"] for item in items] for items in setup["runs"]] == runs
+    assert deck.count("\ntran ") == len(runs) and deck.count("\nx") == 3
+    for items, control in zip(setup["runs"], deck.split("* side state ")[1:]):
+        assert control.count("alter ") == sum(len(item["vector"]) for item in items)
+        for item in items:
+            number = {"A": 0, "TE_B": 1, "Z": 2}[item["pin"]]
+            for port, level in item["vector"].items():
+                assert f"alter v{port.lower()}_{number} dc={1.8 * level:g}\n" in control
+    if len(runs) == 3:
+        assert setup["runs"][2][0]["vector"] == {"A": 1, "TE_B": 1}
+        assert deck.split("* side state 2\n")[1].startswith("alter va_2 dc=1.8\nalter vte_b_2 dc=1.8\ntran")
+
+
+def test_measure_of_unequal_side_states(tmp_path):
+    # the committed inv_1 run read as two transients, the second without the pin
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "inv_1", folder)
+    raw = folder / capacitance.TRANSIENT_RAW
+    raw.write_bytes(raw.read_bytes() * 2)
+    setup = json.loads((folder / "setup.json").read_text())
+    other = dict(setup["runs"][0][0], pin="Z", when="A", vector={"A": 1})
+    setup["runs"] = [setup["runs"][0] + [other], [other]]
+    (folder / "setup.json").write_text(json.dumps(setup))
+    result = capacitance.measure(folder)
+    assert [len(result["pins"][pin]["side_states"]) for pin in ("A", "Z")] == [1, 2]
+
+
+def test_deck_of_cell_unlike_its_state_list_fails(ebufn, monkeypatch):
+    folder = ebufn()
+    states = json.loads((folder / "ebufn_8.json").read_text())
+    states["inputs"] = ["TE_B", "A"]
+    (folder / "ebufn_8.json").write_text(json.dumps(states))
+    with pytest.raises(KitError, match="the kit data has inputs A TE_B, the state list TE_B A"):
+        capacitance.write_deck("tt", "ebufn_8", folder=folder / "run")
+
+
+def test_deck_without_kit_data_fails(ebufn, monkeypatch):
+    folder = ebufn()
+    monkeypatch.setattr(project, "kit_cell_json", lambda corner, cell: folder / "none.json")
+    with pytest.raises(KitError, match="ebufn_8 is not in the cell list"):
+        capacitance.write_deck("tt", "ebufn_8", folder=folder / "run")
+    (folder / "none.json").write_text('{"corner": "tt", "cells": {')
+    with pytest.raises(KitError, match="is not the kit step's file"):
+        capacitance.write_deck("tt", "ebufn_8", folder=folder / "run")
+
+
+def buffer_measurement(z_rise=17e-15, z_fall=17e-15, z_vectors=({"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1})):
+    pins = {"A": {"side_states": [dict(state("!TE_B", 5e-15, 5e-15), vector={"TE_B": 0})]},
+            "TE_B": {"side_states": [dict(state("!A", 12e-15, 12e-15), vector={"A": 0})]},
+            "Z": {"side_states": []}}
+    for vector in z_vectors:
+        pins["Z"]["side_states"].append(dict(state(capacitance.side_when(vector), z_rise, z_fall), vector=vector))
+    return {"cell": "ebufn_8", "corner": "tt", "vdd": 1.8, "pins": pins}
+
+
+def buffer_admittance(value=17e-15, when="A&TE_B"):
+    return {"A": {"when": "!TE_B", "value": 5e-15}, "TE_B": {"when": "!A", "value": 12e-15},
+            "Z": {"when": when, "value": value}}
+
+
+def test_admittance_deck_drives_three_state_output(ebufn):
+    measured = buffer_measurement()
+    measured["pins"]["Z"]["side_states"][1]["fall"] = 18e-15
+    folder = capacitance.write_admittance_deck("tt", "ebufn_8", measured, folder=ebufn() / "ac", steps=2)
+    deck = (folder / "deck.sp").read_text()
+    setup = json.loads((folder / "setup.json").read_text())
+    assert [(item["pin"], item["when"]) for item in setup["pins"]] == [("A", "!TE_B"), ("TE_B", "!A"), ("Z", "A&TE_B")]
+    assert "vz_2 z_2 0 dc 0 ac 1\n" in deck and "va_2 a_2 0 1.8\nvte_b_2 te_b_2 0 1.8\n" in deck
+    assert "alter va_0 dc=0.9\nalter vte_b_1 dc=0.9\nalter vz_2 dc=0.9\nac lin" in deck
+
+
+def test_admittance_deck_without_three_state_pin_fails(ebufn):
+    measured = buffer_measurement()
+    del measured["pins"]["Z"]
+    with pytest.raises(KitError, match="the measurement has pins A TE_B, the cell drives A TE_B Z"):
+        capacitance.write_admittance_deck("tt", "ebufn_8", measured, folder=ebufn() / "ac")
+
+
+@pytest.mark.parametrize("vector", [{"A": 1, "TE_B": 0}, {"A": 0, "TE_B": 0}])
+def test_driver_on_side_state_fails(ebufn, vector):
+    measured = buffer_measurement(z_vectors=({"A": 0, "TE_B": 1}, vector))
+    when = capacitance.side_when(vector)
+    message = f"ebufn_8 pin Z side state {when} leaves the driver on \\(three_state '\\(TE_B\\)' is false\\)"
+    with pytest.raises(KitError, match=message):
+        capacitance.compare("ebufn_8", measured, buffer_admittance(when="!A&TE_B"), {"Z": "(TE_B)"})
+    with pytest.raises(KitError, match=message):
+        capacitance.write_admittance_deck("tt", "ebufn_8", measured, folder=ebufn() / "ac")
+
+
+def test_driver_on_by_the_function_not_the_when(ebufn):
+    # a side state whose when string reads driver off but whose vector turns the driver on
+    measured = buffer_measurement(z_vectors=({"A": 1, "TE_B": 0},))
+    measured["pins"]["Z"]["side_states"][0]["when"] = "A&TE_B"
+    with pytest.raises(KitError, match="side state A&TE_B leaves the driver on"):
+        capacitance.compare("ebufn_8", measured, buffer_admittance(), {"Z": "(TE_B)"})
+
+
+@pytest.mark.parametrize("vector", [{"A": 1}, {"A": 1, "TE_B": 1, "C": 0}])
+def test_three_state_side_state_of_other_inputs_fails(vector):
+    measured = buffer_measurement(z_vectors=(vector,))
+    with pytest.raises(KitError, match="does not set the inputs A TE_B"):
+        capacitance.compare("ebufn_8", measured, buffer_admittance(), {"Z": "(TE_B)"})
+
+
+def test_three_state_pin_without_transient_fails():
+    measured = buffer_measurement()
+    del measured["pins"]["Z"]
+    with pytest.raises(KitError, match="no transient value of three-state pin Z"):
+        capacitance.compare("ebufn_8", measured, buffer_admittance(), {"Z": "(TE_B)"})
+
+
+@pytest.mark.parametrize("ratio, result", [
+    (2.0, "miss"),
+    (0.5, "miss"),
+    (1 + capacitance.AGREEMENT_LIMIT * 1.002, "miss"),
+    (1 - capacitance.AGREEMENT_LIMIT * 0.998, "pass"),
+])
+def test_three_state_agreement(ratio, result):
+    rows = capacitance.compare("ebufn_8", buffer_measurement(z_rise=17e-15 * ratio), buffer_admittance(),
+                               {"Z": "(TE_B)"})
+    assert [(row["pin"], row["edge"], row["result"]) for row in rows if row["pin"] == "Z"] == [
+        ("Z", "rise", result), ("Z", "fall", "pass")]
+
+
+# Three-state outputs with the driver on
+
+@pytest.fixture
+def driver_on(tmp_path):
+    folder = tmp_path / "driver_on"
+    shutil.copytree(CASES / "ebufn_8_driver_on", folder)
+    return folder
+
+
+def test_driver_on_deck(ebufn):
+    folder = capacitance.write_driver_on_deck("tt", "ebufn_8", json.loads(
+        (ebufn() / "ebufn_8.kit.json").read_text())["cells"]["ebufn_8"], folder=ebufn() / "on")
+    deck = (folder / "deck.sp").read_text()
+    setup = json.loads((folder / "setup.json").read_text())
+    assert [(item["pin"], item["when"], item["bias"]) for item in setup["pins"]] == [
+        ("Z", "!A&!TE_B", 0.0), ("Z", "A&!TE_B", 1.8)]
+    assert "vz_0 z_0 0 dc 0 ac 1\n" in deck and "vz_1 z_1 0 dc 1.8 ac 1\n" in deck
+    assert "va_1 a_1 0 1.8\nvte_b_1 te_b_1 0 0\n" in deck
+    assert deck.count("\nac lin 1 1e+06 1e+06\n") == 1
+
+
+def test_driver_on_deck_of_cell_without_three_state_fails(nand2, kit_cells):
+    with pytest.raises(KitError, match="no three-state output"):
+        capacitance.write_driver_on_deck("tt", "nand2_1", kit_cells["nand2_1"], folder=nand2 / "on")
+
+
+def test_driver_on_values(driver_on):
+    values = capacitance.driver_on_values(driver_on)
+    assert [(item["pin"], item["when"], item["bias"]) for item in values] == [
+        ("Z", "!A&!TE_B", 0.0), ("Z", "A&!TE_B", 1.8)]
+    assert [item["value"] for item in values] == pytest.approx(DRIVER_ON, rel=1e-4)
+
+
+def test_driver_on_missing_raw_fails(driver_on):
+    (driver_on / capacitance.DRIVER_ON_RAW).unlink()
+    with pytest.raises(KitError, match="raw file missing"):
+        capacitance.driver_on_values(driver_on)
+
+
+def test_driver_on_garbled_raw_fails(driver_on):
+    raw = driver_on / capacitance.DRIVER_ON_RAW
+    raw.write_bytes(raw.read_bytes()[:-8])
+    with pytest.raises(KitError, match="not a readable raw file"):
+        capacitance.driver_on_values(driver_on)
+
+
+def test_driver_on_stale_plot_fails(driver_on):
+    raw = driver_on / capacitance.DRIVER_ON_RAW
+    raw.write_bytes(raw.read_bytes() * 2)
+    with pytest.raises(KitError, match="holds 2 ac runs, the deck has one"):
+        capacitance.driver_on_values(driver_on)
+
+
+def test_driver_on_other_frequency_fails(driver_on):
+    setup = json.loads((driver_on / "setup.json").read_text())
+    setup["frequency"] = 2e6
+    (driver_on / "setup.json").write_text(json.dumps(setup))
+    with pytest.raises(KitError, match="not a one-frequency ac run at 2e\\+06 Hz"):
+        capacitance.driver_on_values(driver_on)
+
+
+def test_driver_on_missing_log_fails(driver_on):
+    (driver_on / "ngspice.log").unlink()
+    with pytest.raises(KitError, match="ngspice.log is missing"):
+        capacitance.driver_on_values(driver_on)
+
+
+def test_three_state_rows():
+    measured = buffer_measurement()
+    measured["pins"]["Z"].update(rise_capacitance=17.4e-15, fall_capacitance=16.9e-15, capacitance=17.15e-15)
+    driver_on = [{"pin": "Z", "when": "!A&!TE_B", "bias": 0.0, "value": 30e-15},
+                 {"pin": "Z", "when": "A&!TE_B", "bias": 1.8, "value": 40e-15}]
+    rows = capacitance.three_state_rows(measured, buffer_admittance(), driver_on, {"Z": "(TE_B)"}, 1.8)
+    assert [(row["driver"], row["side_state"], row["bias_v"], row["method"], row["capacitance_f"]) for row in rows] == [
+        ("off", "!A&TE_B A&TE_B", "0 to 1.8", "transient rise mean", 17.4e-15),
+        ("off", "!A&TE_B A&TE_B", "0 to 1.8", "transient fall mean", 16.9e-15),
+        ("off", "!A&TE_B A&TE_B", "0 to 1.8", "transient capacitance", 17.15e-15),
+        ("off", "A&TE_B", "0 to 1.8", "ac charge per volt", 17e-15),
+        ("on", "!A&!TE_B", "0", "ac one point", 30e-15),
+        ("on", "A&!TE_B", "1.8", "ac one point", 40e-15)]
+    with pytest.raises(KitError, match="pin Z has no rise_capacitance fall_capacitance capacitance to report"):
+        capacitance.three_state_rows(buffer_measurement(), buffer_admittance(), driver_on, {"Z": "(TE_B)"}, 1.8)
+
+
+def test_check_step_writes_three_state_table(ebufn, monkeypatch):
+    folder = ebufn()
+    measured = buffer_measurement()
+    measured["pins"]["Z"].update(rise_capacitance=17e-15, fall_capacitance=17e-15, capacitance=17e-15)
+    source = folder / "ebufn_8.capacitance.json"
+    source.write_text(json.dumps(measured))
+    table = folder / "ebufn_8.three_state.csv"
+    monkeypatch.setattr(project, "measure_json", lambda corner, cell, view: source)
+    monkeypatch.setattr(capacitance, "check_csv", lambda corner, cell: folder / "ebufn_8.capacitance.csv")
+    monkeypatch.setattr(capacitance, "three_state_csv", lambda corner, cell: table)
+    monkeypatch.setattr(capacitance, "write_admittance_deck", lambda *args: folder)
+    monkeypatch.setattr(capacitance, "write_driver_on_deck", lambda *args: folder)
+    monkeypatch.setattr(simulate, "run", lambda folder, outputs: folder / "ngspice.log")
+    monkeypatch.setattr(capacitance, "driver_on_values", lambda folder: [
+        {"pin": "Z", "when": "!A&!TE_B", "bias": 0.0, "value": 30e-15}])
+    for value, status in ((34e-15, 1), (17e-15, 0)):
+        monkeypatch.setattr(capacitance, "admittance_values", lambda folder: buffer_admittance(value))
+        assert capacitance.main("admittance", ["ebufn_8"]) == status
+        with open(table) as handle:
+            rows = list(csv.DictReader(handle))
+        assert list(rows[0]) == ["pin", "driver", "side_state", "bias_v", "method", "capacitance_f"]
+        assert [(row["driver"], row["method"], row["capacitance_f"]) for row in rows[3:]] == [
+            ("off", "ac charge per volt", f"{value:.6g}"), ("on", "ac one point", "3e-14")]

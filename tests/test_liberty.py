@@ -17,18 +17,28 @@ DIGITS = 5e-6  # half a unit in the sixth significant digit of a written value
 INVERTER = [("A", {"A": 1}, 3.0e-12), ("!A", {"A": 0}, 1.234567e-12)]
 FLOP = [("!CLK&!D", {"CLK": 0, "D": 0}, 8.1e-12), ("!CLK&D", {"CLK": 0, "D": 1}, 8.3e-12),
         ("CLK&!D", {"CLK": 1, "D": 0}, 7.9e-12), ("CLK&D", {"CLK": 1, "D": 1}, 8.6e-12)]
+BUFFER = [("!A&!TE_B", {"A": 0, "TE_B": 0}, 6.2e-12), ("!A&TE_B", {"A": 0, "TE_B": 1}, 3.8e-12),
+          ("A&!TE_B", {"A": 1, "TE_B": 0}, 8.5e-12), ("A&TE_B", {"A": 1, "TE_B": 1}, 6.8e-12)]
 # rise and fall capacitance in farads
 PINS = {"inv_1": {"A": (2.4254e-15, 2.4197e-15)},
-        "dfxtp_1": {"CLK": (1.8e-15, 1.7e-15), "D": (1.9e-15, 1.95e-15)}}
+        "dfxtp_1": {"CLK": (1.8e-15, 1.7e-15), "D": (1.9e-15, 1.95e-15)},
+        "ebufn_8": {"A": (4.82e-15, 4.819e-15), "TE_B": (11.64e-15, 11.638e-15), "Z": (17.462e-15, 16.925e-15)}}
+
+
+@pytest.fixture(scope="module")
+def buffer_entry():
+    data, _ = kit.read_kit("tt", ["ebufn_8"])
+    return data["cells"]["ebufn_8"]
 
 
 @pytest.fixture
-def kit_json(tmp_path):
+def kit_json(tmp_path, buffer_entry):
     data, _ = kit.read_kit("tt", ["inv_1"], liberty=CASES / "tt_inv.lib",
                            lef=CASES / "cells.lef", spice=CASES / "cells.spice")
     flop, _ = kit.read_kit("tt", ["dfxtp_1"], liberty=CASES / "tt_dfxtp.lib",
                            lef=CASES / "cells.lef", spice=CASES / "cells.spice")
     data["cells"].update(flop["cells"])
+    data["cells"]["ebufn_8"] = buffer_entry
 
     # The writer carries ff groups ahead of the stored-state decks, so the
     # kit step's refusal of the flip-flop is lifted here.
@@ -358,6 +368,50 @@ def test_input_without_capacitance_is_not_written(kit_json):
         liberty.cell_lines(entry, [("A", 1e-12)], "1nW")
 
 
+def test_three_state_output(tmp_path, kit_json):
+    group = cell_group(write(tmp_path, kit_json, "ebufn_8", BUFFER))
+    output = group.get_group("pin", "Z")
+    assert output["direction"].value == "output"
+    assert output["function"].value == "(A)"
+    assert output["three_state"].value == "(TE_B)"
+    assert output["rise_capacitance"] == pytest.approx(0.017462, rel=DIGITS, abs=0)
+    assert output["fall_capacitance"] == pytest.approx(0.016925, rel=DIGITS, abs=0)
+    assert output["capacitance"] == pytest.approx(0.0171935, rel=DIGITS, abs=0)
+    assert "three_state" not in group.get_group("pin", "A")
+    assert group.get_group("pin", "TE_B")["rise_capacitance"] == pytest.approx(0.01164, rel=DIGITS, abs=0)
+
+
+@pytest.mark.parametrize("pins, message", [
+    ({"A": (1e-15, 1e-15), "TE_B": (1e-15, 1e-15)},
+     "no capacitance of three-state output pin Z of sky130_fd_sc_hd__ebufn_8"),
+    ({"TE_B": (1e-15, 1e-15), "Z": (1e-15, 1e-15)}, "no capacitance of input pin A of sky130_fd_sc_hd__ebufn_8"),
+    ({"A": (1e-15, 1e-15), "TE_B": (1e-15, 1e-15), "Z": (1e-15, 0.0)}, "pin Z: fall_capacitance 0.0 F is not positive"),
+])
+def test_three_state_output_without_capacitance_fails(tmp_path, kit_json, pins, message):
+    with pytest.raises(KitError, match=message):
+        write(tmp_path, kit_json, "ebufn_8", BUFFER, pins=pins)
+    assert not (tmp_path / "cells" / "ebufn_8.lib").exists()
+
+
+def test_three_state_output_is_not_written_without_capacitance(buffer_entry):
+    pins = [dict(pin, capacitance={"capacitance": 1.0}) if pin["direction"] == "input" else pin
+            for pin in buffer_entry["pins"]]
+    with pytest.raises(KitError, match="three-state output pin Z has no capacitance"):
+        liberty.cell_lines(dict(buffer_entry, pins=pins), [("A", 1e-12)], "1nW")
+
+
+@pytest.mark.parametrize("pin, value, message", [
+    ("Z", 1, "pin Z: three_state is 1, not str"),
+    ("A", "(TE_B)", "pin A: three_state on an input pin"),
+])
+def test_kit_three_state_of_wrong_kind_fails(tmp_path, kit_json, pin, value, message):
+    data = json.loads(kit_json.read_text())
+    next(item for item in data["cells"]["ebufn_8"]["pins"] if item["name"] == pin)["three_state"] = value
+    kit_json.write_text(json.dumps(data))
+    with pytest.raises(KitError, match=message):
+        write(tmp_path, kit_json, "ebufn_8", BUFFER)
+
+
 # Library merge
 
 def test_header_only_library(tmp_path, kit_json):
@@ -422,8 +476,9 @@ def test_sta_reads_cell_library(tmp_path, kit_json):
     assert status == 0 and problems == [], text
 
 
-def test_sta_reads_cell_file(tmp_path, kit_json):
-    path = write(tmp_path, kit_json)
+@pytest.mark.parametrize("cell, states", [("inv_1", INVERTER), ("ebufn_8", BUFFER)])
+def test_sta_reads_cell_file(tmp_path, kit_json, cell, states):
+    path = write(tmp_path, kit_json, cell, states)
     status, problems, text = sta_read(path)
     assert status == 0 and problems == [], text
 
@@ -459,6 +514,12 @@ def test_yosys_reads_cell_library(tmp_path, kit_json):
     assert status == 0, text
     assert "ERROR" not in text and "Warning" not in text, text
     assert "Imported 1 cell types from liberty file." in text
+
+
+def test_yosys_reads_three_state_cell(tmp_path, kit_json):
+    status, text = yosys_read(write(tmp_path, kit_json, "ebufn_8", BUFFER))
+    assert status == 0, text
+    assert "ERROR" not in text and "Warning" not in text, text
 
 
 def test_yosys_fails_on_syntax_error(tmp_path, kit_json):
