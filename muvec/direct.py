@@ -24,11 +24,18 @@ FLOOR_W = 1e-12
 ABSTOL = 1e-18
 PROCESSES = 2
 
+# settling transient of a stored state
+PHASE_S = 1e-9
+RAMP_S = 100e-12
+KEPT_S = 50e-12
+STEP_S = 10e-12
+HELD = 0.10
+
 UNITS = {"pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3, "W": 1.0}
 NOT_CONVERGED = ("transient op", "failed", "could not be simulated", "aborted", "iteration limit")
 
 MARKER = re.compile(r"^direct point (\d+)$")
-PRINTED = re.compile(r"^(i\([^()\s]+\))\s*=\s*(\S+)$")
+PRINTED = re.compile(r"^([iv]\([^()\s]+\))\s*=\s*(\S+)$")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([&|!()]))")
 
 
@@ -128,41 +135,155 @@ def all_states(inputs):
     return list(product((0, 1), repeat=len(inputs)))
 
 
-def minterm(text, inputs):
+def minterm(text, pins):
     tree = parse_when(text)
-    unknown = sorted(pins_of(tree) - set(inputs))
+    unknown = sorted(pins_of(tree) - set(pins))
     if unknown:
         raise WhenError(f"names {', '.join(unknown)}, not an input pin")
-    states = [state for state in all_states(inputs) if evaluate(tree, dict(zip(inputs, state)))]
+    states = [state for state in all_states(pins) if evaluate(tree, dict(zip(pins, state)))]
     if len(states) != 1:
-        raise WhenError(f"covers {len(states)} of {2 ** len(inputs)} states, "
-                        f"not one minterm over {' '.join(inputs)}")
+        raise WhenError(f"covers {len(states)} of {2 ** len(pins)} states, "
+                        f"not one minterm over {' '.join(pins)}")
     return states[0]
 
 
-def state_text(inputs, state):
-    return "&".join(pin if level else "!" + pin for pin, level in zip(inputs, state))
+def state_text(pins, state):
+    return "&".join(pin if level else "!" + pin for pin, level in zip(pins, state))
 
 
-def match_states(whens, inputs):
-    """Map each state to the index of its when string, and list every problem."""
+def match_states(whens, pins, expected=None, excluded=None):
+    """Map each expected state to the index of its when string, and list every problem.
+    A minterm outside the expected states fails with the reason excluded gives."""
+    expected = all_states(pins) if expected is None else expected
+    allowed = set(expected)
     found = {}
     problems = []
     for index, text in enumerate(whens):
         try:
-            state = minterm(text, inputs)
+            state = minterm(text, pins)
         except WhenError as error:
             problems.append(f'when "{text}": {error}')
             continue
+        if state not in allowed:
+            problems.append(f'when "{text}": {excluded(state)}')
+            continue
         if state in found:
-            problems.append(f'when "{text}" repeats state {state_text(inputs, state)} '
+            problems.append(f'when "{text}" repeats state {state_text(pins, state)} '
                             f'of when "{whens[found[state]]}"')
             continue
         found[state] = index
-    for state in all_states(inputs):
+    for state in expected:
         if state not in found:
-            problems.append(f"no leakage_power for state {state_text(inputs, state)}")
+            problems.append(f"no leakage_power for state {state_text(pins, state)}")
     return found, problems
+
+
+# Flip-flops
+
+@dataclass
+class Flop:
+    names: list
+    clock: str
+    holding: int
+    next_state: tuple
+    clear: tuple
+    preset: tuple
+    texts: dict
+    output: str
+    inverted: bool
+
+    def forced(self, levels):
+        """The stored level that the clear or the preset decides, or None."""
+        if self.clear and evaluate(self.clear, levels):
+            return 0
+        if self.preset and evaluate(self.preset, levels):
+            return 1
+        return None
+
+
+def flop_function(attributes, name, inputs, clock, problems):
+    text = attributes.get(name)
+    if text is None:
+        return None
+    try:
+        tree = parse_when(text)
+    except WhenError as error:
+        problems.append(f'ff {name} "{text}": {error}')
+        return None
+    allowed = set(inputs) - ({clock} if name != "next_state" else set())
+    unknown = sorted(pins_of(tree) - allowed)
+    if unknown:
+        problems.append(f'ff {name} "{text}" names {", ".join(unknown)}, '
+                        f'not an input pin the direct run can hold')
+        return None
+    return tree
+
+
+def read_flop(group, inputs, functions, problems):
+    """The ff group of a cell file and the output that shows its variable, or None."""
+    for kind in ("latch", "statetable"):
+        if group.get_groups(kind):
+            problems.append(f"stores state in a {kind} group, which the direct run does not set")
+    flops = group.get_groups("ff")
+    if not flops:
+        return None
+    if len(flops) > 1:
+        problems.append(f"has {len(flops)} ff groups")
+        return None
+    names = [plain(arg) for arg in flops[0].args]
+    if len(names) != 2:
+        problems.append(f"ff ({', '.join(names)}) does not name a variable and its inverse")
+        return None
+    attributes = {}
+    for attribute in flops[0].attributes:
+        if attribute.name in attributes:
+            problems.append(f"ff has {attribute.name} twice")
+        attributes[attribute.name] = plain(attribute.value).strip()
+    extra = sorted(set(attributes) - {"clocked_on", "next_state", "clear", "preset"})
+    if extra:
+        problems.append(f"ff has {' '.join(extra)}, which the direct run does not model")
+    if "clear" in attributes and "preset" in attributes:
+        problems.append("ff has both clear and preset, and the direct run sets cells with one of them")
+
+    clocked_on = attributes.get("clocked_on", "")
+    match = re.fullmatch(r"(!?)\s*([A-Za-z_][A-Za-z0-9_]*)", clocked_on)
+    if not match or match.group(2) not in inputs:
+        problems.append(f'ff clocked_on "{clocked_on}" is not an input pin')
+        return None
+    clock = match.group(2)
+    if "next_state" not in attributes:
+        problems.append("ff has no next_state")
+    trees = {name: flop_function(attributes, name, inputs, clock, problems)
+             for name in ("next_state", "clear", "preset")}
+
+    shown = [(pin, function) for pin, function in functions.items() if function in names]
+    if len(shown) != 1:
+        problems.append(f"has {len(shown)} output pins that show ff variable {names[0]} or {names[1]}, "
+                        f"and the direct run reads back one")
+        return None
+    output, function = shown[0]
+    return Flop(names, clock, 0 if match.group(1) else 1, trees["next_state"], trees["clear"],
+                trees["preset"], attributes, output, function == names[1])
+
+
+def stored_states(flop, inputs):
+    """Every input vector with the stored level at 0 and 1, except where clear or preset decides it."""
+    states = []
+    for vector in all_states(inputs):
+        decided = flop.forced(dict(zip(inputs, vector)))
+        for stored in (0, 1):
+            if decided is None or stored == decided:
+                states.append(vector + (stored ^ flop.inverted,))
+    return states
+
+
+def contradiction(flop, inputs):
+    def reason(state):
+        decided = flop.forced(dict(zip(inputs, state)))
+        kind = "clear" if decided == 0 else "preset"
+        return (f"{flop.output} at {state[-1]} contradicts the {kind} \"{flop.texts[kind]}\", "
+                f"which holds {flop.output} at {decided ^ flop.inverted} there")
+    return reason
 
 
 # Cell file
@@ -175,6 +296,12 @@ class Cell:
     whens: list
     watts: list
     states: dict
+    flop: Flop = None
+
+    @property
+    def pins(self):
+        """The pins a when string names: the inputs, and the output of a flip-flop."""
+        return self.inputs + ([self.flop.output] if self.flop else [])
 
 
 def plain(value):
@@ -225,7 +352,7 @@ def read_cell(text, cell):
         except CheckError as error:
             problems.append(str(error))
 
-    inputs, outputs = [], []
+    inputs, outputs, functions = [], [], {}
     if group.get_groups("bus") or group.get_groups("bundle"):
         problems.append("has bus or bundle pins")
     for pin in group.get_groups("pin"):
@@ -238,6 +365,9 @@ def read_cell(text, cell):
             inputs.append(name)
         elif direction == "output":
             outputs.append(name)
+            function = pin.get_attributes("function")
+            if len(function) == 1:
+                functions[name] = re.sub(r"[()\s]", "", plain(function[0]))
         else:
             problems.append(f"pin {name} has direction {direction}")
     if not inputs:
@@ -261,14 +391,21 @@ def read_cell(text, cell):
         whens.append(plain(when))
         values.append(number)
 
+    # The states follow from the ff group, so a broken one leaves them unmatched.
+    known = len(problems)
+    flop = read_flop(group, inputs, functions, problems) if inputs else None
     states = {}
-    if inputs:
-        states, mismatches = match_states(whens, inputs)
+    if inputs and len(problems) == known:
+        if flop:
+            states, mismatches = match_states(whens, inputs + [flop.output],
+                                              stored_states(flop, inputs), contradiction(flop, inputs))
+        else:
+            states, mismatches = match_states(whens, inputs)
         problems.extend(mismatches)
     if problems:
         raise CheckError("\n".join(problems))
     return Cell(project.full_name(cell), inputs, outputs, whens,
-                [value * factor for value in values], states)
+                [value * factor for value in values], states, flop)
 
 
 # Deck
@@ -294,36 +431,205 @@ def source(port):
 VECTORS = [f"i({source(supply)})" for supply in ("VPWR", "VPB")]
 
 
-def write_deck(cell, ports, netlist_path, corner, state):
-    project.check_ladder(LADDER)
+def readback(cell):
+    """The printed voltage of the output that shows the stored level."""
+    return [f"v(n_{cell.flop.output})".lower()] if cell.flop else []
+
+
+def check_ports(cell, ports):
     pins = set(cell.inputs) | set(cell.outputs) | set(project.SUPPLIES)
     problems = [f"port {port} is not a pin of the cell file" for port in ports if port not in pins]
     problems += [f"pin {pin} is not a port of the netlist" for pin in sorted(pins) if pin not in ports]
     if problems:
         raise CheckError("\n".join(problems))
 
+
+def header(netlist_path, corner, title):
     settings = project.CORNERS[corner]
-    when = cell.whens[cell.states[state]]
-    lines = [f"* direct leakage of {cell.name}, corner {corner}, state {when}"]
+    lines = [title]
     lines += project.model_lines(corner)
-    lines += [f".include {netlist_path}", f".temp {settings.temperature}", f".option abstol={ABSTOL}"]
+    lines += [f".include {netlist_path}", f".temp {settings.temperature}"]
+    return lines
+
+
+def supplies(corner):
+    vdd = project.CORNERS[corner].vdd
+    return {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+
+
+def instance(cell, ports):
+    return f"x1 {' '.join(f'n_{port}' for port in ports)} {cell.name}"
+
+
+def write_deck(cell, ports, netlist_path, corner, state, nodesets=()):
+    project.check_ladder(LADDER)
+    check_ports(cell, ports)
+    vdd = project.CORNERS[corner].vdd
+    when = cell.whens[cell.states[state]]
+    lines = header(netlist_path, corner,
+                   f"* direct leakage of {cell.name}, corner {corner}, state {when}")
+    lines.append(f".option abstol={ABSTOL}")
 
     # One instance in one state
-    levels = {"VPWR": settings.vdd, "VPB": settings.vdd, "VGND": 0.0, "VNB": 0.0}
-    levels.update({pin: settings.vdd * level for pin, level in zip(cell.inputs, state)})
+    levels = supplies(corner)
+    levels.update({pin: vdd * level for pin, level in zip(cell.inputs, state)})
     for port in ports:
         if port in levels:
             lines.append(f"{source(port)} n_{port} 0 {levels[port]}")
-    nodes = " ".join(f"n_{port}" for port in ports)
-    lines.append(f"x1 {nodes} {cell.name}")
+    lines.append(instance(cell, ports))
+    lines += [f".nodeset v({node})={volts:.6g}" for node, volts in nodesets]
 
     # The gmin ladder, with the transient fallback off
     lines += [".control", "optran 1 1 1 0 0 0"]
     for point, gmin in enumerate(LADDER, 1):
         lines += [f"option gmin={gmin}", f"echo direct point {point}", "op",
-                  f"print {' '.join(VECTORS)}", "destroy all"]
+                  f"print {' '.join(VECTORS + readback(cell))}", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# Settling a stored state
+
+def closest(levels, pins, condition):
+    """levels with pins changed as little as it takes to meet condition, or None."""
+    best = None
+    for values in product((0, 1), repeat=len(pins)):
+        candidate = dict(levels)
+        candidate.update(zip(pins, values))
+        if not condition(candidate):
+            continue
+        distance = sum(candidate[pin] != levels[pin] for pin in pins)
+        if best is None or distance < best[0]:
+            best = (distance, candidate)
+    return None if best is None else best[1]
+
+
+def settle_phases(cell, state):
+    """The named input levels of each phase of the transient that sets a stored state.
+    The inputs move to the target while the clock holds, and the clock moves last."""
+    flop = cell.flop
+    target = dict(zip(cell.inputs, state))
+    stored = state[-1] ^ flop.inverted
+    holding = dict(target)
+    holding[flop.clock] = flop.holding
+
+    if stored == 0 and flop.clear:
+        pins = sorted(pins_of(flop.clear))
+        released = closest(holding, pins, lambda levels: not evaluate(flop.clear, levels))
+        asserted = released and closest(released, pins, lambda levels: evaluate(flop.clear, levels))
+        if not asserted:
+            raise CheckError(f'no levels of {" ".join(pins)} both assert and release '
+                             f'the clear "{flop.texts["clear"]}"')
+        phases = [("release", released), ("clear", asserted), ("release", released)]
+    else:
+        def writes(levels):
+            return flop.forced(levels) is None and evaluate(flop.next_state, levels) == stored
+
+        start = dict(target)
+        start[flop.clock] = 1 - flop.holding
+        others = [pin for pin in cell.inputs if pin != flop.clock]
+        written = closest(start, others, writes)
+        if written is None:
+            raise CheckError(f"no input vector gives next_state {stored} with the clear and preset released")
+        captured = dict(written)
+        captured[flop.clock] = flop.holding
+        phases = [("write", written), ("capture", captured)]
+    return phases + [("inputs", holding), ("clock", target)]
+
+
+def waveform(levels, vdd):
+    """A source through the phases, each change ramping at the start of its phase."""
+    if len(set(levels)) == 1:
+        return f"{vdd * levels[0]:g}"
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            start = index * PHASE_S
+            points += [(start, levels[index - 1]), (start + RAMP_S, levels[index])]
+    return "pwl(" + " ".join(f"{time:g} {vdd * level:g}" for time, level in points) + ")"
+
+
+def settle_deck(cell, ports, netlist_path, corner, state):
+    check_ports(cell, ports)
+    vdd = project.CORNERS[corner].vdd
+    when = cell.whens[cell.states[state]]
+    phases = settle_phases(cell, state)
+    lines = header(netlist_path, corner,
+                   f"* direct settling of {cell.name}, corner {corner}, state {when}")
+    for index, (name, levels) in enumerate(phases):
+        lines.append(f"* phase {index} at {index * PHASE_S:g} s, {name}: "
+                     + " ".join(f"{pin}={levels[pin]}" for pin in cell.inputs))
+
+    # One instance driven through the phases
+    fixed = supplies(corner)
+    for port in ports:
+        if port in fixed:
+            lines.append(f"{source(port)} n_{port} 0 {fixed[port]}")
+        elif port in cell.inputs:
+            lines.append(f"{source(port)} n_{port} 0 {waveform([levels[port] for _, levels in phases], vdd)}")
+    lines.append(instance(cell, ports))
+
+    # Only the last points are kept, so tmax is given, because its default
+    # follows the kept span and would be 1 ps.
+    stop = len(phases) * PHASE_S
+    lines += [".control", "set filetype=ascii",
+              f"tran {STEP_S:g} {stop:g} {stop - KEPT_S:g} {STEP_S:g}",
+              "write settle.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_raw(text):
+    """The last point of an ngspice ASCII raw file, by lower-case vector name."""
+    lines = [line.rstrip() for line in text.splitlines()]
+    fields = {}
+    for line in lines:
+        if line in ("Variables:", "Values:"):
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise CheckError(f"raw file flags {fields.get('Flags')!r}, not real")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        names = lines.index("Variables:")
+        values = lines.index("Values:")
+    except (KeyError, ValueError):
+        raise CheckError("raw file has no variable count, point count, variables or values") from None
+    if count < 1 or points < 1 or values != names + count + 1:
+        raise CheckError(f"raw file lists {values - names - 1} variables and {points} points "
+                         f"for {count} variables")
+
+    variables = []
+    for position, line in enumerate(lines[names + 1:values]):
+        parts = line.split()
+        if len(parts) != 3 or parts[0] != str(position):
+            raise CheckError(f"unparsed raw file variable: {line.strip()}")
+        variables.append(parts[1].lower())
+    numbers = " ".join(lines[values + 1:]).split()
+    if len(numbers) != points * (count + 1):
+        raise CheckError(f"raw file holds {len(numbers)} numbers for {points} points of {count} variables")
+    last = numbers[-(count + 1):]
+    if last[0] != str(points - 1):
+        raise CheckError(f"raw file's last point is numbered {last[0]}, not {points - 1}")
+    try:
+        return dict(zip(variables, (float(number) for number in last[1:])))
+    except ValueError as error:
+        raise CheckError(f"unparsed raw file value: {error}") from None
+
+
+def settled_nodes(values, cell, stop):
+    """Nodeset voltages for the nets inside the instance and its outputs. The
+    devices' own body nodes are left out, because ngspice refuses a nodeset there."""
+    time = values.get("time")
+    if time is None or abs(time - stop) > STEP_S / 10:
+        raise CheckError(f"settling transient ends at {time} s, not {stop:g} s")
+    outputs = [f"v(n_{pin})".lower() for pin in cell.outputs]
+    missing = [name for name in outputs if name not in values]
+    inside = [name for name in values if name.startswith("v(x1.")]
+    if missing or not inside:
+        raise CheckError(f"settling transient wrote no {' '.join(missing) or 'node inside x1'}")
+    return [(name[2:-1], values[name]) for name in outputs + sorted(inside)]
 
 
 # Log
@@ -343,8 +649,9 @@ def split_log(text):
         current.append(line)
     if order != list(range(1, len(LADDER) + 1)):
         raise CheckError(f"log holds points {order}, expected 1 to {len(LADDER)}")
+    # A nodeset on a node that does not exist is only a warning to ngspice.
     for line in preamble:
-        if "error" in line.lower():
+        if "error" in line.lower() or "non-existent" in line.lower():
             raise CheckError(f"ngspice: {line}")
     return [sections[point] for point in order]
 
@@ -363,7 +670,7 @@ def read_log(text, vectors):
             lower = line.lower()
             if failed(line):
                 converged = False
-            if not lower.startswith("i("):
+            if not lower.startswith(("i(", "v(")):
                 continue
             match = PRINTED.match(lower)
             try:
@@ -410,21 +717,26 @@ def state_folder(folder, position, count):
     return folder / f"state_{position:0{width}d}"
 
 
-def run_deck(folder):
-    log = folder / "deck.log"
+def ngspice(folder, deck, log_name):
+    """Run one deck in its folder, giving the exit status and the log text."""
+    log = folder / log_name
     log.unlink(missing_ok=True)
 
     # ngspice -o keeps stdout and stderr in one file, in the order they were written.
     try:
-        run = subprocess.run(["ngspice", "-b", "-o", log.name, "deck.sp"], cwd=folder,
+        run = subprocess.run(["ngspice", "-b", "-o", log.name, deck], cwd=folder,
                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise CheckError("ngspice is not on PATH") from None
     if not log.is_file():
         raise CheckError(f"ngspice wrote no log {log}")
-    text = log.read_text(errors="replace")
-    if run.returncode == 0:
-        return read_log(text, VECTORS)
+    return run.returncode, log.read_text(errors="replace")
+
+
+def run_deck(folder, vectors=VECTORS):
+    returncode, text = ngspice(folder, "deck.sp", "deck.log")
+    if returncode == 0:
+        return read_log(text, vectors)
 
     # ngspice also exits with 1 when every point of the ladder failed; that
     # state has no solution, while any other exit is a broken run.
@@ -432,38 +744,66 @@ def run_deck(folder):
         sections = split_log(text)
     except CheckError:
         sections = None
-    if run.returncode != 1 or sections is None or \
+    if returncode != 1 or sections is None or \
             not all(any(failed(line) for line in lines) for lines in sections):
-        raise CheckError(f"ngspice exited with {run.returncode}, see {log}")
+        raise CheckError(f"ngspice exited with {returncode}, see {folder / 'deck.log'}")
     return [None] * len(sections)
 
 
+def run_stored(folder, cell, ports, netlist_path, corner, state):
+    """Settle the stored state by a transient, then run the ladder from its node voltages."""
+    returncode, text = ngspice(folder, "settle.sp", "settle.log")
+    problems = [line.strip() for line in text.splitlines() if "error" in line.lower()]
+    if returncode != 0 or problems:
+        raise CheckError(f"settling transient exited with {returncode}"
+                         f"{': ' + problems[0] if problems else ''}, see {folder / 'settle.log'}")
+    raw = folder / "settle.raw"
+    if not raw.is_file():
+        raise CheckError(f"settling transient wrote no {raw}")
+    stop = len(settle_phases(cell, state)) * PHASE_S
+    nodes = settled_nodes(read_raw(raw.read_text(errors="replace")), cell, stop)
+    (folder / "deck.sp").write_text(write_deck(cell, ports, netlist_path, corner, state, nodes))
+    return run_deck(folder, VECTORS + readback(cell))
+
+
+def expected_states(cell):
+    return stored_states(cell.flop, cell.inputs) if cell.flop else all_states(cell.inputs)
+
+
 def simulate(cell, corner):
-    """Solve each state in a deck and an ngspice process of its own."""
+    """Solve each state in a folder and an ngspice process of its own, a stored
+    state after a transient of its own that sets it."""
     netlist_path = project.signoff_netlist(cell.name)
     if not netlist_path.is_file():
         raise CheckError(f"no extracted netlist {netlist_path}")
     if shutil.which("ngspice") is None:
         raise CheckError("ngspice is not on PATH")
     ports = subckt_ports(netlist_path.read_text(), cell.name)
+    netlist_path = netlist_path.resolve()
 
     # Decks
     folder = project.check_folder(corner) / "direct" / project.short_name(cell.name)
     if folder.exists():
         shutil.rmtree(folder)
-    states = all_states(cell.inputs)
+    states = expected_states(cell)
     folders = {}
     for position, state in enumerate(states):
-        deck = write_deck(cell, ports, netlist_path.resolve(), corner, state)
         folders[state] = state_folder(folder, position, len(states))
         folders[state].mkdir(parents=True)
         (folders[state] / ".spiceinit").write_text("set num_threads=1\n")
-        (folders[state] / "deck.sp").write_text(deck)
+        if cell.flop:
+            (folders[state] / "settle.sp").write_text(settle_deck(cell, ports, netlist_path, corner, state))
+        else:
+            (folders[state] / "deck.sp").write_text(write_deck(cell, ports, netlist_path, corner, state))
 
     # A whole deck of states fails to converge on larger cells, where each state
     # alone converges, hence one process per state and at most two at a time.
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        runs = {state: pool.submit(run_deck, folders[state]) for state in states}
+        if cell.flop:
+            runs = {state: pool.submit(run_stored, folders[state], cell, ports, netlist_path, corner, state)
+                    for state in states}
+        else:
+            runs = {state: pool.submit(run_deck, folders[state]) for state in states}
 
     points, problems = {}, []
     for state, run in runs.items():
@@ -474,6 +814,19 @@ def simulate(cell, corner):
     if problems:
         raise CheckError("\n".join(problems))
     return points
+
+
+def check_held(points, cell, state, vdd):
+    """Fail a stored state whose output sits more than 10% of VDD from its level at any converged point."""
+    node = readback(cell)[0]
+    level = state[-1]
+    for gmin, values in zip(LADDER, points):
+        if values is None:
+            continue
+        volts = values[node]
+        if abs(volts - level * vdd) > HELD * vdd:
+            raise CheckError(f"{cell.flop.output} reads {volts:.4g} V at gmin {gmin:g}, "
+                             f"more than {HELD * vdd:.3g} V from its level {level}")
 
 
 # Tolerance
@@ -494,10 +847,10 @@ def worst(rows):
     return max(solved, key=lambda row: abs(row["error_W"]) / row["limit_W"])
 
 
-def compare_row(when, liberty_w, direct_w):
+def compare_row(when, liberty_w, direct_w, missing="no solution"):
     if direct_w is None:
         return {"when": when, "liberty_W": liberty_w, "direct_W": None, "error_W": None,
-                "error_pct": None, "limit_W": None, "result": "no solution"}
+                "error_pct": None, "limit_W": None, "result": missing}
     error = liberty_w - direct_w
     return {"when": when, "liberty_W": liberty_w, "direct_W": direct_w, "error_W": error,
             "error_pct": 100 * error / direct_w if direct_w else None,
@@ -552,15 +905,24 @@ def main(step, argv):
             print(f"direct {full}: {line}", file=sys.stderr)
         return 1
     rows = []
-    unsolved = []
+    unsolved, not_held = [], []
     for state, index in sorted(cell.states.items()):
+        when = cell.whens[index]
+        if cell.flop:
+            try:
+                check_held(points[state], cell, state, vdd)
+            except CheckError as error:
+                print(f"direct {full} {when}: {error}", file=sys.stderr)
+                not_held.append(when)
+                rows.append(compare_row(when, cell.watts[index], None, "not held"))
+                continue
         try:
             direct_w = state_power(points[state], vdd)
         except CheckError as error:
-            print(f"direct {full} {cell.whens[index]}: {error}", file=sys.stderr)
+            print(f"direct {full} {when}: {error}", file=sys.stderr)
             direct_w = None
-            unsolved.append(cell.whens[index])
-        rows.append(compare_row(cell.whens[index], cell.watts[index], direct_w))
+            unsolved.append(when)
+        rows.append(compare_row(when, cell.watts[index], direct_w))
 
     # Comparison
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -571,13 +933,15 @@ def main(step, argv):
         print(f"direct {full} {row['when']}: liberty {row['liberty_W']:.4g} W, "
               f"direct {row['direct_W']:.4g} W, error {row['error_W']:+.3g} W{percent}, "
               f"limit {row['limit_W']:.3g} W")
-    summary = (f"direct {full} {args.corner}: {len(rows) - len(failed) - len(unsolved)} of {len(rows)} "
-               f"states within tolerance")
+    passed = len(rows) - len(failed) - len(unsolved) - len(not_held)
+    summary = f"direct {full} {args.corner}: {passed} of {len(rows)} states within tolerance"
     if unsolved:
         summary += f", {len(unsolved)} without a solution ({', '.join(unsolved)})"
+    if not_held:
+        summary += f", {len(not_held)} not held ({', '.join(not_held)})"
     top = worst(rows)
     if top:
         summary += (f", worst {top['when']} error {top['error_W']:+.3g} W "
                     f"against {top['limit_W']:.3g} W")
     print(summary)
-    return 1 if failed or unsolved else 0
+    return 1 if failed or unsolved or not_held else 0

@@ -601,3 +601,408 @@ def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(project, "BUILD", tmp_path)
     assert direct.main("direct", ["inv_1"]) == 1
     assert "no extracted netlist" in capsys.readouterr().err
+
+
+# Stored states
+
+SDFRTP_4 = (CASES / "sdfrtp_4.lib").read_text()
+SDFRTP_4_PORTS = ["CLK", "D", "RESET_B", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"]
+
+
+def sdfrtp_4(text=SDFRTP_4):
+    return direct.read_cell(text, "sdfrtp_4")
+
+
+def test_flop_cell_file():
+    cell = sdfrtp_4()
+    assert cell.pins == ["CLK", "D", "RESET_B", "SCD", "SCE", "Q"]
+    assert (cell.flop.clock, cell.flop.holding, cell.flop.output, cell.flop.inverted) == ("CLK", 1, "Q", False)
+    assert len(cell.states) == 48
+    assert not any(state[2] == 0 and state[5] == 1 for state in cell.states)
+
+
+def test_when_naming_q_is_a_stored_state():
+    cell = sdfrtp_4()
+    state = direct.minterm("RESET_B&CLK&D&!SCD&!SCE&Q", cell.pins)
+    assert state == (1, 1, 1, 0, 0, 1)
+    assert cell.whens[cell.states[state]] == "CLK&D&RESET_B&!SCD&!SCE&Q"
+    assert cell.watts[cell.states[state]] == pytest.approx(0.0107e-9, rel=1e-9, abs=0)
+
+
+def test_kit_order_of_literals_reads_the_same():
+    text = SDFRTP_4.replace('"CLK&D&RESET_B&!SCD&!SCE&Q"', '"RESET_B&CLK&D&!SCD&!SCE&Q"')
+    assert sdfrtp_4(text).states == sdfrtp_4().states
+
+
+def test_garbled_flop_when_fails():
+    text = SDFRTP_4.replace('"CLK&D&RESET_B&!SCD&!SCE&Q"', '"CLK&D&RESET_B&!SCD&!SCE&&Q"')
+    with pytest.raises(direct.CheckError, match='when "CLK&D&RESET_B&!SCD&!SCE&&Q": unexpected'):
+        sdfrtp_4(text)
+
+
+def test_when_without_q_fails():
+    text = SDFRTP_4.replace('"CLK&D&RESET_B&!SCD&!SCE&Q"', '"CLK&D&RESET_B&!SCD&!SCE"')
+    with pytest.raises(direct.CheckError, match="covers 2 of 64 states"):
+        sdfrtp_4(text)
+
+
+def test_contradictory_when_fails():
+    text = SDFRTP_4.replace('"!CLK&!D&!RESET_B&!SCD&!SCE&!Q"', '"!CLK&!D&!RESET_B&!SCD&!SCE&Q"')
+    with pytest.raises(direct.CheckError) as error:
+        sdfrtp_4(text)
+    assert str(error.value).splitlines() == [
+        'when "!CLK&!D&!RESET_B&!SCD&!SCE&Q": Q at 1 contradicts the clear "!RESET_B", '
+        'which holds Q at 0 there',
+        "no leakage_power for state !CLK&!D&!RESET_B&!SCD&!SCE&!Q"]
+
+
+def test_missing_stored_state_fails():
+    text = SDFRTP_4.replace(
+        '    leakage_power () { when : "CLK&D&RESET_B&SCD&SCE&Q"; value : 0.0110; related_pg_pin : "VPWR"; }\n', "")
+    with pytest.raises(direct.CheckError, match=r"^no leakage_power for state CLK&D&RESET_B&SCD&SCE&Q$"):
+        sdfrtp_4(text)
+
+
+def test_repeated_stored_state_fails():
+    text = SDFRTP_4.replace('"CLK&D&RESET_B&SCD&SCE&Q"', '"Q&SCE&SCD&RESET_B&D&CLK"').replace(
+        '"CLK&D&RESET_B&SCD&SCE&!Q"', '"CLK&D&RESET_B&SCD&SCE&Q"')
+    with pytest.raises(direct.CheckError, match="repeats state CLK&D&RESET_B&SCD&SCE&Q"):
+        sdfrtp_4(text)
+
+
+def test_inverted_output_reads_the_clear_inverted():
+    # With Q showing IQ_N, the clear holds Q at 1, so every state with RESET_B low contradicts it.
+    text = SDFRTP_4.replace('function : "IQ"', 'function : "IQ_N"')
+    with pytest.raises(direct.CheckError) as error:
+        sdfrtp_4(text)
+    lines = str(error.value).splitlines()
+    assert sum("contradicts the clear" in line and "holds Q at 1" in line for line in lines) == 16
+    assert sum(line.startswith("no leakage_power for state") and "!RESET_B" in line for line in lines) == 16
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('clocked_on : "CLK";', 'clocked_on : "CLK&D";', 'clocked_on "CLK&D" is not an input pin'),
+    ('clocked_on : "CLK";', "", 'clocked_on "" is not an input pin'),
+    ('next_state : "(D&!SCE) | (SCD&SCE)";', "", "ff has no next_state"),
+    ('next_state : "(D&!SCE) | (SCD&SCE)";', 'next_state : "D+SCE";', "ff next_state \"D\\+SCE\": unexpected"),
+    ('clear : "!RESET_B";', 'clear : "!RESET_B"; preset : "!SCD";', "both clear and preset"),
+    ('clear : "!RESET_B";', 'clear : "!CLK";', 'clear "!CLK" names CLK'),
+    ('function : "IQ";', 'function : "D";', "0 output pins that show ff variable IQ or IQ_N"),
+    ('ff ("IQ","IQ_N") {', 'ff ("IQ") {', "does not name a variable and its inverse"),
+    ('ff ("IQ","IQ_N") {', 'latch ("IQ","IQ_N") { enable : "CLK"; } ff ("IQ","IQ_N") {', "latch group"),
+])
+def test_broken_ff_group_fails(old, new, message):
+    assert old in SDFRTP_4
+    with pytest.raises(direct.CheckError, match=message):
+        sdfrtp_4(SDFRTP_4.replace(old, new, 1))
+
+
+def test_two_outputs_showing_the_variable_fail():
+    text = SDFRTP_4.replace('    pin ("RESET_B")', '    pin ("Q2") { direction : "output"; function : "(IQ)"; '
+                            'related_power_pin : "VPWR"; related_ground_pin : "VGND"; }\n    pin ("RESET_B")')
+    with pytest.raises(direct.CheckError, match="2 output pins that show ff variable"):
+        sdfrtp_4(text)
+
+
+def test_three_state_output_is_an_output():
+    cell = direct.read_cell(INV_1.replace('function : "!A";', 'function : "!A"; three_state : "A";'), "inv_1")
+    assert (cell.outputs, cell.pins, cell.flop) == (["Y"], ["A"], None)
+    assert cell.states == {(0,): 0, (1,): 1}
+
+
+# Read-back of the stored level
+
+READBACK = direct.VECTORS + ["v(n_q)"]
+
+
+def held(volts, state):
+    sections = [GOOD + [f"v(n_q) = {volts}"]] * len(direct.LADDER)
+    points = direct.read_log(log_text(sections), READBACK)
+    direct.check_held(points, sdfrtp_4(), state, 1.8)
+
+
+Q_HIGH = (0, 0, 1, 0, 0, 1)
+Q_LOW = (0, 0, 1, 0, 0, 0)
+
+
+@pytest.mark.parametrize("volts, state", [
+    ("1.800000e+00", Q_HIGH), ("1.621000e+00", Q_HIGH), ("1.790000e-01", Q_LOW), ("-1.790000e-01", Q_LOW)])
+def test_level_within_ten_percent_passes(volts, state):
+    held(volts, state)
+
+
+@pytest.mark.parametrize("volts, state", [
+    ("1.619000e+00", Q_HIGH), ("2.107113e-09", Q_HIGH), ("1.810000e-01", Q_LOW), ("1.800000e+00", Q_LOW),
+    ("-1.810000e-01", Q_LOW)])
+def test_level_outside_ten_percent_fails(volts, state):
+    with pytest.raises(direct.CheckError, match=f"Q reads {float(volts):.4g} V at gmin 1e-16"):
+        held(volts, state)
+
+
+def test_wrong_level_at_one_point_fails():
+    sections = [GOOD + ["v(n_q) = 1.8"]] * len(direct.LADDER)
+    sections[3] = GOOD + ["v(n_q) = 0.9"]
+    points = direct.read_log(log_text(sections), READBACK)
+    with pytest.raises(direct.CheckError, match="Q reads 0.9 V at gmin 3e-18"):
+        direct.check_held(points, sdfrtp_4(), Q_HIGH, 1.8)
+
+
+def test_point_without_readback_is_dropped():
+    sections = [GOOD + ["v(n_q) = 1.8"]] * len(direct.LADDER)
+    sections[0] = GOOD
+    points = direct.read_log(log_text(sections), READBACK)
+    assert [point is not None for point in points] == [False, False, True, True, True]
+
+
+def test_unparsed_readback_fails():
+    sections = [GOOD + ["v(n_q) = 1.8V"]] * len(direct.LADDER)
+    with pytest.raises(direct.CheckError, match="unparsed"):
+        direct.read_log(log_text(sections), READBACK)
+
+
+def test_state_not_held_fails_the_run(tmp_path, monkeypatch, capsys):
+    cells = tmp_path / "cells" / "tt"
+    cells.mkdir(parents=True)
+    (cells / "sdfrtp_4.lib").write_text(SDFRTP_4)
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    cell = sdfrtp_4()
+
+    def simulate(cell, corner):
+        points = {}
+        for state in cell.states:
+            volts = 1.8 * state[-1] if state != Q_HIGH else 0.02
+            sections = [GOOD + [f"v(n_q) = {volts}"]] * len(direct.LADDER)
+            points[state] = direct.read_log(log_text(sections), READBACK)
+        return points
+
+    monkeypatch.setattr(direct, "simulate", simulate)
+    assert direct.main("direct", ["sdfrtp_4"]) == 1
+    out, err = capsys.readouterr()
+    when = cell.whens[cell.states[Q_HIGH]]
+    assert f", 1 not held ({when})" in out
+    assert f"direct sky130_fd_sc_hd__sdfrtp_4 {when}: Q reads 0.02 V at gmin 1e-16" in err
+    rows = {row["when"]: row for row in read_rows(tmp_path / "check" / "tt" / "sdfrtp_4.direct.csv")}
+    assert rows[when]["result"] == "not held"
+    assert rows[when]["direct_W"] == ""
+
+
+# Settling deck
+
+def sources(deck):
+    """Each input source's levels in volts over time, from the deck text."""
+    waves = {}
+    for line in deck.splitlines():
+        fields = line.split(None, 3)
+        if not line.startswith("v_") or fields[1][2:] in project.SUPPLIES:
+            continue
+        text = fields[3]
+        if text.startswith("pwl("):
+            numbers = [float(number) for number in text[4:-1].split()]
+            waves[fields[1][2:]] = list(zip(numbers[::2], numbers[1::2]))
+        else:
+            waves[fields[1][2:]] = [(0.0, float(text))]
+    return waves
+
+
+def edges(wave, rising):
+    return [start for (start, low), (_, high) in zip(wave, wave[1:]) if (high > low) == rising and high != low]
+
+
+def settle(state, text=SDFRTP_4):
+    cell = sdfrtp_4(text)
+    return direct.settle_deck(cell, SDFRTP_4_PORTS, Path("sdfrtp_4.spice"), "tt", state)
+
+
+def test_q_high_is_captured_once_and_held():
+    # !CLK&!D&RESET_B&!SCD&!SCE&Q: D=1 is captured, D falls while CLK is high, then CLK falls.
+    deck = settle(Q_HIGH)
+    waves = sources(deck)
+    assert edges(waves["CLK"], rising=True) == [1e-9]
+    assert edges(waves["CLK"], rising=False) == [3e-9]
+    assert edges(waves["D"], rising=False) == [2e-9]
+    assert waves["D"][0] == (0.0, 1.8)
+    assert waves["RESET_B"] == [(0.0, 1.8)]
+    assert [wave[-1][1] for wave in waves.values()] == [0.0, 0.0, 1.8, 0.0, 0.0]
+    assert "tran 1e-11 4e-09 3.95e-09 1e-11" in deck.splitlines()
+    assert "* phase 1 at 1e-09 s, capture: CLK=1 D=1 RESET_B=1 SCD=0 SCE=0" in deck.splitlines()
+
+
+def test_q_low_is_cleared_with_the_clock_held():
+    # CLK&D&RESET_B&!SCD&!SCE&!Q: the clear pulses while CLK stays high, with no clock edge at all.
+    deck = settle((1, 1, 1, 0, 0, 0))
+    waves = sources(deck)
+    assert waves["CLK"] == [(0.0, 1.8)]
+    assert edges(waves["RESET_B"], rising=False) == [1e-9]
+    assert edges(waves["RESET_B"], rising=True) == [2e-9]
+    assert [wave[-1][1] for wave in waves.values()] == [1.8, 1.8, 1.8, 0.0, 0.0]
+    assert "tran 1e-11 5e-09 4.95e-09 1e-11" in deck.splitlines()
+
+
+def test_q_low_ending_with_clock_low_has_no_rising_edge():
+    # !CLK&D&!RESET_B&SCD&SCE&!Q: the clear pulses, is asserted again with the inputs, then CLK falls.
+    deck = settle((0, 1, 0, 1, 1, 0))
+    waves = sources(deck)
+    assert edges(waves["CLK"], rising=True) == []
+    assert edges(waves["CLK"], rising=False) == [4e-9]
+    assert edges(waves["RESET_B"], rising=False) == [1e-9, 3e-9]
+    assert edges(waves["RESET_B"], rising=True) == [2e-9]
+    assert [wave[-1][1] for wave in waves.values()] == [0.0, 1.8, 0.0, 1.8, 1.8]
+
+
+def test_q_low_without_a_clear_captures_next_state_0():
+    cell = sdfrtp_4()
+    cell.flop.clear = None
+    phases = direct.settle_phases(cell, (1, 1, 1, 0, 0, 0))
+    assert [name for name, _ in phases] == ["write", "capture", "inputs", "clock"]
+    assert phases[0][1] == {"CLK": 0, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 0}
+    assert phases[1][1] == {"CLK": 1, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 0}
+    assert phases[3][1] == {"CLK": 1, "D": 1, "RESET_B": 1, "SCD": 0, "SCE": 0}
+
+
+def test_falling_clock_captures_on_its_fall():
+    # clocked_on "!CLK" holds with CLK low, so the one edge before the inputs move is a fall.
+    deck = settle(Q_HIGH, SDFRTP_4.replace('clocked_on : "CLK"', 'clocked_on : "!CLK"'))
+    waves = sources(deck)
+    assert edges(waves["CLK"], rising=False) == [1e-9]
+    assert edges(waves["CLK"], rising=True) == []
+    assert edges(waves["D"], rising=False) == [2e-9]
+
+
+def differ_or_low(levels):
+    return levels["A"] != levels["B"] or not (levels["A"] or levels["B"])
+
+
+def test_closest_takes_the_nearer_levels_in_both_orders():
+    # From A=1 B=1 the nearer A=0 B=1 comes after A=0 B=0, from A=0 B=0 it comes first.
+    assert direct.closest({"A": 1, "B": 1}, ["A", "B"], differ_or_low) == {"A": 0, "B": 1}
+    assert direct.closest({"A": 0, "B": 0}, ["A", "B"], lambda levels: levels["B"] == 1) == {"A": 0, "B": 1}
+    assert direct.closest({"A": 1, "B": 1}, ["A", "B"], lambda levels: False) is None
+
+
+def test_no_vector_writes_the_level_fails():
+    cell = sdfrtp_4()
+    cell.flop.next_state = ("and", ("pin", "D"), ("not", ("pin", "D")))
+    with pytest.raises(direct.CheckError, match="no input vector gives next_state 1"):
+        direct.settle_phases(cell, Q_HIGH)
+
+
+def test_ladder_deck_sets_nodes_and_reads_q():
+    cell = sdfrtp_4()
+    nodes = [("n_q", 1.79999), ("x1.a_1592_47", 1.79998)]
+    lines = direct.write_deck(cell, SDFRTP_4_PORTS, Path("sdfrtp_4.spice"), "tt", Q_HIGH, nodes).splitlines()
+    assert [line for line in lines if line.startswith(".nodeset")] == [
+        ".nodeset v(n_q)=1.79999", ".nodeset v(x1.a_1592_47)=1.79998"]
+    assert lines.count("print i(v_vpwr) i(v_vpb) v(n_q)") == len(direct.LADDER)
+    assert "v_clk n_CLK 0 0.0" in lines and "v_reset_b n_RESET_B 0 1.8" in lines
+    assert not any(line.startswith("v_q") for line in lines)
+
+
+# Raw file of the settling transient
+
+RAW = (CASES / "settle.raw").read_text()
+
+
+def test_raw_last_point():
+    values = direct.read_raw(RAW)
+    assert values["time"] == 4e-9
+    assert values["v(n_q)"] == 1.79999
+    assert values["v(x1.a_27_47)"] == -4.44206e-06
+
+
+def test_settled_nodes_are_inside_the_instance():
+    cell = sdfrtp_4()
+    assert direct.settled_nodes(direct.read_raw(RAW), cell, 4e-9) == [
+        ("n_q", 1.79999), ("x1.a_1592_47", 1.79998), ("x1.a_27_47", -4.44206e-06)]
+
+
+def test_transient_that_ends_early_fails():
+    with pytest.raises(direct.CheckError, match="ends at 4e-09 s, not 5e-09 s"):
+        direct.settled_nodes(direct.read_raw(RAW), sdfrtp_4(), 5e-9)
+
+
+def test_raw_without_output_fails():
+    values = direct.read_raw(RAW)
+    del values["v(n_q)"]
+    with pytest.raises(direct.CheckError, match="wrote no v\\(n_q\\)"):
+        direct.settled_nodes(values, sdfrtp_4(), 4e-9)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("No. Points: 2", "No. Points: 3", "holds 16 numbers for 3 points"),
+    ("No. Variables: 7", "No. Variables: 6", "lists 7 variables"),
+    ("Flags: real", "Flags: complex", "not real"),
+    ("Values:", "Data:", "no variable count"),
+    ("1.799990000000000e+00", "1.79999O", "unparsed raw file value"),
+    (" 1\t4.0", " 2\t4.0", "numbered 2"),
+    ("\t6\tv(x1.a_1592_47)", "\t6 v(x1.a 1592_47)", "unparsed raw file variable"),
+])
+def test_garbled_raw_fails(old, new, message):
+    assert old in RAW
+    with pytest.raises(direct.CheckError, match=message):
+        direct.read_raw(RAW.replace(old, new))
+
+
+def test_empty_raw_fails():
+    with pytest.raises(direct.CheckError):
+        direct.read_raw("")
+
+
+def test_missing_raw_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(direct, "ngspice", lambda folder, deck, log: (0, "No. of Data Rows : 6\n"))
+    with pytest.raises(direct.CheckError, match="wrote no .*settle.raw"):
+        direct.run_stored(tmp_path, sdfrtp_4(), SDFRTP_4_PORTS, Path("x.spice"), "tt", Q_HIGH)
+
+
+def test_settling_error_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(direct, "ngspice", lambda folder, deck, log: (0, "Error: timestep too small\n"))
+    with pytest.raises(direct.CheckError, match="exited with 0: Error: timestep too small"):
+        direct.run_stored(tmp_path, sdfrtp_4(), SDFRTP_4_PORTS, Path("x.spice"), "tt", Q_HIGH)
+
+
+def test_real_garbled_settling_deck_fails(tmp_path):
+    (tmp_path / "settle.sp").write_text("* garbled\nx1 a b nosuchcell\n.control\ntran 1p 1n\n.endc\n.end\n")
+    with pytest.raises(direct.CheckError, match="settling transient exited with 1"):
+        direct.run_stored(tmp_path, sdfrtp_4(), SDFRTP_4_PORTS, Path("x.spice"), "tt", Q_HIGH)
+
+
+def test_nodeset_on_a_missing_node_fails():
+    text = "Warning : Nodeset on non-existent node - x1.a_9, ignored\n" + \
+        log_text([GOOD + ["v(n_q) = 1.8"]] * len(direct.LADDER))
+    with pytest.raises(direct.CheckError, match="non-existent"):
+        direct.read_log(text, READBACK)
+
+
+# Stored states on the extracted netlist
+
+def stored_run(tmp_path, state, keep_nodesets=True):
+    cell = sdfrtp_4()
+    netlist = extracted("sdfrtp_4").resolve()
+    ports = direct.subckt_ports(netlist.read_text(), cell.name)
+    folder = tmp_path / "state"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "settle.sp").write_text(direct.settle_deck(cell, ports, netlist, "tt", state))
+    points = direct.run_stored(folder, cell, ports, netlist, "tt", state)
+    if not keep_nodesets:
+        deck = folder / "deck.sp"
+        deck.write_text("".join(line for line in deck.read_text().splitlines(True)
+                                if not line.startswith(".nodeset")))
+        points = direct.run_deck(folder, READBACK)
+    return cell, points
+
+
+@pytest.mark.parametrize("state", [Q_HIGH, (1, 1, 1, 0, 0, 0)])
+def test_real_stored_state_is_held(tmp_path, state):
+    cell, points = stored_run(tmp_path, state)
+    assert all(point is not None for point in points)
+    direct.check_held(points, cell, state, 1.8)
+    assert direct.state_power(points, 1.8) > 0
+
+
+def test_real_state_without_nodesets_is_not_held(tmp_path):
+    # Without the settled voltages CLK&D&RESET_B&!SCD&!SCE solves with Q low,
+    # which the read-back must catch.
+    state = (1, 1, 1, 0, 0, 1)
+    cell, points = stored_run(tmp_path, state, keep_nodesets=False)
+    with pytest.raises(direct.CheckError, match="Q reads .* V at gmin 1e-16"):
+        direct.check_held(points, cell, state, 1.8)
