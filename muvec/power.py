@@ -6,25 +6,31 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
-from . import kit, liberty, project
+from . import kit, liberty, project, storage
 from .direct import WhenError, evaluate, parse_when, pins_of
 from .project import KitError
 
 SCRIPT = project.ROOT / "scripts" / "sta_power.tcl"
 TOP = "muvec_power"
-CASES = ("forced", "vectors", "half")
+CASES = ("forced", "vectors", "half", "uneven")
 HALF = 0.5
+# input duties of the uneven case, in turn from the first input
+UNEVEN = (0.2, 0.7, 0.4, 0.9, 0.6)
+# OpenSTA gives every input this duty unless set_power_activity says otherwise,
+# set_case_analysis included
+DEFAULT_DUTY = 0.5
 LIMIT = 0.001
 
 NUMBER = r"[-+]?\d+\.\d+e[-+]\d+"
 FIRST_LINE = re.compile(r"^sta_power\.tcl: OpenSTA (\S+), case (\S+)$")
 CASE_LINE = re.compile(r"^case (\S+) ([01])$")
+STORED_LINE = re.compile(r"^stored (\S+) ([01])$")
 DUTY_LINE = re.compile(r"^duty (\S+) (\d+(?:\.\d+)?)$")
 GROUP_ROW = re.compile(rf"^(Sequential|Combinational|Clock|Macro|Pad|Total)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})"
                        rf"\s+({NUMBER})\s+\d+\.\d%$")
@@ -43,6 +49,13 @@ class State:
 
 
 @dataclass
+class Flop:
+    next_state: tuple
+    clear: tuple = None
+    preset: tuple = None
+
+
+@dataclass
 class Cell:
     name: str
     path: Path
@@ -50,10 +63,17 @@ class Cell:
     outputs: list
     states: list
     cell_leakage: float
+    flop: Flop = None
+    # output pin showing the stored variable, to True where it shows it inverted
+    stored: dict = field(default_factory=dict)
 
     @property
     def instance(self):
         return project.short_name(self.name)
+
+    @property
+    def variables(self):
+        return self.inputs + list(self.stored)
 
 
 # Cell files
@@ -107,6 +127,8 @@ def read_cell(path):
         (inputs if direction == "input" else outputs).append(plain(pin.args[0]))
     if not inputs:
         raise KitError(f"{where} has no input pin")
+    flop, stored = read_flop(group, inputs, where)
+    variables = inputs + list(stored)
 
     states = []
     for index, leakage in enumerate(group.get_groups("leakage_power"), 1):
@@ -119,14 +141,70 @@ def read_cell(path):
             tree = parse_when(when)
         except WhenError as error:
             raise KitError(f'{label}: when "{when}" {error}') from None
-        unknown = sorted(pins_of(tree) - set(inputs))
+        unknown = sorted(pins_of(tree) - set(variables))
         if unknown:
-            raise KitError(f'{label}: when "{when}" names {" ".join(unknown)}, not an input pin')
+            raise KitError(f'{label}: when "{when}" names {" ".join(unknown)}, '
+                           f'not an input pin{" or a stored output" if stored else ""}')
         states.append(State(when, tree, figure(only(leakage, "value", label), f"{label} value") * scale))
     if not states:
         raise KitError(f"{where} has no leakage_power group")
     cell_leakage = figure(only(group, "cell_leakage_power", where), f"{where} cell_leakage_power") * scale
-    return Cell(name, path, inputs, outputs, states, cell_leakage)
+    return Cell(name, path, inputs, outputs, states, cell_leakage, flop, stored)
+
+
+def read_flop(group, inputs, where):
+    """The ff group as trees over the inputs, and the outputs that show its variables.
+
+    Latches, statetables and clear_preset_var are refused, because the check
+    does not model them.
+    """
+    for kind in ("latch", "statetable"):
+        if group.get_groups(kind):
+            raise KitError(f"{where} has a {kind} group, which the power check does not model")
+    flops = group.get_groups("ff")
+    if not flops:
+        # The check models only a cell's own ff, never that of its test_cell.
+        if group.get_groups("test_cell"):
+            raise KitError(f"{where} has a test_cell but no ff group of its own")
+        return None, {}
+    if len(flops) != 1:
+        raise KitError(f"{where} has {len(flops)} ff groups, not one")
+    names = [plain(name) for name in flops[0].args]
+    if len(names) != 2:
+        raise KitError(f"{where} ff names {len(names)} variables, not two")
+    label = f"{where} ff ({', '.join(names)})"
+    for attribute in ("clear_preset_var1", "clear_preset_var2"):
+        if flops[0].get_attributes(attribute):
+            raise KitError(f"{label} has {attribute}, which the power check does not model")
+    only(flops[0], "clocked_on", label)
+
+    # next_state, clear and preset
+
+    trees = {}
+    for attribute in ("next_state", "clear", "preset"):
+        values = flops[0].get_attributes(attribute)
+        if attribute != "next_state" and not values:
+            continue
+        text = plain(only(flops[0], attribute, label))
+        trees[attribute] = storage.parse(text)
+        unknown = sorted(storage.names(trees[attribute]) - set(inputs))
+        if unknown:
+            raise KitError(f"{label} {attribute} '{text}' names {' '.join(unknown)}, not an input pin")
+
+    # outputs that show a variable
+    stored = {}
+    for pin in group.get_groups("pin"):
+        if plain(pin.get("direction")) != "output":
+            continue
+        text = plain(only(pin, "function", f"{where} pin {plain(pin.args[0])}"))
+        function = storage.parse(text)
+        if function[0] == "pin" and function[1] in names:
+            stored[plain(pin.args[0])] = function[1] == names[1]
+        elif storage.names(function) & set(names):
+            raise KitError(f"{where} pin {plain(pin.args[0])} function '{text}' is not a plain ff variable")
+    if not stored:
+        raise KitError(f"{label} shows on no output pin")
+    return Flop(trees["next_state"], trees.get("clear"), trees.get("preset")), stored
 
 
 def merge_cells(paths, output):
@@ -150,29 +228,51 @@ def merge_cells(paths, output):
 
 
 def placements(cells, case):
-    """Instance name, cell and input levels of every instance of a case's netlist.
+    """Instance name, cell, input levels or duties and stored levels of every instance of a case's netlist.
 
-    The vectors case places one instance for every input vector of every cell,
-    so that OpenSTA reads each when string of the file at least once.
+    The vectors case places one instance for every state of every cell, so that
+    OpenSTA reads each when string of the file at least once. OpenSTA 3.1 leaves
+    a flip-flop's output unknown whatever constants its inputs get, the clear
+    included, so a forced state sets the stored output on the instance's pin as
+    well. The forced case adds one flip-flop instance whose output is left to
+    OpenSTA, which then gives it the duty sum at its default input duty.
     """
-    if case == "vectors":
-        return [(f"{cell.instance}_{''.join(str(level) for level in levels)}", cell, dict(zip(cell.inputs, levels)))
-                for cell in cells for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
-    if case == "forced":
-        return [(cell.instance, cell, forced_levels(cell)) for cell in cells]
-    return [(cell.instance, cell, {pin: HALF for pin in cell.inputs}) for cell in cells]
+    placed = []
+    for cell in cells:
+        if case == "vectors":
+            for levels, shown in cell_states(cell):
+                name = f"{cell.instance}_{''.join(str(levels[pin]) for pin in cell.inputs)}"
+                if cell.stored:
+                    name += f"_{''.join(str(shown[pin]) for pin in cell.stored)}"
+                placed.append((name, cell, levels, shown))
+        elif case == "forced":
+            levels = forced_levels(cell)
+            placed.append((cell.instance, cell, levels, stored_levels(cell, levels)))
+            if cell.stored:
+                placed.append((f"{cell.instance}_unknown", cell, levels, None))
+        else:
+            placed.append((cell.instance, cell, case_duties(cell, case), {}))
+    return placed
+
+
+def case_duties(cell, case):
+    if case == "half":
+        return {pin: HALF for pin in cell.inputs}
+    if case == "uneven":
+        return {pin: UNEVEN[position % len(UNEVEN)] for position, pin in enumerate(cell.inputs)}
+    raise KitError(f"case {case} is not one of {' '.join(CASES)}")
 
 
 def write_netlist(cells, output, case="forced"):
     placed = placements(cells, case)
-    ports = [f"{name}_{pin}" for name, cell, _ in placed for pin in cell.inputs + cell.outputs]
+    ports = [f"{name}_{pin}" for name, cell, _, _ in placed for pin in cell.inputs + cell.outputs]
     lines = [f"// Written by python -m muvec power: the {case} case, every pin on a port",
              f"module {TOP} ({', '.join(ports)});"]
-    for name, cell, _ in placed:
+    for name, cell, _, _ in placed:
         lines.append(f"  input {', '.join(f'{name}_{pin}' for pin in cell.inputs)};")
         if cell.outputs:
             lines.append(f"  output {', '.join(f'{name}_{pin}' for pin in cell.outputs)};")
-    for name, cell, _ in placed:
+    for name, cell, _, _ in placed:
         connections = ", ".join(f".{pin}({name}_{pin})" for pin in cell.inputs + cell.outputs)
         lines.append(f"  {cell.name} {name} ({connections});")
     lines.append("endmodule")
@@ -189,20 +289,70 @@ def forced_levels(cell):
     return {pin: 1 - position % 2 for position, pin in enumerate(cell.inputs)}
 
 
-def when_duty(tree, inputs, duties):
-    """Probability that a when holds with independent inputs at the given duties."""
+def stored_value(cell, levels):
+    """The variable a clock edge at these inputs leaves stored, clear and preset first."""
+    flop = cell.flop
+    clear = flop.clear is not None and storage.evaluate(flop.clear, levels)
+    preset = flop.preset is not None and storage.evaluate(flop.preset, levels)
+    if clear and preset:
+        vector = " ".join(f"{pin}={levels[pin]}" for pin in cell.inputs)
+        raise KitError(f"{cell.name}: clear and preset both asserted at {vector}")
+    if clear or preset:
+        return int(preset), True
+    return storage.evaluate(flop.next_state, levels), False
+
+
+def stored_levels(cell, levels):
+    """The level of each stored output after a clock edge at these inputs."""
+    if not cell.stored:
+        return {}
+    value, _ = stored_value(cell, levels)
+    return {pin: value ^ inverted for pin, inverted in cell.stored.items()}
+
+
+def cell_states(cell):
+    """Every input vector with each stored level that clear and preset allow there."""
+    states = []
+    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+        levels = dict(zip(cell.inputs, values))
+        if not cell.stored:
+            states.append((levels, {}))
+            continue
+        value, decided = stored_value(cell, levels)
+        for stored in (value,) if decided else (0, 1):
+            states.append((levels, {pin: stored ^ inverted for pin, inverted in cell.stored.items()}))
+    return states
+
+
+def variable_duties(cell, duties):
+    """Duties of the inputs and of the stored outputs, as OpenSTA 3.1 derives them.
+
+    A stored output gets the duty of next_state over the input duties. Clear and
+    preset do not enter, and OpenSTA treats the output as independent of the
+    inputs when it weights a when that names both.
+    """
+    result = dict(duties)
+    if cell.stored:
+        state = when_duty(cell.flop.next_state, cell.inputs, duties, storage.evaluate)
+        for pin, inverted in cell.stored.items():
+            result[pin] = 1.0 - state if inverted else state
+    return result
+
+
+def when_duty(tree, pins, duties, rule=evaluate):
+    """Probability that a when holds with independent pins at the given duties."""
     total = 0.0
-    for levels in itertools.product((0, 1), repeat=len(inputs)):
+    for levels in itertools.product((0, 1), repeat=len(pins)):
         weight = 1.0
-        for pin, level in zip(inputs, levels):
+        for pin, level in zip(pins, levels):
             weight *= duties[pin] if level else 1.0 - duties[pin]
-        if weight and evaluate(tree, dict(zip(inputs, levels))):
+        if weight and rule(tree, dict(zip(pins, levels))):
             total += weight
     return total
 
 
 def forced_leakage(cell, levels):
-    """The state OpenSTA picks when every input is a constant, and its watts.
+    """The state OpenSTA picks when every input and stored output is a constant, and its watts.
 
     With set_case_analysis the when strings are evaluated as logic, and the one
     that holds gives the instance leakage alone, cell_leakage_power aside.
@@ -212,7 +362,7 @@ def forced_leakage(cell, levels):
     # OpenSTA takes the last group read when several hold and falls back to the
     # duty sum when none holds. We refuse both.
     if len(holding) != 1:
-        vector = " ".join(f"{pin}={levels[pin]}" for pin in cell.inputs)
+        vector = " ".join(f"{pin}={levels[pin]}" for pin in cell.variables)
         names = " ".join(f'"{state.when}"' for state in holding) or "none"
         raise KitError(f"{cell.name}: {len(holding)} when strings hold at {vector} ({names}), not one")
     return holding[0].when, holding[0].watts
@@ -224,10 +374,11 @@ def duty_leakage(cell, duties):
     Each group is weighted by the probability of its when, and cell_leakage_power
     fills the probability that no group with positive leakage covers.
     """
+    duties = variable_duties(cell, duties)
     weighted = 0.0
     covered = 0.0
     for state in cell.states:
-        duty = when_duty(state.tree, cell.inputs, duties)
+        duty = when_duty(state.tree, cell.variables, duties)
         weighted += state.watts * duty
         if state.watts > 0:
             covered += duty
@@ -238,21 +389,51 @@ def hand_figures(cells, case):
     """Instance name to (state, watts) for one case, with the problems of the cell files."""
     figures = {}
     problems = []
-    for name, cell, levels in placements(cells, case):
-        if case != "half":
-            figures[name] = forced_leakage(cell, levels)
+    held = set()
+    for name, cell, levels, stored in placements(cells, case):
+        if forced_case(case) and stored is None:
+            defaults = {pin: DEFAULT_DUTY for pin in cell.inputs}
+            duties = variable_duties(cell, defaults)
+            label = ", ".join(f"{pin} unknown at duty {duties[pin]:g}" for pin in cell.stored)
+            figures[name] = (label, duty_leakage(cell, defaults))
             continue
-        watts = duty_leakage(cell, {pin: HALF for pin in cell.inputs})
-        figures[name] = (f"duty {HALF:g}, {len(cell.states)} states", watts)
+        if forced_case(case):
+            figures[name] = forced_leakage(cell, {**levels, **stored})
+            held.add((cell.name, figures[name][0]))
+            continue
+        watts = duty_leakage(cell, levels)
+        figures[name] = (f"{case} duties, {len(cell.states)} states", watts)
+        if case == "half":
+            problems += mean_problems(cell, watts)
 
-        # With every vector listed once the duty sum is the plain mean, which
-        # the liberty step also writes as cell_leakage_power.
-        mean = sum(state.watts for state in cell.states) / len(cell.states)
-        for label, value in (("mean of the states", mean), ("cell_leakage_power", cell.cell_leakage)):
-            if not within(value, watts):
-                problems.append(f"{cell.instance}: {label} {value:.6e} W differs from the duty {HALF:g} "
-                                f"figure {watts:.6e} W by {error_percent(value, watts):+.3f}%")
+    # a group that holds at none of the placed states is never read by OpenSTA
+    if case == "vectors":
+        for cell in cells:
+            for state in cell.states:
+                if (cell.name, state.when) not in held:
+                    problems.append(f'{cell.instance}: when "{state.when}" holds at no state of the cell')
     return figures, problems
+
+
+def mean_problems(cell, watts):
+    """Where cell_leakage_power or the mean of the states departs from the duty-0.5 figure.
+
+    With every variable at 0.5 and every state listed once, the duty sum is the
+    plain mean, which the liberty step also writes as cell_leakage_power. A
+    stored output whose next_state is not at 0.5 there breaks the first part,
+    so only cell_leakage_power is held to the mean.
+    """
+    mean = sum(state.watts for state in cell.states) / len(cell.states)
+    duties = variable_duties(cell, {pin: HALF for pin in cell.inputs})
+    if any(duty != HALF for duty in duties.values()):
+        if within(cell.cell_leakage, mean):
+            return []
+        return [f"{cell.instance}: cell_leakage_power {cell.cell_leakage:.6e} W differs from the mean of the "
+                f"states {mean:.6e} W by {error_percent(cell.cell_leakage, mean):+.3f}%"]
+    return [f"{cell.instance}: {label} {value:.6e} W differs from the duty {HALF:g} "
+            f"figure {watts:.6e} W by {error_percent(value, watts):+.3f}%"
+            for label, value in (("mean of the states", mean), ("cell_leakage_power", cell.cell_leakage))
+            if not within(value, watts)]
 
 
 def within(reported, expected):
@@ -266,16 +447,30 @@ def error_percent(reported, expected):
 # OpenSTA
 
 def settings(cells, case):
-    return {f"{name}_{pin}": level for name, _, levels in placements(cells, case) for pin, level in levels.items()}
+    """Input port to level or duty, and instance pin to stored level."""
+    ports, stored = {}, {}
+    for name, _, levels, shown in placements(cells, case):
+        ports.update({f"{name}_{pin}": level for pin, level in levels.items()})
+        stored.update({f"{name}/{pin}": level for pin, level in (shown or {}).items()})
+    return ports, stored
 
 
-def run_sta(library, netlist, case, ports, log):
+def forced_case(case):
+    return case in ("forced", "vectors")
+
+
+def pairs(values):
+    return " ".join(f"{key} {value:g}" for key, value in values.items())
+
+
+def run_sta(library, netlist, case, ports, log, stored=None):
     if shutil.which("sta") is None:
         raise KitError("sta is not on PATH")
     environment = dict(os.environ, MUVEC_POWER_LIBERTY=str(library), MUVEC_POWER_NETLIST=str(netlist),
                        MUVEC_POWER_TOP=TOP, MUVEC_POWER_CASE=case,
-                       MUVEC_POWER_LEVELS=" ".join(f"{port} {level}" for port, level in ports.items()
-                                                   if case != "half"))
+                       MUVEC_POWER_LEVELS=pairs(ports) if forced_case(case) else "",
+                       MUVEC_POWER_STORED=pairs(stored or {}),
+                       MUVEC_POWER_DUTIES="" if forced_case(case) else pairs(ports))
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
                             capture_output=True, text=True)
     text = result.stdout + result.stderr
@@ -287,7 +482,7 @@ def run_sta(library, netlist, case, ports, log):
     return text
 
 
-def parse_report(text, case, ports):
+def parse_report(text, case, ports, stored=None):
     """sta's leakage per instance and in total, from the script's output."""
     lines = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     flagged = [line for _, line in lines if "warning" in line.lower() or "error" in line.lower()]
@@ -302,7 +497,9 @@ def parse_report(text, case, ports):
     if first.group(2) != case:
         raise KitError(f"sta ran case {first.group(2)}, not {case}")
 
+    stored = stored or {}
     applied = {}
+    applied_stored = {}
     markers = []
     section = None
     total = None
@@ -314,10 +511,14 @@ def parse_report(text, case, ports):
             markers.append(section)
             continue
         if section is None:
-            match = CASE_LINE.match(line) if case != "half" else DUTY_LINE.match(line)
+            match = CASE_LINE.match(line) if forced_case(case) else DUTY_LINE.match(line)
             if match:
-                value = int(match.group(2)) if case != "half" else float(match.group(2))
+                value = int(match.group(2)) if forced_case(case) else float(match.group(2))
                 applied[match.group(1)] = value
+                continue
+            match = STORED_LINE.match(line) if forced_case(case) else None
+            if match:
+                applied_stored[match.group(1)] = int(match.group(2))
                 continue
         elif section in ("design", "instances") and (words in HEADINGS or RULE.match(line)):
             continue
@@ -341,11 +542,12 @@ def parse_report(text, case, ports):
                        f"not design, instances and end")
     if total is None:
         raise KitError("sta's output has no Total row")
-    if applied != ports:
-        missing = sorted(set(ports) - set(applied))
-        wrong = sorted(port for port in applied if ports.get(port) != applied[port])
-        raise KitError(f"sta set the inputs other than asked: missing {' '.join(missing) or 'none'}, "
-                       f"different {' '.join(wrong) or 'none'}")
+    for what, asked, done in (("inputs", ports, applied), ("stored outputs", stored, applied_stored)):
+        if done != asked:
+            missing = sorted(set(asked) - set(done))
+            wrong = sorted(pin for pin in done if asked.get(pin) != done[pin])
+            raise KitError(f"sta set the {what} other than asked: missing {' '.join(missing) or 'none'}, "
+                           f"different {' '.join(wrong) or 'none'}")
     return version, instances, total
 
 
@@ -375,13 +577,13 @@ def compare(figures, instances, total):
 def check_case(cells, case, library, netlist, folder):
     """One sta run against the hand figures; returns the lines to print and every problem."""
     figures, problems = hand_figures(cells, case)
-    ports = settings(cells, case)
-    text = run_sta(library, netlist, case, ports, Path(folder) / f"{case}.log")
-    version, instances, total = parse_report(text, case, ports)
+    ports, stored = settings(cells, case)
+    text = run_sta(library, netlist, case, ports, Path(folder) / f"{case}.log", stored)
+    version, instances, total = parse_report(text, case, ports, stored)
     rows, mismatches = compare(figures, instances, total)
     lines = [f"{case} (OpenSTA {version}):"]
     for instance, state, watts, reported in rows:
-        lines.append(f"  {instance:<16} {state:<20} hand {watts:.6e} W  sta {reported:.6e} W  "
+        lines.append(f"  {instance:<16} {state:<28} hand {watts:.6e} W  sta {reported:.6e} W  "
                      f"{error_percent(reported, watts):+.5f}%")
     return lines, problems + mismatches
 

@@ -1,11 +1,21 @@
-# Usage: MUVEC_POWER_LIBERTY=cells.lib MUVEC_POWER_NETLIST=top.v MUVEC_POWER_TOP=top MUVEC_POWER_CASE=forced|vectors|half
-#   MUVEC_POWER_LEVELS="port 1 port 0 ..." sta -no_init -no_splash -exit scripts/sta_power.tcl
+# Usage: MUVEC_POWER_LIBERTY=cells.lib MUVEC_POWER_NETLIST=top.v MUVEC_POWER_TOP=top
+#   MUVEC_POWER_CASE=forced|vectors|half|uneven MUVEC_POWER_LEVELS="port 1 port 0 ..."
+#   MUVEC_POWER_STORED="instance/pin 1 ..." MUVEC_POWER_DUTIES="port 0.5 ..."
+#   sta -no_init -no_splash -exit scripts/sta_power.tcl
 
 proc setting {name} {
   global env
   if {![info exists env($name)] || $env($name) eq ""} {
     puts "Error: $name is not set"
     exit 1
+  }
+  return $env($name)
+}
+
+proc optional {name} {
+  global env
+  if {![info exists env($name)]} {
+    return {}
   }
   return $env($name)
 }
@@ -29,7 +39,8 @@ puts "sta_power.tcl: OpenSTA [sta::version], case $case"
 # report_power evaluates each when string with the constant simulator first,
 # which set_case_analysis and set_logic_zero/one feed, and a when that holds
 # gives its group's value alone. Duties from set_power_activity only reach the
-# duty-weighted sum of the groups, which is the route of the half case.
+# duty-weighted sum of the groups, which is the route of the half and uneven
+# cases.
 if {$case eq "forced" || $case eq "vectors"} {
   array set levels [setting MUVEC_POWER_LEVELS]
   foreach port [get_ports [all_inputs]] {
@@ -41,13 +52,32 @@ if {$case eq "forced" || $case eq "vectors"} {
     set_case_analysis $levels($name) $port
     puts "case $name $levels($name)"
   }
-} elseif {$case eq "half"} {
+
+  # OpenSTA 3.1 leaves a flip-flop's output unknown even with its clear
+  # asserted, so a when naming it never holds. We force the output on the
+  # instance's pin, because a constant on the output port does not reach it.
+  foreach {name level} [optional MUVEC_POWER_STORED] {
+    set pin [get_pins -quiet $name]
+    if {[llength $pin] != 1} {
+      puts "Error: stored output $name is not one pin of the design"
+      exit 1
+    }
+    set_case_analysis $level $pin
+    puts "stored $name $level"
+  }
+} elseif {$case eq "half" || $case eq "uneven"} {
+  array set duties [setting MUVEC_POWER_DUTIES]
   foreach port [get_ports [all_inputs]] {
-    set_power_activity -input_ports $port -density 0 -duty 0.5
-    puts "duty [get_full_name $port] 0.5"
+    set name [get_full_name $port]
+    if {![info exists duties($name)]} {
+      puts "Error: input $name has no duty in MUVEC_POWER_DUTIES"
+      exit 1
+    }
+    set_power_activity -input_ports $port -density 0 -duty $duties($name)
+    puts "duty $name $duties($name)"
   }
 } else {
-  puts "Error: case $case is not forced, vectors or half"
+  puts "Error: case $case is not forced, vectors, half or uneven"
   exit 1
 }
 

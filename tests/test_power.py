@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -271,7 +272,7 @@ def test_cases_pass(tmp_path):
     lines, problems = power.check([NAND2, INV], [NAND2, INV], tmp_path)
     assert problems == [], "\n".join(lines + problems)
     assert any(re.match(r"^  nand2_1 +A&!B ", line) for line in lines)
-    assert sum(line.startswith("  total") for line in lines) == 3
+    assert sum(line.startswith("  total") for line in lines) == 4
 
     # every vector of both cells in the vectors case
     for name, when in (("nand2_1_00", "!A&!B"), ("nand2_1_01", "!A&B"), ("nand2_1_10", "A&!B"),
@@ -290,8 +291,8 @@ def test_unit_on_sta_side(tmp_path):
     _, problems = power.check([picowatts], [picowatts], tmp_path / "pW")
     assert problems == []
     _, problems = power.check([NAND2], [picowatts], tmp_path / "mixed")
-    # forced: one instance and the total; vectors: four instances and the total; half: one and the total
-    assert len(problems) == 9 and all("+99900.000%" in problem for problem in problems), problems
+    # forced: one instance and the total; vectors: four instances and the total; half and uneven: one and the total
+    assert len(problems) == 11 and all("+99900.000%" in problem for problem in problems), problems
 
 
 def test_odd_count_follows_opensta(tmp_path):
@@ -308,7 +309,7 @@ def test_sta_missing_fails(tmp_path, monkeypatch):
         power.run_sta(NAND2, tmp_path / "top.v", "forced", {}, tmp_path / "forced.log")
     _, problems = power.check([NAND2], [NAND2], tmp_path / "run")
     assert problems == ["forced: sta is not on PATH", "vectors: sta is not on PATH",
-                        "half: sta is not on PATH"]
+                        "half: sta is not on PATH", "uneven: sta is not on PATH"]
 
 
 def test_sta_error_fails(tmp_path):
@@ -365,3 +366,269 @@ def test_step_with_nothing_to_check_fails(tmp_path, monkeypatch, capsys):
     status = step(tmp_path, monkeypatch, {"inv_1": ("unsolved", None)})
     assert status == 1
     assert "no cell file to check" in capsys.readouterr().err
+
+
+# Flip-flops and three-state outputs
+
+EBUFN = CASES / "ebufn_8.lib"
+SDFRTP = CASES / "sdfrtp_4.lib"
+FLOP_CAPTURED = (CASES / "ebufn_8_sdfrtp_4.forced.txt").read_text()
+FLOP_PORTS = {f"{name}_{pin}": level for name, pins in (
+    ("ebufn_8", {"A": 1, "TE_B": 0}),
+    ("sdfrtp_4", {"CLK": 1, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 1}),
+    ("sdfrtp_4_unknown", {"CLK": 1, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 1})) for pin, level in pins.items()}
+FLOP_STORED = {"sdfrtp_4/Q": 0}
+FLOP_INPUTS = ["CLK", "D", "RESET_B", "SCD", "SCE"]
+UNEVEN_Q = 0.7 * (1 - 0.6) + 0.9 * 0.6
+
+
+def flop_figure(cell, q_duty, duties):
+    """The duty sum written out, with the stored output at a given duty."""
+    duties = dict(duties, Q=q_duty)
+    weighted, covered = 0.0, 0.0
+    for state in cell.states:
+        weight = 1.0
+        for literal in state.when.split("&"):
+            pin = literal.lstrip("!")
+            weight *= 1.0 - duties[pin] if literal.startswith("!") else duties[pin]
+        weighted += weight * state.watts
+        covered += weight
+    return weighted + cell.cell_leakage * (1.0 - covered)
+
+
+def test_generated_cases_current(tmp_path):
+    shutil.copy(NAND2, tmp_path)
+    subprocess.run([sys.executable, str(CASES / "make_cells.py")], cwd=tmp_path, check=True)
+    for name in ("ebufn_8.lib", "sdfrtp_4.lib"):
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
+def test_flop_read():
+    cell = power.read_cell(SDFRTP)
+    assert cell.inputs == FLOP_INPUTS and cell.outputs == ["Q"]
+    assert cell.stored == {"Q": False}
+    assert len(cell.states) == 48
+    assert len({state.watts for state in cell.states}) == 48
+    assert cell.cell_leakage == pytest.approx(sum(state.watts for state in cell.states) / 48, rel=1e-6)
+    assert power.read_cell(EBUFN).stored == {}
+
+
+def test_flop_states_each_hold_once():
+    cell = power.read_cell(SDFRTP)
+    states = power.cell_states(cell)
+    assert len(states) == 48
+    assert not any(levels["RESET_B"] == 0 and shown["Q"] == 1 for levels, shown in states)
+    whens = [power.forced_leakage(cell, {**levels, **shown})[0] for levels, shown in states]
+    assert sorted(whens) == sorted(state.when for state in cell.states)
+
+
+@pytest.mark.parametrize("levels, expected", [
+    ({"CLK": 1, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 1}, 0),
+    ({"CLK": 1, "D": 0, "RESET_B": 1, "SCD": 1, "SCE": 1}, 1),
+    ({"CLK": 1, "D": 1, "RESET_B": 1, "SCD": 0, "SCE": 0}, 1),
+    ({"CLK": 1, "D": 1, "RESET_B": 0, "SCD": 1, "SCE": 0}, 0),
+])
+def test_stored_level(levels, expected):
+    assert power.stored_levels(power.read_cell(SDFRTP), levels) == {"Q": expected}
+
+
+def test_forced_flop_placements():
+    placed = {name: (levels, stored) for name, _, levels, stored in
+              power.placements([power.read_cell(SDFRTP)], "forced")}
+    assert placed == {"sdfrtp_4": ({"CLK": 1, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 1}, {"Q": 0}),
+                      "sdfrtp_4_unknown": ({"CLK": 1, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 1}, None)}
+    figures, problems = power.hand_figures([power.read_cell(SDFRTP)], "forced")
+    assert problems == []
+    assert figures["sdfrtp_4"] == ("CLK&!D&RESET_B&!SCD&SCE&!Q", pytest.approx(0.016e-9))
+    assert figures["sdfrtp_4_unknown"] == ("Q unknown at duty 0.5", pytest.approx(0.0335e-9))
+
+
+def test_inverted_output(tmp_path):
+    path = variant(tmp_path, "qn.lib", [('function : "IQ";\n      related', 'function : "IQ_N";\n      related')],
+                   source=SDFRTP)
+    cell = power.read_cell(path)
+    assert cell.stored == {"Q": True}
+    assert power.stored_levels(cell, {"CLK": 1, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 1}) == {"Q": 1}
+    assert power.variable_duties(cell, power.case_duties(cell, "uneven"))["Q"] == pytest.approx(1 - UNEVEN_Q)
+    # the clear forces IQ low, so IQ_N and the output high
+    assert all(shown["Q"] == 1 for levels, shown in power.cell_states(cell) if levels["RESET_B"] == 0)
+
+
+def test_clear_and_preset_together_fail(tmp_path):
+    path = variant(tmp_path, "preset.lib", [('clear : "!RESET_B";\n      clocked_on',
+                                             'clear : "!RESET_B";\n      preset : "!SCE";\n      clocked_on')],
+                   source=SDFRTP)
+    cell = power.read_cell(path)
+    assert power.stored_levels(cell, {"CLK": 0, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 0}) == {"Q": 1}
+    with pytest.raises(KitError, match="clear and preset both asserted at CLK=0 D=0 RESET_B=0 SCD=0 SCE=0"):
+        power.stored_levels(cell, {"CLK": 0, "D": 0, "RESET_B": 0, "SCD": 0, "SCE": 0})
+
+
+def test_uneven_duties():
+    cell = power.read_cell(SDFRTP)
+    duties = power.case_duties(cell, "uneven")
+    assert duties == {"CLK": 0.2, "D": 0.7, "RESET_B": 0.4, "SCD": 0.9, "SCE": 0.6}
+    assert power.variable_duties(cell, duties)["Q"] == pytest.approx(UNEVEN_Q)
+    six = power.Cell("sky130_fd_sc_hd__test", NAND2, [f"I{position}" for position in range(6)], ["Y"], [], 1e-12)
+    assert list(power.case_duties(six, "uneven").values()) == [0.2, 0.7, 0.4, 0.9, 0.6, 0.2]
+    with pytest.raises(KitError, match="case skewed is not one of"):
+        power.case_duties(six, "skewed")
+
+
+def test_uneven_figure_follows_next_state_alone():
+    cell = power.read_cell(SDFRTP)
+    duties = power.case_duties(cell, "uneven")
+    figure = power.duty_leakage(cell, duties)
+    assert figure == pytest.approx(flop_figure(cell, UNEVEN_Q, duties), rel=1e-12)
+
+    # Q held low by the clear, Q after the test_cell's next_state (D) or Q at 0.5
+    # would each miss by more than the limit
+    for other in (UNEVEN_Q * duties["RESET_B"], duties["D"], 0.5):
+        assert not power.within(flop_figure(cell, other, duties), figure)
+
+
+def test_half_flop_is_mean():
+    figures, problems = half(SDFRTP)
+    assert problems == []
+    assert figures["sdfrtp_4"][1] == pytest.approx(0.0335e-9, rel=1e-6)
+
+
+def test_half_flop_off_half(tmp_path):
+    # next_state D&SCE sits at a duty of 0.25, so only cell_leakage_power is held to the mean
+    path = variant(tmp_path, "and.lib", [('next_state : "(D&!SCE) | (SCD&SCE)"', 'next_state : "D&SCE"')],
+                   source=SDFRTP)
+    figures, problems = half(path)
+    assert problems == []
+    cell = power.read_cell(path)
+    assert figures["sdfrtp_4"][1] == pytest.approx(flop_figure(cell, 0.25, {pin: 0.5 for pin in FLOP_INPUTS}))
+    off = variant(tmp_path, "off.lib", [("cell_leakage_power : 0.0335;", "cell_leakage_power : 0.03354;")], source=path)
+    _, problems = half(off)
+    assert len(problems) == 1 and "differs from the mean of the states" in problems[0], problems
+    near = variant(tmp_path, "near.lib", [("cell_leakage_power : 0.0335;", "cell_leakage_power : 0.03353;")],
+                   source=path)
+    assert half(near)[1] == []
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([('when : "CLK&D&RESET_B&SCD&SCE&Q"', 'when : "CLK&D&RESET_B&SCD&SCE&IQ"')],
+     "names IQ, not an input pin or a stored output"),
+    ([('next_state : "(D&!SCE) | (SCD&SCE)"', 'next_state : "(D&!SCE) | (SCX&SCE)"')],
+     "next_state '\\(D&!SCE\\) \\| \\(SCX&SCE\\)' names SCX, not an input pin"),
+    ([('next_state : "(D&!SCE) | (SCD&SCE)"', 'next_state : "(D&!SCE) | (SCD&SCE"')], "unbalanced parentheses"),
+    ([('function : "IQ";\n      related', 'function : "!IQ";\n      related')], "is not a plain ff variable"),
+    ([('function : "IQ";\n      related', 'function : "D";\n      related')], "shows on no output pin"),
+    ([('    ff ("IQ", "IQ_N") {\n      clear', '    latch ("IQ", "IQ_N") {\n      clear')],
+     "has a latch group"),
+    ([('ff ("IQ", "IQ_N") {\n      clear', 'ff ("IQ") {\n      clear')], "ff names 1 variables"),
+    ([('      clocked_on : "CLK";\n      next', '      next')], "has 0 clocked_on attributes"),
+    ([('      clear : "!RESET_B";\n      clocked_on', '      clear : "!RESET_B";\n      clear_preset_var1 : L;\n'
+                                                     '      clocked_on')], "has clear_preset_var1"),
+])
+def test_garbled_flop_fails(tmp_path, changes, message):
+    with pytest.raises(KitError, match=message):
+        power.read_cell(variant(tmp_path, "garbled.lib", changes, source=SDFRTP))
+
+
+def test_test_cell_without_ff_fails(tmp_path):
+    text = SDFRTP.read_text()
+    start = text.index('    ff ("IQ", "IQ_N") {')
+    end = text.index("    }\n", start) + len("    }\n")
+    path = tmp_path / "bare.lib"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(KitError, match="has a test_cell but no ff group of its own"):
+        power.read_cell(path)
+
+
+def test_when_on_three_state_output_fails(tmp_path):
+    with pytest.raises(KitError, match="names Z, not an input pin$"):
+        power.read_cell(variant(tmp_path, "z.lib", [('when : "A&TE_B"', 'when : "A&Z"')], source=EBUFN))
+
+
+def test_flop_group_on_no_state_fails(tmp_path):
+    # a Q=1 group under the clear: OpenSTA would never read it
+    extra = ('    leakage_power () {\n      when : "!CLK&!D&!RESET_B&!SCD&!SCE&Q";\n      value : 0.077;\n'
+             '      related_pg_pin : "VPWR";\n    }\n  }\n}\n')
+    path = tmp_path / "extra.lib"
+    path.write_text(SDFRTP.read_text().removesuffix("  }\n}\n") + extra)
+    _, problems = power.hand_figures([power.read_cell(path)], "vectors")
+    assert problems == ['sdfrtp_4: when "!CLK&!D&!RESET_B&!SCD&!SCE&Q" holds at no state of the cell']
+    assert power.hand_figures([power.read_cell(SDFRTP)], "vectors")[1] == []
+
+
+def test_flop_state_without_group_fails(tmp_path):
+    path = variant(tmp_path, "lost.lib", [('when : "CLK&!D&RESET_B&!SCD&SCE&!Q"', 'when : "CLK&!D&RESET_B&!SCD&SCE&Q"')],
+                   source=SDFRTP)
+    with pytest.raises(KitError, match=r"0 when strings hold at CLK=1 D=0 RESET_B=1 SCD=0 SCE=1 Q=0 \(none\)"):
+        power.hand_figures([power.read_cell(path)], "forced")
+
+
+@pytest.mark.parametrize("scale, failing", [(1.00099, False), (1.00101, True), (0.99901, False), (0.99899, True)])
+def test_flop_limit(scale, failing):
+    figures, _ = power.hand_figures([power.read_cell(SDFRTP)], "uneven")
+    watts = figures["sdfrtp_4"][1]
+    _, problems = power.compare(figures, {"sdfrtp_4": watts * scale}, watts * scale)
+    assert bool(problems) == failing, problems
+
+
+def test_parse_flop_output():
+    version, instances, total = power.parse_report(FLOP_CAPTURED, "forced", FLOP_PORTS, FLOP_STORED)
+    assert instances == {"ebufn_8": 4.66e-11, "sdfrtp_4_unknown": 3.35e-11, "sdfrtp_4": 1.6e-11}
+    assert total == 9.61e-11
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("stored sdfrtp_4/Q 0\n", "", "stored outputs other than asked: missing sdfrtp_4/Q"),
+    ("stored sdfrtp_4/Q 0\n", "stored sdfrtp_4/Q 1\n", "stored outputs other than asked: missing none, different sdfrtp_4/Q"),
+    ("stored sdfrtp_4/Q 0\n", "stored sdfrtp_4/Q 0\nstored sdfrtp_4_unknown/Q 0\n", "different sdfrtp_4_unknown/Q"),
+    ("stored sdfrtp_4/Q 0\n", "stored sdfrtp_4/Q X\n", "unparsed line 14"),
+])
+def test_garbled_flop_output_fails(old, new, message):
+    with pytest.raises(KitError, match=message):
+        power.parse_report(FLOP_CAPTURED.replace(old, new), "forced", FLOP_PORTS, FLOP_STORED)
+
+
+def test_stored_line_outside_forced_cases_fails():
+    text = half_output().replace("report design\n", "stored nand2_1/Y 0\nreport design\n")
+    with pytest.raises(KitError, match="unparsed line 5: stored nand2_1/Y 0"):
+        power.parse_report(text, "half", {"nand2_1_A": 0.5, "nand2_1_B": 0.5, "inv_1_A": 0.5})
+
+
+def test_stored_pin_missing_from_design_fails(tmp_path):
+    library = power.merge_cells([NAND2], tmp_path / "cells.lib")
+    netlist = power.write_netlist([power.read_cell(NAND2)], tmp_path / "top.v")
+    with pytest.raises(KitError, match="sta exited with 1"):
+        power.run_sta(library, netlist, "forced", {"nand2_1_A": 1, "nand2_1_B": 0}, tmp_path / "forced.log",
+                      {"nand2_1/Q": 1})
+    assert "stored output nand2_1/Q is not one pin of the design" in (tmp_path / "forced.log").read_text()
+
+
+def test_input_without_duty_fails(tmp_path):
+    library = power.merge_cells([NAND2], tmp_path / "cells.lib")
+    netlist = power.write_netlist([power.read_cell(NAND2)], tmp_path / "top.v", "uneven")
+    with pytest.raises(KitError, match="sta exited with 1"):
+        power.run_sta(library, netlist, "uneven", {"nand2_1_A": 0.2}, tmp_path / "uneven.log")
+    assert "input nand2_1_B has no duty" in (tmp_path / "uneven.log").read_text()
+
+
+def test_flop_cases_pass(tmp_path):
+    files = [NAND2, INV, EBUFN, SDFRTP]
+    lines, problems = power.check(files, files, tmp_path)
+    assert problems == [], "\n".join(lines + problems)
+    assert any(re.match(r"^  sdfrtp_4 +CLK&!D&RESET_B&!SCD&SCE&!Q ", line) for line in lines)
+    assert any(re.match(r"^  sdfrtp_4_unknown +Q unknown at duty 0.5 ", line) for line in lines)
+    assert any(re.match(r"^  ebufn_8 +A&!TE_B ", line) for line in lines)
+    for state in power.read_cell(SDFRTP).states:
+        assert any(re.match(rf"^  sdfrtp_4_\d{{5}}_[01] +{re.escape(state.when)} ", line) for line in lines), state.when
+    assert sum(bool(re.match(r"^  sdfrtp_4_\d{5}_[01] ", line)) for line in lines) == 48
+
+
+@pytest.mark.parametrize("sta_side", [True, False])
+def test_swapped_q_fails(tmp_path, sta_side):
+    swapped = variant(tmp_path, "swapped.lib", [('when : "CLK&!D&RESET_B&!SCD&SCE&!Q"', 'when : "SWAP"'),
+                                                ('when : "CLK&!D&RESET_B&!SCD&SCE&Q"', 'when : "CLK&!D&RESET_B&!SCD&SCE&!Q"'),
+                                                ('when : "SWAP"', 'when : "CLK&!D&RESET_B&!SCD&SCE&Q"')], source=SDFRTP)
+    sta_files, hand_files = ([swapped], [SDFRTP]) if sta_side else ([SDFRTP], [swapped])
+    lines, problems = power.check(sta_files, hand_files, tmp_path)
+    failing = {problem.split(":")[0] for problem in problems}
+    assert failing == {"sdfrtp_4 CLK&!D&RESET_B&!SCD&SCE&!Q", "sdfrtp_4_10101_0 CLK&!D&RESET_B&!SCD&SCE&!Q",
+                       "sdfrtp_4_10101_1 CLK&!D&RESET_B&!SCD&SCE&Q", "total"}, "\n".join(lines + problems)
