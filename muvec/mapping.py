@@ -28,6 +28,7 @@ BUFFER = (False, True)
 # AND, NAND, OR and NOR
 TWO_INPUT = {(False, False, False, True), (True, True, True, False), (False, True, True, True),
              (True, False, False, False)}
+STORAGE = ("ff", "latch", "statetable")
 
 
 def plain(value):
@@ -53,19 +54,29 @@ def library_cells(path):
         name = plain(group.args[0])
         pins = group.get_groups("pin")
         inputs = [plain(pin.args[0]) for pin in pins if plain(pin.get("direction")) == "input"]
+        storage = [kind for kind in STORAGE if group.get_groups(kind)]
+        variables = {plain(variable) for kind in ("ff", "latch") for stored in group.get_groups(kind)
+                     for variable in stored.args}
         outputs = {}
+        three_state = []
         for pin in pins:
             if plain(pin.get("direction")) != "output":
                 continue
-            outputs[plain(pin.args[0])] = truth_table(pin, inputs, f"{path} cell {name}")
-        cells[name] = {"inputs": inputs, "outputs": outputs}
+            if pin.get("three_state") is not None:
+                three_state.append(plain(pin.args[0]))
+            outputs[plain(pin.args[0])] = truth_table(pin, inputs, f"{path} cell {name}", variables)
+        cells[name] = {"inputs": inputs, "outputs": outputs, "storage": storage, "three_state": three_state}
     if not cells:
         raise KitError(f"library {path} holds no cell")
     return cells
 
 
-def truth_table(pin, inputs, where):
-    """Output levels over every input vector, the first input most significant; None without a function."""
+def truth_table(pin, inputs, where, variables=()):
+    """Output levels over every input vector, the first input most significant.
+
+    None without a function, or where the function names a stored variable of
+    the cell's ff or latch group.
+    """
     if pin.get("function") is None:
         return None
     try:
@@ -73,9 +84,12 @@ def truth_table(pin, inputs, where):
     except Exception as error:
         raise KitError(f"{where}: function '{plain(pin['function'])}' does not parse: {error}") from None
     symbols = {str(symbol): symbol for symbol in function.free_symbols}
-    unknown = sorted(set(symbols) - set(inputs))
+    unknown = sorted(set(symbols) - set(inputs) - set(variables))
     if unknown:
-        raise KitError(f"{where}: function '{plain(pin['function'])}' names {' '.join(unknown)}, not an input")
+        kinds = "an input or a stored variable" if variables else "an input"
+        raise KitError(f"{where}: function '{plain(pin['function'])}' names {' '.join(unknown)}, not {kinds}")
+    if set(symbols) & set(variables):
+        return None
     table = []
     for levels in itertools.product((False, True), repeat=len(inputs)):
         value = function.subs({symbols[name]: level for name, level in zip(inputs, levels) if name in symbols})
@@ -84,8 +98,9 @@ def truth_table(pin, inputs, where):
 
 
 def missing_kinds(cells):
-    """Reasons why abc cannot map onto the cells; abc uses only cells with one output."""
-    tables = [next(iter(cell["outputs"].values())) for cell in cells.values() if len(cell["outputs"]) == 1]
+    """Reasons why abc cannot map onto the cells it uses."""
+    left_out = left_out_by_abc(cells)
+    tables = [next(iter(cell["outputs"].values())) for name, cell in cells.items() if name not in left_out]
     reasons = []
     if INVERTER not in tables:
         reasons.append("no inverter (a one-output cell whose function is !A); abc crashes without one")
@@ -97,8 +112,21 @@ def missing_kinds(cells):
     return reasons
 
 
-def multi_output(cells):
-    return sorted(name for name, cell in cells.items() if len(cell["outputs"]) > 1)
+def left_out_by_abc(cells):
+    """Cells that abc does not map onto, each with the reason.
+
+    Yosys hands abc only combinational cells with one output and no three_state,
+    and says nothing of the others, so we name them here.
+    """
+    reasons = {}
+    for name, cell in sorted(cells.items()):
+        if cell["storage"]:
+            reasons[name] = f"stores state ({' and '.join(cell['storage'])} group)"
+        elif cell["three_state"]:
+            reasons[name] = f"three-state output {' '.join(cell['three_state'])}"
+        elif len(cell["outputs"]) != 1:
+            reasons[name] = f"{len(cell['outputs'])} outputs"
+    return reasons
 
 
 # Yosys
@@ -258,10 +286,10 @@ def mapped(library, design, top, output, name):
     cells = library_cells(library)
     reasons = missing_kinds(cells)
     status, text = yosys("map", output, design, top, library=library)
+    left_out = left_out_by_abc(cells)
     if reasons:
-        left_out = multi_output(cells)
         if left_out:
-            reasons.append(f"abc leaves out {' '.join(left_out)}, which has more than one output")
+            reasons.append("abc leaves out " + ", ".join(f"{name} ({why})" for name, why in left_out.items()))
         said = f"; yosys stopped with: {failure(text)}" if status != 0 else ""
         raise KitError(f"{name} lacks cells abc needs: {'; '.join(reasons)}{said}")
     if status != 0:
@@ -278,7 +306,7 @@ def mapped(library, design, top, output, name):
     proven = prove(netlist, design, top, library, output)
 
     result = {"library": name, "design": str(design), "top": top, "cells": counts,
-              "area": area, "left_out_by_abc": multi_output(cells), "equivalence": proven}
+              "area": area, "left_out_by_abc": left_out, "equivalence": proven}
     (output / "map.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
@@ -333,6 +361,6 @@ def main(step, argv):
           f"area {result['area']:g}, {result['equivalence']}")
     for kind, count in result["cells"].items():
         print(f"  {kind}: {count}")
-    if result["left_out_by_abc"]:
-        print(f"  left out by abc, more than one output: {' '.join(result['left_out_by_abc'])}")
+    for name, why in result["left_out_by_abc"].items():
+        print(f"  left out by abc: {name}, {why}")
     return 0

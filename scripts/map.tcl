@@ -40,11 +40,15 @@ switch -- $step {
   prove {
     set library [setting MUVEC_LIBERTY]
 
+    # Yosys has no SAT model of a flip-flop with an asynchronous clear or
+    # preset, so async2sync turns them into logic on both sides first.
+
     # source design
     yosys read_verilog $design
     yosys hierarchy -top $top
     yosys proc
     yosys flatten
+    yosys async2sync
     yosys rename $top gold
     yosys design -stash gold
 
@@ -53,6 +57,7 @@ switch -- $step {
     yosys read_verilog [setting MUVEC_NETLIST]
     yosys hierarchy -top $top
     yosys flatten
+    yosys async2sync
     yosys rename $top gate
     yosys design -stash gate
 

@@ -39,14 +39,14 @@ def kit_json(tmp_path):
     return path
 
 
-def cell_files(folder, kit_json):
-    """One cell file a cell of complete.lib, under the kit header as the liberty step writes it."""
+def cell_files(folder, kit_json, source=COMPLETE):
+    """One cell file a cell of the source library, under the kit header as the liberty step writes it."""
     header = liberty.header_lines("tt", liberty.load_kit(kit_json, "tt")["header"])
-    text = COMPLETE.read_text()
+    text = source.read_text()
     folder.mkdir()
     for match in kit.CELL_GROUP.finditer(text):
         name = match.group(1)
-        group = text[match.start():kit.group_end(text, match.end() - 1, COMPLETE.name, name)]
+        group = text[match.start():kit.group_end(text, match.end() - 1, source.name, name)]
         (folder / f"{name}.lib").write_text("\n".join(header + [group, "}"]) + "\n")
     return folder
 
@@ -214,3 +214,79 @@ def test_listed_cell_without_file_fails(tmp_path, monkeypatch):
     (folder / "inv_1.lib").write_text("")
     with pytest.raises(KitError, match="nand2_1 has no cell file"):
         mapping.listed_files("tt")
+
+
+# Flip-flops and three-state cells
+
+STORED = CASES / "stored.lib"
+FLOP = CASES / "flop.v"
+
+
+def test_stored_and_three_state_cells_left_out(tmp_path):
+    result = mapping.map_library(STORED, COMPARE, "compare2", tmp_path)
+    assert set(result["cells"]) <= COMPLETE_CELLS
+    assert result["left_out_by_abc"] == {"ebufn": "three-state output Z", "sdfrtp": "stores state (ff group)"}
+    assert result["equivalence"] == "Of those cells 4 are proven and 0 are unproven."
+
+
+def test_merged_stored_cell_files_map(tmp_path, kit_json):
+    folder = cell_files(tmp_path / "cells", kit_json, STORED)
+    result = mapping.run("tt", folder, COMPARE, "compare2", tmp_path / "out", kit=kit_json)
+    assert set(result["left_out_by_abc"]) == {"ebufn", "sdfrtp"}
+    assert len(result["cell_files"]) == len(COMPLETE_CELLS) + 2
+    assert "0 are unproven" in result["equivalence"]
+
+
+def test_three_state_buffer_is_no_buffer(tmp_path):
+    # abc stops when the three-state buffer is the only buffer, so it does not use it
+    with pytest.raises(KitError, match="lacks cells abc needs") as caught:
+        mapping.map_library(CASES / "three_state_buffer.lib", COMPARE, "compare2", tmp_path)
+    message = str(caught.value)
+    assert "no buffer" in message and "no inverter" not in message and "no two-input" not in message
+    assert "abc leaves out ebufn (three-state output Z)" in message
+    assert "yosys stopped with" in message
+
+
+def test_left_out_reasons():
+    cells = {"flop": {"inputs": ["D"], "outputs": {"Q": None}, "storage": ["ff"], "three_state": ["Q"]},
+             "buffer": {"inputs": ["A"], "outputs": {"Z": (False, True)}, "storage": [], "three_state": ["Z"]},
+             "adder": {"inputs": ["A", "B"], "outputs": {"S": None, "C": None}, "storage": [], "three_state": []},
+             "none": {"inputs": ["A"], "outputs": {}, "storage": [], "three_state": []},
+             "inv": {"inputs": ["A"], "outputs": {"Y": (True, False)}, "storage": [], "three_state": []}}
+    assert mapping.left_out_by_abc(cells) == {"adder": "2 outputs", "buffer": "three-state output Z",
+                                               "flop": "stores state (ff group)", "none": "0 outputs"}
+    assert mapping.missing_kinds(cells)[0].startswith("no buffer")
+
+
+def test_flop_netlist_proven(tmp_path):
+    assert mapping.check_netlist(CASES / "flop.good.v", FLOP, "flop", STORED, tmp_path) == {"sdfrtp": 1}
+    assert "1 are proven" in mapping.prove(CASES / "flop.good.v", FLOP, "flop", STORED, tmp_path)
+
+
+@pytest.mark.parametrize("netlist", ["flop.wrong.v", "flop.noclear.v"])
+def test_wrong_flop_netlist_fails(tmp_path, netlist):
+    mapping.check_netlist(CASES / netlist, FLOP, "flop", STORED, tmp_path)
+    with pytest.raises(KitError, match="not proven equivalent"):
+        mapping.prove(CASES / netlist, FLOP, "flop", STORED, tmp_path)
+
+
+def test_flop_function_on_unknown_variable_fails(tmp_path):
+    path = tmp_path / "stored.lib"
+    path.write_text(STORED.read_text().replace('function : "IQ";\n    }\n    test_cell',
+                                               'function : "IQX";\n    }\n    test_cell'))
+    with pytest.raises(KitError, match="names IQX, not an input or a stored variable"):
+        mapping.library_cells(path)
+    path.write_text(STORED.read_text().replace('function : "(A)";', 'function : "(A&IQ)";'))
+    with pytest.raises(KitError, match="names IQ, not an input$"):
+        mapping.library_cells(path)
+
+
+def test_step_names_cells_left_out(tmp_path, monkeypatch, capsys):
+    result = {"cell_files": ["a.lib", "b.lib"], "area": 29.5, "equivalence": "Of those cells 4 are proven",
+              "cells": {"inv": 6}, "left_out_by_abc": {"ebufn": "three-state output Z",
+                                                       "sdfrtp": "stores state (ff group)"}}
+    monkeypatch.setattr(mapping, "run", lambda *args, **kwargs: result)
+    assert main(["map", "--cells", str(tmp_path), "--output", str(tmp_path / "out")]) == 0
+    out = capsys.readouterr().out
+    assert "  left out by abc: ebufn, three-state output Z\n" in out
+    assert "  left out by abc: sdfrtp, stores state (ff group)\n" in out

@@ -12,12 +12,88 @@ CELLS = {
     "mux2i": ("A0 A1 S", "(!A0&!S) | (!A1&S)", 2.75),
 }
 
+# cells that abc does not map onto, written out in full
+SCAN_FLOP = """  cell ("sdfrtp") {
+    area : 31.28;
+    ff ("IQ", "IQ_N") {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "(D&!SCE) | (SCD&SCE)";
+    }
+    pin ("CLK") {
+      direction : "input";
+    }
+    pin ("D") {
+      direction : "input";
+    }
+    pin ("RESET_B") {
+      direction : "input";
+    }
+    pin ("SCD") {
+      direction : "input";
+    }
+    pin ("SCE") {
+      direction : "input";
+    }
+    pin ("Q") {
+      direction : "output";
+      function : "IQ";
+    }
+    test_cell () {
+      ff ("IQ", "IQ_N") {
+        clear : "!RESET_B";
+        clocked_on : "CLK";
+        next_state : "D";
+      }
+      pin ("CLK") {
+        direction : "input";
+      }
+      pin ("D") {
+        direction : "input";
+      }
+      pin ("Q") {
+        direction : "output";
+        function : "IQ";
+        signal_type : "test_scan_out";
+      }
+      pin ("RESET_B") {
+        direction : "input";
+      }
+      pin ("SCD") {
+        direction : "input";
+        signal_type : "test_scan_in";
+      }
+      pin ("SCE") {
+        direction : "input";
+        signal_type : "test_scan_enable";
+      }
+    }
+  }"""
+THREE_STATE_BUFFER = """  cell ("ebufn") {
+    area : 21.27;
+    pin ("A") {
+      direction : "input";
+    }
+    pin ("TE_B") {
+      direction : "input";
+    }
+    pin ("Z") {
+      direction : "output";
+      function : "(A)";
+      three_state : "(TE_B)";
+    }
+  }"""
+WRITTEN = {"sdfrtp": SCAN_FLOP, "ebufn": THREE_STATE_BUFFER}
+
 LIBRARIES = {
     "complete": ("every cell kind abc needs", ["inv", "buf", "nand2", "nor2", "nand4", "mux2i"]),
     "no_inverter": ("no inverter", ["buf", "nand2", "nor2", "nand4", "mux2i"]),
     "no_buffer": ("no buffer", ["inv", "nand2", "nor2", "nand4", "mux2i"]),
     "nand_only": ("a two-input NAND alone", ["nand2"]),
     "no_two_input": ("NANDs of three and four inputs, none of two", ["inv", "buf", "nand3", "nand4", "mux2i"]),
+    "stored": ("every cell kind abc needs, a scan flip-flop and a three-state buffer",
+               ["inv", "buf", "nand2", "nor2", "nand4", "mux2i", "sdfrtp", "ebufn"]),
+    "three_state_buffer": ("a three-state buffer as its only buffer", ["inv", "nand2", "nor2", "nand4", "mux2i", "ebufn"]),
 }
 
 
@@ -31,6 +107,9 @@ def library(title, names):
              '  leakage_power_unit : "1nW";',
              '  capacitive_load_unit (1, "pf");']
     for name in names:
+        if name in WRITTEN:
+            lines.append(WRITTEN[name])
+            continue
         inputs, function, area = CELLS[name]
         lines += [f'  cell ("{name}") {{', f"    area : {area:g};"]
         for pin in inputs.split():
