@@ -4,6 +4,7 @@ import itertools
 import json
 import math
 import re
+import sys
 from string import Template
 
 import numpy as np
@@ -293,19 +294,28 @@ def edge_values(time, current, windows, vdd):
     return values, settle, leakage
 
 
-def check_instance(cell, item):
-    """Problems of one instance: a window with the wrong sense or one that has not settled."""
+def sense_problems(cell, item):
+    """A window whose charge has the wrong sense, which no capacitance can come from."""
     problems = []
     where = f"{cell} pin {item['pin']} side state {shown(item['when'])}"
     if not item["rise"] > 0:
         problems.append(f"{where}: rise draws {item['rise'] * item['vdd']:.4g} C, no positive charge")
     if not item["fall"] > 0:
         problems.append(f"{where}: fall returns {item['fall'] * item['vdd']:.4g} C, no positive charge")
-    for edge in EDGES:
-        if item[edge] > 0 and not item["settle"][edge] <= SETTLE_LIMIT:
-            problems.append(f"{where}: {edge} window has not settled, its closing current carries "
-                            f"{item['settle'][edge]:.3g} of its charge, limit {SETTLE_LIMIT:g}")
     return problems
+
+
+def settle_problems(cell, item):
+    """Windows whose closing current still carries more than the limit of their charge."""
+    where = f"{cell} pin {item['pin']} side state {shown(item['when'])}"
+    return [f"{where}: {edge} window has not settled, its closing current carries "
+            f"{item['settle'][edge]:.3g} of its charge, limit {SETTLE_LIMIT:g}"
+            for edge in EDGES if item[edge] > 0 and not item["settle"][edge] <= SETTLE_LIMIT]
+
+
+def check_instance(cell, item):
+    """Problems of one instance: a window with the wrong sense or one that has not settled."""
+    return sense_problems(cell, item) + settle_problems(cell, item)
 
 
 def pin_summary(states):
@@ -339,7 +349,7 @@ def measure(folder):
         raise KitError(f"{raw} holds {len(plots)} transients, the deck runs {len(setup['runs'])}")
 
     cell, vdd = setup["cell"], setup["vdd"]
-    pins, problems = {}, []
+    pins, problems, unsettled = {}, [], []
     for values, items in zip(plots, setup["runs"]):
         time = run_time(values, setup["windows"]["fall"][1], raw)
         for instance in items:
@@ -347,7 +357,8 @@ def measure(folder):
             edges, settle, leakage = edge_values(time, current, setup["windows"], vdd)
             item = {"when": instance["when"], "vector": instance["vector"], **edges, "settle": settle,
                     "leakage": leakage}
-            problems += check_instance(cell, {**item, "pin": instance["pin"], "vdd": vdd})
+            problems += sense_problems(cell, {**item, "pin": instance["pin"], "vdd": vdd})
+            unsettled += settle_problems(cell, {**item, "pin": instance["pin"], "vdd": vdd})
             pins.setdefault(instance["pin"], {"side_states": []})["side_states"].append(item)
     if problems:
         raise KitError("\n".join(problems))
@@ -360,7 +371,7 @@ def measure(folder):
             "three_state": setup["three_state"], "settle_limit": SETTLE_LIMIT,
             "settle_worst": max(state["settle"][edge] for state in states for edge in EDGES),
             "leakage_worst": max(state["leakage"] for state in states),
-            "log": relative(log), "pins": pins}
+            "unsettled": unsettled, "log": relative(log), "pins": pins}
 
 
 # Admittance
@@ -626,6 +637,10 @@ def main(step, argv):
             print(f"{cell} {pin}: rise {entry['rise_capacitance'] * 1e15:.4f} fF, "
                   f"fall {entry['fall_capacitance'] * 1e15:.4f} fF, "
                   f"{len(entry['side_states'])} side states")
+        # A window that has not settled leaves the cell out of the library,
+        # which the library step decides; its figures are still written.
+        for line in result["unsettled"]:
+            print(line, file=sys.stderr)
         print(f"{cell}: worst settle share {result['settle_worst']:.3g}, limit {SETTLE_LIMIT:g}, "
               f"worst resting-current share {result['leakage_worst']:.3g}")
         return 0

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from . import kit, project
+from . import kit, project, storage
 
 PIN = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
 
@@ -43,7 +43,7 @@ def load_json(path, what):
 
 
 def compare(kit_cell, extracted, plain):
-    inputs = kit_cell["inputs"]
+    inputs = storage.state_pins(kit_cell)
     shipped = {}
     for state in kit_cell["leakage"]:
         shipped[minterm(state["when"], inputs)] = state["power"]

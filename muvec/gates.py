@@ -66,6 +66,17 @@ def unsolved_states(path):
     return states
 
 
+def read_unsettled(path):
+    """The capacitance windows that had not settled, from the capacitance step's file."""
+    if not path.is_file():
+        raise project.KitError(f"{path} is missing; make builds it for every listed cell before the library")
+    data = load_json(path, "capacitance")
+    unsettled = data.get("unsettled") if isinstance(data, dict) else None
+    if not isinstance(unsettled, list) or not all(isinstance(line, str) for line in unsettled):
+        raise project.KitError(f"{path} has no list of unsettled windows")
+    return unsettled
+
+
 def checked(folder, cell, suffix):
     path = folder / f"{cell}.{suffix}"
     if not path.is_file():
@@ -92,6 +103,7 @@ def decide(corner, cells, refused=None):
             record["spread_pct"] = summary["median_spread_pct"]
             spreads += summary["spreads_pct"]
             record.update(read_direct(checked(folder, cell, "direct.csv")))
+            record["unsettled"] = read_unsettled(project.measure_json(corner, cell, "capacitance"))
         records[cell] = record
 
     limit, reason = class_limit(spreads)
@@ -106,6 +118,8 @@ def decide(corner, cells, refused=None):
                 misses.append(f"direct run misses in {' '.join(record['failed'])}")
             if record["kit_median_pct"] > limit:
                 misses.append(f"kit median error {record['kit_median_pct']:.1f}% over the {limit:g}% figure")
+            if record["unsettled"]:
+                misses.append(f"pin capacitance not settled: {'; '.join(record['unsettled'])}")
         record["misses"] = misses
         record["merged"] = not misses
     return {"corner": corner, "kit_limit_pct": limit, "limit_reason": reason, "cells": records}
@@ -182,6 +196,8 @@ def row_problem(record, reason):
             return (f"states {' '.join(record['unsolved_states'])} are unsolved, and the row does not say "
                     f"'unsolved' with each of them")
         return None
+    if record.get("unsettled") and "not settled" not in reason:
+        return "pin capacitance has windows that have not settled, and the row does not say 'not settled'"
     figure = KIT_FIGURE.search(reason)
     measured = f"{record['kit_median_pct']:.1f}"
     if not figure:

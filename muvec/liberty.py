@@ -7,7 +7,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 
-from . import project
+from . import project, storage
 from .kit import CELL_GROUP, SUPPLIES, THRESHOLDS, UNITS, group_end, power_scale, usable
 from .project import KitError
 
@@ -104,6 +104,11 @@ def kit_cell(data, cell, path):
         flop = field(entry, "ff", dict, where)
         field(flop, "names", list, f"{where} ff")
         field(flop, "attributes", dict, f"{where} ff")
+    if entry.get("test_cell") is not None:
+        test = field(entry, "test_cell", dict, where)
+        field(field(test, "ff", dict, f"{where} test_cell"), "attributes", dict, f"{where} test_cell ff")
+        for pin in field(test, "pins", list, f"{where} test_cell"):
+            field(pin, "direction", str, f"{where} test_cell pin")
     return entry
 
 
@@ -197,7 +202,8 @@ def literals(when, where):
 
 
 def check_states(states, entry, where):
-    """The measured states must be every vector of the cell's inputs, each once."""
+    """The measured states must be every state of the cell, each once: every input
+    vector, and for a flip-flop the stored level at each value that clear and preset allow."""
     measured = {}
     for state in states:
         pairs = literals(state["when"], where)
@@ -205,14 +211,19 @@ def check_states(states, entry, where):
             raise KitError(f"{where}: states '{measured[pairs]}' and '{state['when']}' are the same")
         measured[pairs] = state["when"]
         vector = state.get("vector")
-        if vector is not None and (not isinstance(vector, dict) or set(vector.items()) != pairs):
-            raise KitError(f"{where}: state '{state['when']}' has vector {vector!r}")
-    inputs = entry["inputs"]
-    expected = {frozenset(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))}
+        if vector is not None:
+            levels = dict(vector, **(state.get("output") or {})) if isinstance(vector, dict) else None
+            if levels is None or set(levels.items()) != pairs:
+                raise KitError(f"{where}: state '{state['when']}' has vector {vector!r}")
+    if entry.get("ff") is not None:
+        expected = {literals(state["when"], where) for state in storage.stored_levels(entry)}
+    else:
+        inputs = entry["inputs"]
+        expected = {frozenset(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))}
     missing = len(expected - set(measured))
     extra = [measured[pairs] for pairs in measured if pairs not in expected]
     if missing or extra:
-        raise KitError(f"{where}: states are not the {len(expected)} vectors of {' '.join(inputs)}, "
+        raise KitError(f"{where}: states are not the {len(expected)} states of {' '.join(storage.state_pins(entry))}, "
                        f"{missing} missing, extra {' '.join(extra) or 'none'}")
 
 
@@ -234,6 +245,13 @@ def header_lines(corner, header):
     lines += [f"  voltage_map ({quoted(name)}, {number(header['voltage_map'][name])});" for name in SUPPLIES]
     lines += [f"  {name} : {number(header['thresholds'][name])};" for name in THRESHOLDS]
     return lines
+
+
+def flop_lines(flop, indent):
+    names = ", ".join(quoted(name) for name in flop["names"])
+    lines = [f"{indent}ff ({names}) {{"]
+    lines += [f"{indent}  {key} : {quoted(value)};" for key, value in flop["attributes"].items()]
+    return lines + [f"{indent}}}"]
 
 
 def cell_lines(entry, powers, unit):
@@ -258,9 +276,15 @@ def cell_lines(entry, powers, unit):
         lines.append("    }")
 
     if entry.get("ff"):
-        names = ", ".join(quoted(name) for name in entry["ff"]["names"])
-        lines.append(f"    ff ({names}) {{")
-        lines += [f"      {key} : {quoted(value)};" for key, value in entry["ff"]["attributes"].items()]
+        lines += flop_lines(entry["ff"], "    ")
+    if entry.get("test_cell"):
+        lines.append("    test_cell () {")
+        lines += flop_lines(entry["test_cell"]["ff"], "      ")
+        for pin in entry["test_cell"]["pins"]:
+            lines.append(f"      pin ({quoted(pin['name'])}) {{")
+            lines += [f"        {key} : {quoted(pin[key])};" for key in ("direction", "function", "signal_type")
+                      if key in pin]
+            lines.append("      }")
         lines.append("    }")
 
     for pin in entry["pins"]:

@@ -209,7 +209,7 @@ def write_vector(entry, vector, stored):
     return {name: best[1][name] for name in entry["inputs"]}
 
 
-def stored_states(entry):
+def stored_levels(entry):
     """Every input vector with the stored variable at 0 and at 1, except where clear or preset decides it."""
     inputs = entry["inputs"]
     pin, inverted = output(entry)
@@ -221,12 +221,15 @@ def stored_states(entry):
             if decided is not None and stored != decided:
                 continue
             shown = stored ^ inverted
-            states.append({
-                "vector": vector,
-                "when": when_string(inputs + [pin], list(levels) + [shown]),
-                "stored": stored,
-                "output": {pin: shown},
-                "nodes": latch_levels(entry, vector, stored),
-                "write": write_vector(entry, vector, stored),
-            })
+            states.append({"vector": vector, "when": when_string(inputs + [pin], list(levels) + [shown]),
+                           "stored": stored, "output": {pin: shown}})
+    return states
+
+
+def stored_states(entry):
+    """The stored states, each with the latch levels it must hold and the vector that writes it."""
+    states = stored_levels(entry)
+    for state in states:
+        state["nodes"] = latch_levels(entry, state["vector"], state["stored"])
+        state["write"] = write_vector(entry, state["vector"], state["stored"])
     return states

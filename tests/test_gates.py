@@ -49,7 +49,43 @@ def checked(build, cells, median, spreads=(1.0, 2.0)):
         (folder / f"{cell}.kit.json").write_text(json.dumps(
             {"median_error_pct": median, "median_spread_pct": spreads[0], "spreads_pct": list(spreads)}))
         write_direct(folder / f"{cell}.direct.csv", ["A,1e-12,1e-12,0,0,1e-12,pass\n"])
+        measured = build / "measure" / "tt"
+        measured.mkdir(parents=True, exist_ok=True)
+        (measured / f"{cell}.capacitance.json").write_text(json.dumps({"unsettled": []}))
     return folder
+
+
+def test_unsettled_capacitance_leaves_the_cell_out(tmp_path, monkeypatch):
+    checked(tmp_path, ["settled", "unsettled"], 5.0)
+    line = "unsettled pin Z side state A&TE_B: fall window has not settled, its closing current carries 0.0148"
+    (tmp_path / "measure" / "tt" / "unsettled.capacitance.json").write_text(json.dumps({"unsettled": [line]}))
+    monkeypatch.setattr(gates.project, "BUILD", tmp_path)
+    decision = gates.decide("tt", ["settled", "unsettled"])
+    assert decision["cells"]["settled"]["merged"]
+    assert decision["cells"]["unsettled"]["misses"] == [f"pin capacitance not settled: {line}"]
+
+
+@pytest.mark.parametrize("text", [None, "{}", '{"unsettled": "none"}', '{"unsettled": [1]}', "garbled"])
+def test_missing_or_garbled_capacitance_fails(tmp_path, monkeypatch, text):
+    checked(tmp_path, ["cell"], 5.0)
+    path = tmp_path / "measure" / "tt" / "cell.capacitance.json"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    monkeypatch.setattr(gates.project, "BUILD", tmp_path)
+    with pytest.raises(KitError):
+        gates.decide("tt", ["cell"])
+
+
+@pytest.mark.parametrize("reason, problem", [
+    ("kit median error 5.0% over the 10% figure; pin capacitance not settled on Z", None),
+    ("kit median error 5.0% over the 10% figure", "does not say 'not settled'")])
+def test_unsettled_row_must_say_so(reason, problem):
+    entry = record("cell", 5.0, False, misses=["pin capacitance not settled: Z"])
+    entry["unsettled"] = ["Z fall"]
+    found = gates.row_problem(entry, reason)
+    assert (found is None) if problem is None else (problem in found)
 
 
 def test_direct_rows(tmp_path):

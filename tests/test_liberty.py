@@ -15,8 +15,9 @@ CASES = Path(__file__).parent / "cases" / "kit"
 SCRIPT = ROOT / "scripts" / "read_liberty.tcl"
 DIGITS = 5e-6  # half a unit in the sixth significant digit of a written value
 INVERTER = [("A", {"A": 1}, 3.0e-12), ("!A", {"A": 0}, 1.234567e-12)]
-FLOP = [("!CLK&!D", {"CLK": 0, "D": 0}, 8.1e-12), ("!CLK&D", {"CLK": 0, "D": 1}, 8.3e-12),
-        ("CLK&!D", {"CLK": 1, "D": 0}, 7.9e-12), ("CLK&D", {"CLK": 1, "D": 1}, 8.6e-12)]
+FLOP = [(f"{'' if clock else '!'}CLK&{'' if data else '!'}D&{'' if stored else '!'}Q",
+         {"CLK": clock, "D": data, "Q": stored}, (8.1 + clock - data + 0.3 * stored) * 1e-12)
+        for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
 BUFFER = [("!A&!TE_B", {"A": 0, "TE_B": 0}, 6.2e-12), ("!A&TE_B", {"A": 0, "TE_B": 1}, 3.8e-12),
           ("A&!TE_B", {"A": 1, "TE_B": 0}, 8.5e-12), ("A&TE_B", {"A": 1, "TE_B": 1}, 6.8e-12)]
 # rise and fall capacitance in farads
@@ -40,8 +41,8 @@ def kit_json(tmp_path, buffer_entry):
     data["cells"].update(flop["cells"])
     data["cells"]["ebufn_8"] = buffer_entry
 
-    # The writer carries ff groups ahead of the stored-state decks, so the
-    # kit step's refusal of the flip-flop is lifted here.
+    # dfxtp_1 has no latch nodes in muvec's table, which the writer does not
+    # need, so the kit step's refusal is lifted here.
     data["cells"]["dfxtp_1"]["refused"] = None
     path = tmp_path / "kit" / "tt.json"
     path.parent.mkdir(parents=True)
@@ -157,6 +158,25 @@ def test_flip_flop(tmp_path, kit_json):
     assert flop["clocked_on"].value == "CLK"
     mean = sum(power for *_, power in FLOP) / len(FLOP)
     assert group["cell_leakage_power"] * 1e-9 == pytest.approx(mean, rel=DIGITS, abs=0)
+
+
+def test_flip_flop_without_stored_level_fails(tmp_path, kit_json):
+    combinational = [(when.rsplit("&", 1)[0], {"CLK": vector["CLK"], "D": vector["D"]}, power)
+                     for when, vector, power in FLOP if vector["Q"] == 0]
+    with pytest.raises(KitError, match="not the 8 states of CLK D Q, 8 missing"):
+        write(tmp_path, kit_json, "dfxtp_1", combinational)
+
+
+def test_test_cell_is_written(tmp_path, kit_json):
+    data = json.loads(kit_json.read_text())
+    data["cells"]["dfxtp_1"]["test_cell"] = {
+        "ff": {"names": ["IQ", "IQ_N"], "attributes": {"clocked_on": "CLK", "next_state": "D"}},
+        "pins": [{"name": "D", "direction": "input"},
+                 {"name": "Q", "direction": "output", "function": "IQ", "signal_type": "test_scan_out"}]}
+    kit_json.write_text(json.dumps(data))
+    test = cell_group(write(tmp_path, kit_json, "dfxtp_1", FLOP)).get_group("test_cell")
+    assert test.get_group("ff")["next_state"].value == "D"
+    assert test.get_group("pin", "Q")["signal_type"].value == "test_scan_out"
 
 
 def test_unsolved_state(tmp_path, kit_json):
