@@ -194,6 +194,21 @@ def write_text(folder, deck, setup):
     return folder
 
 
+def cleared_lines(entry, count):
+    """Nodesets that start every instance of a flip-flop with the stored variable at 0.
+
+    An unset flip-flop settles at either value, and RESET_B's charge moves by
+    about 7% with it, so both methods start from IQ = 0, the state that
+    RESET_B's own low level forces. A master latch that the clock leaves open
+    follows next_state whatever its start."""
+    if entry.get("ff") is None:
+        return []
+    nodes = storage.NODES.get(project.short_name(entry["name"]))
+    if not nodes:
+        raise KitError(f"{entry['name']} stores state and has no latch nodes in muvec's table")
+    return [".nodeset " + " ".join(f"v(x{number}.{node})=0" for node in nodes) for number in range(count)]
+
+
 def write_deck(corner, cell, folder=None, ramp=RAMP, hold=HOLD, step=STEP):
     """The transient deck: one instance for each driven pin, one transient for each side state."""
     name, ports, inputs = read_states(cell)
@@ -212,6 +227,7 @@ def write_deck(corner, cell, folder=None, ramp=RAMP, hold=HOLD, step=STEP):
     for number, pin in enumerate(driven):
         lines.append(f"* {pin} driven")
         lines += instance_lines(ports, name, settings.vdd, number, pin, sides[pin][0], drive)
+    lines += cleared_lines(entry, len(driven))
 
     # ngspice spent most of a2111oi_2's run expanding subcircuits when each
     # side state had an instance of its own, so the side states take turns.
@@ -435,6 +451,7 @@ def write_admittance_deck(corner, cell, measured, folder=None, frequency=FREQUEN
         lines.append(f"* {pin} at {shown(chosen['when'])}")
         lines += instance_lines(ports, name, settings.vdd, number, pin, chosen["vector"], "dc 0 ac 1")
         pins.append({"pin": pin, "when": chosen["when"], "source": source(pin, number)})
+    lines += cleared_lines(entry, len(driven))
 
     sweep = []
     currents = " ".join(f"i({item['source']})" for item in pins)
