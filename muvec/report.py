@@ -137,16 +137,48 @@ def capacitance_rows(corner, cell):
 def capacitance_section(corner, result):
     lines = ["## Pin capacitance", "",
              "Each input pin's capacitance is the charge its source delivers over a full-swing ramp, divided by VDD, "
-             "for rise and for fall, each the mean over the side states of the other inputs. Least and greatest are "
+             "for rise and for fall, each the mean over the side states of the other inputs. A three-state output is "
+             "driven the same way with its driver off, over the input vectors at which its three_state function is "
+             "true, and a flip-flop starts every run with its stored variable at 0. Least and greatest are "
              "the extreme side-state values of either edge. The ac column is the second method, the integral of the "
              "ac input capacitance over a bias sweep at the pin's side state of greatest value, with the worse of the "
              "rise and fall errors against it. Every figure is in fF.", "",
              "| cell | pin | rise | fall | capacitance | least | greatest | ac check |",
              "|---|---|---|---|---|---|---|---|"]
+    three_state = []
     for cell, record in result["cells"].items():
         if "refused" not in record:
             lines += capacitance_rows(corner, cell)
+            three_state += three_state_rows(corner, cell)
+    if three_state:
+        lines += ["", "A three-state output's ac value with the driver on is taken at one bias, the level the driver "
+                  "holds, and is shown for comparison only, with no limit. Every figure is in fF.", "",
+                  "| cell | pin | driver | side state | bias (V) | method | capacitance |",
+                  "|---|---|---|---|---|---|---|"] + three_state
     return lines + [""]
+
+
+def three_state_rows(corner, cell):
+    """The three-state pins' driver-off and driver-on figures, for a cell that has such pins."""
+    measured = load_json(project.measure_json(corner, cell, "capacitance"), "capacitance")
+    if not measured.get("three_state"):
+        return []
+    path = project.check_folder(corner) / f"{cell}.three_state.csv"
+    if not path.is_file():
+        raise project.KitError(f"{path} is missing; run make")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    lines = []
+    try:
+        for row in rows:
+            lines.append(f"| {cell} | {row['pin']} | {row['driver']} | {row['side_state']} | {row['bias_v']} | "
+                         f"{row['method']} | {figure(float(row['capacitance_f']) * 1e15)} |")
+    except (KeyError, TypeError, ValueError) as error:
+        raise project.KitError(f"{path}: unreadable row: {error}") from None
+    drivers = {row.get("driver") for row in rows}
+    if drivers != {"on", "off"}:
+        raise project.KitError(f"{path} does not hold both driver-off and driver-on rows")
+    return lines
 
 
 def body(corner):
