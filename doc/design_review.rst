@@ -357,8 +357,8 @@ The plan for the combinational cells, pin capacitance, the kit histogram and the
    * - G8
      - ebufn_8's Z gets no capacitance, and A's side states include TE_B low, with the driver on.
      - medium
-     - Open. ebufn_8 is the three-state work, which must hold TE_B high for Z and carry ``three_state`` from the kit.
-     - open, ``first_release:cell:ebufn_8``
+     - Z is measured as a driven pin with the driver off, over the input vectors at which the kit's ``three_state`` function is true, and the cell file carries ``three_state``. A and TE_B are input pins and keep every side state, as the specification asks for inputs.
+     - ``tests/test_capacitance.py`` three-state cases; ``make`` (``ebufn_8.capacitance.csv``)
    * - G9
      - A histogram with a fixed range drops states outside it, and a check of the committed report against its own commit line can never pass.
      - medium
@@ -390,3 +390,62 @@ The plan for the combinational cells, pin capacitance, the kit histogram and the
      - The sweep takes 1 mV steps. Halving them again moved no pin by more than 0.2%, and the 5% limit was not changed.
      - ``make`` (every cell's ``CELL.capacitance.csv``)
 
+Review of the three-state and stored-state plan
+-----------------------------------------------
+
+The plan for ebufn_8 and sdfrtp_4 went to one fresh reviewer with only the specification and the plan. S1 to S6 are its findings. S7 to S9 were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - In the grouped operating-point run, an ``option gmin`` given before ``source`` is lost with the old circuit, so every group after the first can run at the default 1e-12 S and still give three converged points and a clean intercept (ebufn_8 !A&TE_B read 18.4 pA instead of 2.24 pA in the reviewer's run).
+     - high
+     - Every option follows the ``source`` of its own circuit, with ``optran`` and each ladder point's ``option gmin``. A group run alone and the same group run second in the driver gave I(VPWR) and I(VPB) equal to every printed digit.
+     - ``test_every_option_follows_its_source``, ``test_second_group_runs_at_the_ladder_gmin`` (a real ngspice run)
+   * - S2
+     - Gmin and source stepping start from their own guesses and drop the nodesets, so a group point solved by stepping can flip the healthy instances of that group, and the read-back then fails states that were right without naming the instance that failed.
+     - high
+     - A stored-state point whose log section shows gmin or source stepping is not used, the transient operating point stays off, and a negative power fails the state. Re-solving a failed group one instance at a time was not built, because no group point failed or stepped in either view.
+     - ``test_stepping_drops_the_point``; ``make`` (no stepping line in any sdfrtp_4 log)
+   * - S3
+     - Both new cells miss the 10% kit median (the reviewer measured sdfrtp_4 at 1.89 times the shipped values, 97% of the current entering at VPB, and ebufn_8 at 18%), and the plan did not say what follows.
+     - medium
+     - They are left out of the written library and stand in ``signoff/pending`` with their measured errors (ebufn_8 17.8%, sdfrtp_4 87.5%, every stored state above the shipped value). The extraction-versus-plain spread is 1.6% for sdfrtp_4, so it does not widen the class figure.
+     - ``make pending``
+   * - S4
+     - An unset flip-flop settles at either stored value, and RESET_B's charge moves by up to 5.3% with it. In the first full build RESET_B missed its ac check by -6.6% and -7.3%, because the transient ran cleared and the ac sweep's operating points settled with IQ at 1.
+     - medium
+     - Both methods start every sdfrtp_4 instance at IQ = 0 by nodesets on its latch nodes, the state RESET_B's own low level forces. RESET_B then agreed within +0.24% and -0.50%. The stored value is not a side state of the mean.
+     - ``test_flip_flop_capacitance_runs_start_cleared``; ``make`` (``sdfrtp_4.capacitance.csv``)
+   * - S5
+     - With the driver off, ebufn_8's Z floats and settles at 0.48 or 0.61 V, and !A&TE_B leaks 3.47 pW open but 24.7 pW with Z held at 0 V, so a bus held low by another driver leaks 7 times the figure written.
+     - medium
+     - Not mended. Z stays open, which is how the kit's own figure (3.79 pW) was taken. The held values belong with the findings against the shipped library.
+     - not covered
+   * - S6
+     - The plan expected the gmin ladder to solve ebufn_8 !A&TE_B, which had failed at every fixed gmin in a trial, although a ladder of fixed points cannot do better than its points.
+     - low
+     - In the build every ladder point of !A&TE_B converged directly in both views, with no stepping line in the log. The trial's failure was not reproduced, and the state stays in every run.
+     - ``make`` (``ebufn_8`` logs and ``ebufn_8.direct.csv``)
+   * - S7
+     - One circuit holding all 48 sdfrtp_4 instances took 88 s and 1.6 GB in ngspice's subcircuit expansion, while 12 instances took 3.9 s.
+     - medium
+     - The states are loaded in groups of eight, each its own circuit, one after another in one process for each phase.
+     - ``test_groups_hold_every_state_once``; ``make``
+   * - S8
+     - spicelib reads a trace from the file on first use and finds it by a linear search, so an operating point of 1300 vectors took 7 s to read and the first sdfrtp_4 measure step ran for minutes.
+     - medium
+     - Every trace of a plot is read in one pass before use. The sdfrtp_4 measure step then took 3.7 s.
+     - ``tests/test_measure.py`` raw-file cases
+   * - S9
+     - ebufn_8's Z fails the 1% settle limit with the driver off (1.48% on the A&TE_B fall), because the inner node of the output stack follows Z in subthreshold and the tail falls off as 1/t. Holds of 2, 5 and 20 ns gave 1.76%, 1.48% and 1.16%.
+     - medium
+     - Neither the limit nor the hold was changed. A window that has not settled no longer stops the build: the figures are written, the library step leaves the cell out, and its row must say not settled.
+     - ``test_unsettled_capacitance_leaves_the_cell_out``, ``test_unsettled_row_must_say_so``; ``make pending``

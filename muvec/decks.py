@@ -217,12 +217,18 @@ def stored_decks(states, netlist, corner, view, folder, ladder):
             lines += stored_instance(states["ports"], states["name"], number, supply_levels(vdd), levels)
         lines += [""] + nodeset_lines(final_voltages(write_folder, members, group))
         (folder / group_file(group)).write_text(circuit("stored.sp", states, netlist, corner, view, lines))
-        commands += [f"source {group_file(group)}", "optran 1 1 1 0 0 0"]
-        for index, gmin in enumerate(ladder):
-            commands += [f"option gmin={gmin:g}", f"echo {MARKER} group {group} point {index} gmin {gmin:g}", "op",
-                         f"write {point_raw(group, index)} all"]
-        commands.append("remcirc")
+        commands += operating_commands(group, ladder)
     return driver("stored-state leakage", states, corner, view, commands)
+
+
+def operating_commands(group, ladder):
+    # An option set before a source is lost with the old circuit, so every
+    # option follows the source of the circuit it is meant for.
+    commands = [f"source {group_file(group)}", "optran 1 1 1 0 0 0"]
+    for index, gmin in enumerate(ladder):
+        commands += [f"option gmin={gmin:g}", f"echo {MARKER} group {group} point {index} gmin {gmin:g}", "op",
+                     f"write {point_raw(group, index)} all"]
+    return commands + ["remcirc"]
 
 
 def write_deck(corner, cell, view, ladder=LADDER):

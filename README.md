@@ -30,9 +30,9 @@ Every step is a make target that reads and writes files under `build/`, and `pyt
 | `extract` | `build/netlist/extracted/CELL.spice`, from Magic through `templates/extract.tcl` on a copy of the kit's `.mag`, with the parasitic capacitors in one order, because Magic's order changes from run to run and moves a transient by up to 1e-4 |
 | `plain` | `build/netlist/plain/CELL.spice`, the kit's SPICE subcircuit |
 | `netcheck` | the device-by-device comparison with `signoff extract`'s netlist |
-| `states`, `decks` | every input vector with its `when` string, and one deck per cell and view from `templates/leakage.sp` |
+| `states`, `decks` | every input vector with its `when` string (and for a flip-flop every stored state, with the levels its latch nodes must hold), and one deck per cell and view from `templates/leakage.sp`, or for a flip-flop the write run and the operating-point circuits from `templates/write.sp`, `templates/stored.sp` and `templates/driver.sp` |
 | `simulate`, `measure` | ngspice logs and raw files in `build/runs`, then `build/measure/tt/CELL.VIEW.json` |
-| `capacitance` | `build/measure/tt/CELL.capacitance.json` from `templates/capacitance.sp`, and its check against the ac admittance, `build/check/tt/CELL.capacitance.csv`, from `templates/admittance.sp` |
+| `capacitance` | `build/measure/tt/CELL.capacitance.json` from `templates/capacitance.sp`, and its check against the ac admittance, `build/check/tt/CELL.capacitance.csv`, from `templates/admittance.sp`; for a three-state output also `CELL.three_state.csv`, its values with the driver off and on |
 | `liberty` | `build/cells/tt/CELL.lib`, or `CELL.unsolved` when a state has no solution |
 | `direct` | `build/check/tt/CELL.direct.csv`, the independent run of every state |
 | `compare` | `build/check/tt/CELL.kit.csv` and `.kit.json`, the errors against the shipped table |
@@ -60,16 +60,23 @@ A cell that misses the kit median or the direct run keeps its cell file `build/c
 | Miss | The row must give |
 |---|---|
 | kit median | `kit median error N%`, the measured figure to 0.1% |
+| a capacitance window that has not settled | the words not settled |
 | a state with no solution | the word unsolved and the `when` string of every such state, as in `CELL.unsolved` |
 | refused by the kit step | the reason in `CELL.refused` |
 
-The kit step refuses the cells that muvec cannot characterise today, and the other cells build as usual. These are the cells with a `latch`, `statetable`, `test_cell`, `bus`, `bundle` or `ff` group (stored states are not built yet), a pg_pin other than VPWR, VGND, VPB and VNB, no input pin, a pin that is neither an input nor an output, an output without `function`, a pin without `related_power_pin` or `related_ground_pin`, SPICE ports other than the Liberty pins, or no `.mag` layout. `tests/test_route.py` runs this route on a copy of the project with `sky130_fd_sc_hd__nor2_1`, a cell outside the release list, and the latch `sky130_fd_sc_hd__dlrtp_1` in the list.
+The kit step refuses the cells that muvec cannot characterise today, and the other cells build as usual. These are the cells with a `latch`, `statetable`, `bus` or `bundle` group, a flip-flop that has both a clear and a preset, a clock that is not one pin, more than one output, or no latch nodes in the table of `muvec/storage.py`, a pg_pin other than VPWR, VGND, VPB and VNB, no input pin, a pin that is neither an input nor an output, an output without `function`, a pin without `related_power_pin` or `related_ground_pin`, SPICE ports other than the Liberty pins, or no `.mag` layout. `tests/test_route.py` runs this route on a copy of the project with `sky130_fd_sc_hd__nor2_1`, a cell outside the release list, and the latch `sky130_fd_sc_hd__dlrtp_1` in the list.
 
 ## Measurement
 
 Each cell and view has one deck and one ngspice process, so the models load once. The deck includes the files of the combined models' tt section directly, which loads in well under a second. One instance of the cell with its own VPWR, VPB, VGND, VNB and input sources is solved state after state: the input sources are set with `alter`, and each state is solved at gmin 1e-16, 5e-17, 2e-17, 1e-17, 5e-18, 2e-18 and 1e-18, each point written to its own binary raw file. A deck that held every state as an instance of its own did not converge at any gmin for a2111oi_2, while each state alone did, which is why the states take turns. A ladder whose points are not positive and strictly falling is refused.
 
 The transient operating-point fallback is off (`optran 1 1 1 0 0 0`), and convergence is read from each point's section of ngspice's own log. The Newton iteration limit is ngspice's default. ngspice 45 raises any `itl1` below 100 to 100, and in a scratch run over nand4_1, inv_1, a2111oi_2, mux2i_1, fa_1, ebufn_8 and buf_1 a limit of 200 changed one a2111oi_2 state by 2.3 ppm. A state's value is the zero-gmin intercept of its converged points. A state fails when the log shows the fallback, when fewer than three points converge, when its power is negative, when a point lies off the line by more than 1% or 1 fW, or when a point misses the ground-side check by more than 1% or 10 fW. A point right after one that did not converge is not used. A cell with a failed state gets no Liberty file.
+
+### Stored states
+
+A flip-flop such as sdfrtp_4 has one state for every input vector with the stored variable IQ at 0 and at 1, except where its clear (or preset) decides IQ, so sdfrtp_4 has 48. Its `when` strings name the output, for example `CLK&D&RESET_B&!SCD&!SCE&Q`. ngspice cannot change a nodeset without loading the circuit again, so each view takes two ngspice processes. The write run places one instance per state, each with its own supplies and PWL inputs. For 1 ns the inputs sit at a vector that writes the intended IQ (clock low, clear released, next_state at IQ, otherwise as close to the target as can be), the clock rises at 1 ns, the other inputs move to the target at 2 ns while the clock is still high and the master latch holds, and the clock moves to its target level at 3 ns. The final voltage of every node inside each instance becomes a `.nodeset` line of the operating-point circuit, which then runs the same gmin ladder. After every ladder point Q and both latch nodes (`a_1592_47#` for the slave, `a_1245_303#` for the master, as Magic names them in both views) are read back, and each must lie within 10% of VDD of its intended rail, or the state fails. The slave holds IQ, and the master holds IQ while the clock is high and follows next_state while it is low.
+
+ngspice's subcircuit expansion of the sky130 models took about 0.3 s an instance of sdfrtp_4 up to 12 instances, and 88 s and 1.6 GB for all 48, so the states are loaded in groups of eight. Each group is its own circuit file, and one process loads the groups in turn with `source` and `remcirc`. An option set before a `source` is lost with the old circuit, so each group's options follow its own `source`, and a point solved by gmin or source stepping, which drops the nodesets, is not used.
 
 P_state is VDD × (I(VPWR) + I(VPB)). `cell_leakage_power` is the plain mean of the states. Each `leakage_power` group is related to VPWR, because OpenSTA counts only groups of the primary power pin.
 
@@ -79,15 +86,17 @@ A pin's capacitance is the charge its source delivers over a full-swing ramp, di
 
 Floating stack nodes charge in subthreshold after a ramp, so the pin current falls off roughly as 1/t and a few side states gain about 1% per decade of hold. A hold of 2, 10 or 20 ns instead of 5 ns moved no pin mean by more than 0.3%, and a 1 ns ramp moved none by more than 0.3%. The resting current of the pin carries at most 1e-11 of the charge over both windows.
 
-The second method is an ac input admittance. At each pin's side state of greatest value, the pin's dc bias is swept from 0 to VDD in 1 mV steps with a 1 MHz `ac` point at each, C(V) is Im(Y)/2πf, and its integral over V divided by VDD is the quasi-static charge per volt. The transient rise and fall must each lie within 5% of it, and a miss stops the library.
+A three-state output is measured the same way with its driver off: ebufn_8's Z is ramped by its own source over the input vectors at which its `three_state` function is true (TE_B high, A low and high). A flip-flop starts every run with IQ at 0, set by nodesets on its latch nodes, because an unset flip-flop settles at either value and RESET_B's charge moved by about 7% with it. A window that has not settled leaves its cell out of the written library, and the cell's row in `signoff/pending` must say so.
+
+The second method is an ac input admittance. At each pin's side state of greatest value, the pin's dc bias is swept from 0 to VDD in 1 mV steps with a 1 MHz `ac` point at each, C(V) is Im(Y)/2πf, and its integral over V divided by VDD is the quasi-static charge per volt. The transient rise and fall must each lie within 5% of it, and a miss stops the library. For a three-state output the driver-off level is taken from the `three_state` function itself, so a transient run with the driver left on fails the check. Its ac value with the driver on, at the level the driver holds, is reported beside it with no limit.
 
 ## OpenSTA and Yosys acceptance
 
 The acceptance runs on the cell files in `build/cells/tt`, so that it tests what the writer produces whatever the gates decide. The cell files all name the library `muvec_tt`, and OpenSTA reads a second library of one name with warning 1140, so `check-power` and `check-map` merge them into one fresh file first.
 
-`check-power` places the cells in a netlist with every pin on a port and runs `scripts/sta_power.tcl` three times. The forced case holds the inputs of one instance of each cell at 1 and 0 in turn with `set_case_analysis`, and the vectors case places one instance for every input vector of every cell, so that OpenSTA reads each `when` string. With constant inputs OpenSTA 3.1 takes the value of the one `when` that holds and ignores `cell_leakage_power`. The half case sets a duty of 0.5 on every input with `set_power_activity`, where OpenSTA weights each group by the probability of its `when` and lets `cell_leakage_power` fill what the groups leave uncovered, so the figure is the mean of the states. The hand figures come from the same cell files, and a copy of a cell file with two `when` strings swapped fails the check (`tests/test_power.py`).
+`check-power` places the cells in a netlist with every pin on a port and runs `scripts/sta_power.tcl` three times. The forced case holds the inputs of one instance of each cell at 1 and 0 in turn with `set_case_analysis`, and the vectors case places one instance for every input vector of every cell, so that OpenSTA reads each `when` string. With constant inputs OpenSTA 3.1 takes the value of the one `when` that holds and ignores `cell_leakage_power`. The half case sets a duty of 0.5 on every input with `set_power_activity`, where OpenSTA weights each group by the probability of its `when` and lets `cell_leakage_power` fill what the groups leave uncovered, so the figure is the mean of the states. A fourth case, uneven, sets different duties on the inputs, so that the rule OpenSTA uses for a flip-flop's output is tested. OpenSTA 3.1 leaves the output of a flip-flop unknown under `set_case_analysis` on its inputs, even with the clear asserted, so the forced and vectors cases force sdfrtp_4's Q on the instance pin, and one more instance with Q unknown is held to OpenSTA's duty-weighted sum. With `set_power_activity`, OpenSTA gives Q the duty of next_state and ignores the clear. The hand figures come from the same cell files, and a copy of a cell file with two `when` strings swapped fails the check (`tests/test_power.py`).
 
-`check-map` maps `tests/cases/mapping/compare2.v`, a two-bit comparator, with `synth`, `abc -liberty` and `opt_clean`, and proves the mapped netlist equivalent to the design with Yosys's equivalence commands, each cell read as its Liberty function. Yosys caches Liberty data by path, so every run copies the library into a new folder. The abc of Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or NOR cell. It stops with an assertion on the six cells of the first release, which have no two-input gate, so inv_1, buf_1 and nand2_1 are characterised as support cells on the same path and under the same checks. abc leaves out fa_1, which has two outputs.
+`check-map` maps `tests/cases/mapping/compare2.v`, a two-bit comparator, with `synth`, `abc -liberty` and `opt_clean`, and proves the mapped netlist equivalent to the design with Yosys's equivalence commands, each cell read as its Liberty function. Yosys caches Liberty data by path, so every run copies the library into a new folder. The abc of Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or NOR cell. It stops with an assertion on the six cells of the first release, which have no two-input gate, so inv_1, buf_1 and nand2_1 are characterised as support cells on the same path and under the same checks. abc leaves out fa_1, which has two outputs, ebufn_8, whose output is three-state, and sdfrtp_4, which stores state, and `check-map` names each with its reason. No design with a flip-flop can be mapped onto sdfrtp_4, because dfflibmap leaves a flip-flop with an asynchronous clear unmapped, so the proof runs `async2sync` on both sides and is tested on a hand-written netlist that uses sdfrtp_4.
 
 ## Checks and limits
 
@@ -100,7 +109,8 @@ The acceptance runs on the cell files in `build/cells/tt`, so that it tests what
 | report_power on one instance of every cell at a forced vector, on one instance for every vector, and at a duty of 0.5 on every input | each instance and the total within 0.1% of the hand figure from the same cell file |
 | `abc -liberty` mapping of `tests/cases/mapping/compare2.v` onto the cell files | library cells only, every port kept, equivalent to the design under the cells' Liberty functions |
 | every rise draws and every fall returns charge | a charge of zero or less fails |
-| the closing current of a capacitance window times its length, against the window's charge | 1% |
+| the closing current of a capacitance window times its length, against the window's charge | 1%, and a miss leaves the cell out |
+| Q and both latch nodes of every stored state after every ladder point | within 10% of VDD of the intended rail |
 | transient rise and fall against the ac admittance at one side state a pin | 5% |
 | the committed `reports/tt/kit.md` against the build | every figure within 0.5% or 0.01 of its printed unit, histogram bin counts exactly, and the committed PNG's pixels equal to the build's |
 
@@ -108,7 +118,9 @@ A cell that misses the kit median is left out of the written library and stands 
 
 ## Results at tt
 
-The results are in `reports/tt/kit.md`, which `make report` writes from the build and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. All seven cells characterised so far (nand4_1, inv_1, a2111oi_2, mux2i_1, fa_1, buf_1 and nand2_1) miss the kit median and are left out, so the written library is header-only for now. Every state of every cell is solved in both views and agrees with the direct run.
+The results are in `reports/tt/kit.md`, which `make report` writes from the build and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. All nine cells characterised so far (the six of the first release and the support cells inv_1, buf_1 and nand2_1) miss the kit median and are left out, so the written library is header-only for now. ebufn_8 also misses the capacitance settle limit on Z. Every state of every cell, sdfrtp_4's 48 stored states included, is solved in both views and agrees with the direct run.
+
+The direct run parses each `when` string back, Q included, and refuses a state that contradicts the flip-flop's clear. It sets each stored state by its own means, in a folder of its own: Q at 0 by pulsing the clear, Q at 1 by one capturing clock edge, then the target vector without another capturing edge. Its own transient's final node voltages become its nodesets, and a state whose printed V(Q) is more than 10% of VDD from the intended level fails.
 
 ## CI time
 
