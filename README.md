@@ -124,4 +124,4 @@ The direct run parses each `when` string back, Q included, and refuses a state t
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 21888e3 took 6 min 17 s on this machine's 8 cores (305 s of it in `make test`) and 8 min 8 s on two cores under `taskset -c 0,1` (426 s in `make test`). Most of the rest is the venv and pip install. Most of `make test` is pytest (about 100 s, of which the route test on a copy of the project took 51 s alone on 8 cores), the build of seven cells with their capacitance and ac sweeps (the ac sweeps of fa_1 and a2111oi_2 take about 45 s each), and signoff's three fault builds.
+`.ci/run` on a clean clone of commit afe1845 took 9 min 11 s on this machine's 8 cores (490 s of it in `make test`) and 12 min 56 s on two cores under `taskset -c 0,1` (717 s in `make test`). Most of the rest is the venv and pip install. Most of `make test` is pytest (about 2 min), the build of nine cells with their capacitance and ac sweeps (sdfrtp_4's ac sweep over five pins takes about 2.5 min in one process and is the longest single step), and signoff's three fault builds.
