@@ -11,8 +11,8 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 from . import kit, project, rawfile, simulate, storage
+from .decks import supply_levels
 from .project import KitError
-from .states import when_string
 
 # pin waveform, seconds
 # Stack nodes left floating by the side inputs keep charging in subthreshold
@@ -60,7 +60,7 @@ def source(port, number):
 
 
 def side_when(vector):
-    return when_string(list(vector), list(vector.values()))
+    return storage.when_string(list(vector), list(vector.values()))
 
 
 def shown(when):
@@ -69,8 +69,7 @@ def shown(when):
 
 def side_states(inputs, pin):
     """Every vector of the other inputs, in the order of the leakage states."""
-    others = [name for name in inputs if name != pin]
-    return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+    return vectors([name for name in inputs if name != pin])
 
 
 def vectors(inputs):
@@ -118,13 +117,13 @@ def driven_pins(entry):
 
 def instance_lines(ports, name, vdd, number, pin, vector, drive):
     """One cell with its own supplies, side inputs at their levels and the pin driven; other ports float."""
-    supply_levels = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+    supplies = supply_levels(vdd)
     lines = [f"x{number} {' '.join(node(port, number) for port in ports)} {name}"]
     for port in ports:
         if port == pin:
             lines.append(f"{source(port, number)} {node(port, number)} 0 {drive}")
-        elif port in supply_levels:
-            lines.append(f"{source(port, number)} {node(port, number)} 0 {supply_levels[port]:g}")
+        elif port in supplies:
+            lines.append(f"{source(port, number)} {node(port, number)} 0 {supplies[port]:g}")
         elif port in vector:
             lines.append(f"{source(port, number)} {node(port, number)} 0 {vdd * vector[port]:g}")
     return lines

@@ -39,12 +39,16 @@ def raw_name(state, point):
     return f"state_{state}_point_{point}.raw"
 
 
+def supply_levels(vdd):
+    return {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+
+
 def instance_lines(ports, inputs, cell_name, vdd):
-    supply_levels = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+    supplies = supply_levels(vdd)
     lines = [f"xcell {' '.join(node(port) for port in ports)} {cell_name}"]
     for port in ports:
-        if port in supply_levels:
-            lines.append(f"{source(port)} {node(port)} 0 {supply_levels[port]:g}")
+        if port in supplies:
+            lines.append(f"{source(port)} {node(port)} 0 {supplies[port]:g}")
         elif port in inputs:
             lines.append(f"{source(port)} {node(port)} 0 0")
     return lines
@@ -125,10 +129,6 @@ def write_waves(state, inputs, clock, vdd, phase=PHASE, ramp=RAMP):
             waves[name] = wave([(0, start[name]), (2 * phase, start[name]), (2 * phase + ramp, target[name]),
                                 (4 * phase, target[name])])
     return waves
-
-
-def supply_levels(vdd):
-    return {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
 
 
 def circuit(template, states, netlist, corner, view, lines):

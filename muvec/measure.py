@@ -138,7 +138,7 @@ def fit_ladder(points):
     return float(intercept), ""
 
 
-def combinational_points(folder, setup, log_text, vdd):
+def combinational_points(folder, setup, log_text, vdd, fallback):
     whens = setup["states"]
     ladder = setup["ladder"]
     status = statuses(split_log(log_text, len(whens), ladder))
@@ -146,7 +146,8 @@ def combinational_points(folder, setup, log_text, vdd):
     for number, state in enumerate(whens):
         points = []
         for index, gmin in enumerate(ladder):
-            point = {"gmin": gmin, "status": status.get((number, index), "not reached")}
+            point = {"gmin": gmin, "status": "transient fallback" if fallback
+                     else status.get((number, index), "not reached")}
             if point["status"] == "converged":
                 values = rawfile.operating_point(folder / raw_name(number, index))
                 point["power"], point["ground"] = state_power(values, vdd)
@@ -155,7 +156,7 @@ def combinational_points(folder, setup, log_text, vdd):
     return states
 
 
-def stored_points(folder, setup, log_text, vdd):
+def stored_points(folder, setup, log_text, vdd, fallback):
     """Points of every stored state, each checked for the state it was meant to hold."""
     ladder, groups = setup["ladder"], setup["groups"]
     numbers = sorted(number for members in groups for number in members)
@@ -163,7 +164,9 @@ def stored_points(folder, setup, log_text, vdd):
         raise project.KitError(f"{folder / 'states.json'}: groups do not hold every state once")
     status = statuses(split_group_log(log_text, len(groups), ladder), circuit=lambda key: key[0],
                       judge=stored_status)
-    states = []
+    if fallback:
+        status = {key: "transient fallback" for key in status}
+    states = [None] * len(setup["states"])
     for group, members in enumerate(groups):
         raws = {index: rawfile.operating_point(folder / point_raw(group, index))
                 for index in range(len(ladder)) if status.get((group, index)) == "converged"}
@@ -178,9 +181,8 @@ def stored_points(folder, setup, log_text, vdd):
                         values, vdd, lambda port: numbered_source(port, number))
                     point["read"], point["wrong"] = read_back(values, state, number, vdd)
                 points.append(point)
-            states.append({"when": state["when"], "vector": state["vector"], "output": state["output"],
-                           "points": points, "number": number})
-    states.sort(key=lambda state: state.pop("number"))
+            states[number] = {"when": state["when"], "vector": state["vector"], "output": state["output"],
+                              "points": points}
     return states
 
 
@@ -205,9 +207,9 @@ def measure(folder):
     log_text = log_path.read_text(errors="replace")
     fallback = FALLBACK.search(log_text) is not None
     if setup.get("stored"):
-        states = stored_points(folder, setup, log_text, vdd)
+        states = stored_points(folder, setup, log_text, vdd, fallback)
     else:
-        states = combinational_points(folder, setup, log_text, vdd)
+        states = combinational_points(folder, setup, log_text, vdd, fallback)
 
     for state in states:
         wrong = [f"{problem} at gmin {point['gmin']:g}" for point in state["points"]

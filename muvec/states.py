@@ -5,10 +5,6 @@ import json
 from . import kit, project, storage
 
 
-def when_string(inputs, levels):
-    return "&".join(pin if level else f"!{pin}" for pin, level in zip(inputs, levels))
-
-
 def combinational_states(inputs):
     if not inputs:
         raise project.KitError("cell has no input pins")
@@ -16,7 +12,7 @@ def combinational_states(inputs):
     for levels in itertools.product((0, 1), repeat=len(inputs)):
         states.append({
             "vector": dict(zip(inputs, levels)),
-            "when": when_string(inputs, levels),
+            "when": storage.when_string(inputs, levels),
         })
     return states
 

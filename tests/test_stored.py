@@ -237,3 +237,11 @@ def test_flip_flop_capacitance_runs_start_cleared():
     assert capacitance.cleared_lines({"name": "sky130_fd_sc_hd__inv_1", "ff": None}, 1) == []
     with pytest.raises(KitError, match="no latch nodes"):
         capacitance.cleared_lines(dict(entry, name="sky130_fd_sc_hd__nokit_1"), 1)
+
+
+def test_transient_fallback_fails_every_point(tmp_path, monkeypatch):
+    ladder = (1e-16, 1e-17, 1e-18)
+    log = "".join(f"{decks.MARKER} group 0 point {index} gmin {gmin:g}\n" for index, gmin in enumerate(ladder))
+    states = run_measure(tmp_path, monkeypatch, log=log + "Note: Transient op finished successfully\n")
+    assert all(point["status"] == "transient fallback" for state in states for point in state["points"])
+    assert [state["reason"] for state in states] == ["log shows the transient operating-point fallback"] * 2
