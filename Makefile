@@ -8,6 +8,13 @@ FULL := sky130_fd_sc_hd__
 VIEWS := extracted plain
 JOBS ?= $(shell nproc)
 MAKEFLAGS += --jobs=$(JOBS)
+.DEFAULT_GOAL := all
+
+# Every built file stays a target of its own, so that one deleted by hand is
+# made again, and none is removed as an intermediate.
+ifeq ($(filter notintermediate,$(.FEATURES)),)
+$(error GNU make 4.4 or later is needed, for .NOTINTERMEDIATE)
+endif
 
 # cell list
 # The cells are [library] cells of signoff/muvec.toml, which signoff judges too,
@@ -37,22 +44,23 @@ HISTOGRAM := build/check/$(CORNER)/kit_errors.json
 LIBRARY := build/lib/$(CORNER)/muvec.lib
 CAPACITANCES := $(CELLS:%=build/measure/$(CORNER)/%.capacitance.json)
 ADMITTANCES := $(CELLS:%=build/check/$(CORNER)/%.capacitance.csv)
+REPORT := build/report/$(CORNER)/kit.md
 
 # a step that leaves its file unwritten fails
 written = test -f $(1) || { echo "make: $(1) was not written" >&2; exit 1; }
 
 .DELETE_ON_ERROR:
-.SECONDARY:
+.NOTINTERMEDIATE:
 FORCE:
 
 .PHONY: FORCE all kit extract plain states decks simulate measure capacitance liberty netcheck direct compare \
 	histogram library pending read check-power check-map signoff signoff-cells report check-report test clean
 
-all: library
+all: $(LIBRARY) $(HISTOGRAM) $(REPORT)
 
 $(SETUP): pyproject.toml
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet -e '.[test]'
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
 kit: $(KIT_CELLS)
@@ -72,8 +80,9 @@ library: $(LIBRARY)
 # The kit step runs on every make, while make reads its makefiles, because the
 # kit's files carry no useful dates. It writes the kit file, the cell files and
 # the cell lists only when their content changes, so make sees them as sources
-# and a run that changes nothing rebuilds nothing.
-$(KIT_CELLS): FORCE | $(SETUP)
+# and a run that changes nothing rebuilds nothing. A changed list makes make
+# read its makefiles again, and that second pass does not run the step again.
+$(KIT_CELLS): $(if $(MAKE_RESTARTS),,FORCE) | $(SETUP)
 	$(MUVEC) kit --corner $(CORNER)
 	@$(call written,$(KIT))
 	@$(call written,$(KIT_CELLS))
@@ -189,9 +198,14 @@ pending: $(LIBRARY) | $(SETUP)
 signoff: $(LIBRARY)
 	signoff run signoff/muvec.toml
 
-# the committed report, made anew and compared with this build
-report: $(LIBRARY) $(HISTOGRAM) | $(SETUP)
+# the report in the build, its committed copy, and the check of that copy against the build
+$(REPORT): $(LIBRARY) $(HISTOGRAM) muvec/report.py | $(SETUP)
+	rm -f $@
 	$(MUVEC) report --corner $(CORNER)
+	@$(call written,$@)
+
+report: $(REPORT) | $(SETUP)
+	$(MUVEC) report --corner $(CORNER) --publish
 
 check-report: $(LIBRARY) $(HISTOGRAM) | $(SETUP)
 	$(MUVEC) report --corner $(CORNER) --check

@@ -48,8 +48,8 @@ Review of the first plan
    * - R7
      - sdfrtp_4 set state by state costs 48 model loads per view and runs over the CI budget on two cores.
      - medium
-     - One instance per state in one deck, one model load per view, built for the combinational cells. Stored states are open.
-     - the two-core CI time in the README; open, ``first_release:cell:sdfrtp_4``
+     - Built. A combinational cell's states take turns on one instance in one deck (row D1), so a view costs one model load. A flip-flop's stored states are one instance each, loaded in circuits of eight (row S7), and a view costs two ngspice processes, the write transient and the operating points. The direct run is one target per cell, and each fault build remakes one cell.
+     - ``test_groups_hold_every_state_once``; the CI times in the README
    * - R8
      - hdll ships no SPICE and no .mag, and tables only at three corners.
      - medium
@@ -449,3 +449,63 @@ The plan for ebufn_8 and sdfrtp_4 went to one fresh reviewer with only the speci
      - medium
      - Neither the limit nor the hold was changed. A window that has not settled no longer stops the build: the figures are written, the library step leaves the cell out, and its row must say not settled.
      - ``test_unsettled_capacitance_leaves_the_cell_out``, ``test_unsettled_row_must_say_so``; ``make pending``
+
+Repairs after trying a53ad7a as a new user
+------------------------------------------
+
+These were found by running a53ad7a as a new user would, by killing and corrupting builds, and by a second mutation draw (seed 20261221). Each test named below fails on a53ad7a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - Plain ``make``, the README's first command, built nothing, because ``FORCE:`` was the first target and so make's default goal. CI ran only ``make test`` and did not see it.
+     - high
+     - ``.DEFAULT_GOAL := all``, and ``all`` builds the written library, the histogram and the report. ``.ci/run`` removes ``.venv`` and runs ``make`` and then ``make test``, so either command failing fails CI.
+     - ``test_default_goal_is_the_library`` (read from ``make -p -q``); ``test_deleted_build_files_are_made_again`` (plain ``make`` in a built copy); ``.ci/run``
+   * - H2
+     - A deleted cell file or measurement was not made again, because ``.SECONDARY:`` with no prerequisites makes every target intermediate, and make leaves a missing intermediate alone while the files after it are up to date.
+     - high
+     - ``.NOTINTERMEDIATE:`` with no prerequisites, so no target is intermediate and none is deleted as one (row B4 still holds). make stops with a message when it lacks the feature.
+     - ``test_deleted_build_files_are_made_again`` (cell file, measurement and log deleted from a built copy)
+   * - H3
+     - A killed ``simulate sdfrtp_4`` left a partial ``ngspice.log`` newer than its deck, so later runs failed on a missing raw file, and a log cut at a group boundary gave "40 of 48 states unsolved" with exit 0.
+     - high
+     - ngspice writes ``ngspice.partial.log``, which is renamed ``ngspice.log`` only when ngspice exits 0 and the log ends with ngspice's closing note. Every step that reads a log refuses one without the note, names it and gives ``rm LOG && make``.
+     - ``test_killed_run_leaves_no_log``, ``test_run_that_quits_early_leaves_no_log``, ``test_cut_stored_log_fails_rather_than_unsolved`` (cut mid-group and at a group boundary), ``test_cut_capacitance_log_fails``
+   * - H4
+     - The capacitance transients and ac sweeps ran at ngspice's default gmin of 1e-12, which moves floating stack nodes.
+     - medium
+     - A scratch run of both decks on the nine cells at 1e-12, 1e-14, 1e-15 and 1e-18 moved pin means by up to 1.1% (ebufn_8 Z rise) and one side state by 2.0% between 1e-12 and 1e-15, and no pin mean by more than 0.04% between 1e-15 and 1e-18. Both decks now run at 1e-18, the gmin of signoff's own runs. The settle limit and the 5% ac limit were not changed, and the figures they then gave are in the report and ``signoff/pending``.
+     - ``test_decks_carry_their_gmin``; ``make`` (``build/report/tt/kit.md``)
+   * - H5
+     - ``admittance sdfrtp_4`` ran 168 s and ``simulate sdfrtp_4`` 120 s with no line.
+     - low
+     - Each deck echoes a progress line a state, group, side state or tenth of the bias sweep, and the simulate step prints it as ngspice writes it. The direct step prints a line as each state's run ends.
+     - ``test_finished_run_takes_the_log_name``, ``test_every_side_state_is_written``, ``test_admittance_deck_biases_every_pin``, ``test_write_groups_run_at_the_corner_temperature``, ``test_every_option_follows_its_source``, ``test_two_states_in_two_folders``
+   * - H6
+     - A cell listed twice was not named, an empty list was "not a list of cell names", ``make pending`` named neither the file nor the row key, "run make" did nothing while H1 stood, and the kit step's lines printed twice after a list change.
+     - low
+     - Each message names the file, the cell and the row key, and says "run make" or the make target to run. After a list change make reads its makefiles a second time, and that pass no longer runs the kit step.
+     - ``test_garbled_cell_list_fails``, ``test_missing_row_fails``, ``test_row_problems_name_the_file_and_key``, ``test_missing_deck_names_the_make_target``, ``test_added_cell_builds_beside_a_refused_latch`` (one kit line after the list change)
+   * - H7
+     - The report opened with its generator line above the title, did not define the plain view or the direct run or give the direct run's limit, so "0.0049% of its limit" read as agreement to 0.005%, and did not say that the written library is header-only. The README gave no run time and no place to look after ``make``.
+     - low
+     - The title comes first and the generator line under it. The report says what the written library holds, defines both views and the direct run with its limit of 5% or 1 pW, and gives each cell's worst direct-run error against its limit in fW and pW. ``make`` writes the histogram and the report into ``build/report/tt``, and ``make report`` copies them to ``reports/tt``. The README gives the run time, the files to read and the two ngspice processes of a direct step.
+     - ``test_written_report``, ``test_report_defines_its_terms_and_limits``, ``test_report_names_the_merged_cells``, ``test_publish_without_a_built_report_fails``
+   * - H8
+     - ``muvec/report.py`` and ``muvec/histogram.py`` imported each other, and row R7 still called stored states open.
+     - low
+     - The commit is named by ``project.commit``, which both use, and R7 is brought up to date.
+     - ``test_histogram_and_report_do_not_import_each_other``
+   * - H9
+     - Seven mutants of the second draw survived every test: a stored-state deck's ``.temp`` plus one, the capacitance table's folder creation deleted, the last side state's ``write`` dropped, the ``cell`` field of each ``library.json`` record, the power check's pass line printing 0.01%, the latch branch of the mapping's Liberty reader and ``storage.ROLES``.
+     - low
+     - The first three and the pass line have unit tests. The ``cell`` field, the latch branch (the kit step refuses every latch) and ``ROLES`` were read by nothing and are removed.
+     - ``test_stored_decks_run_at_the_corner_temperature``, ``test_write_groups_run_at_the_corner_temperature``, ``test_table_makes_its_folder``, ``test_every_side_state_is_written``, ``test_step_names_cells_not_checked``

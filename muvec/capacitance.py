@@ -44,6 +44,14 @@ BIAS_STEPS = 1800
 # still catches a factor of 2.
 AGREEMENT_LIMIT = 0.05
 
+# gmin of the transient and ac decks, siemens
+# At ngspice's default of 1e-12 the gmin currents move the floating stack
+# nodes. A scratch run of both decks on the nine cells at 1e-12, 1e-14, 1e-15
+# and 1e-18 moved pin means by up to 1.1% (ebufn_8 Z rise) and one side state
+# by 2.0% from 1e-12 to 1e-15, and by at most 0.04% from 1e-15 to 1e-18. The
+# decks run at 1e-18, the gmin of signoff's own runs of the same cells.
+GMIN = 1e-18
+
 EDGES = ("rise", "fall")
 TRANSIENT_RAW = "capacitance.raw"
 ADMITTANCE_RAW = "admittance.raw"
@@ -147,7 +155,7 @@ def pulse(vdd, ramp, hold):
 def read_states(cell):
     path = project.states_json(cell)
     if not path.is_file():
-        raise KitError(f"{path} is missing; run the states step first")
+        raise KitError(f"{path} is missing; run make")
     try:
         states = json.loads(path.read_text())
         ports, inputs, name = states["ports"], states["inputs"], states["name"]
@@ -172,7 +180,7 @@ def kit_entry(corner, cell, inputs):
                        f"{error}") from None
     if entry["inputs"] != inputs:
         raise KitError(f"{cell}: the kit data has inputs {' '.join(entry['inputs'])}, "
-                       f"the state list {' '.join(inputs)}; run the states step again")
+                       f"the state list {' '.join(inputs)}; run make")
     if len(set(names)) != len(names):
         raise KitError(f"{cell}: the kit data names a pin twice: {' '.join(names)}")
     return entry
@@ -181,7 +189,7 @@ def kit_entry(corner, cell, inputs):
 def extracted_netlist(cell):
     netlist = project.netlist(cell, "extracted")
     if not netlist.is_file():
-        raise KitError(f"{netlist} is missing; run the extract step first")
+        raise KitError(f"{netlist} is missing; run make")
     return netlist
 
 
@@ -208,7 +216,7 @@ def cleared_lines(entry, count):
     return [".nodeset " + " ".join(f"v(x{number}.{node})=0" for node in nodes) for number in range(count)]
 
 
-def write_deck(corner, cell, folder=None, ramp=RAMP, hold=HOLD, step=STEP):
+def write_deck(corner, cell, folder=None, ramp=RAMP, hold=HOLD, step=STEP, gmin=GMIN):
     """The transient deck: one instance for each driven pin, one transient for each side state."""
     name, ports, inputs = read_states(cell)
     entry = kit_entry(corner, cell, inputs)
@@ -234,9 +242,10 @@ def write_deck(corner, cell, folder=None, ramp=RAMP, hold=HOLD, step=STEP):
     # past its list, but is not recorded there.
     runs, control = [], []
     saves = " ".join(f"i({source(pin, number)})" for number, pin in enumerate(driven))
-    for index in range(max(len(states) for states in sides.values())):
+    count = max(len(states) for states in sides.values())
+    for index in range(count):
         items = []
-        control.append(f"* side state {index}")
+        control += [f"* side state {index}", simulate.progress_line("side state", index + 1, count)]
         for number, pin in enumerate(driven):
             if index >= len(sides[pin]):
                 continue
@@ -248,7 +257,7 @@ def write_deck(corner, cell, folder=None, ramp=RAMP, hold=HOLD, step=STEP):
 
     deck = Template((project.TEMPLATES / "capacitance.sp").read_text()).substitute(
         cell=name, corner=corner, models="\n".join(project.model_lines(corner)), netlist=netlist.resolve(),
-        temperature=f"{settings.temperature:g}", instances="\n".join(lines), saves=saves,
+        temperature=f"{settings.temperature:g}", gmin=f"{gmin:g}", instances="\n".join(lines), saves=saves,
         runs="\n".join(control))
     setup = {"generator": "python -m muvec capacitance-deck", "cell": cell, "name": name, "corner": corner,
              "view": "extracted", "vdd": settings.vdd, "ramp": ramp, "hold": hold, "step": step,
@@ -261,7 +270,7 @@ def write_deck(corner, cell, folder=None, ramp=RAMP, hold=HOLD, step=STEP):
 def read_setup(folder, keys):
     path = folder / "setup.json"
     if not path.is_file():
-        raise KitError(f"{path} is missing; write the deck first")
+        raise KitError(f"{path} is missing; run make")
     try:
         setup = json.loads(path.read_text())
         for key in keys:
@@ -269,10 +278,6 @@ def read_setup(folder, keys):
     except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
         raise KitError(f"{path} is not a deck's setup: {error}") from None
     return setup
-
-
-def relative(path):
-    return str(path.relative_to(project.ROOT)) if path.is_relative_to(project.ROOT) else str(path)
 
 
 # Transient charge
@@ -386,7 +391,7 @@ def measure(folder):
             "three_state": setup["three_state"], "settle_limit": SETTLE_LIMIT,
             "settle_worst": max(state["settle"][edge] for state in states for edge in EDGES),
             "leakage_worst": max(state["leakage"] for state in states),
-            "unsettled": unsettled, "log": relative(log), "pins": pins}
+            "unsettled": unsettled, "log": project.relative(log), "pins": pins}
 
 
 # Admittance
@@ -432,7 +437,8 @@ def check_driver_off(cell, measured, functions):
                                f"but a three-state pin is measured with its driver off")
 
 
-def write_admittance_deck(corner, cell, measured, folder=None, frequency=FREQUENCY, steps=BIAS_STEPS):
+def write_admittance_deck(corner, cell, measured, folder=None, frequency=FREQUENCY, steps=BIAS_STEPS,
+                          gmin=GMIN):
     """One instance for each driven pin at its checked side state, all biased alike point by point."""
     name, ports, inputs = read_states(cell)
     entry = kit_entry(corner, cell, inputs)
@@ -454,13 +460,17 @@ def write_admittance_deck(corner, cell, measured, folder=None, frequency=FREQUEN
 
     sweep = []
     currents = " ".join(f"i({item['source']})" for item in pins)
-    for bias in biases(settings.vdd, steps):
+    points = biases(settings.vdd, steps)
+    for number, bias in enumerate(points):
+        if number % max(1, steps // 10) == 0:
+            sweep.append(simulate.progress_line("bias point", number + 1, len(points)))
         sweep += [f"alter {item['source']} dc={bias:.9g}" for item in pins]
         sweep += [f"ac lin 1 {frequency:g} {frequency:g}", f"write {ADMITTANCE_RAW} {currents}", "destroy all"]
 
     deck = Template((project.TEMPLATES / "admittance.sp").read_text()).substitute(
         cell=name, corner=corner, models="\n".join(project.model_lines(corner)), netlist=netlist.resolve(),
-        temperature=f"{settings.temperature:g}", instances="\n".join(lines), sweep="\n".join(sweep))
+        temperature=f"{settings.temperature:g}", gmin=f"{gmin:g}", instances="\n".join(lines),
+        sweep="\n".join(sweep))
     setup = {"generator": "python -m muvec admittance", "cell": cell, "corner": corner, "vdd": settings.vdd,
              "frequency": frequency, "biases": biases(settings.vdd, steps), "pins": pins}
     return write_text(folder or project.run_folder(corner, cell, "admittance"), deck, setup)
@@ -524,7 +534,7 @@ def write_rows(path, rows):
 
 # Three-state outputs with the driver on
 
-def write_driver_on_deck(corner, cell, entry, folder=None, frequency=FREQUENCY):
+def write_driver_on_deck(corner, cell, entry, folder=None, frequency=FREQUENCY, gmin=GMIN):
     """One instance for each three-state output at each input vector that turns its driver on,
     with the pin biased at the level the driver holds and one ac point."""
     name, ports, _ = read_states(cell)
@@ -557,7 +567,8 @@ def write_driver_on_deck(corner, cell, entry, folder=None, frequency=FREQUENCY):
     sweep = [f"ac lin 1 {frequency:g} {frequency:g}", f"write {DRIVER_ON_RAW} {currents}"]
     deck = Template((project.TEMPLATES / "admittance.sp").read_text()).substitute(
         cell=name, corner=corner, models="\n".join(project.model_lines(corner)), netlist=netlist.resolve(),
-        temperature=f"{settings.temperature:g}", instances="\n".join(lines), sweep="\n".join(sweep))
+        temperature=f"{settings.temperature:g}", gmin=f"{gmin:g}", instances="\n".join(lines),
+        sweep="\n".join(sweep))
     setup = {"generator": "python -m muvec admittance", "cell": cell, "corner": corner, "vdd": settings.vdd,
              "frequency": frequency, "pins": pins}
     return write_text(folder or project.run_folder(corner, cell, "driver_on"), deck, setup)
@@ -637,11 +648,11 @@ def main(step, argv):
     folder = project.run_folder(args.corner, cell, "capacitance")
 
     if step == "capacitance-deck":
-        print(write_deck(args.corner, cell) / "deck.sp")
+        print(project.relative(write_deck(args.corner, cell) / "deck.sp"))
         return 0
 
     if step == "capacitance-run":
-        print(simulate.run(folder, TRANSIENT_RAW))
+        print(project.relative(simulate.run(folder, TRANSIENT_RAW, label=f"{cell} capacitance")))
         return 0
 
     if step == "capacitance":
@@ -665,7 +676,7 @@ def main(step, argv):
     entry = kit_entry(args.corner, cell, read_states(cell)[2])
     functions = three_state_pins(entry)
     folder = write_admittance_deck(args.corner, cell, measured)
-    simulate.run(folder, ADMITTANCE_RAW)
+    simulate.run(folder, ADMITTANCE_RAW, label=f"{cell} admittance")
     admittance = admittance_values(folder)
     rows = compare(cell, measured, admittance, functions)
 

@@ -35,7 +35,7 @@ def relative_error(value, reference):
 
 def load_json(path, what):
     if not path.is_file():
-        raise project.KitError(f"{path} is missing; run the {what} step first")
+        raise project.KitError(f"{path} is missing; run make")
     try:
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:

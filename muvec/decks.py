@@ -60,7 +60,7 @@ def ladder_lines(states, inputs, vdd, ladder):
     # for a2111oi_2 while each state alone converged.
     lines = []
     for number, state in enumerate(states):
-        lines.append(f"* state {number}: {state['when']}")
+        lines += [f"* state {number}: {state['when']}", simulate.progress_line("state", number + 1, len(states))]
         for pin in inputs:
             level = vdd if state["vector"][pin] else 0.0
             lines.append(f"alter {source(pin)} dc={level:g}")
@@ -148,7 +148,8 @@ def write_phase(states, netlist, corner, view, folder, phase=PHASE):
     vdd = project.CORNERS[corner].vdd
     folder.mkdir(parents=True, exist_ok=True)
     commands = []
-    for group, members in enumerate(groups(len(states["states"]))):
+    every = groups(len(states["states"]))
+    for group, members in enumerate(every):
         lines = []
         for number in members:
             state = states["states"][number]
@@ -158,7 +159,7 @@ def write_phase(states, netlist, corner, view, folder, phase=PHASE):
         (folder / group_file(group)).write_text(circuit("write.sp", states, netlist, corner, view, lines))
         # Only the last points are kept. tmax is given, because with a tstart
         # ngspice takes a fiftieth of the kept span as its largest step.
-        commands += [f"source {group_file(group)}",
+        commands += [simulate.progress_line("write group", group + 1, len(every)), f"source {group_file(group)}",
                      f"tran {WRITE_STEP:g} {4 * phase:g} {4 * phase - WRITE_KEPT:g} {WRITE_LARGEST:g}",
                      f"write {write_raw(group)} all", "remcirc"]
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -204,11 +205,12 @@ def stored_decks(states, netlist, corner, view, folder, ladder):
     """The operating-point decks, each instance started from its own write run's end."""
     vdd = project.CORNERS[corner].vdd
     write_folder = write_phase(states, netlist, corner, view, folder / "write")
-    simulate.run(write_folder, "write_*.raw")
+    simulate.run(write_folder, "write_*.raw", label=f"{project.short_name(states['name'])} {view}")
     simulate.check_log(write_folder)
 
     commands = []
-    for group, members in enumerate(groups(len(states["states"]))):
+    every = groups(len(states["states"]))
+    for group, members in enumerate(every):
         lines = []
         for number in members:
             state = states["states"][number]
@@ -217,14 +219,15 @@ def stored_decks(states, netlist, corner, view, folder, ladder):
             lines += stored_instance(states["ports"], states["name"], number, supply_levels(vdd), levels)
         lines += [""] + nodeset_lines(final_voltages(write_folder, members, group))
         (folder / group_file(group)).write_text(circuit("stored.sp", states, netlist, corner, view, lines))
-        commands += operating_commands(group, ladder)
+        commands += operating_commands(group, ladder, len(every))
     return driver("stored-state leakage", states, corner, view, commands)
 
 
-def operating_commands(group, ladder):
+def operating_commands(group, ladder, count):
     # An option set before a source is lost with the old circuit, so every
     # option follows the source of the circuit it is meant for.
-    commands = [f"source {group_file(group)}", "optran 1 1 1 0 0 0"]
+    commands = [simulate.progress_line("group", group + 1, count), f"source {group_file(group)}",
+                "optran 1 1 1 0 0 0"]
     for index, gmin in enumerate(ladder):
         commands += [f"option gmin={gmin:g}", f"echo {MARKER} group {group} point {index} gmin {gmin:g}", "op",
                      f"write {point_raw(group, index)} all"]
@@ -235,10 +238,10 @@ def write_deck(corner, cell, view, ladder=LADDER):
     project.check_ladder(ladder)
     states_path = project.states_json(cell)
     if not states_path.is_file():
-        raise project.KitError(f"{states_path} is missing; run the states step first")
+        raise project.KitError(f"{states_path} is missing; run make")
     netlist = project.netlist(cell, view)
     if not netlist.is_file():
-        raise project.KitError(f"{netlist} is missing; run the {view} step first")
+        raise project.KitError(f"{netlist} is missing; run make")
     states = json.loads(states_path.read_text())
     settings = project.CORNERS[corner]
     missing = [port for port in project.SUPPLIES if port not in states["ports"]]
@@ -277,5 +280,5 @@ def write_deck(corner, cell, view, ladder=LADDER):
 def main(step, argv):
     args = project.view_arguments(step, argv)
     folder = write_deck(args.corner, args.cell, args.view)
-    print(f"{folder / 'deck.sp'}")
+    print(project.relative(folder / "deck.sp"))
     return 0

@@ -5,7 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from itertools import product
 
@@ -804,6 +804,8 @@ def simulate(cell, corner):
                     for state in states}
         else:
             runs = {state: pool.submit(run_deck, folders[state]) for state in states}
+        for done, _ in enumerate(as_completed(runs.values()), 1):
+            print(f"direct {cell.name} {corner}: {done} of {len(states)} states run", flush=True)
 
     points, problems = {}, []
     for state, run in runs.items():

@@ -40,6 +40,7 @@ def read_direct(path):
         raise project.KitError(f"{path} holds no state")
     worst = 0.0
     worst_error = 0.0
+    worst_limit = None
     failed = []
     for row in rows:
         try:
@@ -50,11 +51,13 @@ def read_direct(path):
             raise project.KitError(f"{path}: unreadable row {row}: {error_text}")
         if result not in ("pass", "fail"):
             raise project.KitError(f"{path}: result '{row['result']}' is neither pass nor fail")
+        if not limit > 0:
+            raise project.KitError(f"{path}: state {row['when']} has limit {limit:g} W, not a positive one")
         if result == "fail" or error > limit:
             failed.append(row["when"])
-        if error / limit >= worst:
-            worst, worst_error = error / limit, error
-    return {"worst_ratio": worst, "worst_error_W": worst_error, "failed": failed}
+        if worst_limit is None or error / limit >= worst:
+            worst, worst_error, worst_limit = error / limit, error, limit
+    return {"worst_ratio": worst, "worst_error_W": worst_error, "worst_limit_W": worst_limit, "failed": failed}
 
 
 def unsolved_states(path):
@@ -90,7 +93,7 @@ def decide(corner, cells, refused=None):
     records = {}
     spreads = []
     for cell in cells:
-        record = {"cell": cell}
+        record = {}
         if cell in refused:
             record["refused"] = refused[cell]
         elif project.unsolved_file(corner, cell).is_file():
@@ -125,27 +128,6 @@ def decide(corner, cells, refused=None):
     return {"corner": corner, "kit_limit_pct": limit, "limit_reason": reason, "cells": records}
 
 
-def report(result):
-    lines = [
-        f"# Leakage against the shipped {result['corner']} table",
-        "",
-        f"The kit median limit is {result['kit_limit_pct']:g}%. The {result['limit_reason']}.",
-        "",
-        "| cell | kit median error | extraction-versus-plain spread | worst direct-run error | written library |",
-        "|---|---|---|---|---|",
-    ]
-    for cell, record in result["cells"].items():
-        if "refused" in record or "unsolved" in record:
-            lines.append(f"| {cell} | | | | left out: {'; '.join(record['misses'])} |")
-            continue
-        spread = "not measured" if record["spread_pct"] is None else f"{record['spread_pct']:.1f}%"
-        verdict = "merged" if record["merged"] else "left out: " + "; ".join(record["misses"])
-        lines.append(f"| {cell} | {record['kit_median_pct']:.1f}% | {spread} | "
-                     f"{record['worst_error_W'] * 1e15:.3g} fW, {100 * record['worst_ratio']:.2g}% of its limit | "
-                     f"{verdict} |")
-    return "\n".join(lines) + "\n"
-
-
 def library(corner):
     data = kit.load(corner)
     cells = data["listed"]
@@ -159,13 +141,10 @@ def library(corner):
     folder = project.check_folder(corner)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "library.json").write_text(json.dumps(result, indent=1) + "\n")
-    report_folder = project.BUILD / "report" / corner
-    report_folder.mkdir(parents=True, exist_ok=True)
-    (report_folder / "kit.md").write_text(report(result))
     for cell, record in result["cells"].items():
         state = "merged" if record["merged"] else "left out (" + "; ".join(record["misses"]) + ")"
         print(f"{cell}: {state}")
-    print(f"{output}: {len(merged)} of {len(cells)} cells")
+    print(f"{project.relative(output)}: {len(merged)} of {len(cells)} cells")
     return 0
 
 
@@ -207,8 +186,13 @@ def row_problem(record, reason):
     return None
 
 
-def check_pending(result, rows):
+def present_key(cell, corner):
+    return f"muvec:liberty:{project.full_name(cell)}/{corner}/present"
+
+
+def check_pending(result, rows, path=None):
     """Problems between the library decision and the pending rows."""
+    shown = project.relative(path or project.PENDING)
     problems = []
     corner = result["corner"]
     listed = {}
@@ -218,24 +202,28 @@ def check_pending(result, rows):
             if match.group(2) == corner:
                 listed[project.short_name(match.group(1))] = reason
         elif ACCURACY.search(key):
-            problems.append(f"{key}: an accuracy gate stands on the list")
+            problems.append(f"{shown}: row {key} is an accuracy gate, which may never stand on the list")
 
     for cell, record in result["cells"].items():
+        key = present_key(cell, corner)
         if record.get("failed"):
-            problems.append(f"{cell}: direct run misses in {' '.join(record['failed'])}")
+            problems.append(f"{cell}: direct run misses in {' '.join(record['failed'])} "
+                            f"(build/check/{corner}/{cell}.direct.csv); an accuracy gate cannot stand in {shown}")
         if record["merged"]:
             if cell in listed:
-                problems.append(f"{cell}: passes both checks but stands on the list")
+                problems.append(f"{cell}: passes every gate but stands in {shown} as {key}; remove that row")
             continue
         if cell not in listed:
-            problems.append(f"{cell}: left out ({'; '.join(record['misses'])}) but not on the list")
+            problems.append(f"{cell}: left out ({'; '.join(record['misses'])}), but {shown} has no row {key}")
             continue
         problem = row_problem(record, listed[cell])
         if problem:
-            problems.append(f"{cell}: {problem}")
+            problems.append(f"{cell}: row {key} of {shown}: {problem}")
     for cell in listed:
         if cell not in result["cells"]:
-            problems.append(f"{cell}: on the list but not characterised")
+            problems.append(f"{cell}: {shown} has row {present_key(cell, corner)}, but {project.full_name(cell)} "
+                            f"is not in [library] cells of {project.relative(project.SIGNOFF_CONFIG)}; "
+                            f"remove the row or add the cell")
     return problems
 
 
@@ -243,10 +231,10 @@ def pending(corner, path):
     result = load_json(project.check_folder(corner) / "library.json", "library")
     if list(result["cells"]) != project.library_cells():
         raise project.KitError(f"library.json was made for the cells {' '.join(result['cells'])}, not for "
-                               f"[library] cells of {project.SIGNOFF_CONFIG.name}; run make")
+                               f"[library] cells of {project.relative(project.SIGNOFF_CONFIG)}; run make")
     if not path.is_file():
-        raise project.KitError(f"{path} is missing")
-    problems = check_pending(result, read_pending(path))
+        raise project.KitError(f"{project.relative(path)} is missing")
+    problems = check_pending(result, read_pending(path), path)
     for problem in problems:
         print(f"pending: {problem}", file=sys.stderr)
     if problems:

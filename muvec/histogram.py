@@ -35,7 +35,7 @@ def summary_file(corner):
 def read_table(path):
     """Rows of a CELL.kit.csv as written by the compare step, numbers as floats or None."""
     if not path.is_file():
-        raise project.KitError(f"{path} is missing; run the compare step first")
+        raise project.KitError(f"{path} is missing; run make")
     with open(path, newline="") as handle:
         reader = csv.reader(handle)
         try:
@@ -256,12 +256,11 @@ def main(step, argv):
     parser = argparse.ArgumentParser(prog=f"muvec {step}")
     parser.add_argument("--corner", default="tt", choices=sorted(project.CORNERS))
     args = parser.parse_args(argv)
-    from .report import commit
 
     data = kit.load(args.corner)
     refused = {cell: entry["refused"] for cell, entry in data["cells"].items() if entry["refused"] is not None}
     project.check_folder(args.corner).mkdir(parents=True, exist_ok=True)
-    summary = run(args.corner, data["listed"], refused, commit())
+    summary = run(args.corner, data["listed"], refused, project.commit())
     for cell, reason in summary["without"].items():
         print(f"{cell}: no kit comparison ({reason})")
     bars = " ".join(f"{count}" for count in summary["counts"])

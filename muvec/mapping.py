@@ -55,8 +55,7 @@ def library_cells(path):
         pins = group.get_groups("pin")
         inputs = [plain(pin.args[0]) for pin in pins if plain(pin.get("direction")) == "input"]
         storage = [kind for kind in STORAGE if group.get_groups(kind)]
-        variables = {plain(variable) for kind in ("ff", "latch") for stored in group.get_groups(kind)
-                     for variable in stored.args}
+        variables = {plain(variable) for stored in group.get_groups("ff") for variable in stored.args}
         outputs = {}
         three_state = []
         for pin in pins:
@@ -75,7 +74,7 @@ def truth_table(pin, inputs, where, variables=()):
     """Output levels over every input vector, the first input most significant.
 
     None without a function, or where the function names a stored variable of
-    the cell's ff or latch group.
+    the cell's ff group.
     """
     if pin.get("function") is None:
         return None

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import project, rawfile
+from . import project, rawfile, simulate
 from .decks import MARKER, numbered, numbered_source, point_raw, raw_name, source, voltage
 
 LINEAR_TOLERANCE = 0.01
@@ -188,10 +188,9 @@ def stored_points(folder, setup, log_text, vdd, fallback):
 
 def measure(folder):
     setup_path = folder / "states.json"
-    log_path = folder / "ngspice.log"
-    for path in (setup_path, log_path):
-        if not path.is_file():
-            raise project.KitError(f"{path} is missing; run the decks and simulate steps first")
+    log_path = folder / simulate.LOG
+    if not setup_path.is_file():
+        raise project.KitError(f"{project.relative(setup_path)} is missing; run make")
     try:
         setup = json.loads(setup_path.read_text())
         ladder, vdd = setup["ladder"], setup["vdd"]
@@ -204,7 +203,7 @@ def measure(folder):
         project.check_ladder(ladder)
     except (json.JSONDecodeError, KeyError, TypeError, project.KitError) as error:
         raise project.KitError(f"{setup_path} is not a deck's state list: {error}")
-    log_text = log_path.read_text(errors="replace")
+    log_text = simulate.read_log(folder)
     fallback = FALLBACK.search(log_text) is not None
     if setup.get("stored"):
         states = stored_points(folder, setup, log_text, vdd, fallback)
@@ -232,7 +231,7 @@ def measure(folder):
 
     return {
         "cell": setup["cell"], "view": setup["view"], "corner": setup["corner"], "vdd": vdd,
-        "log": str(log_path.relative_to(project.ROOT)) if log_path.is_relative_to(project.ROOT) else str(log_path),
+        "log": project.relative(log_path),
         "ladder": ladder, "states": states,
     }
 

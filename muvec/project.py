@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import re
+import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -128,20 +129,30 @@ def library_cells(config=None):
             names = tomllib.load(handle)["library"]["cells"]
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise KitError(f"{config} has no readable [library] cells: {error}") from None
-    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
-        raise KitError(f"[library] cells in {config} is not a list of cell names")
+    shown = relative(config)
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise KitError(f"[library] cells in {shown} is not a list of cell names such as \"{PREFIX}inv_1\"")
+    if not names:
+        raise KitError(f"[library] cells in {shown} is empty; list at least one cell, such as \"{PREFIX}inv_1\"")
     wrong = [name for name in names if not name.startswith(PREFIX)]
     if wrong:
-        raise KitError(f"[library] cells in {config} names {' '.join(wrong)}, not {PREFIX}CELL")
+        raise KitError(f"[library] cells in {shown} names {' '.join(wrong)}, not {PREFIX}CELL")
     cells = [short_name(name) for name in names]
-    if len(set(cells)) != len(cells):
-        raise KitError(f"[library] cells in {config} names a cell twice")
+    twice = sorted({full_name(cell) for cell in cells if cells.count(cell) > 1})
+    if twice:
+        raise KitError(f"[library] cells in {shown} names {' '.join(twice)} more than once; keep one of each")
     return cells
 
 
 def not_listed(cell):
     return KitError(f"{cell} is not in the cell list; add {full_name(cell)} to [library] cells in "
-                    f"signoff/{SIGNOFF_CONFIG.name} and run make")
+                    f"{relative(SIGNOFF_CONFIG)} and run make")
+
+
+def relative(path):
+    """A path under the project as it is named from the project's root."""
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def write_if_changed(path, text):
@@ -223,3 +234,15 @@ def view_arguments(step, argv):
     parser.add_argument("--view", choices=VIEWS, required=True)
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     return parser.parse_args(argv)
+
+
+def commit():
+    """The commit of the tree, and whether it had uncommitted changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise KitError(f"cannot name the commit: {error}") from None
+    return f"commit {head}" + (" with uncommitted changes" if changed else "")

@@ -9,7 +9,6 @@ from .project import KitError, short_name
 NODES = {
     "sdfrtp_4": {"a_1592_47#": "slave", "a_1245_303#": "master"},
 }
-ROLES = ("slave", "master")
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()]))")
 

@@ -2,6 +2,7 @@
 $models
 .include $netlist
 .temp $temperature
+.options gmin=$gmin
 
 $instances
 

@@ -6,7 +6,7 @@ $models
 * corner and the settle check reads the current at the window's end. The
 * tight reltol and chgtol let ngspice take long steps in the holds and still
 * follow each ramp.
-.options method=gear reltol=1e-4 chgtol=1e-18
+.options method=gear reltol=1e-4 chgtol=1e-18 gmin=$gmin
 
 $instances
 

@@ -96,8 +96,9 @@ def test_missing_log_fails(run):
 
 
 def test_log_with_error_fails(run):
-    with open(run / "ngspice.log", "a") as handle:
-        handle.write("doAnalyses: TRAN:  Timestep too small; time = 5.1e-09, timestep = 1.25e-22: trouble\n")
+    log = run / "ngspice.log"
+    log.write_text(log.read_text().replace(simulate.CLOSING, "doAnalyses: TRAN:  Timestep too small; time = 5.1e-09, "
+                                           "timestep = 1.25e-22: trouble\n" + simulate.CLOSING))
     with pytest.raises(KitError, match="Timestep too small"):
         capacitance.measure(run)
 
@@ -285,9 +286,37 @@ def test_deck_runs_each_side_state(nand2):
     assert setup["generator"] == "python -m muvec capacitance-deck"
 
 
+def test_every_side_state_is_written(nand2):
+    deck = (capacitance.write_deck("tt", "nand2_1", folder=nand2 / "run") / "deck.sp").read_text()
+    control = deck[deck.index(".control"):].splitlines()
+    runs = [number for number, line in enumerate(control) if line.startswith("tran ")]
+    writes = [number for number, line in enumerate(control) if line == "write capacitance.raw i(va_0) i(vb_1)"]
+    assert len(runs) == len(writes) == 2
+    assert [write - run for run, write in zip(runs, writes)] == [1, 1]
+    assert "echo muvec progress side state 2 of 2" in control
+
+
+@pytest.mark.parametrize("gmin", [capacitance.GMIN, 1e-13])
+def test_decks_carry_their_gmin(nand2, gmin):
+    deck = (capacitance.write_deck("tt", "nand2_1", folder=nand2 / "run", gmin=gmin) / "deck.sp").read_text()
+    assert f".options method=gear reltol=1e-4 chgtol=1e-18 gmin={gmin:g}\n" in deck
+    measured = {"pins": {pin: {"side_states": [dict(state("", 1e-15, 1e-15), vector={other: 0})]}
+                         for pin, other in (("A", "B"), ("B", "A"))}}
+    ac = capacitance.write_admittance_deck("tt", "nand2_1", measured, folder=nand2 / "ac", steps=4, gmin=gmin)
+    assert f"\n.options gmin={gmin:g}\n" in (ac / "deck.sp").read_text()
+
+
+def test_table_makes_its_folder(tmp_path):
+    path = tmp_path / "new" / "check" / "cell.capacitance.csv"
+    capacitance.write_rows(path, [{"pin": "A", "side_state": "none", "edge": "rise", "transient_f": 1.5e-15,
+                                   "ac_f": 1.5e-15, "error": 0.0, "limit": 0.05, "result": "pass"}])
+    assert path.read_text().splitlines() == ["pin,side_state,edge,transient_f,ac_f,error,limit,result",
+                                             "A,none,rise,1.5e-15,1.5e-15,0,0.05,pass"]
+
+
 def test_deck_without_states_fails(nand2, monkeypatch):
     monkeypatch.setattr(project, "states_json", lambda cell: nand2 / "none.json")
-    with pytest.raises(KitError, match="run the states step first"):
+    with pytest.raises(KitError, match="none.json is missing; run make"):
         capacitance.write_deck("tt", "nand2_1", folder=nand2 / "run")
 
 
@@ -303,6 +332,7 @@ def test_admittance_deck_biases_every_pin(nand2):
     assert [(item["pin"], item["when"]) for item in setup["pins"]] == [("A", "B"), ("B", "!A")]
     assert "vb_0 b_0 0 1.8" in deck and "va_1 a_1 0 0" in deck
     assert deck.count("\nac lin 1 1e+06 1e+06\n") == 5
+    assert deck.count("\necho muvec progress bias point ") == 5 and "bias point 5 of 5\nalter va_0 dc=1.8" in deck
     assert "alter va_0 dc=1.35\nalter vb_1 dc=1.35\nac lin" in deck
 
 
@@ -410,7 +440,7 @@ def test_check_step_fails_on_a_miss(nand2, monkeypatch):
     monkeypatch.setattr(capacitance, "check_csv", lambda corner, cell: output)
     monkeypatch.setattr(capacitance, "three_state_csv", lambda corner, cell: tmp_path / "nand2_1.three_state.csv")
     monkeypatch.setattr(capacitance, "write_admittance_deck", lambda *args: tmp_path)
-    monkeypatch.setattr(simulate, "run", lambda folder, outputs: folder / "ngspice.log")
+    monkeypatch.setattr(simulate, "run", lambda folder, outputs, label=None: folder / "ngspice.log")
     for value, status in ((1e-15, 1), (2e-15, 0)):
         monkeypatch.setattr(capacitance, "admittance_values", lambda folder: {"A": {"when": "!B", "value": value}})
         assert capacitance.main("admittance", ["nand2_1"]) == status
@@ -506,7 +536,8 @@ def test_deck_with_unequal_side_states(ebufn, function, runs):
                 assert f"alter v{port.lower()}_{number} dc={1.8 * level:g}\n" in control
     if len(runs) == 3:
         assert setup["runs"][2][0]["vector"] == {"A": 1, "TE_B": 1}
-        assert deck.split("* side state 2\n")[1].startswith("alter va_2 dc=1.8\nalter vte_b_2 dc=1.8\ntran")
+        assert deck.split("* side state 2\n")[1].startswith("echo muvec progress side state 3 of 3\n"
+                                                            "alter va_2 dc=1.8\nalter vte_b_2 dc=1.8\ntran")
 
 
 def test_measure_of_unequal_side_states(tmp_path):
@@ -716,7 +747,7 @@ def test_check_step_writes_three_state_table(ebufn, monkeypatch):
     monkeypatch.setattr(capacitance, "three_state_csv", lambda corner, cell: table)
     monkeypatch.setattr(capacitance, "write_admittance_deck", lambda *args: folder)
     monkeypatch.setattr(capacitance, "write_driver_on_deck", lambda *args: folder)
-    monkeypatch.setattr(simulate, "run", lambda folder, outputs: folder / "ngspice.log")
+    monkeypatch.setattr(simulate, "run", lambda folder, outputs, label=None: folder / "ngspice.log")
     monkeypatch.setattr(capacitance, "driver_on_values", lambda folder: [
         {"pin": "Z", "when": "!A&!TE_B", "bias": 0.0, "value": 30e-15}])
     for value, status in ((34e-15, 1), (17e-15, 0)):

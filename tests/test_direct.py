@@ -426,7 +426,7 @@ def test_ladder_without_analyses_fails(tmp_path):
         direct.run_deck(folder)
 
 
-def test_two_states_in_two_folders(tmp_path, monkeypatch):
+def test_two_states_in_two_folders(tmp_path, monkeypatch, capsys):
     netlists = tmp_path / "extracted"
     netlists.mkdir()
     shutil.copy(extracted("inv_1"), netlists)
@@ -465,6 +465,8 @@ def test_two_states_in_two_folders(tmp_path, monkeypatch):
     high = direct.state_power(points[(1,)], 1.8)
     assert low == pytest.approx(0.2049e-12, rel=0.05, abs=0)
     assert high == pytest.approx(2.708e-12, rel=0.05, abs=0)
+    assert capsys.readouterr().out.splitlines() == ["direct sky130_fd_sc_hd__inv_1 tt: 1 of 2 states run",
+                                                    "direct sky130_fd_sc_hd__inv_1 tt: 2 of 2 states run"]
 
 
 def test_stale_folders_are_cleared(tmp_path, monkeypatch):

@@ -91,7 +91,8 @@ def test_unsettled_row_must_say_so(reason, problem):
 def test_direct_rows(tmp_path):
     path = tmp_path / "cell.direct.csv"
     write_direct(path, ["A,1e-12,1e-12,0.5e-12,50,1e-12,pass\n", "!A,1e-12,1e-12,2e-12,200,1e-12,fail\n"])
-    assert gates.read_direct(path) == {"worst_ratio": 2.0, "worst_error_W": 2e-12, "failed": ["!A"]}
+    assert gates.read_direct(path) == {"worst_ratio": 2.0, "worst_error_W": 2e-12, "worst_limit_W": 1e-12,
+                                       "failed": ["!A"]}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -99,7 +100,8 @@ def test_direct_worst_in_both_orders(tmp_path, order):
     path = tmp_path / "cell.direct.csv"
     rows = ["A,1e-12,1e-12,0.3e-12,30,1e-12,pass\n", "!A,1e-10,1e-10,0.4e-12,0.4,5e-12,pass\n"]
     write_direct(path, rows[::order])
-    assert gates.read_direct(path) == {"worst_ratio": pytest.approx(0.3), "worst_error_W": 0.3e-12, "failed": []}
+    assert gates.read_direct(path) == {"worst_ratio": pytest.approx(0.3), "worst_error_W": 0.3e-12,
+                                       "worst_limit_W": 1e-12, "failed": []}
 
 
 @pytest.mark.parametrize("rows", [["A,1e-12,1e-12,x,0,1e-12,pass\n"], ["A,1e-12,1e-12,0,0,1e-12,maybe\n"], []])
@@ -133,7 +135,21 @@ def test_row_without_figure_fails():
 
 
 def test_missing_row_fails():
-    assert gates.check_pending(result(record("inv_1", 39.3, False)), {})
+    assert gates.check_pending(result(record("inv_1", 39.3, False)), {}) == [
+        f"inv_1: left out (kit median error), but signoff/pending has no row {ROW}"]
+
+
+def test_row_problems_name_the_file_and_key(tmp_path):
+    path = tmp_path / "pending"
+    problems = gates.check_pending(result(record("inv_1", 39.3, False)), {ROW: "left out"}, path)
+    assert problems == [f"inv_1: row {ROW} of {path}: row gives no 'kit median error N%' figure (measured 39.3%)"]
+    problems = gates.check_pending(result(record("inv_1", 3.0, True)), {ROW: "kit median error 3.0%"}, path)
+    assert problems == [f"inv_1: passes every gate but stands in {path} as {ROW}; remove that row"]
+    problems = gates.check_pending(result(record("inv_1", 3.0, True)),
+                                   {"muvec:liberty:sky130_fd_sc_hd__nand2_1/tt/present": "kit median error 3.0%"}, path)
+    assert problems == [f"nand2_1: {path} has row muvec:liberty:sky130_fd_sc_hd__nand2_1/tt/present, but "
+                        "sky130_fd_sc_hd__nand2_1 is not in [library] cells of signoff/muvec.toml; "
+                        "remove the row or add the cell"]
 
 
 def test_extra_row_fails():

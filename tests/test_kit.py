@@ -129,11 +129,12 @@ def test_kit_file_of_another_list_fails(tmp_path, monkeypatch):
 @pytest.mark.parametrize("text, message", [
     ("this is not toml", "no readable"),
     ("[other]\ncells = []\n", "no readable"),
-    ("[library]\ncells = []\n", "not a list of cell names"),
+    ("[library]\ncells = []\n", r"muvec.toml is empty; list at least one cell, such as \"sky130_fd_sc_hd__inv_1\""),
     ('[library]\ncells = "sky130_fd_sc_hd__inv_1"\n', "not a list of cell names"),
     ('[library]\ncells = ["inv_1"]\n', "names inv_1, not sky130_fd_sc_hd__CELL"),
     ('[library]\ncells = ["nokit__inv_1"]\n', "names nokit__inv_1"),
-    ('[library]\ncells = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_1"]\n', "names a cell twice"),
+    ('[library]\ncells = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__inv_1"]\n',
+     "muvec.toml names sky130_fd_sc_hd__inv_1 more than once; keep one of each"),
 ])
 def test_garbled_cell_list_fails(tmp_path, text, message):
     config = tmp_path / "muvec.toml"

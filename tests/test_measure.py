@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from spicelib import RawRead
 
-from muvec import measure
+from muvec import measure, simulate
 from muvec.project import KitError
 
 CASE = Path(__file__).parent / "cases" / "measure" / "inv_1"
@@ -144,8 +144,8 @@ def test_marker_off_the_ladder_fails(run):
 @pytest.mark.parametrize("marker", ["muvec state 2 point 0 gmin 1e-16", "muvec state 0 point 0 gmin 1e-16"])
 def test_marker_of_no_state_or_repeated_fails(run, marker):
     log = run / "ngspice.log"
-    log.write_text(log.read_text() + marker + "\n")
-    with pytest.raises(KitError):
+    log.write_text(log.read_text().replace(simulate.CLOSING, marker + "\n" + simulate.CLOSING))
+    with pytest.raises(KitError, match="log marker"):
         measure.measure(run)
 
 

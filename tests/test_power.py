@@ -354,6 +354,7 @@ def test_step_names_cells_not_checked(tmp_path, monkeypatch, capsys):
     assert "dlrtp_1: not checked, refused by the kit step" in out
     assert re.search(r"nand2_1 +A&!B ", out)
     assert (tmp_path / "check" / "power" / "power.txt").read_text().endswith("PASS\n")
+    assert out.endswith("power tt: every figure within 0.1% of the hand figure\n")
 
 
 def test_step_without_cell_file_fails(tmp_path, monkeypatch, capsys):

@@ -1,3 +1,4 @@
+import ast
 import copy
 import json
 import shutil
@@ -15,7 +16,7 @@ DECISION = {
                     "so the 10% figure applies",
     "cells": {
         "inv_1": {"cell": "inv_1", "kit_median_pct": 39.37, "spread_pct": 4.1, "worst_ratio": 1.2e-05,
-                  "worst_error_W": 1.2e-17, "failed": [], "misses": ["kit median error 39.4% over the 10% figure"],
+                  "worst_error_W": 1.2e-17, "worst_limit_W": 1e-12, "failed": [], "misses": ["kit median error 39.4% over the 10% figure"],
                   "merged": False},
         "dlrtp_1": {"cell": "dlrtp_1", "refused": "has a latch group, which muvec does not carry",
                     "misses": ["refused by the kit step: has a latch group, which muvec does not carry"],
@@ -57,8 +58,13 @@ def build(tmp_path, monkeypatch):
     write_capacitance(tmp_path)
     histogram.run("tt", ["inv_1", "dlrtp_1"], {"dlrtp_1": DECISION["cells"]["dlrtp_1"]["refused"]},
                   "commit 0000000")
-    monkeypatch.setattr(report, "commit", lambda: "commit 0000000")
+    monkeypatch.setattr(project, "commit", lambda: "commit 0000000")
     return tmp_path
+
+
+def made():
+    """The report made in the build and copied to reports/, as make and make report do."""
+    return report.main("report", ["--corner", "tt"]) == 0 and report.main("report", ["--corner", "tt", "--publish"]) == 0
 
 
 def committed(build):
@@ -73,9 +79,12 @@ def test_figure(value, text):
 
 def test_written_report(build):
     assert report.main("report", ["--corner", "tt"]) == 0
-    text = (build / "reports" / "tt" / "kit.md").read_text()
-    assert text.startswith(report.GENERATED + "commit 0000000.\n# Leakage against the shipped tt table")
+    text = (build / "build" / "report" / "tt" / "kit.md").read_text()
+    assert not committed(build).exists()
+    assert text.startswith("# Leakage against the shipped tt table\n\n" + report.GENERATED + "commit 0000000.\n\n")
     assert "| dlrtp_1 | | | | left out: refused by the kit step: has a latch group" in text
+    assert report.main("report", ["--corner", "tt", "--publish"]) == 0
+    assert committed(build).read_text() == text
 
     # 2.70773e-12 W is 2708 fW, and -74.1076% is -74.1%
     assert "| A | 2708 | 2725 | 10458 | -74.1% | -0.6% |" in text
@@ -86,7 +95,7 @@ def test_written_report(build):
 @pytest.mark.parametrize("old, new", [("| A | 2708 |", "| A | 5416 |"), ("-74.1%", "+74.1%"),
                                       ("| A | 2708 |", "| !A | 2708 |"), ("39.4%", "19.7%")])
 def test_report_that_drifted_fails(build, old, new):
-    assert report.main("report", ["--corner", "tt"]) == 0
+    assert made()
     path = build / "reports" / "tt" / "kit.md"
     assert old in path.read_text()
     path.write_text(path.read_text().replace(old, new, 1))
@@ -117,11 +126,37 @@ def test_missing_report_fails(build):
 
 
 def test_report_without_generator_line_fails(build):
-    assert report.main("report", ["--corner", "tt"]) == 0
+    assert made()
     path = build / "reports" / "tt" / "kit.md"
-    path.write_text(path.read_text().split("\n", 1)[1])
-    with pytest.raises(KitError, match="does not begin with the line of its generator"):
+    lines = path.read_text().split("\n")
+    assert lines[2].startswith(report.GENERATED)
+    path.write_text("\n".join(lines[:2] + lines[3:]))
+    with pytest.raises(KitError, match="does not hold the line of its generator under its title"):
         report.main("report", ["--corner", "tt", "--check"])
+
+
+def test_publish_without_a_built_report_fails(build):
+    with pytest.raises(KitError, match="build/report/tt/kit.md is missing; run make"):
+        report.main("report", ["--corner", "tt", "--publish"])
+
+
+def test_report_defines_its_terms_and_limits(build):
+    assert made()
+    text = committed(build).read_text()
+    assert ("The written library, `build/lib/tt/muvec.lib`, holds no cell and is header-only, because every one "
+            "of the 2 listed cells misses a gate below.") in text
+    assert "The plain view is the kit's SPICE subcircuit, which has no diffusion areas" in text
+    assert "must agree with it within 5% or 1 pW, whichever is larger" in text
+    assert "| inv_1 | 39.4% | 4.1% | 0.012 fW against a limit of 1 pW | left out: kit median error 39.4%" in text
+
+
+def test_report_names_the_merged_cells(build):
+    decision = copy.deepcopy(DECISION)
+    decision["cells"]["inv_1"].update(merged=True, misses=[])
+    (build / "build" / "check" / "tt" / "library.json").write_text(json.dumps(decision))
+    assert made()
+    assert "The written library, `build/lib/tt/muvec.lib`, holds 1 of the 2 listed cells: inv_1." in \
+        committed(build).read_text()
 
 
 @pytest.mark.parametrize("table", [None, "", "when,extracted_W\nA,1e-12\n",
@@ -139,7 +174,7 @@ def test_garbled_state_table_fails(build, table):
 # histogram section
 
 def test_histogram_section(build):
-    assert report.main("report", ["--corner", "tt"]) == 0
+    assert made()
     text = committed(build).read_text()
     assert "![Per-state error against the shipped tt table](kit_errors.png)" in text
     assert (build / "reports" / "tt" / "kit_errors.png").read_bytes() == histogram.figure_file("tt").read_bytes()
@@ -156,7 +191,7 @@ def test_histogram_section(build):
                                       ("| 5% | 10% | 0 |", "| 5% | 10% | 1 |"),
                                       ("| 2% | 5% | 1 |\n", "")])
 def test_changed_bin_count_fails(build, old, new):
-    assert report.main("report", ["--corner", "tt"]) == 0
+    assert made()
     path = committed(build)
     assert old in path.read_text()
     path.write_text(path.read_text().replace(old, new, 1))
@@ -174,7 +209,7 @@ def test_bin_counts_are_exact():
 
 
 def test_committed_figure_missing_or_different_fails(build):
-    assert report.main("report", ["--corner", "tt"]) == 0
+    assert made()
     figure = build / "reports" / "tt" / "kit_errors.png"
     figure.unlink()
     assert report.main("report", ["--corner", "tt", "--check"]) == 1
@@ -215,13 +250,13 @@ def test_class_figure_and_spread_in_report(build):
     limit, reason = gates.class_limit([50.0, 60.0, 70.0, 55.0])
     decision = {"corner": "tt", "kit_limit_pct": limit, "limit_reason": reason, "cells": {
         "wide": {"cell": "wide", "kit_median_pct": 20.0, "spread_pct": 57.5, "worst_ratio": 0.1,
-                 "worst_error_W": 1e-16, "failed": [], "misses": [], "merged": True}}}
+                 "worst_error_W": 1e-16, "worst_limit_W": 1e-12, "failed": [], "misses": [], "merged": True}}}
     (folder / "library.json").write_text(json.dumps(decision))
     (build / "build" / "measure" / "tt" / "wide.capacitance.json").write_text(json.dumps({**CAPACITANCE, "cell": "wide"}))
     (folder / "wide.capacitance.csv").write_text(CHECK)
     assert summary["kit_limit_pct"] == limit == 20.0
 
-    assert report.main("report", ["--corner", "tt"]) == 0
+    assert made()
     text = committed(build).read_text()
     assert ("The kit median limit is 20%. The extraction-versus-plain spread measured at 57.5% (median over 4 states), "
             "above 10%, so the leakage class takes the 20% figure.") in text
@@ -284,3 +319,18 @@ def test_capacitance_of_another_cell_fails(build):
     write_capacitance(build, {**CAPACITANCE, "cell": "nand2_1"})
     with pytest.raises(KitError, match="is for nand2_1 at tt"):
         report.capacitance_rows("tt", "inv_1")
+
+
+def imported(module):
+    """Every muvec module that a module imports, at its top or inside a function."""
+    tree = ast.parse(Path(module.__file__).read_text())
+    names = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and node.level == 1:
+            names |= {node.module} if node.module else {alias.name for alias in node.names}
+    return names
+
+
+def test_histogram_and_report_do_not_import_each_other():
+    assert "histogram" in imported(report)
+    assert "report" not in imported(histogram)

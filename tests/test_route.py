@@ -27,6 +27,12 @@ def copy(tmp_path_factory):
         if (ROOT / name).is_file():
             (folder / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(ROOT / name, folder / name)
+
+    # a checkout of its own, as a clone is, so that the report can name its commit
+    identity = {"GIT_AUTHOR_NAME": "muvec", "GIT_AUTHOR_EMAIL": "muvec@localhost", "GIT_COMMITTER_NAME": "muvec",
+                "GIT_COMMITTER_EMAIL": "muvec@localhost"}
+    for command in (["init", "-q"], ["add", "-A"], ["commit", "-q", "-m", "copy"]):
+        subprocess.run(["git", *command], cwd=folder, check=True, capture_output=True, env={**os.environ, **identity})
     return folder
 
 
@@ -78,7 +84,8 @@ def test_added_cell_builds_beside_a_refused_latch(copy):
     pending.write_text("")
     run = make(copy, "pending")
     assert run.returncode != 0
-    assert f"dlrtp_1: left out (refused by the kit step: {LATCH_REASON}) but not on the list" in run.stderr
+    assert (f"dlrtp_1: left out (refused by the kit step: {LATCH_REASON}), but signoff/pending has no row "
+            "muvec:liberty:sky130_fd_sc_hd__dlrtp_1/tt/present") in run.stderr
 
     decision = json.loads((copy / "build" / "check" / "tt" / "library.json").read_text())
     rows = [f"muvec:liberty:sky130_fd_sc_hd__dlrtp_1/tt/present  refused by the kit step: {LATCH_REASON}"]
@@ -97,12 +104,45 @@ def test_added_cell_builds_beside_a_refused_latch(copy):
     set_list(copy, "nor2_1")
     run = make(copy, "library")
     assert run.returncode == 0, run.stdout + run.stderr
+    assert len(re.findall(r"^kit tt: ", run.stdout, re.M)) == 1, run.stdout
     assert [log.stat().st_mtime_ns for log in logs] == simulated
     assert "muvec library" in run.stdout
     assert not re.search(r"muvec (states|decks|simulate|measure|extract|plain) ", run.stdout)
     assert not (cells / "dlrtp_1.refused").exists()
     decision = json.loads((copy / "build" / "check" / "tt" / "library.json").read_text())
     assert list(decision["cells"]) == ["nor2_1"]
+
+
+def test_default_goal_is_the_library():
+    database = subprocess.run(["make", "-p", "-q", "clean"], cwd=ROOT, capture_output=True, text=True).stdout
+    assert re.findall(r"^\.DEFAULT_GOAL := (\S+)$", database, re.M) == ["all"]
+    goal = re.search(r"^all: (.*)$", database, re.M)
+    assert {"build/lib/tt/muvec.lib", "build/check/tt/kit_errors.json", "build/report/tt/kit.md"} <= \
+        set(goal.group(1).split())
+
+
+def test_deleted_build_files_are_made_again(copy):
+    run = make(copy)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert (copy / "build" / "report" / "tt" / "kit.md").is_file()
+    assert (copy / "build" / "check" / "tt" / "kit_errors.png").is_file()
+
+    cell_file = copy / "build" / "cells" / "tt" / "nor2_1.lib"
+    measured = copy / "build" / "measure" / "tt" / "nor2_1.extracted.json"
+    for path in (cell_file, measured):
+        path.unlink()
+    run = make(copy)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert cell_file.is_file() and measured.is_file()
+    assert "muvec measure nor2_1 --view extracted" in run.stdout
+    assert "muvec simulate" not in run.stdout
+
+    log = copy / "build" / "runs" / "tt" / "nor2_1" / "plain" / "ngspice.log"
+    log.unlink()
+    run = make(copy)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert log.is_file()
+    assert "nor2_1 plain: state 4 of 4" in run.stdout
 
 
 def test_step_for_a_cell_off_the_list_names_the_list(copy):

@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from muvec import decks, measure, project, rawfile
+from muvec import decks, measure, project, rawfile, simulate
 from muvec.project import KitError
 
 VDD = 1.8
@@ -56,11 +56,36 @@ def test_negative_edge_clock_captures_on_the_fall():
     assert len(rising_edges(clock)) == 1 and clock[-1][1] == VDD
 
 
+# Decks
+
+FLOP = {"name": "sky130_fd_sc_hd__flop", "inputs": INPUTS, "clock": list(CLOCK),
+        "ports": INPUTS + ["Q", "VGND", "VNB", "VPB", "VPWR"],
+        "states": [{"when": "CLK&D&RESET_B&Q", "vector": {"CLK": 1, "D": 1, "RESET_B": 1},
+                    "write": {"CLK": 0, "D": 1, "RESET_B": 1}}]}
+
+
+@pytest.mark.parametrize("template", ["write.sp", "stored.sp"])
+def test_stored_decks_run_at_the_corner_temperature(tmp_path, template):
+    netlist = tmp_path / "flop.spice"
+    text = decks.circuit(template, FLOP, netlist, "tt", "extracted", ["* none"])
+    assert ".temp 25\n" in text
+    assert text.count(".temp") == 1
+
+
+def test_write_groups_run_at_the_corner_temperature(tmp_path):
+    folder = decks.write_phase(FLOP, tmp_path / "flop.spice", "tt", "extracted", tmp_path / "write")
+    group = (folder / decks.group_file(0)).read_text()
+    assert ".temp 25\n" in group
+    assert "x0 clk_0 d_0 reset_b_0 q_0 vgnd_0 vnb_0 vpb_0 vpwr_0 sky130_fd_sc_hd__flop" in group
+    assert "echo muvec progress write group 1 of 1\nsource group_0.sp" in (folder / "deck.sp").read_text()
+
+
 # Driver commands
 
 def test_every_option_follows_its_source():
-    commands = decks.operating_commands(2, (1e-16, 1e-17, 1e-18))
-    assert commands[0] == "source group_2.sp" and commands[1] == "optran 1 1 1 0 0 0"
+    commands = decks.operating_commands(2, (1e-16, 1e-17, 1e-18), 3)
+    assert commands[0] == "echo muvec progress group 3 of 3"
+    assert commands[1] == "source group_2.sp" and commands[2] == "optran 1 1 1 0 0 0"
     assert commands[-1] == "remcirc"
     options = [number for number, line in enumerate(commands) if line.startswith("option gmin")]
     solves = [number for number, line in enumerate(commands) if line == "op"]
@@ -82,7 +107,7 @@ def test_second_group_runs_at_the_ladder_gmin(tmp_path):
     commands = []
     for number in (0, 1):
         (tmp_path / decks.group_file(number)).write_text(GROUP.format(number=number))
-        commands += decks.operating_commands(number, (1e-16,))
+        commands += decks.operating_commands(number, (1e-16,), 2)
     (tmp_path / "deck.sp").write_text("* driver\n.control\nset filetype=binary\n" + "\n".join(commands)
                                       + "\n.endc\n.end\n")
     subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=tmp_path, check=True,
@@ -104,7 +129,7 @@ def stored_setup(folder, ladder=(1e-16, 1e-17, 1e-18)):
              "stored": True, "groups": [[0, 1]], "states": states}
     (folder / "states.json").write_text(json.dumps(setup))
     log = "".join(f"{decks.MARKER} group 0 point {index} gmin {gmin:g}\nop done\n" for index, gmin in enumerate(ladder))
-    (folder / "ngspice.log").write_text(log)
+    (folder / "ngspice.log").write_text(log + simulate.CLOSING + "\n")
     return setup
 
 
@@ -181,6 +206,7 @@ def test_stepping_drops_the_point(tmp_path, monkeypatch):
     ladder = (1e-16, 1e-17, 1e-18)
     log = "".join(f"{decks.MARKER} group 0 point {index} gmin {gmin:g}\n"
                   + ("Note: Starting dynamic gmin stepping\n" if index == 1 else "") for index, gmin in enumerate(ladder))
+    log += simulate.CLOSING + "\n"
     states = run_measure(tmp_path, monkeypatch, log=log)
     statuses = [point["status"] for point in states[0]["points"]]
     assert statuses[1] == "solved by stepping, which drops the nodesets"
@@ -198,7 +224,7 @@ def test_groups_missing_from_the_setup_fail(tmp_path):
 
 def test_group_marker_of_no_group_fails(tmp_path):
     stored_setup(tmp_path)
-    (tmp_path / "ngspice.log").write_text(f"{decks.MARKER} group 3 point 0 gmin 1e-16\n")
+    (tmp_path / "ngspice.log").write_text(f"{decks.MARKER} group 3 point 0 gmin 1e-16\n{simulate.CLOSING}\n")
     with pytest.raises(KitError, match="not a group and point of the deck"):
         measure.measure(tmp_path)
 
@@ -242,6 +268,7 @@ def test_flip_flop_capacitance_runs_start_cleared():
 def test_transient_fallback_fails_every_point(tmp_path, monkeypatch):
     ladder = (1e-16, 1e-17, 1e-18)
     log = "".join(f"{decks.MARKER} group 0 point {index} gmin {gmin:g}\n" for index, gmin in enumerate(ladder))
-    states = run_measure(tmp_path, monkeypatch, log=log + "Note: Transient op finished successfully\n")
+    states = run_measure(tmp_path, monkeypatch,
+                         log=log + "Note: Transient op finished successfully\n" + simulate.CLOSING + "\n")
     assert all(point["status"] == "transient fallback" for state in states for point in state["points"])
     assert [state["reason"] for state in states] == ["log shows the transient operating-point fallback"] * 2

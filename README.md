@@ -4,17 +4,30 @@ muvec measures the state-dependent leakage of sky130_fd_sc_hd cells from their o
 
 ## Running it
 
-On a fresh machine with the tools below, one command sets up the Python environment and builds the library at tt:
+On a fresh machine with the tools below, one command sets up the Python environment in `.venv` and builds the library at tt:
 
     make
 
-and one command runs the tests, the whole flow and `signoff`:
+and one command runs the unit tests, the whole flow, the acceptance checks and `signoff`:
 
     make test
 
-`.ci/run` installs the Python packages into `.venv` and runs `make test` with an empty HOME, then prints `signoff/pending`.
+`.ci/run` removes `.venv` and runs both commands in that order with an empty HOME, then prints `signoff/pending`. On this machine's 8 cores, `make` on a fresh clone took RUNTIME_MAKE, most of it the capacitance transients and ac sweeps of sdfrtp_4 and the direct run.
 
-The machine must provide ngspice 45, Magic 8.3, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`. The Python packages are numpy, scipy, matplotlib, spicelib (raw files) and liberty-parser (the shipped Liberty), installed from `pyproject.toml`. No package was substituted.
+After `make`, these are the files to read:
+
+| File | What it holds |
+|---|---|
+| `build/report/tt/kit.md` | the report: which cells the written library holds and why the others are left out, the error histogram (`kit_errors.png` beside it), pin capacitance and every state against the shipped table |
+| `build/lib/tt/muvec.lib` | the written library, only cells that pass every gate (header-only while every cell misses the kit median) |
+| `build/cells/tt/CELL.lib` | each characterised cell's own Liberty file |
+| `build/check/tt/CELL.direct.csv`, `CELL.kit.csv`, `CELL.capacitance.csv` | the direct run, the shipped-table comparison and the capacitance check of each cell |
+
+`make report` copies the report and its histogram to `reports/tt/`, where they are committed.
+
+Each step that runs longer than a few seconds prints one line a state, group, side state or tenth of the bias sweep as it goes, for example `sdfrtp_4 extracted: group 3 of 6`. The direct step of a cell runs two ngspice processes at once, so while make runs direct steps side by side there can be twice as many ngspice processes as jobs. Set `JOBS` to share the cores with other work.
+
+The machine must provide GNU make 4.4 or later, ngspice 45, Magic 8.3, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`. The Python packages are numpy, scipy, matplotlib, spicelib (raw files) and liberty-parser (the shipped Liberty), installed from `pyproject.toml`. No package was substituted.
 
 ## Sign-off
 
@@ -37,14 +50,16 @@ Every step is a make target that reads and writes files under `build/`, and `pyt
 | `direct` | `build/check/tt/CELL.direct.csv`, the independent run of every state |
 | `compare` | `build/check/tt/CELL.kit.csv` and `.kit.json`, the errors against the shipped table |
 | `histogram` | `build/check/tt/kit.csv`, every cell's states in one table, and `kit_errors.png`, the histogram of per-state error with the 10% line |
-| `library` | `build/lib/tt/muvec.lib`, `build/check/tt/library.json` and `build/report/tt/kit.md` |
+| `library` | `build/lib/tt/muvec.lib` and `build/check/tt/library.json`, the decision on each cell |
 | `pending` | fails when the cells left out differ from the cells listed, or a row does not give the measured miss |
 | `read` | OpenSTA and Yosys read every written Liberty file |
 | `check-power` | OpenSTA's report_power on every cell file against the hand figures, in `build/check/tt/power/` |
 | `check-map` | a small design mapped with Yosys `abc -liberty` onto the cell files and proven equivalent, in `build/map/tt/` |
-| `report` | `reports/tt/kit.md` and `reports/tt/kit_errors.png`, the committed comparison with the shipped table; `check-report` fails when it differs from the build |
+| `report` | `reports/tt/kit.md` and `reports/tt/kit_errors.png`, copies of `build/report/tt/kit.md` and its histogram, which `make` writes; `check-report` fails when the committed copy differs from the build |
 
-The kit step runs on every make, while make reads its makefiles, because the kit's files carry no useful dates. It rewrites its files only when their content changes, so a run that changes nothing rebuilds nothing, and a changed layout or SPICE subcircuit in the kit rebuilds that cell. A step that leaves its target unwritten fails, and so does a step that ends with no exit status.
+`make` with no target builds `all`: the written library, the histogram and the report. The kit step runs on every make, while make reads its makefiles, because the kit's files carry no useful dates. It rewrites its files only when their content changes, so a run that changes nothing rebuilds nothing, and a changed layout or SPICE subcircuit in the kit rebuilds that cell. Every built file is a target of its own (`.NOTINTERMEDIATE`), so a file deleted from `build/` is made again by the next make. A step that leaves its target unwritten fails, and so does a step that ends with no exit status.
+
+ngspice writes its log as `ngspice.partial.log`, and the log takes its name `ngspice.log` only when ngspice exits 0 and the log ends with ngspice's closing note, `Note: Simulation executed from .control section`. A run that is killed therefore leaves no `ngspice.log`, and the next make runs it again. Every step that reads a log refuses one without the closing note, names it, and gives the command that runs it again (`rm LOG && make`), so a state is called unsolved only from a run that finished.
 
 ## Adding a cell
 
@@ -84,7 +99,9 @@ P_state is VDD × (I(VPWR) + I(VPB)). `cell_leakage_power` is the plain mean of 
 
 A pin's capacitance is the charge its source delivers over a full-swing ramp, divided by VDD. Each cell has one deck in the extracted view, with one instance per input pin, and one transient per side state of the other inputs, which are set with `alter` between runs in one ngspice process. The pin holds 0 V for 5 ns, ramps to VDD in 100 ps, holds 5 ns, ramps back and holds 5 ns, and the outputs are unloaded. The rise charge is integrated over the rise and its hold and the fall charge over the fall and its hold, on ngspice's own time points, with Gear integration because the trapezoidal method rings after each ramp. `rise_capacitance` and `fall_capacitance` are the means over the side states, and `capacitance` is their mean, written in the header's `capacitive_load_unit`. The least and greatest side-state values are in `reports/tt/kit.md`.
 
-Floating stack nodes charge in subthreshold after a ramp, so the pin current falls off roughly as 1/t and a few side states gain about 1% per decade of hold. A hold of 2, 10 or 20 ns instead of 5 ns moved no pin mean by more than 0.3%, and a 1 ns ramp moved none by more than 0.3%. The resting current of the pin carries at most 1e-11 of the charge over both windows.
+Both decks run at a gmin of 1e-18 S, the gmin of signoff's own runs. At ngspice's default of 1e-12 S the gmin currents move the floating stack nodes. In a scratch run of both decks on the nine cells at 1e-12, 1e-14, 1e-15 and 1e-18 S, pin means moved by up to 1.1% (ebufn_8 Z rise) and one side state by 2.0% between 1e-12 and 1e-15, and no pin mean moved by more than 0.04% between 1e-15 and 1e-18.
+
+Floating stack nodes charge in subthreshold after a ramp, so the pin current falls off roughly as 1/t and a few side states gain about 1% per decade of hold. A hold of 2, 10 or 20 ns instead of 5 ns moved no pin mean by more than 0.3%, and a 1 ns ramp moved none by more than 0.3%. These hold and ramp runs were made at the default gmin and have not been repeated at 1e-18. The resting current of the pin carries at most 1e-11 of the charge over both windows.
 
 A three-state output is measured the same way with its driver off: ebufn_8's Z is ramped by its own source over the input vectors at which its `three_state` function is true (TE_B high, A low and high). A flip-flop starts every run with IQ at 0, set by nodesets on its latch nodes, because an unset flip-flop settles at either value and RESET_B's charge moved by about 7% with it. A window that has not settled leaves its cell out of the written library, and the cell's row in `signoff/pending` must say so.
 
