@@ -12,7 +12,7 @@ and one command runs the unit tests, the whole flow, the acceptance checks and `
 
     make test
 
-`.ci/run` removes `.venv` and runs both commands in that order with an empty HOME, then prints `signoff/pending`. On this machine's 8 cores, `make` on a fresh clone took RUNTIME_MAKE, most of it the capacitance transients and ac sweeps of sdfrtp_4 and the direct run.
+`.ci/run` removes `.venv` and runs both commands in that order with an empty HOME, then prints `signoff/pending`. On this machine's 8 cores, `make` on a fresh clone of bb0876a took 405 s, the venv and its packages included, and most of it went to the capacitance transients and the ac sweep of sdfrtp_4 (about 5 min together on one core).
 
 After `make`, these are the files to read:
 
@@ -135,7 +135,7 @@ A cell that misses the kit median is left out of the written library and stands 
 
 ## Results at tt
 
-The results are in `reports/tt/kit.md`, which `make report` writes from the build and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. All nine cells characterised so far (the six of the first release and the support cells inv_1, buf_1 and nand2_1) miss the kit median and are left out, so the written library is header-only for now. ebufn_8 also misses the capacitance settle limit on Z. Every state of every cell, sdfrtp_4's 48 stored states included, is solved in both views and agrees with the direct run.
+The results are in `reports/tt/kit.md`, which `make` writes into `build/report/tt/` and `make report` copies, and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. All nine cells characterised so far (the six of the first release and the support cells inv_1, buf_1 and nand2_1) miss the kit median and are left out, so the written library is header-only for now. ebufn_8 also misses the capacitance settle limit on Z. Every state of every cell, sdfrtp_4's 48 stored states included, is solved in both views and agrees with the direct run.
 
 The direct run parses each `when` string back, Q included, and refuses a state that contradicts the flip-flop's clear. It sets each stored state by its own means, in a folder of its own: Q at 0 by pulsing the clear, Q at 1 by one capturing clock edge, then the target vector without another capturing edge. Its own transient's final node voltages become its nodesets, and a state whose printed V(Q) is more than 10% of VDD from the intended level fails.
 
