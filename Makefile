@@ -45,6 +45,7 @@ LIBRARY := build/lib/$(CORNER)/muvec.lib
 CAPACITANCES := $(CELLS:%=build/measure/$(CORNER)/%.capacitance.json)
 ADMITTANCES := $(CELLS:%=build/check/$(CORNER)/%.capacitance.csv)
 REPORT := build/report/$(CORNER)/kit.md
+FINDINGS := build/report/findings.md
 
 # a step that leaves its file unwritten fails
 written = test -f $(1) || { echo "make: $(1) was not written" >&2; exit 1; }
@@ -54,9 +55,9 @@ written = test -f $(1) || { echo "make: $(1) was not written" >&2; exit 1; }
 FORCE:
 
 .PHONY: FORCE all kit extract plain states decks simulate measure capacitance liberty netcheck direct compare \
-	histogram library pending read check-power check-map signoff signoff-cells report check-report test clean
+	histogram library findings pending read check-power check-map signoff signoff-cells report check-report test clean
 
-all: $(LIBRARY) $(HISTOGRAM) $(REPORT)
+all: $(LIBRARY) $(HISTOGRAM) $(REPORT) $(FINDINGS)
 
 $(SETUP): pyproject.toml
 	python3 -m venv $(VENV)
@@ -204,11 +205,21 @@ $(REPORT): $(LIBRARY) $(HISTOGRAM) muvec/report.py | $(SETUP)
 	$(MUVEC) report --corner $(CORNER)
 	@$(call written,$@)
 
-report: $(REPORT) | $(SETUP)
+report: $(REPORT) $(FINDINGS) | $(SETUP)
 	$(MUVEC) report --corner $(CORNER) --publish
+	$(MUVEC) findings --corner $(CORNER) --publish
 
-check-report: $(LIBRARY) $(HISTOGRAM) | $(SETUP)
+check-report: $(LIBRARY) $(HISTOGRAM) $(FINDINGS) | $(SETUP)
 	$(MUVEC) report --corner $(CORNER) --check
+	$(MUVEC) findings --corner $(CORNER) --check
+
+# findings against the shipped library, which are reported and gate nothing
+findings: $(FINDINGS)
+
+$(FINDINGS): $(LIBRARY) $(MEASURES) $(KIT) muvec/findings.py | $(SETUP)
+	rm -f $@
+	$(MUVEC) findings --corner $(CORNER)
+	@$(call written,$@)
 
 # abc maps a small design onto every cell file, and Yosys proves the netlist
 check-map: $(CELL_FILES) | $(SETUP)

@@ -43,8 +43,8 @@ Review of the first plan
    * - R6
      - The 1 pW floor hides the nand4_1 diffusion finding (7.8 against 55.4 fW) and every minimum-vector finding below 1 pW.
      - medium
-     - Open. Findings use 5% with a 10 fW floor. The measured nand4_1 !A&!B&!C&!D is 7.77 fW extracted against 55.6 fW plain.
-     - open, ``use_case_2:findings``
+     - Findings use 5% of the larger value with a 10 fW floor. The measured nand4_1 !A&!B&!C&!D is 7.77 fW extracted against 55.5 fW plain, and it is a finding.
+     - ``test_tolerance_in_both_orders``, ``test_diffusion_at_the_floor``; ``reports/findings.md``
    * - R7
      - sdfrtp_4 set state by state costs 48 model loads per view and runs over the CI budget on two cores.
      - medium
@@ -509,3 +509,63 @@ These were found by running a53ad7a as a new user would, by killing and corrupti
      - low
      - The first three and the pass line have unit tests. The ``cell`` field, the latch branch (the kit step refuses every latch) and ``ROLES`` were read by nothing and are removed.
      - ``test_stored_decks_run_at_the_corner_temperature``, ``test_write_groups_run_at_the_corner_temperature``, ``test_table_makes_its_folder``, ``test_every_side_state_is_written``, ``test_step_names_cells_not_checked``
+
+Review of the findings plan
+---------------------------
+
+The plan for the findings against the shipped library went to one fresh reviewer with only the specification, the plan and the built data. The reviewer reran the extracted decks with every device's channel, junction and GIDL currents printed, whose sum matched each state's power within 0.1%, and showed nine faults. The plan was changed for each but P8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The device rule took VGS, VDS and VSB from the netlist's terminal order, and Magic writes nand4_1's X1 and X2 with VPWR as drain. In A&B&C&D they then looked on, only two of the four pfets counted, and the example finding of inv_1 A against nand4_1 A&B&C&D was lost.
+     - high
+     - A device's bias is its gate and both diffusions against the bulk, the higher diffusion first, so the terminal order does not matter.
+     - ``test_dominant_devices_of_real_states`` (nand4_1 A&B&C&D as extracted, four pfets)
+   * - P2
+     - The voltage rule for leaking devices (off, 90% of VDD across) missed the devices that carry the leakage: 23 of 76 combinational states had none, nand2_1 A&!B left out X2 with 0.130 of 0.157 pW, and sdfrtp_4 left out X36, which carries 8.1 of 24.76 pW through GIDL with both diffusions at 0 V.
+     - medium
+     - The extracted decks save each device's channel, junction, GIDL and impact-ionisation currents, and the measure step turns them into device powers with the voltages across them. The dominant devices are the fewest that take 95% of the sum. A state whose device powers miss its power by more than 1% or 10 fW is named and left out.
+     - ``test_device_power_by_hand``, ``test_device_powers_add_up_to_the_supply_side``, ``test_dominant_share_edge_in_both_orders``, ``test_equal_devices_are_all_dominant``, ``test_state_whose_devices_do_not_add_up_is_left_out``
+   * - P3
+     - Power per micron does not carry across widths: one off pfet_01v8_hvt gives 2.71 pW/um at W = 1, 3.33 at 0.79 (buf_1) and 9.64 at 0.42 (sdfrtp_4).
+     - medium
+     - W is part of the class, and states are compared per dominant device.
+     - ``test_dominant_devices_of_real_states``
+   * - P4
+     - The kit's extreme was taken by exact equality, so a 1% gap in the kit decided it: sdfrtp_4's shipped maximum is 16.13 pW, and the kit gives our maximum state 15.97 pW.
+     - medium
+     - On each side the states within the tolerance of its extreme form a group. Groups that share no state are a finding, and groups that share one while the extremes differ are a tie.
+     - ``test_near_tie_in_the_kit_takes_both_states``, ``test_tie_within_and_just_outside_the_tolerance``, ``test_equal_values_on_the_kit_side``
+   * - P5
+     - The cell_leakage_power check could never fire: the shipped value equals the shipped mean within 6 ppm, and ours is the mean by construction, while the shipped value is 0.37 to 3.66 times our measured mean.
+     - medium
+     - The shipped cell_leakage_power is also held against the mean of our extracted states, with both values.
+     - ``test_average_against_a_hand_figure``
+   * - P6
+     - One fact filled the table: 96 of 110 device pairs paired a2111oi_2's 16 D1 states with six states of other cells.
+     - medium
+     - ``findings.md`` lists each class once, with one row a state and its power per device on both sides. ``findings.csv`` keeps every pair, as the issue asks that both cells and states be named. Pairs inside one cell are not findings.
+     - ``reports/findings.md``
+   * - P7
+     - Our extreme was named by noise: three a2111oi_2 states lie within 0.03 fW of its maximum, and a rerun could swap the name and fail ``check-report``.
+     - low
+     - The whole group within the tolerance is named, and its shipped value is the group's extreme. ``check-report`` holds the committed findings to the report's drift limits.
+     - ``test_tie_within_and_just_outside_the_tolerance``, ``test_committed_findings_that_drifted_fail``
+   * - P8
+     - A cell whose shipped ``when`` strings name Q_N (dfrbp_1) or GCLK (dlclkp_1) would fail as a garbled ``when``, because the state pins are the inputs and Q.
+     - low
+     - Not mended. The kit step refuses such cells today. The flip-flop work that carries Q_N must take the state pins from the output pins the ``when`` strings name.
+     - open
+   * - P9
+     - Bias steps of 0.18 V span two decades of subthreshold current, so inv_1 !A and the top nfet of nand2_1's !A&!B stack fell in one class.
+     - low
+     - The bias is taken in 20 mV steps.
+     - ``test_dominant_devices_of_real_states``

@@ -23,6 +23,7 @@ STEPS = {
     "library": "gates",
     "pending": "gates",
     "report": "report",
+    "findings": "findings",
     "map": "mapping",
     "power": "power",
 }

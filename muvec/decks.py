@@ -3,7 +3,7 @@ from string import Template
 
 import numpy as np
 
-from . import project, rawfile, simulate
+from . import extract, project, rawfile, simulate
 
 # gmin ladder, siemens
 # Above 1e-16 gmin moves the stack nodes and the current bends; at 1e-19 the
@@ -25,6 +25,12 @@ WRITE_LARGEST = 100e-12
 # instance of sdfrtp_4 up to 12 instances, and 88 s and 1.6 GB for 48, so the
 # states are loaded in groups, one circuit after another in one process.
 GROUP = 8
+
+# device currents
+# BSIM4 leaks through its channel, both junctions, GIDL at either end and
+# impact ionisation. Each with the voltage across it gives a device's share of
+# the state's power, which the findings use to name the dominant device.
+DEVICE_CURRENTS = ("id", "ibd", "ibs", "igidl", "igisl", "isub")
 
 
 def node(port):
@@ -52,6 +58,31 @@ def instance_lines(ports, inputs, cell_name, vdd):
         elif port in inputs:
             lines.append(f"{source(port)} {node(port)} 0 0")
     return lines
+
+
+def view_devices(cell, view, netlist):
+    """The devices of the extracted view, whose currents the decks save; the plain view saves none."""
+    if view != "extracted":
+        return []
+    try:
+        devices = extract.read_netlist(netlist, cell).devices
+    except extract.NetlistError as error:
+        raise project.KitError(f"{netlist}: {error}") from None
+    return [{"name": device.name, "model": device.model, "drain": device.drain, "gate": device.gate,
+             "source": device.source, "bulk": device.bulk, "w": device.sizes["w"], "l": device.sizes["l"]}
+            for device in devices]
+
+
+def device_vector(instance, device, current):
+    return f"@m.{instance}.{device['name'].lower()}.m{device['model'].lower()}[{current}]"
+
+
+def save_lines(instances, devices):
+    """Every node and branch, and the leakage currents of each device of each instance."""
+    if not devices:
+        return []
+    return ["save all"] + [f"save {' '.join(device_vector(instance, device, current) for current in DEVICE_CURRENTS)}"
+                           for instance in instances for device in devices]
 
 
 def ladder_lines(states, inputs, vdd, ladder):
@@ -201,7 +232,7 @@ def nodeset_lines(nodes):
             for number, found in nodes.items()]
 
 
-def stored_decks(states, netlist, corner, view, folder, ladder):
+def stored_decks(states, netlist, corner, view, folder, ladder, devices):
     """The operating-point decks, each instance started from its own write run's end."""
     vdd = project.CORNERS[corner].vdd
     write_folder = write_phase(states, netlist, corner, view, folder / "write")
@@ -219,15 +250,16 @@ def stored_decks(states, netlist, corner, view, folder, ladder):
             lines += stored_instance(states["ports"], states["name"], number, supply_levels(vdd), levels)
         lines += [""] + nodeset_lines(final_voltages(write_folder, members, group))
         (folder / group_file(group)).write_text(circuit("stored.sp", states, netlist, corner, view, lines))
-        commands += operating_commands(group, ladder, len(every))
+        commands += operating_commands(group, ladder, len(every), save_lines([f"x{number}" for number in members],
+                                                                             devices))
     return driver("stored-state leakage", states, corner, view, commands)
 
 
-def operating_commands(group, ladder, count):
-    # An option set before a source is lost with the old circuit, so every
-    # option follows the source of the circuit it is meant for.
+def operating_commands(group, ladder, count, saves=()):
+    # An option or save set before a source is lost with the old circuit, so
+    # each follows the source of the circuit it is meant for.
     commands = [simulate.progress_line("group", group + 1, count), f"source {group_file(group)}",
-                "optran 1 1 1 0 0 0"]
+                "optran 1 1 1 0 0 0", *saves]
     for index, gmin in enumerate(ladder):
         commands += [f"option gmin={gmin:g}", f"echo {MARKER} group {group} point {index} gmin {gmin:g}", "op",
                      f"write {point_raw(group, index)} all"]
@@ -248,12 +280,13 @@ def write_deck(corner, cell, view, ladder=LADDER):
     if missing:
         raise project.KitError(f"{cell} has no port {' '.join(missing)}")
 
+    devices = view_devices(cell, view, netlist)
     folder = project.run_folder(corner, cell, view)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("group_*.sp"):
         stale.unlink()
     if states.get("stored"):
-        deck = stored_decks(states, netlist, corner, view, folder, ladder)
+        deck = stored_decks(states, netlist, corner, view, folder, ladder, devices)
     else:
         template = Template((project.TEMPLATES / "leakage.sp").read_text())
         deck = template.substitute(
@@ -264,7 +297,8 @@ def write_deck(corner, cell, view, ladder=LADDER):
             netlist=netlist.resolve(),
             temperature=f"{settings.temperature:g}",
             instance="\n".join(instance_lines(states["ports"], states["inputs"], states["name"], settings.vdd)),
-            ladder="\n".join(ladder_lines(states["states"], states["inputs"], settings.vdd, ladder)),
+            ladder="\n".join(save_lines(["xcell"], devices)
+                             + ladder_lines(states["states"], states["inputs"], settings.vdd, ladder)),
         )
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
@@ -272,7 +306,7 @@ def write_deck(corner, cell, view, ladder=LADDER):
         "cell": cell, "view": view, "corner": corner, "vdd": settings.vdd,
         "ladder": list(ladder), "ports": states["ports"], "inputs": states["inputs"],
         "stored": bool(states.get("stored")), "states": states["states"],
-        "groups": groups(len(states["states"])) if states.get("stored") else None,
+        "groups": groups(len(states["states"])) if states.get("stored") else None, "devices": devices,
     }, indent=1) + "\n")
     return folder
 

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import project, rawfile, simulate
-from .decks import MARKER, numbered, numbered_source, point_raw, raw_name, source, voltage
+from .decks import DEVICE_CURRENTS, MARKER, device_vector, numbered, numbered_source, point_raw, raw_name, source, voltage
 
 LINEAR_TOLERANCE = 0.01
 # Points of states below about 20 fW lie up to 1.5% off their line whatever
@@ -110,6 +110,37 @@ def read_back(values, state, number, vdd):
     return read, wrong
 
 
+def net_voltages(values, ports, instance, numbered=lambda port: port.lower()):
+    """Voltages of the cell's ports and inner nets, named as in its subcircuit."""
+    voltages = {port: voltage(values, numbered(port)) for port in ports}
+    prefix = f"v({instance}."
+    for name, level in values.items():
+        if name.startswith(prefix) and name.endswith(")"):
+            voltages[name[len(prefix):-1].removesuffix("#")] = level
+    return voltages
+
+
+def device_powers(values, devices, voltages, instance):
+    """Power each device takes at an operating point, from its leakage currents and the voltages
+    across them; every one of these paths is passive, so each term counts as a magnitude."""
+    powers = {}
+    for device in devices:
+        try:
+            drain, gate, source, bulk = (voltages[device[terminal]] for terminal in ("drain", "gate", "source", "bulk"))
+        except KeyError as error:
+            raise project.KitError(f"no voltage of net {error} of device {device['name']}") from None
+        across = {"id": drain - source, "ibd": bulk - drain, "ibs": bulk - source, "igidl": drain - bulk,
+                  "igisl": source - bulk, "isub": drain - bulk}
+        total = 0.0
+        for current in DEVICE_CURRENTS:
+            name = f"i({device_vector(instance, device, current)})"
+            if name not in values:
+                raise project.KitError(f"no {current} of device {device['name']} ({name})")
+            total += abs(values[name] * across[current])
+        powers[device["name"]] = total
+    return powers
+
+
 def within(measured, reference, relative, floor):
     return abs(measured - reference) <= max(relative * abs(reference), floor)
 
@@ -151,6 +182,8 @@ def combinational_points(folder, setup, log_text, vdd, fallback):
             if point["status"] == "converged":
                 values = rawfile.operating_point(folder / raw_name(number, index))
                 point["power"], point["ground"] = state_power(values, vdd)
+                point["voltages"] = net_voltages(values, setup["ports"], "xcell")
+                point["devices"] = device_powers(values, setup["devices"], point["voltages"], "xcell")
             points.append(point)
         states.append({"when": state["when"], "vector": state["vector"], "points": points})
     return states
@@ -180,6 +213,9 @@ def stored_points(folder, setup, log_text, vdd, fallback):
                     point["power"], point["ground"] = state_power(
                         values, vdd, lambda port: numbered_source(port, number))
                     point["read"], point["wrong"] = read_back(values, state, number, vdd)
+                    point["voltages"] = net_voltages(values, setup["ports"], f"x{number}",
+                                                     lambda port: numbered(port, number))
+                    point["devices"] = device_powers(values, setup["devices"], point["voltages"], f"x{number}")
                 points.append(point)
             states[number] = {"when": state["when"], "vector": state["vector"], "output": state["output"],
                               "points": points}
@@ -200,6 +236,8 @@ def measure(folder):
                 state["output"], state["nodes"]
         if setup.get("stored") and not isinstance(setup.get("groups"), list):
             raise KeyError("groups")
+        if not isinstance(setup["ports"], list) or not isinstance(setup["devices"], list):
+            raise KeyError("ports or devices")
         project.check_ladder(ladder)
     except (json.JSONDecodeError, KeyError, TypeError, project.KitError) as error:
         raise project.KitError(f"{setup_path} is not a deck's state list: {error}")
@@ -228,6 +266,15 @@ def measure(folder):
             state["ground"] = float(np.polyfit(gmin, ground, 1)[1])
         else:
             state["ground"] = None
+
+        # net voltages and device powers of the last converged point, the one nearest zero gmin
+        converged = [point for point in state["points"] if "voltages" in point]
+        for key in ("voltages", "devices"):
+            state[key] = converged[-1][key] if converged else None
+        state["voltages_gmin"] = converged[-1]["gmin"] if converged else None
+        for point in state["points"]:
+            point.pop("voltages", None)
+            point.pop("devices", None)
 
     return {
         "cell": setup["cell"], "view": setup["view"], "corner": setup["corner"], "vdd": vdd,

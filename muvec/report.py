@@ -246,10 +246,10 @@ def with_generator(text):
     return f"{title}\n\n{GENERATED}{project.commit()}.\n{rest}"
 
 
-def without_generator(text):
+def without_generator(text, generated=GENERATED):
     """The text with its generator line taken out, or None when it has none."""
     lines = text.split("\n")
-    if len(lines) < 3 or not lines[2].startswith(GENERATED) or lines[1] != "":
+    if len(lines) < 3 or not lines[2].startswith(generated) or lines[1] != "":
         return None
     return "\n".join(lines[:1] + lines[3:])
 

@@ -1,11 +1,14 @@
 import json
 import math
+import shutil
+from pathlib import Path
 
 import pytest
 
 from muvec import decks, project
 from muvec.project import KitError
 
+NETLIST = Path(__file__).parent / "cases" / "findings" / "inv_1.spice"
 STATES = {
     "cell": "inv_1", "name": "sky130_fd_sc_hd__inv_1", "inputs": ["A"],
     "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
@@ -69,11 +72,32 @@ def test_deck_steps_the_ladder(tmp_path, monkeypatch):
     project.states_json("inv_1").parent.mkdir(parents=True)
     project.states_json("inv_1").write_text(json.dumps(STATES))
     project.netlist("inv_1", "extracted").parent.mkdir(parents=True)
-    project.netlist("inv_1", "extracted").write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    shutil.copy(NETLIST, project.netlist("inv_1", "extracted"))
     folder = decks.write_deck("tt", "inv_1", "extracted")
 
     lines = (folder / "deck.sp").read_text().splitlines()
     assert ".options abstol=1e-18" in lines
     steps = [line for line in lines if line.startswith("option gmin=")]
     assert steps == [f"option gmin={gmin:g}" for gmin in decks.LADDER] * 2
-    assert json.loads((folder / "states.json").read_text())["ladder"] == list(decks.LADDER)
+    setup = json.loads((folder / "states.json").read_text())
+    assert setup["ladder"] == list(decks.LADDER)
+
+    # every leakage current of both devices is saved before the first point
+    saves = [line for line in lines if line.startswith("save ")]
+    assert saves[0] == "save all" and len(saves) == 3
+    assert saves[2] == "save " + " ".join(f"@m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt[{current}]"
+                                          for current in ("id", "ibd", "ibs", "igidl", "igisl", "isub"))
+    assert lines.index(saves[-1]) < lines.index("op")
+    assert setup["devices"][1] == {"name": "X1", "model": "sky130_fd_pr__pfet_01v8_hvt", "drain": "Y", "gate": "A",
+                                   "source": "VPWR", "bulk": "VPB", "w": 1.0, "l": 0.15}
+
+
+def test_plain_deck_saves_no_device(tmp_path, monkeypatch):
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    project.states_json("inv_1").parent.mkdir(parents=True)
+    project.states_json("inv_1").write_text(json.dumps(STATES))
+    project.netlist("inv_1", "plain").parent.mkdir(parents=True)
+    project.netlist("inv_1", "plain").write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    folder = decks.write_deck("tt", "inv_1", "plain")
+    assert "save " not in (folder / "deck.sp").read_text()
+    assert json.loads((folder / "states.json").read_text())["devices"] == []

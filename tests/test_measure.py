@@ -14,8 +14,11 @@ VDD = 1.8
 
 @pytest.fixture
 def run(tmp_path):
+    # the committed run saved no device currents, as a plain view does not
     folder = tmp_path / "inv_1"
     shutil.copytree(CASE, folder)
+    setup = json.loads((folder / "states.json").read_text())
+    (folder / "states.json").write_text(json.dumps({**setup, "devices": []}))
     return folder
 
 
@@ -58,6 +61,40 @@ def test_ground_side_from_raw_currents(run):
     assert abs(currents["i(vvnb)"]) > 1e-3 * abs(currents["i(vvgnd)"])
     ground = VDD * (currents["i(vvgnd)"] + currents["i(vvnb)"])
     assert state(result, "!A")["points"][6]["ground"] == pytest.approx(ground, rel=1e-9, abs=0)
+
+
+def test_net_voltages_of_the_last_converged_point(run):
+    result = measure.measure(run)
+    low, high = state(result, "!A"), state(result, "A")
+    assert low["voltages_gmin"] == high["voltages_gmin"] == 1e-18
+    assert low["voltages"]["A"] == 0.0 and low["voltages"]["Y"] == pytest.approx(1.8, abs=1e-6)
+    assert high["voltages"]["A"] == 1.8 and high["voltages"]["Y"] == pytest.approx(0.0, abs=1e-6)
+    assert low["voltages"]["VPWR"] == 1.8 and sorted(low["voltages"]) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert all("voltages" not in point for point in low["points"])
+
+
+PFET = {"name": "X1", "model": "sky130_fd_pr__pfet_01v8_hvt", "drain": "Y", "gate": "A", "source": "VPWR",
+        "bulk": "VPB", "w": 1.0, "l": 0.15}
+
+
+def test_device_power_by_hand():
+    # inv_1 with A high: GIDL of 1.499 pA and a channel current of 4.571 fA, each across 1.8 V,
+    # and 0.664 fA through the drain junction, also across 1.8 V
+    currents = {"id": 4.570836e-15, "ibd": -6.635124e-16, "ibs": 3.6e-25, "igidl": 1.499078e-12, "igisl": 0.0,
+                "isub": 2.6e-20}
+    values = {f"i(@m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt[{name}])": value for name, value in currents.items()}
+    voltages = {"Y": 0.0, "A": 1.8, "VPWR": 1.8, "VPB": 1.8}
+    powers = measure.device_powers(values, [PFET], voltages, "xcell")
+    assert powers["X1"] == pytest.approx(1.8 * (1.499078e-12 + 4.570836e-15 + 6.635124e-16 + 2.6e-20), rel=1e-12)
+    assert powers["X1"] == pytest.approx(2.7077e-12, rel=1e-4)
+
+
+def test_device_without_its_current_fails():
+    values = {"i(@m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt[id])": 1e-15}
+    with pytest.raises(KitError, match="no ibd of device X1"):
+        measure.device_powers(values, [PFET], {"Y": 0.0, "A": 1.8, "VPWR": 1.8, "VPB": 1.8}, "xcell")
+    with pytest.raises(KitError, match="no voltage of net 'VPB' of device X1"):
+        measure.device_powers(values, [PFET], {"Y": 0.0, "A": 1.8, "VPWR": 1.8}, "xcell")
 
 
 def test_every_state_solved(run):
@@ -196,6 +233,7 @@ def test_negative_intercept_leaves_the_state_unsolved(run, monkeypatch):
         powers[f"state_1_point_{point}.raw"] = -1e-18 + 3.0 * gmin
     monkeypatch.setattr(measure.rawfile, "operating_point", lambda path: path.name)
     monkeypatch.setattr(measure, "state_power", lambda name, vdd: (powers[name], powers[name]))
+    monkeypatch.setattr(measure, "net_voltages", lambda *args: {})
     result = measure.measure(run)
     assert state(result, "!A")["solved"]
     item = state(result, "A")

@@ -10,6 +10,7 @@ from muvec.project import KitError
 VDD = 1.8
 CLOCK = ("CLK", 1)
 INPUTS = ["CLK", "D", "RESET_B"]
+PORTS = INPUTS + ["Q", "VGND", "VNB", "VPB", "VPWR"]
 
 
 # Groups
@@ -126,7 +127,7 @@ def stored_setup(folder, ladder=(1e-16, 1e-17, 1e-18)):
               {"when": "!CLK&!D&RESET_B&!Q", "vector": {"CLK": 0, "D": 0, "RESET_B": 1}, "output": {"Q": 0},
                "nodes": {"a_1": 0, "a_2": 0}}]
     setup = {"cell": "flop", "view": "extracted", "corner": "tt", "vdd": VDD, "ladder": list(ladder),
-             "stored": True, "groups": [[0, 1]], "states": states}
+             "ports": PORTS, "devices": [], "stored": True, "groups": [[0, 1]], "states": states}
     (folder / "states.json").write_text(json.dumps(setup))
     log = "".join(f"{decks.MARKER} group 0 point {index} gmin {gmin:g}\nop done\n" for index, gmin in enumerate(ladder))
     (folder / "ngspice.log").write_text(log + simulate.CLOSING + "\n")
@@ -139,6 +140,8 @@ def point_values(powers=(10e-12, 20e-12), read=None):
     values = {}
     for number, power in enumerate(powers):
         level = VDD if number == 0 else 0.0
+        for port in PORTS:
+            values[f"v({port.lower()}_{number})"] = {"VPWR": VDD, "VPB": VDD}.get(port, 0.0)
         values[f"v(q_{number})"] = read.get(("Q", number), level)
         for node in ("a_1", "a_2"):
             values[f"v(x{number}.{node})"] = read.get((node, number), level)
@@ -166,6 +169,9 @@ def run_measure(tmp_path, monkeypatch, read=None, log=None):
 def test_held_states_solve(tmp_path, monkeypatch):
     states = run_measure(tmp_path, monkeypatch)
     assert [state["solved"] for state in states] == [True, True]
+    assert states[0]["voltages"] == {"CLK": 0.0, "D": 0.0, "RESET_B": 0.0, "Q": VDD, "VGND": 0.0, "VNB": 0.0,
+                                     "VPB": VDD, "VPWR": VDD, "a_1": VDD, "a_2": VDD}
+    assert states[1]["voltages"]["a_1"] == 0.0 and states[1]["voltages_gmin"] == 1e-18
     assert states[0]["power"] == pytest.approx(10e-12, rel=1e-9, abs=0)
     assert states[1]["power"] == pytest.approx(20e-12, rel=1e-9, abs=0)
 

@@ -55,9 +55,10 @@ Every step is a make target that reads and writes files under `build/`, and `pyt
 | `read` | OpenSTA and Yosys read every written Liberty file |
 | `check-power` | OpenSTA's report_power on every cell file against the hand figures, in `build/check/tt/power/` |
 | `check-map` | a small design mapped with Yosys `abc -liberty` onto the cell files and proven equivalent, in `build/map/tt/` |
-| `report` | `reports/tt/kit.md` and `reports/tt/kit_errors.png`, copies of `build/report/tt/kit.md` and its histogram, which `make` writes; `check-report` fails when the committed copy differs from the build |
+| `findings` | `build/report/findings.md` and `findings.csv`, the findings against the shipped library |
+| `report` | `reports/tt/kit.md`, `reports/tt/kit_errors.png` and `reports/findings.md`, copies of what `make` writes in `build/report`; `check-report` fails when a committed copy differs from the build |
 
-`make` with no target builds `all`: the written library, the histogram and the report. The kit step runs on every make, while make reads its makefiles, because the kit's files carry no useful dates. It rewrites its files only when their content changes, so a run that changes nothing rebuilds nothing, and a changed layout or SPICE subcircuit in the kit rebuilds that cell. Every built file is a target of its own (`.NOTINTERMEDIATE`), so a file deleted from `build/` is made again by the next make. A step that leaves its target unwritten fails, and so does a step that ends with no exit status.
+`make` with no target builds `all`: the written library, the histogram, the report and the findings. The kit step runs on every make, while make reads its makefiles, because the kit's files carry no useful dates. It rewrites its files only when their content changes, so a run that changes nothing rebuilds nothing, and a changed layout or SPICE subcircuit in the kit rebuilds that cell. Every built file is a target of its own (`.NOTINTERMEDIATE`), so a file deleted from `build/` is made again by the next make. A step that leaves its target unwritten fails, and so does a step that ends with no exit status.
 
 ngspice writes its log as `ngspice.partial.log`, and the log takes its name `ngspice.log` only when ngspice exits 0 and the log ends with ngspice's closing note, `Note: Simulation executed from .control section`. A run that is killed therefore leaves no `ngspice.log`, and the next make runs it again. Every step that reads a log refuses one without the closing note, names it, and gives the command that runs it again (`rm LOG && make`), so a state is called unsolved only from a run that finished.
 
@@ -132,6 +133,20 @@ The acceptance runs on the cell files in `build/cells/tt`, so that it tests what
 | the committed `reports/tt/kit.md` against the build | every figure within 0.5% or 0.01 of its printed unit, histogram bin counts exactly, and the committed PNG's pixels equal to the build's |
 
 A cell that misses the kit median is left out of the written library and stands in `signoff/pending` with its measured error. A cell that misses the direct run fails CI whether it is listed or not.
+
+## Findings against the shipped library
+
+`make` writes `build/report/findings.md` and `findings.csv`, and `make report` copies findings.md to `reports/findings.md`. Each finding names the cell, the state and the values on both sides. Two powers differ when they are further apart than 5% of the larger or 10 fW, the resolution of the ground-side check. The direct run's 1 pW floor is not used here, because it would hide most combinational states. Findings on the kit are reported and gate nothing, while a missing or garbled input, a `when` string among them, fails the step.
+
+| Finding | Rule |
+|---|---|
+| missing or extra `when` state | the shipped and measured state sets differ as Boolean minterms over the inputs (and Q), so `A&!B` and `!B&A` are one state |
+| minimum- or maximum-leakage vector | on each side the states within the tolerance of its extreme form a group; groups that share no state are a finding, and groups that share one while the extremes differ are a tie |
+| cell_leakage_power | the shipped value against the mean of the shipped states and against the mean of our extracted states, and our cell file's value against its own states |
+| extracted diffusion areas | the extracted and plain views of a state differ |
+| one device at one bias | two states in two cells whose dominant devices are of one model, W and L at one bias, whose measured powers per device agree and whose shipped powers per device do not |
+
+The extracted decks save the channel, junction, GIDL and impact-ionisation currents of every device, and the measure step multiplies each by the voltage across it at the state's last ladder point. A state's dominant devices are the fewest that take 95% of the sum, and their bias is the gate and both diffusions against the bulk in 20 mV steps. In the build of the change that added them, the device powers of every state added up to the supply-side power within 1.8% in nand4_1, whose largest miss is in its 7.8 fW state, and within 0.35% in the other eight cells. A state whose device powers miss its own power by more than 1% or 10 fW is named and left out of the device finding. For example, inv_1 A (one pfet_01v8_hvt) measures 2.708 pW and nand4_1 A&B&C&D (four such pfets at the same bias) 10.83 pW, 2.707 pW a device, while the kit ships 10.46 pW and 6.72 pW.
 
 ## Results at tt
 
