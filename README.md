@@ -156,4 +156,4 @@ The direct run parses each `when` string back, Q included, and refuses a state t
 
 ## CI time
 
-`.ci/run` on a clean clone of commit afe1845 took 9 min 11 s on this machine's 8 cores (490 s of it in `make test`) and 12 min 56 s on two cores under `taskset -c 0,1` (717 s in `make test`). Most of the rest is the venv and pip install. Most of `make test` is pytest (about 2 min), the build of nine cells with their capacitance and ac sweeps (sdfrtp_4's capacitance transients and ac sweep took 3 min 11 s together when made alone on 8 cores), and signoff's three fault builds.
+`.ci/run` on a clean clone of commit b25ffc0 took 11 min 27 s on this machine's 8 cores (`make` 422 s with the venv and its packages, `make test` 265 s) and 13 min 30 s on two cores under `taskset -c 0,1` (`make` 556 s, `make test` 254 s), while other work ran on the remaining cores. Most of `make` is the nine cells' leakage runs, capacitance transients and ac sweeps, of which sdfrtp_4's capacitance transients and ac sweep take about 5 min on one core, and the direct runs. Most of `make test` is pytest (about 2.5 min) and signoff's three fault builds.
