@@ -85,9 +85,20 @@ def measured_minterm(when, pins, where):
     return next(iter(found))
 
 
+def measured_states(cell):
+    """Our when string of each measured vector; a vector measured twice fails."""
+    measured = {}
+    for when in cell.extracted:
+        levels = measured_minterm(when, cell.pins, cell.name)
+        if levels in measured:
+            raise KitError(f"{cell.name}: measured states '{measured[levels]}' and '{when}' are one vector")
+        measured[levels] = when
+    return measured
+
+
 def state_set_findings(cell):
     """Measured minterms no shipped state matches, and shipped states that are not one measured minterm."""
-    measured = {measured_minterm(when, cell.pins, cell.name): when for when in cell.extracted}
+    measured = measured_states(cell)
     findings = []
     matched = set()
     for state in cell.shipped:
@@ -116,7 +127,7 @@ def state_set_findings(cell):
 
 def common_states(cell):
     """Shipped and extracted power of every vector that both sides hold as one state, by our when string."""
-    measured = {measured_minterm(when, cell.pins, cell.name): when for when in cell.extracted}
+    measured = measured_states(cell)
     counts = {}
     shipped = {}
     for state in cell.shipped:

@@ -77,6 +77,11 @@ def test_garbled_when_fails(when):
         findings.state_set_findings(cell(measured, shipped))
 
 
+def test_vector_measured_twice_fails():
+    with pytest.raises(KitError, match="measured states 'A&!B' and '!B&A' are one vector"):
+        findings.state_set_findings(cell({"A&!B": 1 * FEMTO, "!B&A": 2 * FEMTO}))
+
+
 def test_measured_state_that_is_not_one_minterm_fails():
     with pytest.raises(KitError, match="measured state 'A' is 2 minterms"):
         findings.state_set_findings(cell({"A": 1 * FEMTO, "!A&B": 1 * FEMTO, "!A&!B": 1 * FEMTO}))
