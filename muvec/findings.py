@@ -2,7 +2,6 @@ import argparse
 import csv
 import itertools
 import shutil
-import sys
 from dataclasses import dataclass, field
 
 from . import extract, kit, power, project, report, storage
@@ -546,15 +545,7 @@ def check():
     new = report.without_generator(built.read_text(), GENERATED)
     if old is None or new is None:
         raise KitError(f"{project.relative(committed)} does not hold the line of its generator under its title")
-    problems = report.drift(old, new)
-    for problem in problems:
-        print(f"findings {project.relative(committed)}: {problem}", file=sys.stderr)
-    if problems:
-        print(f"findings: {project.relative(committed)} differs from this build; run make report and commit it",
-              file=sys.stderr)
-        return 1
-    print(f"findings: {project.relative(committed)} agrees with this build")
-    return 0
+    return report.verdict("findings", committed, report.drift(old, new))
 
 
 def main(step, argv):

@@ -141,6 +141,17 @@ def device_powers(values, devices, voltages, instance):
     return powers
 
 
+def operating(points, values_of, setup, instance, numbered=lambda port: port.lower()):
+    """Net voltages and device powers of the last converged point, the one nearest zero gmin."""
+    converged = [index for index, point in enumerate(points) if point["status"] == "converged"]
+    if not converged:
+        return {"voltages": None, "devices": None, "voltages_gmin": None}
+    values = values_of(converged[-1])
+    voltages = net_voltages(values, setup["ports"], instance, numbered)
+    return {"voltages": voltages, "devices": device_powers(values, setup["devices"], voltages, instance),
+            "voltages_gmin": points[converged[-1]]["gmin"]}
+
+
 def within(measured, reference, relative, floor):
     return abs(measured - reference) <= max(relative * abs(reference), floor)
 
@@ -182,10 +193,10 @@ def combinational_points(folder, setup, log_text, vdd, fallback):
             if point["status"] == "converged":
                 values = rawfile.operating_point(folder / raw_name(number, index))
                 point["power"], point["ground"] = state_power(values, vdd)
-                point["voltages"] = net_voltages(values, setup["ports"], "xcell")
-                point["devices"] = device_powers(values, setup["devices"], point["voltages"], "xcell")
             points.append(point)
-        states.append({"when": state["when"], "vector": state["vector"], "points": points})
+        states.append({"when": state["when"], "vector": state["vector"], "points": points,
+                       **operating(points, lambda index: rawfile.operating_point(folder / raw_name(number, index)),
+                                   setup, "xcell")})
     return states
 
 
@@ -213,12 +224,10 @@ def stored_points(folder, setup, log_text, vdd, fallback):
                     point["power"], point["ground"] = state_power(
                         values, vdd, lambda port: numbered_source(port, number))
                     point["read"], point["wrong"] = read_back(values, state, number, vdd)
-                    point["voltages"] = net_voltages(values, setup["ports"], f"x{number}",
-                                                     lambda port: numbered(port, number))
-                    point["devices"] = device_powers(values, setup["devices"], point["voltages"], f"x{number}")
                 points.append(point)
             states[number] = {"when": state["when"], "vector": state["vector"], "output": state["output"],
-                              "points": points}
+                              "points": points, **operating(points, raws.get, setup, f"x{number}",
+                                                            lambda port, number=number: numbered(port, number))}
     return states
 
 
@@ -266,15 +275,6 @@ def measure(folder):
             state["ground"] = float(np.polyfit(gmin, ground, 1)[1])
         else:
             state["ground"] = None
-
-        # net voltages and device powers of the last converged point, the one nearest zero gmin
-        converged = [point for point in state["points"] if "voltages" in point]
-        for key in ("voltages", "devices"):
-            state[key] = converged[-1][key] if converged else None
-        state["voltages_gmin"] = converged[-1]["gmin"] if converged else None
-        for point in state["points"]:
-            point.pop("voltages", None)
-            point.pop("devices", None)
 
     return {
         "cell": setup["cell"], "view": setup["view"], "corner": setup["corner"], "vdd": vdd,

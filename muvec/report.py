@@ -319,13 +319,18 @@ def check(corner, path):
     built = body(corner)
     problems = drift(rest, built) + count_problems(rest, built)
     problems += figure_problems(report_figure(corner), histogram.figure_file(corner))
+    return verdict("report", path, problems)
+
+
+def verdict(step, path, problems):
+    """Print the problems of a committed report against the build; 1 when it has any."""
+    shown = project.relative(path)
     for problem in problems:
-        print(f"report {path.relative_to(project.ROOT)}: {problem}", file=sys.stderr)
+        print(f"{step} {shown}: {problem}", file=sys.stderr)
     if problems:
-        print(f"report: {path.relative_to(project.ROOT)} differs from this build; run make report and commit it",
-              file=sys.stderr)
+        print(f"{step}: {shown} differs from this build; run make report and commit it", file=sys.stderr)
         return 1
-    print(f"report: {path.relative_to(project.ROOT)} agrees with this build")
+    print(f"{step}: {shown} agrees with this build")
     return 0
 
 

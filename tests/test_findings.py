@@ -122,14 +122,19 @@ def test_same_extreme_gives_no_finding(kind):
     assert extremes(shipped, measured, kind) == []
 
 
-@pytest.mark.parametrize("ours, tie", [(1000 * FEMTO, True), (1052.6 * FEMTO, True), (1052.7 * FEMTO, False)])
+def test_equal_values_on_our_side():
+    # our two least states are equal, and one of them is the kit's least
+    shipped = {"!A&!B": 10 * FEMTO, "!A&B": 50 * FEMTO, "A&!B": 60 * FEMTO, "A&B": 900 * FEMTO}
+    measured = {"!A&!B": 1000 * FEMTO, "!A&B": 1000 * FEMTO, "A&!B": 2000 * FEMTO, "A&B": 3000 * FEMTO}
+    assert extremes(shipped, measured, "minimum") == []
+    assert extremes(shipped, measured, "minimum", -1) == []
+
+
+@pytest.mark.parametrize("ours, tie", [(1052.6 * FEMTO, True), (1052.7 * FEMTO, False)])
 def test_tie_within_and_just_outside_the_tolerance(ours, tie):
     # ours is our value of the kit's least state; 1000 fW is our least, and 1000 / 0.95 = 1052.63 fW the edge
     shipped = {"!A&!B": 10 * FEMTO, "!A&B": 50 * FEMTO, "A&!B": 60 * FEMTO, "A&B": 900 * FEMTO}
     measured = {"!A&!B": ours, "!A&B": 1000 * FEMTO, "A&!B": 2000 * FEMTO, "A&B": 3000 * FEMTO}
-    if ours == measured["!A&B"]:
-        assert extremes(shipped, measured, "minimum") == []
-        return
     found = extremes(shipped, measured, "minimum")
     assert len(found) == 1 and found[0].tie is tie
     assert found[0].other_state == "!A&!B" and found[0].state == ("!A&!B !A&B" if tie else "!A&B")
