@@ -100,12 +100,12 @@ build/netlist/plain/%.spice: build/kit/$(CORNER)/%.json muvec/extract.py | $(SET
 	$(MUVEC) plain $*
 	@$(call written,$@)
 
-build/states/%.json: build/kit/$(CORNER)/%.json muvec/states.py | $(SETUP)
+build/states/%.json: build/kit/$(CORNER)/%.json muvec/states.py muvec/storage.py | $(SETUP)
 	$(MUVEC) states $* --corner $(CORNER)
 	@$(call written,$@)
 
 define view_rules
-build/runs/$(CORNER)/%/$(1)/deck.sp: build/states/%.json build/netlist/$(1)/%.spice templates/leakage.sp muvec/decks.py | $(SETUP)
+build/runs/$(CORNER)/%/$(1)/deck.sp: build/states/%.json build/netlist/$(1)/%.spice templates/leakage.sp muvec/decks.py muvec/storage.py | $(SETUP)
 	rm -f $$@
 	$(MUVEC) decks $$* --view $(1) --corner $(CORNER)
 	@$$(call written,$$@)
@@ -124,7 +124,7 @@ $(foreach view,$(VIEWS),$(eval $(call view_rules,$(view))))
 # pin capacitance, and its check against the ac admittance, which stops the library on a miss
 capacitance: $(CAPACITANCES) $(ADMITTANCES)
 
-build/runs/$(CORNER)/%/capacitance/deck.sp: build/states/%.json build/netlist/extracted/%.spice templates/capacitance.sp muvec/capacitance.py | $(SETUP)
+build/runs/$(CORNER)/%/capacitance/deck.sp: build/states/%.json build/netlist/extracted/%.spice build/runs/$(CORNER)/%/extracted/deck.sp templates/capacitance.sp muvec/capacitance.py | $(SETUP)
 	rm -f $@
 	$(MUVEC) capacitance-deck $* --corner $(CORNER)
 	@$(call written,$@)

@@ -562,10 +562,50 @@ The plan for the findings against the shipped library went to one fresh reviewer
    * - P8
      - A cell whose shipped ``when`` strings name Q_N (dfrbp_1) or GCLK (dlclkp_1) would fail as a garbled ``when``, because the state pins are the inputs and Q.
      - low
-     - Not mended. The kit step refuses such cells today. The flip-flop work that carries Q_N must take the state pins from the output pins the ``when`` strings name.
-     - open
+     - The state pins of a flip-flop are its inputs and every output that shows its variable, Q_N included, as the kit's ``when`` strings name them. GCLK stays refused with its latch.
+     - ``test_both_outputs_are_in_every_state``; dfrbp_2's 12 states in ``reports/findings.md``
    * - P9
      - Bias steps of 0.18 V span two decades of subthreshold current, so inv_1 !A and the top nfet of nand2_1's !A&!B stack fell in one class.
      - low
      - The bias is taken in 20 mV steps.
      - ``test_dominant_devices_of_real_states``
+
+Review of the flip-flop plan
+----------------------------
+
+The plan for the flip-flops and the corners went to one fresh reviewer with the specification, the plan and the two work orders, who showed five faults with ngspice runs on the kit's SPICE and by reading signoff's checks. K1 to K3 touch the flip-flop work and are below with the tests that now cover them. K4 and K5 belong to the corner work and stay with it. K6 and K7 were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - The node search finds two master nodes of opposite sense. Taking IQ's sense picks a_652_21# in dfstp_2, which the preset drives: in ``!CLK&!D&!SET_B&Q`` it sits at 1.8 V while next_state is 0, so a correct state fails read-back and dfstp_2 gets no file.
+     - high
+     - The master is a storing node that sits at next_state in every transparent-clock state, the clear or preset asserted included. IQ's sense only breaks a tie. dfstp_2 takes a_476_47#, of IQ_N's sense.
+     - ``test_master_driven_by_the_preset_is_not_taken``, ``test_preset_state_reads_back_without_the_preset_node`` (ngspice on the kit cell)
+   * - K2
+     - Two write runs at one vector cannot tell master from slave. At CLK=1 both hold IQ, and at CLK=0 a floating node of sdfrtp_4 separates by 0.66 VDD.
+     - medium
+     - Every pair of write runs is used. A storing node separates by at least 90% of VDD, with one sign, in every clock-holding pair with clear and preset released, and the slave separates in every pair.
+     - ``test_storing_node_swings_by_nine_tenths`` (0.60, 0.899 and 0.901 of VDD), ``test_node_of_both_signs_is_not_taken``, ``test_search_on_sdfrtp_4_finds_the_former_table``
+   * - K3
+     - Enable flops have next_state naming IQ. The write vector failed with "function names IQ, which has no level here", and at CLK=0, DE=0 the master separates, so it could be taken for the slave.
+     - medium-high
+     - IQ is bound to the stored level wherever next_state is evaluated. A write vector must give the stored level whatever IQ is, so edfxtp_1 writes with DE at 1, and the master is tested only where next_state does not follow IQ.
+     - ``test_enable_flop_writes_with_the_enable_high``, ``test_enable_low_master_is_not_a_slave``, ``test_enable_flop_writes_with_de_high`` (direct run)
+   * - K6
+     - dfrbp_2 has two slave nodes of IQ's sense, a_1108_47# in the slave latch and a_1659_47#, which drives Q_N's inverter. The write runs cannot tell them apart, and a search that wants one node refused the cell.
+     - medium
+     - Both follow IQ, so every node of the chosen sense is read back. sdfrtp_4 still finds exactly the two nodes of the former table.
+     - ``test_every_node_of_one_sense_is_read_back``, ``test_flop_solves_and_reads_back[dfrbp_2]``
+   * - K7
+     - The capacitance and admittance runs started every flop at IQ = 0. dfstp_2's side states hold SET_B low, and its ac sweep fell into dynamic gmin stepping, which drops the nodesets, so the check failed.
+     - medium
+     - Each flop starts at the level that its own clear or preset forces, 0 with neither.
+     - ``test_flip_flop_capacitance_runs_start_at_the_forced_level``; dfstp_2's capacitance check in ``make``

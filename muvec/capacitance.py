@@ -201,19 +201,37 @@ def write_text(folder, deck, setup):
     return folder
 
 
-def cleared_lines(entry, count):
-    """Nodesets that start every instance of a flip-flop with the stored variable at 0.
+def latch_nodes(corner, cell):
+    """The latch nodes that the extracted view's write runs found, or None for a cell that stores nothing."""
+    path = project.run_folder(corner, cell, "extracted") / "states.json"
+    if not path.is_file():
+        raise KitError(f"{path} is missing; run make")
+    try:
+        latch = json.loads(path.read_text())["latch"]
+        if latch is not None:
+            [(found["node"], found["inverted"]) for role in ("slave", "master") for found in latch[role]]
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise KitError(f"{path} is not a deck's state list with its latch nodes: {error}") from None
+    return latch
 
-    An unset flip-flop settles at either value, and RESET_B's charge moves by
-    about 7% with it, so both methods start from IQ = 0, the state that
-    RESET_B's own low level forces. A master latch that the clock leaves open
-    follows next_state whatever its start."""
+
+def cleared_lines(entry, latch, count, vdd):
+    """Nodesets that start every instance of a flip-flop at the stored level that its
+    clear or preset forces, 0 with neither.
+
+    An unset flip-flop settles at either value, and sdfrtp_4's RESET_B charge
+    moves by about 7% with it, so both methods start alike. dfstp_2's side states
+    hold SET_B low, and a start at 0 there sent ngspice into gmin stepping. A
+    master latch that the clock leaves open follows next_state whatever its start."""
     if entry.get("ff") is None:
         return []
-    nodes = storage.NODES.get(project.short_name(entry["name"]))
-    if not nodes:
-        raise KitError(f"{entry['name']} stores state and has no latch nodes in muvec's table")
-    return [".nodeset " + " ".join(f"v(x{number}.{node})=0" for node in nodes) for number in range(count)]
+    if not latch:
+        raise KitError(f"{entry['name']} stores state and its write runs found no latch nodes")
+    attributes = entry["ff"]["attributes"]
+    start = 1 if "preset" in attributes and "clear" not in attributes else 0
+    levels = " ".join(f"v(x{{number}}.{found['node']})={vdd * (start ^ found['inverted']):g}"
+                      for nodes in latch.values() for found in nodes)
+    return [".nodeset " + levels.format(number=number) for number in range(count)]
 
 
 def write_deck(corner, cell, folder=None, ramp=RAMP, hold=HOLD, step=STEP, gmin=GMIN):
@@ -234,7 +252,7 @@ def write_deck(corner, cell, folder=None, ramp=RAMP, hold=HOLD, step=STEP, gmin=
     for number, pin in enumerate(driven):
         lines.append(f"* {pin} driven")
         lines += instance_lines(ports, name, settings.vdd, number, pin, sides[pin][0], drive)
-    lines += cleared_lines(entry, len(driven))
+    lines += cleared_lines(entry, latch_nodes(corner, cell), len(driven), settings.vdd)
 
     # ngspice spent most of a2111oi_2's run expanding subcircuits when each
     # side state had an instance of its own, so the side states take turns.
@@ -456,7 +474,7 @@ def write_admittance_deck(corner, cell, measured, folder=None, frequency=FREQUEN
         lines.append(f"* {pin} at {shown(chosen['when'])}")
         lines += instance_lines(ports, name, settings.vdd, number, pin, chosen["vector"], "dc 0 ac 1")
         pins.append({"pin": pin, "when": chosen["when"], "source": source(pin, number)})
-    lines += cleared_lines(entry, len(driven))
+    lines += cleared_lines(entry, latch_nodes(corner, cell), len(driven), settings.vdd)
 
     sweep = []
     currents = " ".join(f"i({item['source']})" for item in pins)

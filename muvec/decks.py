@@ -3,7 +3,7 @@ from string import Template
 
 import numpy as np
 
-from . import extract, project, rawfile, simulate
+from . import extract, project, rawfile, simulate, storage
 
 # gmin ladder, siemens
 # Above 1e-16 gmin moves the stack nodes and the current bends; at 1e-19 the
@@ -233,14 +233,23 @@ def nodeset_lines(nodes):
 
 
 def stored_decks(states, netlist, corner, view, folder, ladder, devices):
-    """The operating-point decks, each instance started from its own write run's end."""
+    """The operating-point decks, each instance started from its own write run's end,
+    and the latch nodes that the write runs show."""
     vdd = project.CORNERS[corner].vdd
     write_folder = write_phase(states, netlist, corner, view, folder / "write")
     simulate.run(write_folder, "write_*.raw", label=f"{project.short_name(states['name'])} {view}")
     simulate.check_log(write_folder)
+    every = groups(len(states["states"]))
+    ends = {}
+    for group, members in enumerate(every):
+        ends.update(final_voltages(write_folder, members, group))
+
+    # latch nodes of this view
+    latch = storage.find_latch(states["entry"], states["states"], ends, vdd)
+    for state in states["states"]:
+        state["nodes"] = storage.latch_levels(states["entry"], latch, state["vector"], state["stored"])
 
     commands = []
-    every = groups(len(states["states"]))
     for group, members in enumerate(every):
         lines = []
         for number in members:
@@ -248,11 +257,11 @@ def stored_decks(states, netlist, corner, view, folder, ladder, devices):
             lines.append(f"* state {number}: {state['when']}")
             levels = {pin: f"{vdd * level:g}" for pin, level in state["vector"].items()}
             lines += stored_instance(states["ports"], states["name"], number, supply_levels(vdd), levels)
-        lines += [""] + nodeset_lines(final_voltages(write_folder, members, group))
+        lines += [""] + nodeset_lines({number: ends[number] for number in members})
         (folder / group_file(group)).write_text(circuit("stored.sp", states, netlist, corner, view, lines))
         commands += operating_commands(group, ladder, len(every), save_lines([f"x{number}" for number in members],
                                                                              devices))
-    return driver("stored-state leakage", states, corner, view, commands)
+    return driver("stored-state leakage", states, corner, view, commands), latch
 
 
 def operating_commands(group, ladder, count, saves=()):
@@ -285,8 +294,9 @@ def write_deck(corner, cell, view, ladder=LADDER):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("group_*.sp"):
         stale.unlink()
+    latch = None
     if states.get("stored"):
-        deck = stored_decks(states, netlist, corner, view, folder, ladder, devices)
+        deck, latch = stored_decks(states, netlist, corner, view, folder, ladder, devices)
     else:
         template = Template((project.TEMPLATES / "leakage.sp").read_text())
         deck = template.substitute(
@@ -306,7 +316,8 @@ def write_deck(corner, cell, view, ladder=LADDER):
         "cell": cell, "view": view, "corner": corner, "vdd": settings.vdd,
         "ladder": list(ladder), "ports": states["ports"], "inputs": states["inputs"],
         "stored": bool(states.get("stored")), "states": states["states"],
-        "groups": groups(len(states["states"])) if states.get("stored") else None, "devices": devices,
+        "groups": groups(len(states["states"])) if states.get("stored") else None, "latch": latch,
+        "devices": devices,
     }, indent=1) + "\n")
     return folder
 

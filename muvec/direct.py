@@ -189,8 +189,7 @@ class Flop:
     clear: tuple
     preset: tuple
     texts: dict
-    output: str
-    inverted: bool
+    outputs: dict
 
     def forced(self, levels):
         """The stored level that the clear or the preset decides, or None."""
@@ -200,8 +199,25 @@ class Flop:
             return 1
         return None
 
+    def captured(self, levels):
+        """The level a capturing edge writes whatever is stored, or None where
+        next_state follows the stored level."""
+        written = set()
+        for stored in (0, 1):
+            bound = dict(levels)
+            bound[self.names[0]], bound[self.names[1]] = stored, 1 - stored
+            written.add(int(evaluate(self.next_state, bound)))
+        return written.pop() if len(written) == 1 else None
 
-def flop_function(attributes, name, inputs, clock, problems):
+    def shown(self, stored):
+        """The output levels of a stored level."""
+        return tuple(stored ^ inverted for inverted in self.outputs.values())
+
+    def naming(self, levels):
+        return " and ".join(f"{pin} at {level}" for pin, level in zip(self.outputs, levels))
+
+
+def flop_function(attributes, name, inputs, clock, names, problems):
     text = attributes.get(name)
     if text is None:
         return None
@@ -210,17 +226,19 @@ def flop_function(attributes, name, inputs, clock, problems):
     except WhenError as error:
         problems.append(f'ff {name} "{text}": {error}')
         return None
-    allowed = set(inputs) - ({clock} if name != "next_state" else set())
+    if name == "next_state":
+        allowed, kind = set(inputs) | set(names), "an input pin or a variable of the ff"
+    else:
+        allowed, kind = set(inputs) - {clock}, "an input pin the direct run can hold"
     unknown = sorted(pins_of(tree) - allowed)
     if unknown:
-        problems.append(f'ff {name} "{text}" names {", ".join(unknown)}, '
-                        f'not an input pin the direct run can hold')
+        problems.append(f'ff {name} "{text}" names {", ".join(unknown)}, not {kind}')
         return None
     return tree
 
 
 def read_flop(group, inputs, functions, problems):
-    """The ff group of a cell file and the output that shows its variable, or None."""
+    """The ff group of a cell file and the outputs that show its variables, or None."""
     for kind in ("latch", "statetable"):
         if group.get_groups(kind):
             problems.append(f"stores state in a {kind} group, which the direct run does not set")
@@ -253,17 +271,23 @@ def read_flop(group, inputs, functions, problems):
     clock = match.group(2)
     if "next_state" not in attributes:
         problems.append("ff has no next_state")
-    trees = {name: flop_function(attributes, name, inputs, clock, problems)
+    trees = {name: flop_function(attributes, name, inputs, clock, names, problems)
              for name in ("next_state", "clear", "preset")}
 
-    shown = [(pin, function) for pin, function in functions.items() if function in names]
-    if len(shown) != 1:
-        problems.append(f"has {len(shown)} output pins that show ff variable {names[0]} or {names[1]}, "
-                        f"and the direct run reads back one")
+    # Outputs, at most one for each variable
+    outputs = {}
+    for name in names:
+        showing = [pin for pin, function in functions.items() if function == name]
+        if len(showing) > 1:
+            problems.append(f"has {len(showing)} output pins that show ff variable {name} "
+                            f"({', '.join(showing)}), and the direct run reads back one for each")
+            return None
+        outputs.update((pin, name == names[1]) for pin in showing)
+    if not outputs:
+        problems.append(f"has no output pin that shows ff variable {names[0]} or {names[1]}")
         return None
-    output, function = shown[0]
     return Flop(names, clock, 0 if match.group(1) else 1, trees["next_state"], trees["clear"],
-                trees["preset"], attributes, output, function == names[1])
+                trees["preset"], attributes, outputs)
 
 
 def stored_states(flop, inputs):
@@ -273,16 +297,22 @@ def stored_states(flop, inputs):
         decided = flop.forced(dict(zip(inputs, vector)))
         for stored in (0, 1):
             if decided is None or stored == decided:
-                states.append(vector + (stored ^ flop.inverted,))
+                states.append(vector + flop.shown(stored))
     return states
 
 
 def contradiction(flop, inputs):
     def reason(state):
-        decided = flop.forced(dict(zip(inputs, state)))
+        vector, levels = state[:len(inputs)], state[len(inputs):]
+        if len({level ^ inverted for level, inverted in zip(levels, flop.outputs.values())}) > 1:
+            return (f"{' and '.join(flop.outputs)} both at {levels[0]} in state "
+                    f"{state_text(inputs + list(flop.outputs), state)}, "
+                    f"though they show {flop.names[0]} and its inverse {flop.names[1]}")
+        decided = flop.forced(dict(zip(inputs, vector)))
         kind = "clear" if decided == 0 else "preset"
-        return (f"{flop.output} at {state[-1]} contradicts the {kind} \"{flop.texts[kind]}\", "
-                f"which holds {flop.output} at {decided ^ flop.inverted} there")
+        verb = "contradicts" if len(levels) == 1 else "contradict"
+        return (f"{flop.naming(levels)} {verb} the {kind} \"{flop.texts[kind]}\", "
+                f"which holds {flop.naming(flop.shown(decided))} there")
     return reason
 
 
@@ -300,8 +330,13 @@ class Cell:
 
     @property
     def pins(self):
-        """The pins a when string names: the inputs, and the output of a flip-flop."""
-        return self.inputs + ([self.flop.output] if self.flop else [])
+        """The pins a when string names: the inputs, and the outputs of a flip-flop."""
+        return self.inputs + (list(self.flop.outputs) if self.flop else [])
+
+    def stored(self, state):
+        """The level a flip-flop state stores, from its first output."""
+        inverted = next(iter(self.flop.outputs.values()))
+        return state[len(self.inputs)] ^ inverted
 
 
 def plain(value):
@@ -397,7 +432,7 @@ def read_cell(text, cell):
     states = {}
     if inputs and len(problems) == known:
         if flop:
-            states, mismatches = match_states(whens, inputs + [flop.output],
+            states, mismatches = match_states(whens, inputs + list(flop.outputs),
                                               stored_states(flop, inputs), contradiction(flop, inputs))
         else:
             states, mismatches = match_states(whens, inputs)
@@ -432,8 +467,8 @@ VECTORS = [f"i({source(supply)})" for supply in ("VPWR", "VPB")]
 
 
 def readback(cell):
-    """The printed voltage of the output that shows the stored level."""
-    return [f"v(n_{cell.flop.output})".lower()] if cell.flop else []
+    """The printed voltages of the outputs that show the stored level."""
+    return [f"v(n_{pin})".lower() for pin in cell.flop.outputs] if cell.flop else []
 
 
 def check_ports(cell, ports):
@@ -506,31 +541,36 @@ def closest(levels, pins, condition):
 
 def settle_phases(cell, state):
     """The named input levels of each phase of the transient that sets a stored state.
-    The inputs move to the target while the clock holds, and the clock moves last."""
+    A clear sets 0 and a preset sets 1 by a pulse with the clock held, any other
+    level is captured by one clock edge. The inputs then move to the target while
+    the clock holds, and the clock moves last."""
     flop = cell.flop
     target = dict(zip(cell.inputs, state))
-    stored = state[-1] ^ flop.inverted
+    stored = cell.stored(state)
     holding = dict(target)
     holding[flop.clock] = flop.holding
 
-    if stored == 0 and flop.clear:
-        pins = sorted(pins_of(flop.clear))
-        released = closest(holding, pins, lambda levels: not evaluate(flop.clear, levels))
-        asserted = released and closest(released, pins, lambda levels: evaluate(flop.clear, levels))
+    kind = ("clear", "preset")[stored]
+    pulse = getattr(flop, kind)
+    if pulse:
+        pins = sorted(pins_of(pulse))
+        released = closest(holding, pins, lambda levels: not evaluate(pulse, levels))
+        asserted = released and closest(released, pins, lambda levels: evaluate(pulse, levels))
         if not asserted:
             raise CheckError(f'no levels of {" ".join(pins)} both assert and release '
-                             f'the clear "{flop.texts["clear"]}"')
-        phases = [("release", released), ("clear", asserted), ("release", released)]
+                             f'the {kind} "{flop.texts[kind]}"')
+        phases = [("release", released), (kind, asserted), ("release", released)]
     else:
         def writes(levels):
-            return flop.forced(levels) is None and evaluate(flop.next_state, levels) == stored
+            return flop.forced(levels) is None and flop.captured(levels) == stored
 
         start = dict(target)
         start[flop.clock] = 1 - flop.holding
         others = [pin for pin in cell.inputs if pin != flop.clock]
         written = closest(start, others, writes)
         if written is None:
-            raise CheckError(f"no input vector gives next_state {stored} with the clear and preset released")
+            raise CheckError(f"no input vector gives next_state {stored} whatever is stored, "
+                             f"with the clear and preset released")
         captured = dict(written)
         captured[flop.clock] = flop.holding
         phases = [("write", written), ("capture", captured)]
@@ -819,16 +859,16 @@ def simulate(cell, corner):
 
 
 def check_held(points, cell, state, vdd):
-    """Fail a stored state whose output sits more than 10% of VDD from its level at any converged point."""
-    node = readback(cell)[0]
-    level = state[-1]
+    """Fail a stored state whose outputs sit more than 10% of VDD from their levels at any converged point."""
+    levels = dict(zip(cell.flop.outputs, state[len(cell.inputs):]))
     for gmin, values in zip(LADDER, points):
         if values is None:
             continue
-        volts = values[node]
-        if abs(volts - level * vdd) > HELD * vdd:
-            raise CheckError(f"{cell.flop.output} reads {volts:.4g} V at gmin {gmin:g}, "
-                             f"more than {HELD * vdd:.3g} V from its level {level}")
+        for pin, node in zip(cell.flop.outputs, readback(cell)):
+            volts = values[node]
+            if abs(volts - levels[pin] * vdd) > HELD * vdd:
+                raise CheckError(f"{pin} reads {volts:.4g} V at gmin {gmin:g}, "
+                                 f"more than {HELD * vdd:.3g} V from its level {levels[pin]}")
 
 
 # Tolerance

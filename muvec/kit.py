@@ -313,20 +313,19 @@ def layout_digest(name):
 def flop_refusal(entry):
     """Why muvec cannot solve this flip-flop's stored states, or None."""
     flop = entry["ff"]
+    if "clear" in flop["attributes"] and "preset" in flop["attributes"]:
+        return "stores state with both clear and preset, and muvec models one of them"
     extra = sorted(set(flop["attributes"]) - set(FF_ATTRIBUTES))
     if extra:
         return f"stores state with ff attributes {' '.join(extra)}, which muvec does not model"
-    if "clear" in flop["attributes"] and "preset" in flop["attributes"]:
-        return "stores state with both clear and preset, and muvec models one of them"
     if not re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_]*", flop["attributes"].get("clocked_on", "").strip()):
         return "stores state clocked on an expression, and muvec models a clock pin"
     if len(flop["names"]) != 2:
         return f"stores state in ff ({', '.join(flop['names'])}), not in a true and an inverted variable"
-    outputs = [pin for pin in entry["pins"] if pin["direction"] == "output"]
-    if len(outputs) != 1 or outputs[0].get("function", "").strip("() ") not in flop["names"]:
-        return "stores state and has no single output that is the stored variable"
-    if project.short_name(entry["name"]) not in storage.NODES:
-        return "stores state, and muvec has no latch nodes of its layout to read back"
+    try:
+        storage.shown(entry)
+    except KitError as error:
+        return f"stores state, and its outputs are not the stored variable and its inverse ({error})"
     return None
 
 

@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from . import project, rawfile, simulate
+from .storage import LEVEL_TOLERANCE
 from .decks import DEVICE_CURRENTS, MARKER, device_vector, numbered, numbered_source, point_raw, raw_name, source, voltage
 
 LINEAR_TOLERANCE = 0.01
@@ -14,8 +15,6 @@ LINEAR_FLOOR = 1e-15
 GROUND_TOLERANCE = 0.01
 GROUND_FLOOR = 10e-15
 MINIMUM_POINTS = 3
-# a read-back node within this share of VDD of its intended rail
-LEVEL_TOLERANCE = 0.1
 
 FALLBACK = re.compile(r"transient op", re.I)
 # Gmin and source stepping start from their own guesses and drop the

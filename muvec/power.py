@@ -30,7 +30,7 @@ LIMIT = 0.001
 NUMBER = r"[-+]?\d+\.\d+e[-+]\d+"
 FIRST_LINE = re.compile(r"^sta_power\.tcl: OpenSTA (\S+), case (\S+)$")
 CASE_LINE = re.compile(r"^case (\S+) ([01])$")
-STORED_LINE = re.compile(r"^stored (\S+) ([01])$")
+STORED_LINE = re.compile(r"^stored (\S+) (\d+(?:\.\d+)?)$")
 DUTY_LINE = re.compile(r"^duty (\S+) (\d+(?:\.\d+)?)$")
 GROUP_ROW = re.compile(rf"^(Sequential|Combinational|Clock|Macro|Pad|Total)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})"
                        rf"\s+({NUMBER})\s+\d+\.\d%$")
@@ -53,6 +53,13 @@ class Flop:
     next_state: tuple
     clear: tuple = None
     preset: tuple = None
+    names: tuple = ("IQ", "IQ_N")
+
+    def captured(self, levels):
+        """next_state at these inputs whatever is stored, or None where it follows IQ."""
+        values = {storage.evaluate(self.next_state, {**levels, self.names[0]: stored, self.names[1]: 1 - stored})
+                  for stored in (0, 1)}
+        return values.pop() if len(values) == 1 else None
 
 
 @dataclass
@@ -187,7 +194,8 @@ def read_flop(group, inputs, where):
             continue
         text = plain(only(flops[0], attribute, label))
         trees[attribute] = storage.parse(text)
-        unknown = sorted(storage.names(trees[attribute]) - set(inputs))
+        allowed = set(inputs) | (set(names) if attribute == "next_state" else set())
+        unknown = sorted(storage.names(trees[attribute]) - allowed)
         if unknown:
             raise KitError(f"{label} {attribute} '{text}' names {' '.join(unknown)}, not an input pin")
 
@@ -204,7 +212,7 @@ def read_flop(group, inputs, where):
             raise KitError(f"{where} pin {plain(pin.args[0])} function '{text}' is not a plain ff variable")
     if not stored:
         raise KitError(f"{label} shows on no output pin")
-    return Flop(trees["next_state"], trees.get("clear"), trees.get("preset")), stored
+    return Flop(trees["next_state"], trees.get("clear"), trees.get("preset"), names), stored
 
 
 def merge_cells(paths, output):
@@ -251,7 +259,8 @@ def placements(cells, case):
             if cell.stored:
                 placed.append((f"{cell.instance}_unknown", cell, levels, None))
         else:
-            placed.append((cell.instance, cell, case_duties(cell, case), {}))
+            duties = case_duties(cell, case)
+            placed.append((cell.instance, cell, duties, held_duties(cell, duties)))
     return placed
 
 
@@ -299,7 +308,8 @@ def stored_value(cell, levels):
         raise KitError(f"{cell.name}: clear and preset both asserted at {vector}")
     if clear or preset:
         return int(preset), True
-    return storage.evaluate(flop.next_state, levels), False
+    value = flop.captured(levels)
+    return (0 if value is None else value), False
 
 
 def stored_levels(cell, levels):
@@ -324,15 +334,50 @@ def cell_states(cell):
     return states
 
 
+def holds_state(cell):
+    return bool(cell.flop) and bool(storage.names(cell.flop.next_state) & set(cell.flop.names))
+
+
+def hold_duty(cell, duties):
+    """Duty of a variable whose next_state names it: each edge sets it with
+    probability u = P(next_state | IQ=0) and clears it with v = P(!next_state | IQ=1),
+    so it is at 1 for u / (u + v) of the time."""
+    names = cell.flop.names
+    pins = cell.inputs + list(names)
+    rising = when_duty(cell.flop.next_state, pins, {**duties, names[0]: 0.0, names[1]: 1.0}, storage.evaluate)
+    falling = 1.0 - when_duty(cell.flop.next_state, pins, {**duties, names[0]: 1.0, names[1]: 0.0},
+                              storage.evaluate)
+    if rising + falling == 0:
+        raise KitError(f"{cell.name}: next_state never changes the stored variable at these duties")
+    return rising / (rising + falling)
+
+
+def held_duties(cell, duties):
+    """Duties set on the stored output pins, for a cell whose next_state names its own variable.
+
+    OpenSTA 3.1 gave edfxtp_1's Q the duty 0.46, 0.28 and 0.0 for one next_state
+    written as (D&DE) | (IQ&!DE), (DE&D) | (!DE&IQ) and (IQ&!DE) | (D&DE), at
+    D 0.7 and DE 0.4, so its own figure follows the text. The check sets the duty
+    on the pins instead and holds the when weighting to it."""
+    if not holds_state(cell):
+        return {}
+    duty = round(hold_duty(cell, duties), 6)
+    return {pin: 1.0 - duty if inverted else duty for pin, inverted in cell.stored.items()}
+
+
 def variable_duties(cell, duties):
     """Duties of the inputs and of the stored outputs, as OpenSTA 3.1 derives them.
 
-    A stored output gets the duty of next_state over the input duties. Clear and
+    A stored output gets the duty of next_state over the input duties, or the
+    duty set on its pin where next_state names the stored variable. Clear and
     preset do not enter, and OpenSTA treats the output as independent of the
     inputs when it weights a when that names both.
     """
     result = dict(duties)
-    if cell.stored:
+    held = held_duties(cell, duties)
+    if held:
+        result.update(held)
+    elif cell.stored:
         state = when_duty(cell.flop.next_state, cell.inputs, duties, storage.evaluate)
         for pin, inverted in cell.stored.items():
             result[pin] = 1.0 - state if inverted else state
@@ -447,7 +492,7 @@ def error_percent(reported, expected):
 # OpenSTA
 
 def settings(cells, case):
-    """Input port to level or duty, and instance pin to stored level."""
+    """Input port to level or duty, and instance pin to stored level or duty."""
     ports, stored = {}, {}
     for name, _, levels, shown in placements(cells, case):
         ports.update({f"{name}_{pin}": level for pin, level in levels.items()})
@@ -516,9 +561,10 @@ def parse_report(text, case, ports, stored=None):
                 value = int(match.group(2)) if forced_case(case) else float(match.group(2))
                 applied[match.group(1)] = value
                 continue
-            match = STORED_LINE.match(line) if forced_case(case) else None
-            if match:
-                applied_stored[match.group(1)] = int(match.group(2))
+            match = STORED_LINE.match(line)
+            if match and (not forced_case(case) or match.group(2) in ("0", "1")):
+                value = match.group(2)
+                applied_stored[match.group(1)] = int(value) if forced_case(case) else float(value)
                 continue
         elif section in ("design", "instances") and (words in HEADINGS or RULE.match(line)):
             continue

@@ -1,6 +1,7 @@
 # Usage: MUVEC_POWER_LIBERTY=cells.lib MUVEC_POWER_NETLIST=top.v MUVEC_POWER_TOP=top
 #   MUVEC_POWER_CASE=forced|vectors|half|uneven MUVEC_POWER_LEVELS="port 1 port 0 ..."
-#   MUVEC_POWER_STORED="instance/pin 1 ..." MUVEC_POWER_DUTIES="port 0.5 ..."
+#   MUVEC_POWER_STORED="instance/pin 1 ..." (a level, or a duty in the half and uneven cases)
+#   MUVEC_POWER_DUTIES="port 0.5 ..."
 #   sta -no_init -no_splash -exit scripts/sta_power.tcl
 
 proc setting {name} {
@@ -75,6 +76,19 @@ if {$case eq "forced" || $case eq "vectors"} {
     }
     set_power_activity -input_ports $port -density 0 -duty $duties($name)
     puts "duty $name $duties($name)"
+  }
+
+  # OpenSTA 3.1 derives the duty of a flip-flop output whose next_state names
+  # its own variable from the order the function is written in, so the caller
+  # gives that duty on the pin.
+  foreach {name duty} [optional MUVEC_POWER_STORED] {
+    set pin [get_pins -quiet $name]
+    if {[llength $pin] != 1} {
+      puts "Error: stored output $name is not one pin of the design"
+      exit 1
+    }
+    set_power_activity -pins $pin -density 0 -duty $duty
+    puts "stored $name $duty"
   }
 } else {
   puts "Error: case $case is not forced, vectors, half or uneven"

@@ -1,5 +1,6 @@
 import csv
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -618,7 +619,7 @@ def sdfrtp_4(text=SDFRTP_4):
 def test_flop_cell_file():
     cell = sdfrtp_4()
     assert cell.pins == ["CLK", "D", "RESET_B", "SCD", "SCE", "Q"]
-    assert (cell.flop.clock, cell.flop.holding, cell.flop.output, cell.flop.inverted) == ("CLK", 1, "Q", False)
+    assert (cell.flop.clock, cell.flop.holding, cell.flop.outputs) == ("CLK", 1, {"Q": False})
     assert len(cell.states) == 48
     assert not any(state[2] == 0 and state[5] == 1 for state in cell.states)
 
@@ -689,7 +690,7 @@ def test_inverted_output_reads_the_clear_inverted():
     ('next_state : "(D&!SCE) | (SCD&SCE)";', 'next_state : "D+SCE";', "ff next_state \"D\\+SCE\": unexpected"),
     ('clear : "!RESET_B";', 'clear : "!RESET_B"; preset : "!SCD";', "both clear and preset"),
     ('clear : "!RESET_B";', 'clear : "!CLK";', 'clear "!CLK" names CLK'),
-    ('function : "IQ";', 'function : "D";', "0 output pins that show ff variable IQ or IQ_N"),
+    ('function : "IQ";', 'function : "D";', "has no output pin that shows ff variable IQ or IQ_N"),
     ('ff ("IQ","IQ_N") {', 'ff ("IQ") {', "does not name a variable and its inverse"),
     ('ff ("IQ","IQ_N") {', 'latch ("IQ","IQ_N") { enable : "CLK"; } ff ("IQ","IQ_N") {', "latch group"),
 ])
@@ -1008,3 +1009,264 @@ def test_real_state_without_nodesets_is_not_held(tmp_path):
     cell, points = stored_run(tmp_path, state, keep_nodesets=False)
     with pytest.raises(direct.CheckError, match="Q reads .* V at gmin 1e-16"):
         direct.check_held(points, cell, state, 1.8)
+
+
+# Kit flip-flops
+
+def kit_flop(cell, text=None):
+    return direct.read_cell(text or (CASES / f"{cell}.lib").read_text(), cell)
+
+
+def state_of(cell, when):
+    return direct.minterm(when, cell.pins)
+
+
+def phase_levels(cell, when):
+    phases = direct.settle_phases(cell, state_of(cell, when))
+    return [(name, {pin: levels[pin] for pin in cell.inputs}) for name, levels in phases]
+
+
+def kit_ports(cell):
+    return cell.inputs[:] + list(project.SUPPLIES) + cell.outputs
+
+
+DFRBP_2 = (CASES / "dfrbp_2.lib").read_text()
+
+
+def test_kit_flops_read():
+    for name, clock, holding, outputs, count in [
+            ("dfrbp_2", "CLK", 1, {"Q": False, "Q_N": True}, 12), ("dfstp_2", "CLK", 1, {"Q": False}, 12),
+            ("dfxtp_4", "CLK", 1, {"Q": False}, 8), ("dfrtn_1", "CLK_N", 0, {"Q": False}, 12),
+            ("edfxtp_1", "CLK", 1, {"Q": False}, 16)]:
+        cell = kit_flop(name)
+        assert (cell.flop.clock, cell.flop.holding, cell.flop.outputs, len(cell.states)) == \
+            (clock, holding, outputs, count), name
+
+
+def test_q_n_is_the_inverse_in_every_state():
+    cell = kit_flop("dfrbp_2")
+    assert cell.pins == ["CLK", "D", "RESET_B", "Q", "Q_N"]
+    assert all(state[3] != state[4] for state in cell.states)
+    assert state_of(cell, "RESET_B&CLK&D&!Q&Q_N") == (1, 1, 1, 0, 1)
+    assert cell.stored((1, 1, 1, 0, 1)) == 0
+
+
+def test_preset_sets_q_high_with_the_clock_held():
+    cell = kit_flop("dfstp_2")
+    assert phase_levels(cell, "CLK&D&SET_B&Q") == [
+        ("release", {"CLK": 1, "D": 1, "SET_B": 1}), ("preset", {"CLK": 1, "D": 1, "SET_B": 0}),
+        ("release", {"CLK": 1, "D": 1, "SET_B": 1}), ("inputs", {"CLK": 1, "D": 1, "SET_B": 1}),
+        ("clock", {"CLK": 1, "D": 1, "SET_B": 1})]
+    deck = direct.settle_deck(cell, kit_ports(cell), Path("dfstp_2.spice"), "tt",
+                              state_of(cell, "!CLK&!D&SET_B&Q"))
+    waves = sources(deck)
+    assert edges(waves["SET_B"], rising=False) == [1e-9]
+    assert edges(waves["SET_B"], rising=True) == [2e-9]
+    assert edges(waves["CLK"], rising=True) == []
+    assert edges(waves["CLK"], rising=False) == [4e-9]
+
+
+def test_preset_flop_captures_q_low():
+    cell = kit_flop("dfstp_2")
+    assert [name for name, _ in phase_levels(cell, "CLK&D&SET_B&!Q")] == ["write", "capture", "inputs", "clock"]
+    assert phase_levels(cell, "CLK&D&SET_B&!Q")[0] == ("write", {"CLK": 0, "D": 0, "SET_B": 1})
+
+
+def test_flop_without_clear_captures_q_low():
+    cell = kit_flop("dfxtp_4")
+    assert phase_levels(cell, "CLK&D&!Q") == [
+        ("write", {"CLK": 0, "D": 0}), ("capture", {"CLK": 1, "D": 0}),
+        ("inputs", {"CLK": 1, "D": 1}), ("clock", {"CLK": 1, "D": 1})]
+    waves = sources(direct.settle_deck(cell, kit_ports(cell), Path("dfxtp_4.spice"), "tt",
+                                       state_of(cell, "CLK&D&!Q")))
+    assert edges(waves["CLK"], rising=True) == [1e-9]
+    assert edges(waves["CLK"], rising=False) == []
+    assert edges(waves["D"], rising=True) == [2e-9]
+
+
+def test_falling_clock_flop_captures_on_the_fall():
+    cell = kit_flop("dfrtn_1")
+    phases = phase_levels(cell, "RESET_B&CLK_N&D&Q")
+    assert [name for name, _ in phases] == ["write", "capture", "inputs", "clock"]
+    assert (phases[0][1]["CLK_N"], phases[1][1]["CLK_N"]) == (1, 0)
+    assert phases[1][1] == {"CLK_N": 0, "D": 1, "RESET_B": 1}
+    waves = sources(direct.settle_deck(cell, kit_ports(cell), Path("dfrtn_1.spice"), "tt",
+                                       state_of(cell, "RESET_B&CLK_N&D&Q")))
+    assert edges(waves["CLK_N"], rising=False) == [1e-9]
+    assert edges(waves["CLK_N"], rising=True) == [3e-9]
+    assert waves["CLK_N"][0] == (0.0, 1.8)
+
+
+def test_falling_clock_flop_clears_with_the_clock_low():
+    cell = kit_flop("dfrtn_1")
+    phases = phase_levels(cell, "RESET_B&CLK_N&D&!Q")
+    assert [name for name, _ in phases] == ["release", "clear", "release", "inputs", "clock"]
+    assert [levels["CLK_N"] for _, levels in phases] == [0, 0, 0, 0, 1]
+
+
+@pytest.mark.parametrize("when, stored", [("CLK&D&!DE&!Q", 0), ("CLK&!D&!DE&Q", 1),
+                                          ("!CLK&!D&DE&!Q", 0), ("!CLK&D&DE&Q", 1)])
+def test_enable_flop_writes_with_de_high(when, stored):
+    cell = kit_flop("edfxtp_1")
+    phases = phase_levels(cell, when)
+    assert phases[0] == ("write", {"CLK": 0, "D": stored, "DE": 1})
+    assert phases[1] == ("capture", {"CLK": 1, "D": stored, "DE": 1})
+    assert phases[2][1]["DE"] == state_of(cell, when)[2]
+
+
+def test_enable_flop_next_state_follows_iq_with_de_low():
+    flop = kit_flop("edfxtp_1").flop
+    assert flop.captured({"CLK": 0, "D": 1, "DE": 0}) is None
+    assert flop.captured({"CLK": 0, "D": 1, "DE": 1}) == 1
+    assert flop.captured({"CLK": 0, "D": 0, "DE": 1}) == 0
+
+
+def test_next_state_naming_iq_n_reads_it_inverted():
+    text = (CASES / "edfxtp_1.lib").read_text().replace(
+        'next_state : "(D&DE) | (IQ&!DE)"', 'next_state : "(D&DE) | (!IQ_N&!DE)"')
+    cell = kit_flop("edfxtp_1", text)
+    assert phase_levels(cell, "CLK&!D&!DE&Q")[0] == ("write", {"CLK": 0, "D": 1, "DE": 1})
+
+
+def test_next_state_that_only_follows_iq_fails():
+    text = (CASES / "edfxtp_1.lib").read_text().replace('next_state : "(D&DE) | (IQ&!DE)"', 'next_state : "IQ"')
+    cell = kit_flop("edfxtp_1", text)
+    with pytest.raises(direct.CheckError, match="no input vector gives next_state 1 whatever is stored"):
+        direct.settle_phases(cell, state_of(cell, "CLK&D&DE&Q"))
+
+
+# Read-back of Q and Q_N
+
+READBACK_QN = direct.VECTORS + ["v(n_q)", "v(n_q_n)"]
+
+
+def held_qn(q_volts, q_n_volts, when):
+    cell = kit_flop("dfrbp_2")
+    sections = [GOOD + [f"v(n_q) = {q_volts}", f"v(n_q_n) = {q_n_volts}"]] * len(direct.LADDER)
+    points = direct.read_log(log_text(sections), READBACK_QN)
+    direct.check_held(points, cell, state_of(cell, when), 1.8)
+
+
+def test_deck_reads_back_q_and_q_n():
+    cell = kit_flop("dfrbp_2")
+    assert direct.readback(cell) == ["v(n_q)", "v(n_q_n)"]
+    lines = direct.write_deck(cell, kit_ports(cell), Path("dfrbp_2.spice"), "tt",
+                              state_of(cell, "RESET_B&CLK&D&Q&!Q_N")).splitlines()
+    assert lines.count("print i(v_vpwr) i(v_vpb) v(n_q) v(n_q_n)") == len(direct.LADDER)
+
+
+@pytest.mark.parametrize("q, q_n, when", [
+    ("1.8", "2.1e-09", "RESET_B&CLK&D&Q&!Q_N"), ("-0.05", "1.7", "RESET_B&CLK&D&!Q&Q_N")])
+def test_q_and_q_n_at_their_levels_pass(q, q_n, when):
+    held_qn(q, q_n, when)
+
+
+@pytest.mark.parametrize("q, q_n, when, message", [
+    ("1.8", "1.8", "RESET_B&CLK&D&Q&!Q_N", "Q_N reads 1.8 V at gmin 1e-16, more than 0.18 V from its level 0"),
+    ("0.0", "0.9", "RESET_B&CLK&D&!Q&Q_N", "Q_N reads 0.9 V at gmin 1e-16, more than 0.18 V from its level 1"),
+    ("0.9", "1.8", "RESET_B&CLK&D&!Q&Q_N", "Q reads 0.9 V")])
+def test_wrong_q_or_q_n_level_fails(q, q_n, when, message):
+    with pytest.raises(direct.CheckError, match=message):
+        held_qn(q, q_n, when)
+
+
+def test_point_without_q_n_is_dropped():
+    sections = [GOOD + ["v(n_q) = 1.8", "v(n_q_n) = 0"]] * len(direct.LADDER)
+    sections[2] = GOOD + ["v(n_q) = 1.8"]
+    points = direct.read_log(log_text(sections), READBACK_QN)
+    assert [point is not None for point in points] == [True, True, False, False, True]
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_q_and_q_n_at_one_level_fails(level):
+    when = "RESET_B&CLK&D&Q&Q_N" if level else "RESET_B&CLK&D&!Q&!Q_N"
+    text = DFRBP_2.replace('"RESET_B&CLK&D&!Q&Q_N"', f'"{when}"')
+    with pytest.raises(direct.CheckError) as error:
+        kit_flop("dfrbp_2", text)
+    state = "CLK&D&RESET_B&Q&Q_N" if level else "CLK&D&RESET_B&!Q&!Q_N"
+    assert str(error.value).splitlines() == [
+        f'when "{when}": Q and Q_N both at {level} in state {state}, though they show IQ and its inverse IQ_N',
+        "no leakage_power for state CLK&D&RESET_B&!Q&Q_N"]
+
+
+def test_q_and_q_n_against_the_clear_fail():
+    text = DFRBP_2.replace('"!RESET_B&CLK&!D&!Q&Q_N"', '"!RESET_B&CLK&!D&Q&!Q_N"')
+    with pytest.raises(direct.CheckError) as error:
+        kit_flop("dfrbp_2", text)
+    assert str(error.value).splitlines()[0] == (
+        'when "!RESET_B&CLK&!D&Q&!Q_N": Q at 1 and Q_N at 0 contradict the clear "!RESET_B", '
+        "which holds Q at 0 and Q_N at 1 there")
+
+
+def test_when_without_q_n_fails():
+    text = DFRBP_2.replace('"RESET_B&CLK&D&!Q&Q_N"', '"RESET_B&CLK&D&!Q"')
+    with pytest.raises(direct.CheckError, match='when "RESET_B&CLK&D&!Q": covers 2 of 32 states'):
+        kit_flop("dfrbp_2", text)
+
+
+# Refused flip-flops
+
+def test_flop_with_clear_and_preset_is_refused():
+    with pytest.raises(direct.CheckError) as error:
+        kit_flop("dfbbp_1")
+    assert "ff has both clear and preset, and the direct run sets cells with one of them" in \
+        str(error.value).splitlines()
+
+
+def test_flop_with_clear_and_preset_fails_the_run(tmp_path, monkeypatch, capsys):
+    cells = tmp_path / "cells" / "tt"
+    cells.mkdir(parents=True)
+    shutil.copy(CASES / "dfbbp_1.lib", cells / "dfbbp_1.lib")
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    assert direct.main("direct", ["dfbbp_1"]) == 1
+    assert "direct sky130_fd_sc_hd__dfbbp_1: dfbbp_1.lib: ff has both clear and preset" in capsys.readouterr().err
+    assert not (tmp_path / "check" / "tt" / "dfbbp_1.direct.csv").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('clocked_on : "CLK"; ', "", 'clocked_on "" is not an input pin'),
+    ('clocked_on : "CLK";', 'clocked_on : "CLK)";', 'clocked_on "CLK\\)" is not an input pin'),
+    ('clocked_on : "CLK";', 'clocked_on : "!!CLK";', 'clocked_on "!!CLK" is not an input pin'),
+    (' next_state : "D";', "", "ff has no next_state"),
+    ('next_state : "D";', 'next_state : "D&";', 'ff next_state "D&": ends early'),
+    ('next_state : "D";', 'next_state : "D|IQ_X";', 'next_state "D\\|IQ_X" names IQ_X, not an input pin or a variable'),
+    ('clear : "!RESET_B";', 'clear : "!IQ";', 'ff clear "!IQ" names IQ, not an input pin'),
+    ('clear : "!RESET_B";', 'clear : "!RESET_B"; enable : "D";', "ff has enable, which the direct run does not model"),
+    ('function : "IQ_N";', 'function : "IQ";', "2 output pins that show ff variable IQ \\(Q, Q_N\\)"),
+])
+def test_garbled_or_missing_ff_attribute_fails(old, new, message):
+    assert old in DFRBP_2
+    with pytest.raises(direct.CheckError, match=message):
+        kit_flop("dfrbp_2", DFRBP_2.replace(old, new, 1))
+
+
+# Kit flip-flops on the kit netlist
+
+def kit_netlist(cell, folder):
+    """The kit's schematic subcircuit of one cell, with widths and lengths in
+    microns as the extracted netlists give them, as a stand-in for signoff's netlist."""
+    text = project.kit_spice().read_text()
+    start = text.index(f".subckt {cell} ")
+    body = text[start:text.index(".ends", start)] + ".ends\n"
+    body = re.sub(r"\b([wl])=([0-9.e+]+)u\b", lambda match: f"{match.group(1)}={float(match.group(2)) * 1e-6:g}", body)
+    path = folder / f"{cell}.spice"
+    path.write_text(body.replace("#", ""))
+    return path.resolve()
+
+
+@pytest.mark.parametrize("name, when", [
+    ("dfrbp_2", "RESET_B&CLK&D&Q&!Q_N"), ("dfrbp_2", "RESET_B&!CLK&D&!Q&Q_N"), ("dfstp_2", "SET_B&!CLK&!D&Q"),
+    ("dfxtp_4", "CLK&D&!Q"), ("dfrtn_1", "RESET_B&CLK_N&!D&Q"), ("edfxtp_1", "CLK&D&!DE&!Q")])
+def test_real_kit_flop_state_is_held(tmp_path, name, when):
+    cell = kit_flop(name)
+    state = state_of(cell, when)
+    netlist = kit_netlist(cell.name, tmp_path)
+    ports = direct.subckt_ports(netlist.read_text(), cell.name)
+    folder = tmp_path / "state"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "settle.sp").write_text(direct.settle_deck(cell, ports, netlist, "tt", state))
+    points = direct.run_stored(folder, cell, ports, netlist, "tt", state)
+    assert all(point is not None for point in points)
+    direct.check_held(points, cell, state, 1.8)
+    assert direct.state_power(points, 1.8) > 0

@@ -69,7 +69,7 @@ def test_flip_flop_inputs_in_port_order():
     assert cell["inputs"] == ["CLK", "D"]
     assert cell["ff"] == {"names": ["IQ", "IQ_N"], "attributes": {"clocked_on": "CLK", "next_state": "D"}}
     assert cell["area"] == 20.0192
-    assert cell["refused"] == "stores state, and muvec has no latch nodes of its layout to read back"
+    assert cell["refused"] is None
 
 
 # Cell list and refusals
@@ -87,17 +87,24 @@ def configure(tmp_path, monkeypatch, cells, liberty="tt_pair.lib"):
 
 def test_main_reads_the_list_and_refuses_one_cell(tmp_path, monkeypatch):
     configure(tmp_path, monkeypatch, ["inv_1", "dfxtp_1"])
+    layout = project.kit_layout
+
+    def missing(cell):
+        if cell.endswith("dfxtp_1"):
+            raise KitError(f"kit file missing: {cell}.mag")
+        return layout(cell)
+    monkeypatch.setattr(project, "kit_layout", missing)
     assert kit.main("kit", ["--corner", "tt"]) == 0
 
     data = kit.load("tt")
     assert data["listed"] == ["inv_1", "dfxtp_1"]
     assert data["header"]["default_operating_conditions"] == "tt_025C_1v80"
     assert kit.usable(kit.load_cell("tt", "inv_1"), "inv_1")["inputs"] == ["A"]
-    with pytest.raises(KitError, match="dfxtp_1 was refused by the kit step: stores state"):
+    with pytest.raises(KitError, match="dfxtp_1 was refused by the kit step: kit file missing"):
         kit.usable(kit.load_cell("tt", "dfxtp_1"), "dfxtp_1")
 
     note = project.refused_file("tt", "dfxtp_1")
-    assert note.read_text().startswith("sky130_fd_sc_hd__dfxtp_1 refused by the kit step: stores state")
+    assert note.read_text().startswith("sky130_fd_sc_hd__dfxtp_1 refused by the kit step: kit file missing")
     assert not project.refused_file("tt", "inv_1").exists()
     assert project.kit_make("tt").read_text().splitlines()[1:] == ["CHARACTERISED := inv_1", "REFUSED := dfxtp_1"]
 
@@ -182,7 +189,7 @@ def entry(**changes):
     ({"ff": {"names": ["IQ", "IQ_N"], "attributes": {"clocked_on": "A", "next_state": "A",
                                                      "clear_preset_var1": "L"}}}, "clear_preset_var1"),
     ({"ff": {"names": ["IQ", "IQ_N"], "attributes": {"clocked_on": "A", "next_state": "A"}}},
-     "no single output that is the stored variable"),
+     "its outputs are not the stored variable and its inverse"),
     ({"inputs": []}, "has no input pin"),
     ({"pg_pins": [{"name": name} for name in ("VPWR", "VGND", "VPB", "VNB", "KAPWR")]},
      "has pg_pins KAPWR VGND VNB VPB VPWR"),

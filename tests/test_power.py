@@ -588,9 +588,9 @@ def test_garbled_flop_output_fails(old, new, message):
         power.parse_report(FLOP_CAPTURED.replace(old, new), "forced", FLOP_PORTS, FLOP_STORED)
 
 
-def test_stored_line_outside_forced_cases_fails():
+def test_unasked_stored_duty_fails():
     text = half_output().replace("report design\n", "stored nand2_1/Y 0\nreport design\n")
-    with pytest.raises(KitError, match="unparsed line 5: stored nand2_1/Y 0"):
+    with pytest.raises(KitError, match="stored outputs other than asked: missing none, different nand2_1/Y"):
         power.parse_report(text, "half", {"nand2_1_A": 0.5, "nand2_1_B": 0.5, "inv_1_A": 0.5})
 
 
@@ -633,3 +633,59 @@ def test_swapped_q_fails(tmp_path, sta_side):
     failing = {problem.split(":")[0] for problem in problems}
     assert failing == {"sdfrtp_4 CLK&!D&RESET_B&!SCD&SCE&!Q", "sdfrtp_4_10101_0 CLK&!D&RESET_B&!SCD&SCE&!Q",
                        "sdfrtp_4_10101_1 CLK&!D&RESET_B&!SCD&SCE&Q", "total"}, "\n".join(lines + problems)
+
+
+# next_state naming the stored variable
+
+ENABLE = [('next_state : "(D&!SCE) | (SCD&SCE)"', 'next_state : "(D&SCE) | (IQ&!SCE)"')]
+
+
+def test_hold_duty_by_hand(tmp_path):
+    # uneven duties: u = P(D&SCE) = 0.42 sets, v = P(!D&SCE) = 0.18 clears, so 0.42 / 0.60
+    cell = power.read_cell(variant(tmp_path, "enable.lib", ENABLE, source=SDFRTP))
+    duties = power.case_duties(cell, "uneven")
+    assert power.hold_duty(cell, duties) == pytest.approx(0.7, abs=1e-12)
+    assert power.held_duties(cell, duties) == {"Q": 0.7}
+    assert power.variable_duties(cell, duties)["Q"] == 0.7
+    assert power.held_duties(power.read_cell(SDFRTP), duties) == {}
+
+
+@pytest.mark.parametrize("text", ["(IQ&!SCE) | (D&SCE)", "(!SCE&!IQ_N) | (SCE&D)"])
+def test_hold_duty_follows_no_written_order(tmp_path, text):
+    changes = [('next_state : "(D&!SCE) | (SCD&SCE)"', f'next_state : "{text}"')]
+    cell = power.read_cell(variant(tmp_path, "order.lib", changes, source=SDFRTP))
+    assert power.hold_duty(cell, power.case_duties(cell, "uneven")) == pytest.approx(0.7, abs=1e-12)
+
+
+def test_inverted_output_holds_the_inverse_duty(tmp_path):
+    changes = ENABLE + [('function : "IQ";\n      related', 'function : "IQ_N";\n      related')]
+    cell = power.read_cell(variant(tmp_path, "inverse.lib", changes, source=SDFRTP))
+    assert power.held_duties(cell, power.case_duties(cell, "uneven")) == {"Q": pytest.approx(0.3)}
+
+
+def test_state_that_never_changes_fails(tmp_path):
+    changes = [('next_state : "(D&!SCE) | (SCD&SCE)"', 'next_state : "IQ"')]
+    cell = power.read_cell(variant(tmp_path, "still.lib", changes, source=SDFRTP))
+    with pytest.raises(KitError, match="never changes the stored variable"):
+        power.hold_duty(cell, power.case_duties(cell, "uneven"))
+
+
+def test_enable_flop_cases_pass(tmp_path):
+    path = variant(tmp_path, "enable.lib", ENABLE, source=SDFRTP)
+    lines, problems = power.check([path], [path], tmp_path / "run")
+    assert problems == [], "\n".join(lines + problems)
+    assert "stored sdfrtp_4/Q 0.7" in (tmp_path / "run" / "uneven.log").read_text()
+
+
+def test_held_duty_output(tmp_path):
+    ports = {"nand2_1_A": 0.5, "nand2_1_B": 0.5, "inv_1_A": 0.5}
+    text = half_output("duty inv_1_A 0.5\nstored nand2_1/Y 0.7\n")
+    assert power.parse_report(text, "half", ports, {"nand2_1/Y": 0.7})[1] == {"nand2_1": 4.12e-11, "inv_1": 2.64e-11}
+    with pytest.raises(KitError, match="stored outputs other than asked: missing nand2_1/Y"):
+        power.parse_report(half_output(), "half", ports, {"nand2_1/Y": 0.7})
+
+
+def test_forced_stored_duty_fails():
+    text = CAPTURED.replace("case inv_1_A 1\n", "case inv_1_A 1\nstored nand2_1/Y 0.5\n")
+    with pytest.raises(KitError, match="unparsed line .*: stored nand2_1/Y 0.5"):
+        power.parse_report(text, "forced", {"nand2_1_A": 1, "nand2_1_B": 0, "inv_1_A": 1})

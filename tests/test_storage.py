@@ -69,15 +69,26 @@ def state_of(flop, when):
     return next(state for state in storage.stored_states(flop) if state["when"] == when)
 
 
+TABLE = {"slave": [{"node": "a_1592_47#", "inverted": False}],
+         "master": [{"node": "a_1245_303#", "inverted": False}]}
+
+
 def test_latch_levels_follow_the_clock(flop):
     # clock high: the master holds the stored level
     high = state_of(flop, "CLK&D&RESET_B&!SCD&!SCE&!Q")
-    assert high["nodes"] == {"a_1592_47#": 0, "a_1245_303#": 0}
+    assert storage.latch_levels(flop, TABLE, high["vector"], 0) == {"a_1592_47#": 0, "a_1245_303#": 0}
+
     # clock low: the master follows next_state, here SCD through the scan path
     low = state_of(flop, "!CLK&!D&RESET_B&SCD&SCE&!Q")
-    assert low["nodes"] == {"a_1592_47#": 0, "a_1245_303#": 1}
+    assert storage.latch_levels(flop, TABLE, low["vector"], 0) == {"a_1592_47#": 0, "a_1245_303#": 1}
     cleared = state_of(flop, "!CLK&D&!RESET_B&!SCD&!SCE&!Q")
-    assert cleared["nodes"] == {"a_1592_47#": 0, "a_1245_303#": 1}
+    assert storage.latch_levels(flop, TABLE, cleared["vector"], 0) == {"a_1592_47#": 0, "a_1245_303#": 1}
+
+
+def test_inverted_latch_nodes_hold_the_inverse(flop):
+    latch = {"slave": [{"node": "s", "inverted": True}], "master": [{"node": "m", "inverted": True}]}
+    state = state_of(flop, "CLK&D&RESET_B&!SCD&!SCE&Q")
+    assert storage.latch_levels(flop, latch, state["vector"], 1) == {"s": 0, "m": 0}
 
 
 @pytest.mark.parametrize("when", ["CLK&D&RESET_B&!SCD&!SCE&Q", "!CLK&!D&RESET_B&SCD&SCE&!Q",
@@ -107,6 +118,7 @@ def test_output_that_is_not_the_variable_fails(flop):
         storage.stored_states(wrong)
 
 
-def test_flop_without_latch_nodes_fails(flop):
-    with pytest.raises(KitError, match="no latch nodes"):
-        storage.latch_levels(dict(flop, name="sky130_fd_sc_hd__nokit_1"), {"CLK": 1}, 0)
+def test_two_outputs_of_one_variable_fail(flop):
+    twice = dict(flop, pins=flop["pins"] + [{"name": "Q2", "direction": "output", "function": "IQ"}])
+    with pytest.raises(KitError, match="two outputs show IQ"):
+        storage.stored_states(twice)

@@ -260,15 +260,38 @@ def test_garbled_write_run_fails(monkeypatch, tmp_path, plot, message):
 
 # Capacitance runs of a flip-flop
 
-def test_flip_flop_capacitance_runs_start_cleared():
+LATCH = {"slave": [{"node": "a_1592_47#", "inverted": False}],
+         "master": [{"node": "a_1245_303#", "inverted": False}, {"node": "a_9#", "inverted": True}]}
+
+
+@pytest.mark.parametrize("attributes, start", [({"clear": "!RESET_B"}, 0), ({}, 0), ({"preset": "!SET_B"}, 1)])
+def test_flip_flop_capacitance_runs_start_at_the_forced_level(attributes, start):
     from muvec import capacitance
-    entry = {"name": "sky130_fd_sc_hd__sdfrtp_4", "ff": {"names": ["IQ", "IQ_N"], "attributes": {}}}
-    lines = capacitance.cleared_lines(entry, 2)
-    assert lines == [".nodeset v(x0.a_1592_47#)=0 v(x0.a_1245_303#)=0",
-                     ".nodeset v(x1.a_1592_47#)=0 v(x1.a_1245_303#)=0"]
-    assert capacitance.cleared_lines({"name": "sky130_fd_sc_hd__inv_1", "ff": None}, 1) == []
-    with pytest.raises(KitError, match="no latch nodes"):
-        capacitance.cleared_lines(dict(entry, name="sky130_fd_sc_hd__nokit_1"), 1)
+    entry = {"name": "sky130_fd_sc_hd__flop", "ff": {"names": ["IQ", "IQ_N"], "attributes": attributes}}
+    lines = capacitance.cleared_lines(entry, LATCH, 2, VDD)
+    high, low = f"{VDD * start:g}", f"{VDD * (1 - start):g}"
+    assert lines == [f".nodeset v(x0.a_1592_47#)={high} v(x0.a_1245_303#)={high} v(x0.a_9#)={low}",
+                     f".nodeset v(x1.a_1592_47#)={high} v(x1.a_1245_303#)={high} v(x1.a_9#)={low}"]
+
+
+def test_capacitance_runs_of_a_flop_without_latch_nodes_fail():
+    from muvec import capacitance
+    assert capacitance.cleared_lines({"name": "sky130_fd_sc_hd__inv_1", "ff": None}, None, 1, VDD) == []
+    entry = {"name": "sky130_fd_sc_hd__flop", "ff": {"names": ["IQ", "IQ_N"], "attributes": {}}}
+    with pytest.raises(KitError, match="found no latch nodes"):
+        capacitance.cleared_lines(entry, None, 1, VDD)
+
+
+def test_latch_nodes_missing_from_the_deck_fail(tmp_path, monkeypatch):
+    from muvec import capacitance
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    with pytest.raises(KitError, match="is missing; run make"):
+        capacitance.latch_nodes("tt", "flop")
+    folder = project.run_folder("tt", "flop", "extracted")
+    folder.mkdir(parents=True)
+    (folder / "states.json").write_text(json.dumps({"latch": {"slave": [{"node": "a_1"}]}}))
+    with pytest.raises(KitError, match="not a deck's state list with its latch nodes"):
+        capacitance.latch_nodes("tt", "flop")
 
 
 def test_transient_fallback_fails_every_point(tmp_path, monkeypatch):

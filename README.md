@@ -80,7 +80,7 @@ A cell that misses the kit median or the direct run keeps its cell file `build/c
 | a state with no solution | the word unsolved and the `when` string of every such state, as in `CELL.unsolved` |
 | refused by the kit step | the reason in `CELL.refused` |
 
-The kit step refuses the cells that muvec cannot characterise today, and the other cells build as usual. These are the cells with a `latch`, `statetable`, `bus` or `bundle` group, a flip-flop that has both a clear and a preset, a clock that is not one pin, more than one output, or no latch nodes in the table of `muvec/storage.py`, a pg_pin other than VPWR, VGND, VPB and VNB, no input pin, a pin that is neither an input nor an output, an output without `function`, a pin without `related_power_pin` or `related_ground_pin`, SPICE ports other than the Liberty pins, or no `.mag` layout. `tests/test_route.py` runs this route on a copy of the project with `sky130_fd_sc_hd__nor2_1`, a cell outside the release list, and the latch `sky130_fd_sc_hd__dlrtp_1` in the list.
+The kit step refuses the cells that muvec cannot characterise today, and the other cells build as usual. These are the cells with a `latch`, `statetable`, `bus` or `bundle` group, a flip-flop that has both a clear and a preset, a clock that is not one pin, or an output that is neither its variable nor the inverse, a pg_pin other than VPWR, VGND, VPB and VNB, no input pin, a pin that is neither an input nor an output, an output without `function`, a pin without `related_power_pin` or `related_ground_pin`, SPICE ports other than the Liberty pins, or no `.mag` layout. `tests/test_route.py` runs this route on a copy of the project with `sky130_fd_sc_hd__nor2_1`, a cell outside the release list, and the latch `sky130_fd_sc_hd__dlrtp_1` in the list.
 
 ## Measurement
 
@@ -90,7 +90,21 @@ The transient operating-point fallback is off (`optran 1 1 1 0 0 0`), and conver
 
 ### Stored states
 
-A flip-flop such as sdfrtp_4 has one state for every input vector with the stored variable IQ at 0 and at 1, except where its clear (or preset) decides IQ, so sdfrtp_4 has 48. Its `when` strings name the output, for example `CLK&D&RESET_B&!SCD&!SCE&Q`. ngspice cannot change a nodeset without loading the circuit again, so each view takes two ngspice processes. The write run places one instance per state, each with its own supplies and PWL inputs. For 1 ns the inputs sit at a vector that writes the intended IQ (clock low, clear released, next_state at IQ, otherwise as close to the target as can be), the clock rises at 1 ns, the other inputs move to the target at 2 ns while the clock is still high and the master latch holds, and the clock moves to its target level at 3 ns. The final voltage of every node inside each instance becomes a `.nodeset` line of the operating-point circuit, which then runs the same gmin ladder. After every ladder point Q and both latch nodes (`a_1592_47#` for the slave, `a_1245_303#` for the master, as Magic names them in both views) are read back, and each must lie within 10% of VDD of its intended rail, or the state fails. The slave holds IQ, and the master holds IQ while the clock is high and follows next_state while it is low.
+A flip-flop has one state for every input vector with the stored variable IQ at 0 and at 1, except where its clear or preset decides IQ, so sdfrtp_4 has 48, dfxtp_4 8 and edfxtp_1 16. Its `when` strings name the outputs that show IQ, for example `CLK&D&RESET_B&!SCD&!SCE&Q`, or `RESET_B&CLK&D&!Q&Q_N` for dfrbp_2. ngspice cannot change a nodeset without loading the circuit again, so each view takes two ngspice processes. The write run places one instance per state, each with its own supplies and PWL inputs. For 1 ns the inputs sit at a vector that writes the intended IQ (clock away from its capturing level, clear and preset released, next_state at IQ whatever IQ was, otherwise as close to the target as can be), the clock makes its capturing edge at 1 ns (the falling edge for `clocked_on : "!CLK_N"`), the other inputs move to the target at 2 ns while the master latch holds, and the clock moves to its target level at 3 ns. An enable flop such as edfxtp_1, whose next_state is `(D&DE) | (IQ&!DE)`, therefore writes with DE at 1. The final voltage of every node inside each instance becomes a `.nodeset` line of the operating-point circuit, which then runs the same gmin ladder. After every ladder point the outputs and the latch nodes are read back, and each must lie within 10% of VDD of its intended rail, or the state fails. The slave holds IQ, and the master holds IQ while the clock holds and follows next_state while it is open.
+
+The latch nodes are found from the write runs of each view, not by name, so a new flop needs no code edit. The states come in pairs that end at one input vector with IQ at 0 and at 1. A node stores state when it separates by at least 90% of VDD, with one sign, in every pair where the clock holds and the clear and preset are released. A storing node that also separates in every pair with the clock open is a slave node. A storing node that sits at next_state in every open-clock state where next_state does not follow IQ, the clear or preset asserted included, is a master node. Where nodes of both senses qualify, those that follow IQ are taken, and every node left is read back. The search writes its nodes into the deck's `states.json`:
+
+| Cell | Kind | Slave | Master |
+|---|---|---|---|
+| sdfrtp_4 | clear, scan | a_1592_47# | a_1245_303# |
+| dfrtp_4 | clear | a_1108_47# | a_761_289# |
+| dfstp_2 | preset | a_1028_413# | a_476_47# (IQ_N) |
+| dfxtp_4 | neither | a_891_413# | a_634_183# |
+| dfrtn_1 | clear, falling clock | a_1108_47# | a_761_289# |
+| dfrbp_2 | clear, Q and Q_N | a_1108_47#, a_1659_47# | a_761_289# |
+| edfxtp_1 | enable | a_791_264# | a_1150_159# |
+
+Both views found the same nodes in the run of this commit. In dfstp_2 the master of IQ's sense, a_652_21#, is driven high by the preset while next_state is 0, so the node of IQ_N's sense is the master. A cell whose write runs end at the same levels stores nothing, and its deck step fails naming the cell. A flop with both a clear and a preset is refused.
 
 ngspice's subcircuit expansion of the sky130 models took about 0.3 s an instance of sdfrtp_4 up to 12 instances, and 88 s and 1.6 GB for all 48, so the states are loaded in groups of eight. Each group is its own circuit file, and one process loads the groups in turn with `source` and `remcirc`. An option set before a `source` is lost with the old circuit, so each group's options follow its own `source`, and a point solved by gmin or source stepping, which drops the nodesets, is not used.
 
@@ -100,11 +114,11 @@ P_state is VDD × (I(VPWR) + I(VPB)). `cell_leakage_power` is the plain mean of 
 
 A pin's capacitance is the charge its source delivers over a full-swing ramp, divided by VDD. Each cell has one deck in the extracted view, with one instance per input pin, and one transient per side state of the other inputs, which are set with `alter` between runs in one ngspice process. The pin holds 0 V for 5 ns, ramps to VDD in 100 ps, holds 5 ns, ramps back and holds 5 ns, and the outputs are unloaded. The rise charge is integrated over the rise and its hold and the fall charge over the fall and its hold, on ngspice's own time points, with Gear integration because the trapezoidal method rings after each ramp. `rise_capacitance` and `fall_capacitance` are the means over the side states, and `capacitance` is their mean, written in the header's `capacitive_load_unit`. The least and greatest side-state values are in `reports/tt/kit.md`.
 
-Both decks run at a gmin of 1e-18 S, the gmin of signoff's own runs. At ngspice's default of 1e-12 S the gmin currents move the floating stack nodes. In a scratch run of both decks on the nine cells at 1e-12, 1e-14, 1e-15 and 1e-18 S, pin means moved by up to 1.1% (ebufn_8 Z rise) and one side state by 2.0% between 1e-12 and 1e-15, and no pin mean moved by more than 0.04% between 1e-15 and 1e-18.
+Both decks run at a gmin of 1e-18 S, the gmin of signoff's own runs. At ngspice's default of 1e-12 S the gmin currents move the floating stack nodes. In a scratch run of both decks on the nine cells then built at 1e-12, 1e-14, 1e-15 and 1e-18 S, pin means moved by up to 1.1% (ebufn_8 Z rise) and one side state by 2.0% between 1e-12 and 1e-15, and no pin mean moved by more than 0.04% between 1e-15 and 1e-18.
 
 Floating stack nodes charge in subthreshold after a ramp, so the pin current falls off roughly as 1/t and a few side states gain about 1% per decade of hold. A hold of 2, 10 or 20 ns instead of 5 ns moved no pin mean by more than 0.3%, and a 1 ns ramp moved none by more than 0.3%. These hold and ramp runs were made at the default gmin and have not been repeated at 1e-18. The resting current of the pin carries at most 1e-11 of the charge over both windows.
 
-A three-state output is measured the same way with its driver off: ebufn_8's Z is ramped by its own source over the input vectors at which its `three_state` function is true (TE_B high, A low and high). A flip-flop starts every run with IQ at 0, set by nodesets on its latch nodes, because an unset flip-flop settles at either value and RESET_B's charge moved by about 7% with it. A window that has not settled leaves its cell out of the written library, and the cell's row in `signoff/pending` must say so.
+A three-state output is measured the same way with its driver off: ebufn_8's Z is ramped by its own source over the input vectors at which its `three_state` function is true (TE_B high, A low and high). A flip-flop starts every run with IQ at the level its clear or preset forces (0 with neither), set by nodesets on the latch nodes that its extracted write runs found, because an unset flip-flop settles at either value and sdfrtp_4's RESET_B charge moved by about 7% with it. dfstp_2 started at 0 with SET_B low fell into gmin stepping in its ac sweep. A window that has not settled leaves its cell out of the written library, and the cell's row in `signoff/pending` must say so.
 
 The second method is an ac input admittance. At each pin's side state of greatest value, the pin's dc bias is swept from 0 to VDD in 1 mV steps with a 1 MHz `ac` point at each, C(V) is Im(Y)/2πf, and its integral over V divided by VDD is the quasi-static charge per volt. The transient rise and fall must each lie within 5% of it, and a miss stops the library. For a three-state output the driver-off level is taken from the `three_state` function itself, so a transient run with the driver left on fails the check. Its ac value with the driver on, at the level the driver holds, is reported beside it with no limit.
 
@@ -112,9 +126,9 @@ The second method is an ac input admittance. At each pin's side state of greates
 
 The acceptance runs on the cell files in `build/cells/tt`, so that it tests what the writer produces whatever the gates decide. The cell files all name the library `muvec_tt`, and OpenSTA reads a second library of one name with warning 1140, so `check-power` and `check-map` merge them into one fresh file first.
 
-`check-power` places the cells in a netlist with every pin on a port and runs `scripts/sta_power.tcl` three times. The forced case holds the inputs of one instance of each cell at 1 and 0 in turn with `set_case_analysis`, and the vectors case places one instance for every input vector of every cell, so that OpenSTA reads each `when` string. With constant inputs OpenSTA 3.1 takes the value of the one `when` that holds and ignores `cell_leakage_power`. The half case sets a duty of 0.5 on every input with `set_power_activity`, where OpenSTA weights each group by the probability of its `when` and lets `cell_leakage_power` fill what the groups leave uncovered, so the figure is the mean of the states. A fourth case, uneven, sets different duties on the inputs, so that the rule OpenSTA uses for a flip-flop's output is tested. OpenSTA 3.1 leaves the output of a flip-flop unknown under `set_case_analysis` on its inputs, even with the clear asserted, so the forced and vectors cases force sdfrtp_4's Q on the instance pin, and one more instance with Q unknown is held to OpenSTA's duty-weighted sum. With `set_power_activity`, OpenSTA gives Q the duty of next_state and ignores the clear. The hand figures come from the same cell files, and a copy of a cell file with two `when` strings swapped fails the check (`tests/test_power.py`).
+`check-power` places the cells in a netlist with every pin on a port and runs `scripts/sta_power.tcl` four times. The forced case holds the inputs of one instance of each cell at 1 and 0 in turn with `set_case_analysis`, and the vectors case places one instance for every input vector of every cell, so that OpenSTA reads each `when` string. With constant inputs OpenSTA 3.1 takes the value of the one `when` that holds and ignores `cell_leakage_power`. The half case sets a duty of 0.5 on every input with `set_power_activity`, where OpenSTA weights each group by the probability of its `when` and lets `cell_leakage_power` fill what the groups leave uncovered, so the figure is the mean of the states. A fourth case, uneven, sets different duties on the inputs, so that the rule OpenSTA uses for a flip-flop's output is tested. OpenSTA 3.1 leaves the output of a flip-flop unknown under `set_case_analysis` on its inputs, even with the clear asserted, so the forced and vectors cases force each flop's Q, and dfrbp_2's Q_N, on the instance pin, and one more instance with its outputs unknown is held to OpenSTA's duty-weighted sum. With `set_power_activity`, OpenSTA gives Q the duty of next_state and ignores the clear. Where next_state names the flop's own variable, as in edfxtp_1, OpenSTA 3.1's duty follows the order the function is written in: at D 0.7 and DE 0.4 it gave Q 0.46 for `(D&DE) | (IQ&!DE)`, 0.28 for `(DE&D) | (!DE&IQ)` and 0 for `(IQ&!DE) | (D&DE)`. For such a cell the half and uneven cases set Q's duty on the pin to the hold-loop figure u / (u + v), where u = P(next_state at IQ = 0) and v = P(!next_state at IQ = 1), which is 0.7 there, and hold OpenSTA's weighting of the `when` groups to it. The hand figures come from the same cell files, and a copy of a cell file with two `when` strings swapped fails the check (`tests/test_power.py`).
 
-`check-map` maps `tests/cases/mapping/compare2.v`, a two-bit comparator, with `synth`, `abc -liberty` and `opt_clean`, and proves the mapped netlist equivalent to the design with Yosys's equivalence commands, each cell read as its Liberty function. Yosys caches Liberty data by path, so every run copies the library into a new folder. The abc of Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or NOR cell. It stops with an assertion on the six cells of the first release, which have no two-input gate, so inv_1, buf_1 and nand2_1 are characterised as support cells on the same path and under the same checks. abc leaves out fa_1, which has two outputs, ebufn_8, whose output is three-state, and sdfrtp_4, which stores state, and `check-map` names each with its reason. No design with a flip-flop can be mapped onto sdfrtp_4, because dfflibmap leaves a flip-flop with an asynchronous clear unmapped, so the proof runs `async2sync` on both sides and is tested on a hand-written netlist that uses sdfrtp_4.
+`check-map` maps `tests/cases/mapping/compare2.v`, a two-bit comparator, with `synth`, `abc -liberty` and `opt_clean`, and proves the mapped netlist equivalent to the design with Yosys's equivalence commands, each cell read as its Liberty function. Yosys caches Liberty data by path, so every run copies the library into a new folder. The abc of Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or NOR cell. It stops with an assertion on the six cells of the first release, which have no two-input gate, so inv_1, buf_1 and nand2_1 are characterised as support cells on the same path and under the same checks. abc leaves out fa_1, which has two outputs, ebufn_8, whose output is three-state, and the seven flops, which store state, and `check-map` names each with its reason. No design with a flip-flop can be mapped onto sdfrtp_4, because dfflibmap leaves a flip-flop with an asynchronous clear unmapped, so the proof runs `async2sync` on both sides and is tested on a hand-written netlist that uses sdfrtp_4.
 
 ## Checks and limits
 
@@ -150,9 +164,9 @@ The extracted decks save the channel, junction, GIDL and impact-ionisation curre
 
 ## Results at tt
 
-The results are in `reports/tt/kit.md`, which `make` writes into `build/report/tt/` and `make report` copies, and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. All nine cells characterised so far (the six of the first release and the support cells inv_1, buf_1 and nand2_1) miss the kit median and are left out, so the written library is header-only for now. ebufn_8 also misses the capacitance settle limit on Z. Every state of every cell, sdfrtp_4's 48 stored states included, is solved in both views and agrees with the direct run.
+The results are in `reports/tt/kit.md`, which `make` writes into `build/report/tt/` and `make report` copies, and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. All 15 cells characterised so far (the six of the first release, the support cells inv_1, buf_1 and nand2_1, and the flops dfrtp_4, dfstp_2, dfxtp_4, dfrtn_1, dfrbp_2 and edfxtp_1) miss the kit median and are left out, so the written library is header-only for now. ebufn_8 also misses the capacitance settle limit on Z. Every state of every cell, the 120 stored states of the seven flops included, is solved in both views and agrees with the direct run. The flops' shipped states lie between 5.5 and 16 pW, while ours lie between 8.8 and 31.6 pW, and the states with Q high in dfrtn_1 and edfxtp_1 are the furthest above the kit.
 
-The direct run parses each `when` string back, Q included, and refuses a state that contradicts the flip-flop's clear. It sets each stored state by its own means, in a folder of its own: Q at 0 by pulsing the clear, Q at 1 by one capturing clock edge, then the target vector without another capturing edge. Its own transient's final node voltages become its nodesets, and a state whose printed V(Q) is more than 10% of VDD from the intended level fails.
+The direct run parses each `when` string back, Q and Q_N included, and refuses a state that contradicts the flip-flop's clear or preset or puts Q and Q_N at one level. It sets each stored state by its own means, in a folder of its own: Q at 0 by pulsing the clear, Q at 1 by pulsing the preset, and any other level by one capturing clock edge with next_state at that level whatever IQ is (the falling edge for a `!CLK_N` flop), then the target vector without another capturing edge. Its own transient's final node voltages become its nodesets, and a state whose printed V(Q) or V(Q_N) is more than 10% of VDD from the intended level fails.
 
 ## CI time
 
