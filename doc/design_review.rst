@@ -609,3 +609,43 @@ The plan for the flip-flops and the corners went to one fresh reviewer with the 
      - medium
      - Each flop starts at the level that its own clear or preset forces, 0 with neither.
      - ``test_flip_flop_capacitance_runs_start_at_the_forced_level``; dfstp_2's capacitance check in ``make``
+
+Review of the library plan
+--------------------------
+
+The plan for checking a library team's own cells went to one fresh reviewer with the specification, the plan and the work order, who showed five faults with runs of Magic, signoff and ngspice. N1 to N5 are those faults, with the tests that now cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - A kit .mag copied under a new name keeps GDS_FILE, GDS_START and GDS_END, so Magic writes the kit's structure. signoff refused the renamed nand2_1 ("Structure name not found at GDS file position 1831120"), and for a copy under the kit's name with one pfet narrowed to W = 0.5 it checked the kit's W = 1 cell.
+     - high
+     - The kit step refuses a library layout whose GDS_FILE points into the kit, naming the file. Each library's signoff configuration gives signoff its layout, schematic and LEF, and a cell signoff cannot extract is left out and listed, never moved to a 'tool:' row.
+     - ``test_layout_pointing_into_the_kit_is_refused``, ``test_library_layouts_carry_no_kit_gds``; ``make LIBRARY=muvec_demo signoff`` in ``make test``
+   * - N2
+     - A draft with no leakage values made the comparison raise "no state has a shipped value", and make stopped.
+     - high
+     - Such a cell is held to the direct run alone, with "no shipped value" for each state in the report and findings. Values that exist gate the cell as the kit's do, and an unreadable value fails with its file and line.
+     - ``test_draft_values_are_read``, ``test_unreadable_value_names_file_and_line``, ``test_cell_without_shipped_values_is_held_to_the_direct_run``
+   * - N3
+     - A one-cell library has no inverter or buffer, so the mapping stops with "lacks cells abc needs".
+     - medium-high
+     - The test library carries renamed inv_1 and buf_1. A library without an inverter, a buffer or a two-input gate is mapped together with the default library's support cells, and ``check-map`` says which.
+     - ``test_library_without_support_cells_takes_the_default_ones``, ``test_unbuilt_default_support_cells_fail``
+   * - N4
+     - The class figure was taken per library: hd's median spread is 7.5% (10% applies), a nand2_1-only library's is 16.1% (20% applies), so identical devices pass in one and miss in the other.
+     - medium
+     - One class figure per kit and corner, measured on the default library and read from its ``library.json`` by every other library, with the reason in its report.
+     - ``test_class_figure_comes_from_the_default_library``
+   * - N5
+     - A library described by CDL stops the plain view: ngspice prints "can't find model 'pfet_01v8_hvt'" on the kit's own CDL.
+     - medium
+     - SPICE only until the hdll work brings the translation. The library description refuses a CDL schematic by name.
+     - ``test_cdl_is_refused_by_name``

@@ -1,1 +1,1 @@
-"""State-dependent leakage of sky130_fd_sc_hd cells, measured from layout."""
+"""State-dependent leakage of standard cells, measured from their own layout."""

@@ -26,6 +26,7 @@ STEPS = {
     "findings": "findings",
     "map": "mapping",
     "power": "power",
+    "twins": "twins",
 }
 
 

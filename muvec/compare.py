@@ -8,6 +8,8 @@ import numpy as np
 from . import kit, project, storage
 
 PIN = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
+# a state further than the kit median limit from its shipped value is named
+FLAG_PCT = 10.0
 
 
 def minterm(when, inputs):
@@ -70,18 +72,22 @@ def compare(kit_cell, extracted, plain):
 def summary(cell, rows):
     errors = [abs(row["error_pct"]) for row in rows if row["error_pct"] is not None]
     spreads = [abs(row["spread_pct"]) for row in rows if row["spread_pct"] is not None]
-    if not errors:
-        raise project.KitError(f"{cell}: no state has a shipped value to compare with")
+    # A draft library's cell with no leakage values is held to the direct run alone.
     return {
         "cell": cell,
         "states": len(rows),
         "compared": len(errors),
-        "median_error_pct": median(errors),
-        "worst_error_pct": max(errors),
+        "median_error_pct": median(errors) if errors else None,
+        "worst_error_pct": max(errors) if errors else None,
         "spread_states": len(spreads),
         "median_spread_pct": median(spreads) if spreads else None,
         "spreads_pct": spreads,
     }
+
+
+def flagged(rows):
+    """The states further than FLAG_PCT from their shipped values."""
+    return [row["when"] for row in rows if row["error_pct"] is not None and abs(row["error_pct"]) > FLAG_PCT]
 
 
 def main(step, argv):
@@ -95,6 +101,7 @@ def main(step, argv):
     plain = load_json(project.measure_json(args.corner, args.cell, "plain"), "measure")
     rows = compare(kit_cell, extracted, plain)
     result = summary(args.cell, rows)
+    result["flagged"] = flagged(rows)
 
     folder = project.check_folder(args.corner)
     folder.mkdir(parents=True, exist_ok=True)
@@ -106,6 +113,11 @@ def main(step, argv):
                              for key, value in row.items()})
     (folder / f"{args.cell}.kit.json").write_text(json.dumps(result, indent=1) + "\n")
     spread = "not measured" if result["median_spread_pct"] is None else f"{result['median_spread_pct']:.1f}%"
-    print(f"{args.cell}: kit median error {result['median_error_pct']:.1f}% over {result['compared']} states, "
-          f"extraction-versus-plain spread {spread}")
+    error = "no shipped value in any state" if result["median_error_pct"] is None else \
+        f"kit median error {result['median_error_pct']:.1f}% over {result['compared']} states"
+    print(f"{args.cell}: {error}, extraction-versus-plain spread {spread}")
+    for row in rows:
+        if row["when"] in result["flagged"]:
+            print(f"{args.cell} {row['when']}: {row['error_pct']:+.1f}% against the shipped value, "
+                  f"beyond {FLAG_PCT:g}%")
     return 0

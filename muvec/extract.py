@@ -679,7 +679,7 @@ def copy_layout(layout, work):
         shutil.copyfile(source, copy)
         for line in copy.read_text().splitlines():
             if line.startswith("use "):
-                pending.append(project.kit_file("libs.ref", "sky130_fd_sc_hd", "mag", f"{line.split()[1]}.mag"))
+                pending.append(project.library_file_of(layout.parent / f"{line.split()[1]}.mag", "library file"))
     return work / layout.name
 
 
@@ -776,7 +776,7 @@ def extract(cell):
               file=sys.stderr)
         return 1
     lines[start:end + 1] = [f".subckt {full} {' '.join(ports)}"]
-    header = f"* {full} extracted by Magic from libs.ref/sky130_fd_sc_hd/mag/{full}.mag, capacitance only"
+    header = f"* {full} extracted by Magic from {shown(layout)}, capacitance only"
     try:
         lines = ordered_capacitors(lines)
     except NetlistError as error:
@@ -804,7 +804,7 @@ def plain(cell):
     # under the scale=1u option of the sky130 models, so the text is copied as is.
     target = project.netlist(cell, "plain")
     target.parent.mkdir(parents=True, exist_ok=True)
-    header = f"* {full} as written in the kit netlist libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    header = f"* {full} as written in the library netlist {shown(project.kit_spice())}"
     staged = target.with_suffix(".staged")
     staged.write_text("\n".join([header] + block) + "\n")
     staged.replace(target)
@@ -818,7 +818,9 @@ def netcheck(cell, corner):
     report.unlink(missing_ok=True)
     sources = (
         (project.netlist(cell, "extracted"), f"python -m muvec extract {cell}"),
-        (project.signoff_netlist(cell), f"signoff extract signoff/muvec.toml {project.full_name(cell)}"),
+        (project.signoff_netlist(cell), f"signoff extract {project.relative(project.SIGNOFF_CONFIG)} "
+                                        f"{project.full_name(cell)} "
+                                        f"--to {project.relative(project.BUILD / 'extracted')}"),
     )
     netlists = []
     for path, command in sources:

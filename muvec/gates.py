@@ -11,7 +11,7 @@ from .compare import load_json, median
 KIT_LIMIT_PCT = 10.0
 CLASS_LIMIT_PCT = 20.0
 SPREAD_LIMIT_PCT = 10.0
-PRESENT = re.compile(r"^muvec:liberty:(\S+)/(\S+)/present$")
+PRESENT = re.compile(r"^([^:\s]+):liberty:(\S+)/(\S+)/present$")
 KIT_FIGURE = re.compile(r"kit median error (\d+(?:\.\d+)?)%")
 # keys of accuracy gates, which may never stand on the list
 ACCURACY = re.compile(r"direct|median|unseen|:reference|:arcs(?!:run$)", re.I)
@@ -29,6 +29,25 @@ def class_limit(spreads):
     return KIT_LIMIT_PCT, (
         f"extraction-versus-plain spread measured at {spread:.1f}% (median over {len(spreads)} states), "
         f"not above 10%, so the 10% figure applies")
+
+
+def class_figure(corner, spreads):
+    """The class figure of the library under check: the default library measures
+    it for the kit and corner, and every other library takes it from there, so
+    that identical devices are held to one figure."""
+    if project.LIBRARY == project.DEFAULT_LIBRARY:
+        return class_limit(spreads)
+    path = project.BUILD_ROOT / project.DEFAULT_LIBRARY / "check" / corner / "library.json"
+    if not path.is_file():
+        raise project.KitError(f"{project.relative(path)} is missing; the class figure is measured on the default "
+                               f"library, so run make for {project.DEFAULT_LIBRARY} first")
+    data = load_json(path, "library")
+    try:
+        limit, reason = float(data["kit_limit_pct"]), str(data["limit_reason"])
+    except (KeyError, TypeError, ValueError):
+        raise project.KitError(f"{project.relative(path)} has no class figure and reason") from None
+    return limit, (f"class figure of the kit at {corner}, measured on the default library "
+                   f"{project.DEFAULT_LIBRARY}: {reason}")
 
 
 def read_direct(path):
@@ -109,7 +128,7 @@ def decide(corner, cells, refused=None):
             record["unsettled"] = read_unsettled(project.measure_json(corner, cell, "capacitance"))
         records[cell] = record
 
-    limit, reason = class_limit(spreads)
+    limit, reason = class_figure(corner, spreads)
     for record in records.values():
         misses = []
         if "refused" in record:
@@ -119,7 +138,9 @@ def decide(corner, cells, refused=None):
         else:
             if record["failed"]:
                 misses.append(f"direct run misses in {' '.join(record['failed'])}")
-            if record["kit_median_pct"] > limit:
+            if record["kit_median_pct"] is None:
+                record["no_shipped_value"] = True
+            elif record["kit_median_pct"] > limit:
                 misses.append(f"kit median error {record['kit_median_pct']:.1f}% over the {limit:g}% figure")
             if record["unsettled"]:
                 misses.append(f"pin capacitance not settled: {'; '.join(record['unsettled'])}")
@@ -177,6 +198,8 @@ def row_problem(record, reason):
         return None
     if record.get("unsettled") and "not settled" not in reason:
         return "pin capacitance has windows that have not settled, and the row does not say 'not settled'"
+    if record.get("kit_median_pct") is None:
+        return None
     figure = KIT_FIGURE.search(reason)
     measured = f"{record['kit_median_pct']:.1f}"
     if not figure:
@@ -187,7 +210,7 @@ def row_problem(record, reason):
 
 
 def present_key(cell, corner):
-    return f"muvec:liberty:{project.full_name(cell)}/{corner}/present"
+    return f"{project.config_name()}:liberty:{project.full_name(cell)}/{corner}/present"
 
 
 def check_pending(result, rows, path=None):
@@ -199,8 +222,8 @@ def check_pending(result, rows, path=None):
     for key, reason in rows.items():
         match = PRESENT.match(key)
         if match:
-            if match.group(2) == corner:
-                listed[project.short_name(match.group(1))] = reason
+            if match.group(1) == project.config_name() and match.group(3) == corner:
+                listed[project.short_name(match.group(2))] = reason
         elif ACCURACY.search(key):
             problems.append(f"{shown}: row {key} is an accuracy gate, which may never stand on the list")
 
@@ -208,7 +231,8 @@ def check_pending(result, rows, path=None):
         key = present_key(cell, corner)
         if record.get("failed"):
             problems.append(f"{cell}: direct run misses in {' '.join(record['failed'])} "
-                            f"(build/check/{corner}/{cell}.direct.csv); an accuracy gate cannot stand in {shown}")
+                            f"({project.relative(project.check_folder(corner) / (cell + '.direct.csv'))}); "
+                            f"an accuracy gate cannot stand in {shown}")
         if record["merged"]:
             if cell in listed:
                 problems.append(f"{cell}: passes every gate but stands in {shown} as {key}; remove that row")

@@ -7,7 +7,7 @@ import numpy as np
 
 from . import kit, project
 from . import compare
-from .gates import CLASS_LIMIT_PCT, KIT_LIMIT_PCT, class_limit
+from .gates import CLASS_LIMIT_PCT, KIT_LIMIT_PCT, class_figure
 
 COLUMNS = ("when", "extracted_W", "plain_W", "kit_W", "error_pct", "spread_pct")
 NUMERIC = COLUMNS[1:]
@@ -161,18 +161,25 @@ def draw(path, edges, counts, limit, reason, corner, caption):
     from matplotlib.ticker import FixedLocator, MaxNLocator, NullLocator
 
     figure, axes = plt.subplots(figsize=(7.0, 4.0), dpi=100)
-    axes.stairs(counts, edges, fill=True, color="#8fa8c8", edgecolor="#2d4a6e")
-    axes.stairs(counts, edges, color="#2d4a6e")
+    if counts:
+        axes.stairs(counts, edges, fill=True, color="#8fa8c8", edgecolor="#2d4a6e")
+        axes.stairs(counts, edges, color="#2d4a6e")
+    else:
+        axes.text(0.5, 0.5, "no state has a shipped value", transform=axes.transAxes, ha="center", va="center",
+                  color="#2d4a6e", bbox={"facecolor": "white", "edgecolor": "#2d4a6e"}, zorder=3)
     axes.set_xscale("log")
 
     # the axis reaches past the limit lines when every error lies below them
     lines = [KIT_LIMIT_PCT] + ([CLASS_LIMIT_PCT] if limit == CLASS_LIMIT_PCT else [])
-    ticks = ladder(min(edges[0], step_down(KIT_LIMIT_PCT)), max(edges[-1], step_next(max(lines))))
+    lowest, highest = step_down(KIT_LIMIT_PCT), step_next(max(lines))
+    if edges:
+        lowest, highest = min(edges[0], lowest), max(edges[-1], highest)
+    ticks = ladder(lowest, highest)
     axes.set_xlim(ticks[0], ticks[-1])
     axes.xaxis.set_major_locator(FixedLocator(ticks))
     axes.xaxis.set_minor_locator(NullLocator())
     axes.set_xticklabels([f"{tick:g}" for tick in ticks])
-    axes.set_ylim(0, max(counts) * 1.15 + 0.5)
+    axes.set_ylim(0, max(counts) * 1.15 + 0.5 if counts else 1)
     axes.yaxis.set_major_locator(MaxNLocator(integer=True))
     axes.set_xlabel(f"absolute error of a state against the shipped {corner} table (%)")
     axes.set_ylabel("states")
@@ -222,8 +229,11 @@ def run(corner, cells, refused, commit):
     errors = [abs(row["error_pct"]) for rows in tables.values() for row, _ in rows if row["error_pct"] is not None]
     spreads = [abs(row["spread_pct"]) for rows in tables.values() for row, _ in rows
                if row["spread_pct"] is not None]
-    limit, reason = class_limit(spreads)
-    edges, counts = bins(errors)
+    limit, reason = class_figure(corner, spreads)
+
+    # A draft library may give no state a value; its table and an empty figure
+    # are still written, so that the report can say so.
+    edges, counts = bins(errors) if errors else ([], [])
 
     with open(table_file(corner), "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
@@ -233,7 +243,14 @@ def run(corner, cells, refused, commit):
                 writer.writerow([cell] + [text[column] for column in COLUMNS])
 
     made = f"Drawn by {command(corner)} from the build of {commit}"
-    caption = f"Per-state leakage error against the shipped {corner} table, {len(errors)} states of {len(tables)} cells"
+    counted = [cell for cell, figure in figures.items() if figure["compared"]]
+    if errors:
+        caption = (f"Per-state leakage error against the shipped {corner} table, {len(errors)} states of "
+                   f"{len(counted)} cells")
+    else:
+        named = f"{len(tables)} cell" if len(tables) == 1 else f"{len(tables)} cells"
+        caption = (f"Per-state leakage error against the shipped {corner} table: no state of the {named} has a "
+                   "shipped value")
     draw(figure_file(corner), edges, counts, limit, f"{made}. The {reason}.", corner, caption)
 
     summary = {
@@ -263,7 +280,11 @@ def main(step, argv):
     summary = run(args.corner, data["listed"], refused, project.commit())
     for cell, reason in summary["without"].items():
         print(f"{cell}: no kit comparison ({reason})")
+    if not summary["states"]:
+        print(f"histogram: no state of {len(summary['cells'])} cells has a shipped value")
+        return 0
     bars = " ".join(f"{count}" for count in summary["counts"])
-    print(f"histogram: {summary['states']} states of {len(summary['cells'])} cells, "
+    counted = sum(1 for figures in summary["cells"].values() if figures["compared"])
+    print(f"histogram: {summary['states']} states of {counted} cells, "
           f"edges {' '.join(f'{edge:g}' for edge in summary['edges_pct'])}%, counts {bars}")
     return 0

@@ -177,7 +177,7 @@ def read_header(library, source):
 
 
 def check_header(header, corner, source):
-    expected = Path(project.CORNERS[corner].liberty).stem
+    expected = f"{project.describe().name}__{project.CORNERS[corner].table}"
     if header["library"] != expected:
         raise KitError(f"{source}: library {header['library']} is not {expected} of corner {corner}")
     vdd = project.CORNERS[corner].vdd
@@ -239,13 +239,45 @@ def read_cell(group, scale, source):
             pins.append(entry)
         cell["test_cell"] = {"ff": read_flop(tests[0], f"{where} test_cell"), "pins": pins}
 
+    # A draft library may give a state no value yet, and its cell no
+    # cell_leakage_power; a value that is there must be a number.
     cell["leakage"] = []
     for state in group.get_groups("leakage_power"):
         when = text_of(state, "when", f"{where} leakage_power")
-        value = number_of(state, "value", f"{where} leakage_power {when}")
-        cell["leakage"].append({"when": when, "power": value * scale})
-    cell["cell_leakage_power"] = number_of(group, "cell_leakage_power", where) * scale
+        value = None
+        if "value" in state:
+            try:
+                value = number_of(state, "value", f"{where} leakage_power {when}") * scale
+            except KitError as error:
+                raise GarbledValue(str(error), name, when) from None
+        cell["leakage"].append({"when": when, "power": value})
+    cell["cell_leakage_power"] = None
+    if "cell_leakage_power" in group:
+        try:
+            cell["cell_leakage_power"] = number_of(group, "cell_leakage_power", where) * scale
+        except KitError as error:
+            raise GarbledValue(str(error), name, None) from None
     return cell
+
+
+class GarbledValue(KitError):
+    """A leakage value that is there but is no number, which stops the kit step."""
+
+    def __init__(self, message, cell, when):
+        super().__init__(message)
+        self.cell, self.when = cell, when
+
+
+def value_line(text, error):
+    """The line of the Liberty text that holds a garbled value, counted from 1."""
+    start = next((match.start() for match in CELL_GROUP.finditer(text) if match.group(1) == error.cell), 0)
+    if error.when is None:
+        found = re.compile(r"^\s*cell_leakage_power\s*:", re.M).search(text, start)
+    else:
+        found = re.compile(rf'^\s*when\s*:\s*"{re.escape(error.when)}"', re.M).search(text, start)
+        if found:
+            found = re.compile(r"^\s*value\s*:", re.M).search(text, found.end()) or found
+    return text.count("\n", 0, found.start() if found else start) + 1
 
 
 def read_flop(group, where):
@@ -310,6 +342,22 @@ def layout_digest(name):
         raise KitError(f"cannot read the layout {path}: {error}") from None
 
 
+def gds_refusal(layout):
+    """Fail a library layout whose GDS_FILE property points into the kit's GDS.
+
+    Magic writes the structure that GDS_FILE, GDS_START and GDS_END name in
+    place of the layout in the file, so a .mag copied from the kit and edited
+    is extracted as the kit's own cell."""
+    root = str(project.pdk_root().parent)
+    for line in layout.read_text(errors="replace").splitlines():
+        words = line.split(None, 2)
+        if words[:2] == ["string", "GDS_FILE"] and len(words) == 3:
+            target = words[2]
+            if "PDK_ROOT" in target or target.startswith(root) or "libs.ref/" in target:
+                raise KitError(f"{layout}: GDS_FILE points into the kit's GDS ({target}), so Magic would write "
+                               f"the kit's structure; remove its GDS_FILE, GDS_START and GDS_END lines")
+
+
 def flop_refusal(entry):
     """Why muvec cannot solve this flip-flop's stored states, or None."""
     flop = entry["ff"]
@@ -356,7 +404,9 @@ def read_entry(library, name, area, ports, scale, source):
         liberty_ports = {pin["name"] for pin in entry["pins"] + entry["pg_pins"]}
         if liberty_ports != set(ports):
             raise KitError(f"has SPICE ports {' '.join(ports)}, which are not its Liberty pins "
-                           f"{' '.join(sorted(liberty_ports))}")
+                           f"{' '.join(sorted(liberty_ports))} in {source}")
+    except GarbledValue:
+        raise
     except KitError as error:
         return {"name": name, "refused": str(error)}
     directions = {pin["name"]: pin["direction"] for pin in entry["pins"]}
@@ -417,15 +467,21 @@ def read_kit(corner, cells, liberty=None, lef=None, spice=None):
 
     listed = [project.short_name(name) for name in names]
     data = {"corner": corner, "source": liberty.name, "header": header, "listed": listed, "cells": {}}
+    own_views = not project.describe().kit
     for cell, name in zip(cells, names):
-        entry = read_entry(library, name, areas[name], subckts[name]["ports"], scale, liberty.name)
+        try:
+            entry = read_entry(library, name, areas[name], subckts[name]["ports"], scale, liberty.name)
+        except GarbledValue as error:
+            raise KitError(f"{liberty}:{value_line(text, error)}: {error}") from None
 
         # The kit's files carry no useful dates, so the extraction follows their content.
         try:
             layout = layout_digest(name)
+            if own_views:
+                gds_refusal(project.kit_layout(name))
         except KitError as error:
             layout = None
-            entry["refused"] = entry["refused"] or str(error)
+            entry["refused"] = entry.get("refused") or str(error)
         entry["sources"] = {"spice": subckts[name]["digest"], "layout": layout}
         data["cells"][project.short_name(name)] = entry
     return data, {"cut": cutting, "parse": parsing}
@@ -473,6 +529,7 @@ def make_lines(data):
     characterised = [cell for cell, entry in data["cells"].items() if entry["refused"] is None]
     refused = [cell for cell, entry in data["cells"].items() if entry["refused"] is not None]
     return [f"# Generated by python -m muvec kit from [library] cells of {project.SIGNOFF_CONFIG.name}",
+            f"FULL := {project.prefix()}",
             f"CHARACTERISED := {' '.join(characterised)}",
             f"REFUSED := {' '.join(refused)}"]
 
@@ -515,7 +572,7 @@ def main(step, argv):
     write_notes(data)
     print(f"kit {args.corner}: {' '.join(cells)} from {data['source']}, "
           f"cut {seconds['cut']:.2f} s, parsed {seconds['parse']:.2f} s, "
-          f"{'wrote' if changed else 'no change to'} {output.relative_to(project.BUILD.parent)}")
+          f"{'wrote' if changed else 'no change to'} {project.relative(output)}")
     for cell, entry in data["cells"].items():
         if entry["refused"] is not None:
             print(f"kit {args.corner}: {entry['name']} refused: {entry['refused']}")

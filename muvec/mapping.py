@@ -324,8 +324,34 @@ def listed_files(corner):
     return files
 
 
-def run(corner, folder, design, top, output, kit=None, files=None):
-    """Merge the cell files (every one in the folder unless named) into one library and map the design onto it."""
+# support cells of the default library, by the kind abc needs
+SUPPORT = {"inverter": "inv_1", "buffer": "buf_1", "two-input": "nand2_1"}
+
+
+def lacking(library):
+    """The kinds of cell abc needs that a merged library lacks."""
+    reasons = missing_kinds(library_cells(library))
+    return [kind for kind in SUPPORT if any(reason.startswith(f"no {kind}") for reason in reasons)]
+
+
+def support_files(corner, library, default=None):
+    """The default library's cell files that give a library the kinds it lacks."""
+    kinds = lacking(library)
+    if not kinds:
+        return []
+    default = Path(default or project.BUILD_ROOT / project.DEFAULT_LIBRARY / "cells" / corner)
+    files = [default / f"{SUPPORT[kind]}.lib" for kind in kinds]
+    missing = [path for path in files if not path.is_file()]
+    if missing:
+        raise KitError(f"the library lacks {', '.join(kinds)} cells, and the default library's support cell "
+                       f"files {' '.join(map(str, missing))} are not built; run make for "
+                       f"{project.DEFAULT_LIBRARY} first")
+    return files
+
+
+def run(corner, folder, design, top, output, kit=None, files=None, support=False, default=None):
+    """Merge the cell files (every one in the folder unless named) into one library and map the design onto it.
+    With support, a library without an inverter, a buffer or a two-input gate takes the default library's."""
     if shutil.which("yosys") is None:
         raise KitError("yosys is not on PATH, so the mapping cannot run")
     folder = Path(folder)
@@ -335,10 +361,20 @@ def run(corner, folder, design, top, output, kit=None, files=None):
     work = Path(tempfile.mkdtemp(prefix="muvec-merge-", dir="/tmp"))
     try:
         library = liberty.merge(corner, files, work / f"muvec_{corner}.lib", kit=kit)
-        result = map_library(library, design, top, output, name=f"the library merged from {folder}")
+        extra = support_files(corner, library, default) if support else []
+        name = f"the library merged from {folder}"
+        if extra:
+            default_kit = Path(extra[0]).parent.parent.parent / "kit" / f"{corner}.json"
+            header = liberty.header_lines(corner, load_kit(corner, default_kit)["header"])
+            groups = [group for path in extra for _, group in liberty.cell_groups(path, header)]
+            text = library.read_text().rstrip()
+            library.write_text(text[:text.rindex("}")] + "\n".join(groups) + "\n}\n")
+            name += f" with the default library's support cells {', '.join(path.stem for path in extra)}"
+        result = map_library(library, design, top, output, name=name)
     finally:
         shutil.rmtree(work, ignore_errors=True)
     result["cell_files"] = [str(path) for path in files]
+    result["support_files"] = [str(path) for path in extra]
     (Path(output) / "map.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
@@ -346,18 +382,22 @@ def run(corner, folder, design, top, output, kit=None, files=None):
 def main(step, argv):
     parser = argparse.ArgumentParser(prog=f"muvec {step}")
     parser.add_argument("--corner", default="tt", choices=sorted(project.CORNERS))
-    parser.add_argument("--cells", type=Path, help="folder of cell files (default build/cells/CORNER)")
+    parser.add_argument("--cells", type=Path, help="folder of cell files (default build/LIBRARY/cells/CORNER)")
     parser.add_argument("--design", type=Path, default=DESIGN)
     parser.add_argument("--top", default=TOP)
-    parser.add_argument("--output", type=Path, help="folder for the results (default build/map/CORNER)")
+    parser.add_argument("--output", type=Path, help="folder for the results (default build/LIBRARY/map/CORNER)")
     args = parser.parse_args(argv)
     folder = args.cells or project.cells_folder(args.corner)
     output = args.output or project.BUILD / "map" / args.corner
     files = None if args.cells else listed_files(args.corner)
 
-    result = run(args.corner, folder, args.design, args.top, output, files=files)
+    support = args.cells is None and project.LIBRARY != project.DEFAULT_LIBRARY
+    result = run(args.corner, folder, args.design, args.top, output, files=files, support=support)
     print(f"map {args.corner}: {args.top} onto {len(result['cell_files'])} cell files, "
           f"area {result['area']:g}, {result['equivalence']}")
+    if result["support_files"]:
+        print(f"  with the default library's support cells, which the library lacks: "
+              f"{' '.join(result['support_files'])}")
     for kind, count in result["cells"].items():
         print(f"  {kind}: {count}")
     for name, why in result["left_out_by_abc"].items():

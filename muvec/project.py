@@ -8,12 +8,17 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = Path(os.environ.get("MUVEC_BUILD", ROOT / "build"))
 TEMPLATES = ROOT / "templates"
-SIGNOFF_CONFIG = ROOT / "signoff" / "muvec.toml"
 PENDING = ROOT / "signoff" / "pending"
 
-PREFIX = "sky130_fd_sc_hd__"
+# library under check
+# The default library's configuration keeps the name of its locked limits,
+# muvec.toml; every other library has signoff/LIBRARY.toml.
+DEFAULT_LIBRARY = "sky130_fd_sc_hd"
+LIBRARY = os.environ.get("MUVEC_LIBRARY") or DEFAULT_LIBRARY
+BUILD_ROOT = Path(os.environ.get("MUVEC_BUILD", ROOT / "build"))
+BUILD = BUILD_ROOT / LIBRARY
+
 SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
 VIEWS = ("extracted", "plain")
 
@@ -28,11 +33,12 @@ class Corner:
     process: str
     vdd: float
     temperature: float
-    liberty: str
+    # the kit's Liberty file of a kit library is LIBRARY__TABLE.lib
+    table: str
 
 
 CORNERS = {
-    "tt": Corner("tt", "tt", 1.8, 25.0, "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+    "tt": Corner("tt", "tt", 1.8, 25.0, "tt_025C_1v80"),
 }
 # the corner whose kit file decides a cell's netlists, which every corner shares
 LAYOUT_CORNER = "tt"
@@ -55,20 +61,143 @@ def kit_file(*parts):
     return path
 
 
+def config_path(library):
+    return ROOT / "signoff" / ("muvec.toml" if library == DEFAULT_LIBRARY else f"{library}.toml")
+
+
+SIGNOFF_CONFIG = config_path(LIBRARY)
+
+
+@dataclass(frozen=True)
+class Library:
+    name: str
+    prefix: str
+    config: Path
+    liberty: dict
+    lef: Path
+    spice: Path
+    # layout path with {cell} for the cell's full name, a .mag as signoff reads it
+    layout: str
+    # views taken from the kit's libs.ref, by the library's name
+    kit: bool
+
+    def layout_of(self, cell):
+        return Path(self.layout.replace("{cell}", cell))
+
+
+def read_config(config=None):
+    config = Path(config or SIGNOFF_CONFIG)
+    try:
+        with open(config, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise KitError(f"library configuration missing: {relative(config)}") from None
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"{relative(config)} does not read as TOML: {error}") from None
+
+
+def expand(text, variables, config):
+    """A configuration path with $PDK_ROOT and [vars] entries put in, as signoff reads it."""
+    def value(match):
+        name = match.group(1) or match.group(2)
+        if name == "PDK_ROOT":
+            return os.environ.get("PDK_ROOT") or ""
+        if name in variables and isinstance(variables[name], str):
+            return variables[name]
+        raise KitError(f"{relative(config)}: path '{text}' names ${name}, which is neither PDK_ROOT nor in [vars]")
+    path = Path(re.sub(r"\$(?:\{(\w+)\}|(\w+))", value, text))
+    return path if path.is_absolute() else ROOT / path
+
+
+def library_view(config, variables, entry, key, what):
+    if not isinstance(entry.get(key), str):
+        raise KitError(f"{relative(config)}: [library] {key}, the library's {what}, is not set")
+    path = expand(entry[key], variables, config)
+    if not path.exists():
+        raise KitError(f"{relative(config)}: [library] {key} {path} is missing")
+    return path
+
+
+def describe(config=None):
+    """The library under check, as its configuration describes it."""
+    config = Path(config or SIGNOFF_CONFIG)
+    data = read_config(config)
+    variables = data.get("vars", {})
+    entry = data.get("library", {})
+    if not isinstance(variables, dict) or not isinstance(entry, dict):
+        raise KitError(f"{relative(config)}: [vars] or [library] is not a table")
+    name = variables.get("library", DEFAULT_LIBRARY)
+    prefix = variables.get("prefix", f"{name}__")
+    if not isinstance(name, str) or not isinstance(prefix, str) or not prefix:
+        raise KitError(f"{relative(config)}: [vars] library or prefix is not a name")
+    views = [key for key in ("lef", "schematic", "layout") if key in entry]
+
+    # a kit library
+    if not views:
+        folder = pdk_root() / "libs.ref" / name
+        if not folder.is_dir():
+            raise KitError(f"{relative(config)}: no [library] lef, schematic and layout, and the kit has no "
+                           f"library {name} at {folder}")
+        liberty = {corner: folder / "lib" / f"{name}__{settings.table}.lib" for corner, settings in CORNERS.items()}
+        return Library(name, prefix, config, liberty, folder / "lef" / f"{name}.lef",
+                       folder / "spice" / f"{name}.spice", str(folder / "mag" / "{cell}.mag"), True)
+
+    # a library of its own views
+    spice = library_view(config, variables, entry, "schematic", "SPICE subcircuits")
+    if spice.suffix.lower() == ".cdl":
+        raise KitError(f"{relative(config)}: [library] schematic {spice} is CDL, which ngspice cannot read "
+                       f"as it is (\"can't find model 'pfet_01v8_hvt'\"); give the SPICE subcircuits")
+    liberty = {}
+    for corner in CORNERS:
+        key = f"liberty_{corner}"
+        if key in variables:
+            if not isinstance(variables[key], str):
+                raise KitError(f"{relative(config)}: [vars] {key} is not a path")
+            liberty[corner] = expand(variables[key], variables, config)
+    if not liberty:
+        raise KitError(f"{relative(config)}: [vars] gives no liberty_CORNER, the library's Liberty file")
+    layout = entry.get("layout")
+    if not isinstance(layout, str) or "{cell}" not in layout or Path(layout).suffix != ".mag":
+        raise KitError(f"{relative(config)}: [library] layout, the cells' layouts, is not a .mag path with {{cell}}")
+    folder = expand(str(Path(layout).parent), variables, config)
+    if not folder.is_dir():
+        raise KitError(f"{relative(config)}: [library] layout folder {folder} is missing")
+    return Library(name, prefix, config, liberty, library_view(config, variables, entry, "lef", "LEF"), spice,
+                   str(folder / Path(layout).name), False)
+
+
+def config_name(config=None):
+    """The name signoff gives the library's configuration, the first word of its pending keys."""
+    config = Path(config or SIGNOFF_CONFIG)
+    name = read_config(config).get("name", config.stem)
+    if not isinstance(name, str) or not name:
+        raise KitError(f"{relative(config)}: name is not a name")
+    return name
+
+
+def library_file_of(path, what):
+    if not path.is_file():
+        raise KitError(f"{what} missing: {path}")
+    return path
+
+
 def kit_liberty(corner):
-    return kit_file("libs.ref", "sky130_fd_sc_hd", "lib", CORNERS[corner].liberty)
+    library = describe()
+    if corner not in library.liberty:
+        raise KitError(f"{relative(library.config)} gives no Liberty file of {library.name} at corner {corner}")
+    return library_file_of(library.liberty[corner], "library file")
 
 
 def kit_lef():
-    return kit_file("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
+    return library_file_of(describe().lef, "library file")
 
 
 def kit_spice():
-    return kit_file("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    return library_file_of(describe().spice, "library file")
 
 
 def kit_layout(cell):
-    return kit_file("libs.ref", "sky130_fd_sc_hd", "mag", f"{full_name(cell)}.mag")
+    return library_file_of(describe().layout_of(full_name(cell)), "library file")
 
 
 def magic_rc():
@@ -113,32 +242,44 @@ def check_ladder(ladder):
             raise KitError(f"gmin ladder does not fall strictly: {lower:g} follows {higher:g}")
 
 
+def prefix(config=None):
+    """The cell-name prefix of the library under check."""
+    variables = read_config(config).get("vars", {})
+    value = variables.get("prefix", f"{variables.get('library', DEFAULT_LIBRARY)}__") \
+        if isinstance(variables, dict) else None
+    if not isinstance(value, str) or not value:
+        raise KitError(f"{relative(config or SIGNOFF_CONFIG)}: [vars] prefix is not a name")
+    return value
+
+
 def full_name(cell):
-    return cell if cell.startswith(PREFIX) else PREFIX + cell
+    start = prefix()
+    return cell if cell.startswith(start) else start + cell
 
 
 def short_name(cell):
-    return cell[len(PREFIX):] if cell.startswith(PREFIX) else cell
+    start = prefix()
+    return cell[len(start):] if cell.startswith(start) else cell
 
 
 def library_cells(config=None):
     """The cell list, [library] cells of the signoff configuration, the one place it is set."""
     config = config or SIGNOFF_CONFIG
     try:
-        with open(config, "rb") as handle:
-            names = tomllib.load(handle)["library"]["cells"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        names = read_config(config)["library"]["cells"]
+    except (KeyError, TypeError) as error:
         raise KitError(f"{config} has no readable [library] cells: {error}") from None
     shown = relative(config)
+    start = prefix(config)
     if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
-        raise KitError(f"[library] cells in {shown} is not a list of cell names such as \"{PREFIX}inv_1\"")
+        raise KitError(f"[library] cells in {shown} is not a list of cell names such as \"{start}inv_1\"")
     if not names:
-        raise KitError(f"[library] cells in {shown} is empty; list at least one cell, such as \"{PREFIX}inv_1\"")
-    wrong = [name for name in names if not name.startswith(PREFIX)]
+        raise KitError(f"[library] cells in {shown} is empty; list at least one cell, such as \"{start}inv_1\"")
+    wrong = [name for name in names if not name.startswith(start)]
     if wrong:
-        raise KitError(f"[library] cells in {shown} names {' '.join(wrong)}, not {PREFIX}CELL")
-    cells = [short_name(name) for name in names]
-    twice = sorted({full_name(cell) for cell in cells if cells.count(cell) > 1})
+        raise KitError(f"[library] cells in {shown} names {' '.join(wrong)}, not {start}CELL")
+    cells = [name[len(start):] for name in names]
+    twice = sorted({start + cell for cell in cells if cells.count(cell) > 1})
     if twice:
         raise KitError(f"[library] cells in {shown} names {' '.join(twice)} more than once; keep one of each")
     return cells

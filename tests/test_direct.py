@@ -504,17 +504,19 @@ def extracted(cell):
 
 
 def run_direct(tmp_path, cell, case):
-    netlists = tmp_path / "extracted"
-    netlists.mkdir(exist_ok=True)
+    build = tmp_path / project.DEFAULT_LIBRARY
+    netlists = build / "extracted"
+    netlists.mkdir(parents=True, exist_ok=True)
     shutil.copy(extracted(cell), netlists)
     if case:
-        cells = tmp_path / "cells" / "tt"
+        cells = build / "cells" / "tt"
         cells.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASES / case, cells / f"{cell}.lib")
     environment = dict(os.environ, MUVEC_BUILD=str(tmp_path))
+    environment.pop("MUVEC_LIBRARY", None)
     run = subprocess.run([sys.executable, "-m", "muvec", "direct", cell, "--corner", "tt"],
                          cwd=project.ROOT, env=environment, capture_output=True, text=True)
-    return run, tmp_path / "check" / "tt" / f"{cell}.direct.csv"
+    return run, build / "check" / "tt" / f"{cell}.direct.csv"
 
 
 def read_rows(path):
@@ -528,7 +530,7 @@ def test_inv_1_passes(tmp_path):
     rows = read_rows(output)
     assert [row["when"] for row in rows] == ["!A", "A"]
     assert [row["result"] for row in rows] == ["pass", "pass"]
-    folder = tmp_path / "check" / "tt" / "direct" / "inv_1"
+    folder = tmp_path / project.DEFAULT_LIBRARY / "check" / "tt" / "direct" / "inv_1"
     assert sorted(path.name for path in folder.iterdir()) == ["state_00", "state_01"]
     assert "2 of 2 states within tolerance" in run.stdout
 
@@ -539,7 +541,7 @@ def test_nand4_1_passes(tmp_path):
     rows = read_rows(output)
     assert len(rows) == 16
     assert all(row["result"] == "pass" for row in rows)
-    folder = tmp_path / "check" / "tt" / "direct" / "nand4_1"
+    folder = tmp_path / project.DEFAULT_LIBRARY / "check" / "tt" / "direct" / "nand4_1"
     assert sorted(path.name for path in folder.iterdir()) == [f"state_{index:02d}" for index in range(16)]
 
 

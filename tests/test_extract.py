@@ -387,7 +387,7 @@ def test_extract_unknown_cell_fails(tmp_path, monkeypatch, capsys):
     for step in ("extract", "plain"):
         assert cli.main([step, "nocell_1"]) == 1
         assert "nocell_1 is not in the cell list; add sky130_fd_sc_hd__nocell_1" in capsys.readouterr().err
-    with pytest.raises(project.KitError, match="kit file missing"):
+    with pytest.raises(project.KitError, match="library file missing"):
         extract.extract("nocell_1")
     with pytest.raises(project.KitError, match="no subcircuit sky130_fd_sc_hd__nocell_1"):
         extract.plain("nocell_1")

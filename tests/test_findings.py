@@ -14,12 +14,16 @@ PICO = 1e-12
 VECTORS = ["!A&!B", "!A&B", "A&!B", "A&B"]
 
 
-def cell(extracted, shipped=None, plain=None, name="nand2_1", pins=("A", "B"), shipped_leakage=None, ours=None):
-    """A two-input cell whose shipped states are a list of (when, watts)."""
+def cell(extracted, shipped=None, plain=None, name="nand2_1", pins=("A", "B"), shipped_leakage="mean", ours=None):
+    """A two-input cell whose shipped states are a list of (when, watts); watts None is a state with no value.
+
+    The shipped cell_leakage_power is the mean of the states unless given, and None when a state has no value."""
     shipped = shipped if shipped is not None else list(extracted.items())
     states = [{"when": when, "power": watts} for when, watts in shipped]
-    mean = sum(watts for _, watts in shipped) / len(shipped)
-    return CellData(name, list(pins), states, mean if shipped_leakage is None else shipped_leakage,
+    if shipped_leakage == "mean":
+        values = [watts for _, watts in shipped]
+        shipped_leakage = None if None in values else sum(values) / len(values)
+    return CellData(name, list(pins), states, shipped_leakage,
                     dict(extracted), dict(plain if plain is not None else extracted), {}, ours)
 
 
@@ -353,3 +357,150 @@ def test_committed_findings_that_drifted_fail(tmp_path, monkeypatch, capsys):
     findings.committed_file().write_text("# Findings\n\n| a | 7.770 fW |\n")
     with pytest.raises(KitError, match="does not hold the line of its generator"):
         findings.main("findings", ["--check"])
+
+
+# No shipped value
+
+DRAFT = CASES / "draft.kit.json"
+NO_VALUE = {"!A&!B": None, "!A&B": 50 * FEMTO, "A&!B": 960 * FEMTO, "A&B": 900 * FEMTO}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_state_without_value_gives_no_extreme_finding(order):
+    # our least state is the one the kit gives no value, so the least of the rest agree
+    measured = {"!A&!B": 9 * FEMTO, "!A&B": 40 * FEMTO, "A&!B": 600 * FEMTO, "A&B": 800 * FEMTO}
+    assert extremes(NO_VALUE, measured, "minimum", order) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_states_with_values_keep_their_findings(order):
+    measured = {"!A&!B": 9 * FEMTO, "!A&B": 40 * FEMTO, "A&!B": 600 * FEMTO, "A&B": 800 * FEMTO}
+    found = extremes(NO_VALUE, measured, "maximum", order)
+    assert [(item.state, item.other_state, item.tie) for item in found] == [("A&B", "A&!B", False)]
+
+
+def test_cell_without_values_gives_no_extreme_or_average_finding():
+    measured = {"!A&!B": 9 * FEMTO, "!A&B": 40 * FEMTO, "A&!B": 600 * FEMTO, "A&B": 800 * FEMTO}
+    data = cell(measured, [(when, None) for when in VECTORS])
+    assert data.shipped_cell_leakage is None
+    assert findings.common_states(data) == {}
+    assert findings.extreme_findings(data, "minimum") == findings.extreme_findings(data, "maximum") == []
+    assert findings.average_findings(data) == []
+
+
+def test_state_set_of_states_without_values():
+    measured = dict(zip(VECTORS, [1 * FEMTO, 2 * FEMTO, 3 * FEMTO, 4 * FEMTO]))
+    shipped = [("!B&!A", None), ("B&!A", 2 * FEMTO), ("A", None)]
+    found = findings.state_set_findings(cell(measured, shipped))
+    assert [(item.state, item.shipped_W, item.note) for item in found] == [
+        ("A", None, "extra shipped state: covers 2 vectors"),
+        ("A&!B", None, "missing: no shipped state for this vector"),
+        ("A&B", None, "missing: no shipped state for this vector")]
+
+
+def test_unvalued_rows_name_each_state_and_the_cell():
+    measured = dict(zip(VECTORS, [1 * PICO, 2 * PICO, 3 * PICO, 6 * PICO]))
+    shipped = [("!B&!A", None), ("B&!A", 2 * PICO), ("A&!B", 3 * PICO), ("A&B", None)]
+    found = findings.unvalued_findings(cell(measured, shipped))
+    assert [(item.kind, item.state, item.shipped_W, item.extracted_W) for item in found] == [
+        ("no shipped value", "!B&!A", None, 1 * PICO), ("no shipped value", "A&B", None, 6 * PICO),
+        ("no shipped value", "cell_leakage_power", None, 3 * PICO)]
+    assert [item.note for item in found] == ["no shipped value"] * 2 + [
+        "no shipped value; extracted is the mean of our 4 states"]
+    assert findings.unvalued_findings(cell(measured)) == []
+
+
+def test_shipped_average_of_some_states_is_not_checked():
+    # the two valued states have the mean 2 pW, far from 4.5 pW, which matches the mean of ours
+    measured = dict(zip(VECTORS, [3 * PICO, 4 * PICO, 5 * PICO, 6 * PICO]))
+    shipped = [("!A&!B", 1 * PICO), ("!A&B", 3 * PICO), ("A&!B", None), ("A&B", None)]
+    assert findings.average_findings(cell(measured, shipped, shipped_leakage=4.5 * PICO)) == []
+    found = findings.average_findings(cell(measured, shipped, shipped_leakage=2 * PICO))
+    assert [(item.shipped_W, item.extracted_W) for item in found] == [(2 * PICO, pytest.approx(4.5 * PICO))]
+    assert "mean of our 4 extracted states" in found[0].note
+
+
+def test_cell_leakage_without_value_still_checks_our_cell_file():
+    states = [State("!A", None, 2 * PICO), State("A", None, 4 * PICO)]
+    ours = Cell("inv_1", Path("inv_1.lib"), ["A"], [], states, 3.2 * PICO, None, None)
+    data = cell({"!A": 2 * PICO, "A": 4 * PICO}, [("!A", 1 * PICO), ("A", 9 * PICO)], name="inv_1", pins=("A",),
+                shipped_leakage=None, ours=ours)
+    found = findings.average_findings(data)
+    assert [(item.shipped_W, item.extracted_W) for item in found] == [(None, 3.2 * PICO)]
+    assert found[0].note.startswith("our cell_leakage_power")
+
+
+def test_state_without_value_has_no_device_finding():
+    cells = [device_cell("inv_1", ("A",)), device_cell("nand4_1", ("A", "B", "C", "D"))]
+    cells[0].shipped = [{"when": "A", "power": None}, {"when": "!A", "power": 0.195834 * PICO}]
+    members, unattributed = findings.device_classes(cells)
+    assert unattributed == []
+    assert ("inv_1", "A") not in {state[:2] for states in members.values() for state in states}
+    found, _ = findings.device_findings(members)
+    assert not any("inv_1" in (item.cell, item.other_cell) and "A" in (item.state, item.other_state)
+                   for item in found)
+
+
+def draft_build(tmp_path, monkeypatch, case):
+    """A build of inv_1 and nand4_1 from the measured states, checked against a draft kit file."""
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    monkeypatch.setattr(project, "commit", lambda: "commit 0000000")
+    load = findings.kit.load
+    monkeypatch.setattr(findings.kit, "load", lambda corner, path=None: load(corner, path or case))
+    monkeypatch.setattr(findings.kit, "load_cell", lambda corner, name: load(corner, case))
+    measure = tmp_path / "measure" / "tt"
+    netlists = tmp_path / "netlist" / "extracted"
+    measure.mkdir(parents=True)
+    netlists.mkdir(parents=True)
+    for name in ("inv_1", "nand4_1"):
+        states = [{"when": when, "power": state["power"], "solved": True, "voltages": state["voltages"],
+                   "devices": state["devices"]} for when, state in STATES[name].items()]
+        (measure / f"{name}.extracted.json").write_text(json.dumps({"states": states}))
+        (measure / f"{name}.plain.json").write_text(json.dumps({"states": [
+            {"when": state["when"], "power": state["power"], "solved": True} for state in states]}))
+        (netlists / f"{name}.spice").write_text((CASES / f"{name}.spice").read_text())
+
+
+def test_draft_values_read_as_none_or_numbers(tmp_path, monkeypatch):
+    draft_build(tmp_path, monkeypatch, DRAFT)
+    inv = findings.read_cell("tt", "inv_1")
+    assert [state["power"] for state in inv.shipped] == [None, None] and inv.shipped_cell_leakage is None
+    nand = findings.read_cell("tt", "nand4_1")
+    assert [state["power"] for state in nand.shipped] == [6.7214e-12, None]
+    assert nand.shipped_cell_leakage == 3.5e-12
+
+
+@pytest.mark.parametrize("name", ["inv_1", "nand4_1", "nand2_1"])
+def test_garbled_draft_value_fails(tmp_path, monkeypatch, name):
+    draft_build(tmp_path, monkeypatch, CASES / "draft_garbled.kit.json")
+    with pytest.raises(KitError, match="has no readable shipped leakage"):
+        findings.read_cell("tt", name)
+
+
+def test_draft_findings_name_every_state_without_value(tmp_path, monkeypatch):
+    draft_build(tmp_path, monkeypatch, DRAFT)
+    found, unlike = findings.run("tt")
+    assert unlike == 0
+    assert not [item for item in found if item.kind in ("minimum", "maximum", "device", "state set")]
+    assert [(item.cell, item.note) for item in found if item.kind == "average"] == [
+        ("nand4_1", "shipped cell_leakage_power against the mean of our 2 extracted states")]
+    assert [(item.cell, item.state) for item in found if item.kind == "no shipped value"] == [
+        ("inv_1", "A"), ("inv_1", "!A"), ("inv_1", "cell_leakage_power"), ("nand4_1", "!A&B&C&D")]
+
+    text = findings.report_file().read_text()
+    inv = {when: state["power"] for when, state in STATES["inv_1"].items()}
+    mean = findings.watts(sum(inv.values()) / 2)
+    assert f"## No shipped value\n\n{findings.UNVALUED_RULE}\n\n| cell | state |" in text
+    assert f"| inv_1 | A |  | {findings.watts(inv['A'])} |  |  | no shipped value |" in text
+    assert f"| inv_1 | cell_leakage_power |  | {mean} |  |  | no shipped value; extracted is the mean" in text
+    assert "| nand4_1 | !A&B&C&D |  | 205.2 fW |  |  | no shipped value |" in text
+    assert "| inv_1 | 0 | 0 | 0 | 0 | 0 | 0 |" in text and "| nand4_1 | 0 | 0 | 0 | 1 | 0 | 0 |" in text
+    rows = findings.report_file().with_suffix(".csv").read_text().splitlines()
+    assert sum(row.startswith("no shipped value,") for row in rows) == 4
+
+
+def test_document_without_unvalued_states_has_no_such_section(monkeypatch):
+    monkeypatch.setattr(project, "commit", lambda: "commit 0000000")
+    found = [findings.Finding("diffusion", "nand4_1", "!A&!B&!C&!D", extracted_W=7.77 * FEMTO, plain_W=55.5 * FEMTO)]
+    text = findings.document("tt", ["nand4_1"], found, {}, 0, [], {})
+    assert "no shipped value" not in text.lower()

@@ -103,9 +103,12 @@ def test_odd_median_and_worst_in_both_orders(order):
     assert figures["spread_states"] == 2
 
 
-def test_cell_without_shipped_value_fails():
-    with pytest.raises(KitError):
-        histogram.cell_figures("cell", rows([None], [1.0]))
+def test_cell_without_shipped_value_has_no_error_figures():
+    figures = histogram.cell_figures("cell", rows([None, None], [1.0, -3.0]))
+    assert figures["compared"] == 0 and figures["states"] == 2
+    assert figures["median_error_pct"] is None and figures["worst_error_pct"] is None
+    assert figures["median_spread_pct"] == pytest.approx(2.0)
+    assert figures["worst_spread_pct"] == pytest.approx(3.0)
 
 
 # tables
@@ -194,3 +197,77 @@ def test_bins_hold_every_error(monkeypatch):
     monkeypatch.setattr(histogram, "ladder", lambda lower, upper: [lower * 2])
     with pytest.raises(project.KitError, match="the bins hold 1 of 2 errors"):
         histogram.bins([1.5, 300.0])
+
+
+# no shipped value
+
+def spy(monkeypatch):
+    """The arguments of every draw, which still writes the figure."""
+    calls = []
+    draw = histogram.draw
+
+    def recorded(path, edges, counts, limit, reason, corner, caption):
+        calls.append({"edges": edges, "counts": counts, "caption": caption})
+        draw(path, edges, counts, limit, reason, corner, caption)
+    monkeypatch.setattr(histogram, "draw", recorded)
+    return calls
+
+
+def test_states_without_value_are_left_out(folder, monkeypatch):
+    # errors 3 and 10 of some_value, 48 and 700 of large
+    calls = spy(monkeypatch)
+    place(folder, small="some_value.kit.csv", large="large.kit.csv")
+    summary = histogram.run("tt", ["small", "large"], {}, "commit 0000000")
+    assert summary["states"] == 4
+    assert summary["edges_pct"] == [2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 200.0, 500.0, 1000.0]
+    assert summary["counts"] == [1, 1, 0, 1, 0, 0, 0, 1]
+    assert summary["cells"]["small"]["compared"] == 2 and summary["cells"]["small"]["states"] == 4
+    assert summary["cells"]["small"]["median_error_pct"] == pytest.approx(6.5)
+    assert calls[0]["caption"].endswith("4 states of 2 cells")
+    with open(histogram.table_file("tt"), newline="") as handle:
+        table = list(csv.reader(handle))
+    assert ["small", "A&B", "8.84e-12", "8.5e-12", "", "", "4"] in table
+
+
+def test_cell_without_value_is_not_counted(folder, monkeypatch):
+    calls = spy(monkeypatch)
+    place(folder, draft="no_value.kit.csv", small="small.kit.csv")
+    summary = histogram.run("tt", ["draft", "small"], {}, "commit 0000000")
+    assert summary["states"] == 4 and summary["counts"] == [2, 1, 1]
+    assert list(summary["cells"]) == ["draft", "small"] and summary["without"] == {}
+    assert summary["cells"]["draft"]["median_error_pct"] is None
+    assert calls[0]["caption"].endswith("4 states of 1 cells")
+
+
+def test_library_without_any_value_draws_an_empty_figure(folder, monkeypatch):
+    calls = spy(monkeypatch)
+    place(folder, first="no_value.kit.csv", second="no_value.kit.csv")
+    summary = histogram.run("tt", ["first", "second"], {}, "commit 0000000")
+    assert summary["states"] == 0 and summary["edges_pct"] == [] and summary["counts"] == []
+    assert [figures["median_error_pct"] for figures in summary["cells"].values()] == [None, None]
+
+    # the spreads still set the class figure: 0.620187 0.620187 7.57563 7.57563, median 4.1
+    assert summary["kit_limit_pct"] == 10.0 and "4.1%" in summary["limit_reason"]
+    assert json.loads(histogram.summary_file("tt").read_text()) == summary
+    assert calls[0]["counts"] == [] and "no state of the 2 cells has a shipped value" in calls[0]["caption"]
+
+    with open(histogram.table_file("tt"), newline="") as handle:
+        table = list(csv.reader(handle))
+    assert [line[:2] for line in table[1:]] == [["first", "!A"], ["first", "A"], ["second", "!A"], ["second", "A"]]
+
+    figure = histogram.figure_file("tt")
+    first = figure.read_bytes()
+    assert first.startswith(b"\x89PNG") and "commit 0000000" in text_chunks(figure)["Description"]
+    histogram.run("tt", ["first", "second"], {}, "commit 0000000")
+    assert figure.read_bytes() == first
+
+
+def test_empty_figure_differs_from_a_drawn_one(folder):
+    from matplotlib.image import imread
+    place(folder, first="no_value.kit.csv")
+    histogram.run("tt", ["first"], {}, "commit 0000000")
+    empty = imread(histogram.figure_file("tt"))
+    place(folder, first="small.kit.csv")
+    histogram.run("tt", ["first"], {}, "commit 0000000")
+    assert empty.shape == imread(histogram.figure_file("tt")).shape
+    assert not (empty == imread(histogram.figure_file("tt"))).all()

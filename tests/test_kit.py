@@ -106,7 +106,8 @@ def test_main_reads_the_list_and_refuses_one_cell(tmp_path, monkeypatch):
     note = project.refused_file("tt", "dfxtp_1")
     assert note.read_text().startswith("sky130_fd_sc_hd__dfxtp_1 refused by the kit step: kit file missing")
     assert not project.refused_file("tt", "inv_1").exists()
-    assert project.kit_make("tt").read_text().splitlines()[1:] == ["CHARACTERISED := inv_1", "REFUSED := dfxtp_1"]
+    assert project.kit_make("tt").read_text().splitlines()[1:] == [
+        "FULL := sky130_fd_sc_hd__", "CHARACTERISED := inv_1", "REFUSED := dfxtp_1"]
 
 
 def test_list_change_rewrites_only_what_changed(tmp_path, monkeypatch):
@@ -134,7 +135,7 @@ def test_kit_file_of_another_list_fails(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("this is not toml", "no readable"),
+    ("this is not toml", "does not read as TOML"),
     ("[other]\ncells = []\n", "no readable"),
     ("[library]\ncells = []\n", r"muvec.toml is empty; list at least one cell, such as \"sky130_fd_sc_hd__inv_1\""),
     ('[library]\ncells = "sky130_fd_sc_hd__inv_1"\n', "not a list of cell names"),
@@ -151,7 +152,7 @@ def test_garbled_cell_list_fails(tmp_path, text, message):
 
 
 def test_missing_cell_list_fails(tmp_path):
-    with pytest.raises(KitError, match="no readable"):
+    with pytest.raises(KitError, match="library configuration missing: .*none.toml"):
         project.library_cells(tmp_path / "none.toml")
 
 

@@ -282,7 +282,8 @@ def test_flop_function_on_unknown_variable_fails(tmp_path):
 
 
 def test_step_names_cells_left_out(tmp_path, monkeypatch, capsys):
-    result = {"cell_files": ["a.lib", "b.lib"], "area": 29.5, "equivalence": "Of those cells 4 are proven",
+    result = {"cell_files": ["a.lib", "b.lib"], "support_files": [], "area": 29.5,
+              "equivalence": "Of those cells 4 are proven",
               "cells": {"inv": 6}, "left_out_by_abc": {"ebufn": "three-state output Z",
                                                        "sdfrtp": "stores state (ff group)"}}
     monkeypatch.setattr(mapping, "run", lambda *args, **kwargs: result)
@@ -290,3 +291,42 @@ def test_step_names_cells_left_out(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "  left out by abc: ebufn, three-state output Z\n" in out
     assert "  left out by abc: sdfrtp, stores state (ff group)\n" in out
+
+
+# Support cells of the default library
+
+def default_build(tmp_path, kit_json):
+    """A default library's build with inverter, buffer and nand2 cell files named as its support cells."""
+    source = cell_files(tmp_path / "all", kit_json)
+    folder = tmp_path / "default" / "cells" / "tt"
+    folder.mkdir(parents=True)
+    for cell, support in (("inv", "inv_1"), ("buf", "buf_1"), ("nand2", "nand2_1")):
+        shutil.copy(source / f"{cell}.lib", folder / f"{support}.lib")
+    (tmp_path / "default" / "kit").mkdir()
+    shutil.copy(kit_json, tmp_path / "default" / "kit" / "tt.json")
+    return folder
+
+
+def test_library_without_support_cells_takes_the_default_ones(tmp_path, kit_json):
+    source = cell_files(tmp_path / "own", kit_json)
+    own = [source / "nand4.lib", source / "mux2i.lib"]
+    default = default_build(tmp_path, kit_json)
+    result = mapping.run("tt", source, COMPARE, "compare2", tmp_path / "out", kit=kit_json, files=own,
+                         support=True, default=default)
+    assert [Path(path).name for path in result["support_files"]] == ["inv_1.lib", "buf_1.lib", "nand2_1.lib"]
+    assert "with the default library's support cells inv_1, buf_1, nand2_1" in result["library"]
+    assert result["equivalence"] == "Of those cells 4 are proven and 0 are unproven."
+
+
+def test_library_with_its_own_support_cells_takes_none(tmp_path, kit_json):
+    source = cell_files(tmp_path / "own", kit_json)
+    result = mapping.run("tt", source, COMPARE, "compare2", tmp_path / "out", kit=kit_json, support=True,
+                         default=tmp_path / "none")
+    assert result["support_files"] == []
+
+
+def test_unbuilt_default_support_cells_fail(tmp_path, kit_json):
+    source = cell_files(tmp_path / "own", kit_json)
+    with pytest.raises(KitError, match="lacks inverter, buffer, two-input cells, and the default library's support"):
+        mapping.run("tt", source, COMPARE, "compare2", tmp_path / "out", kit=kit_json,
+                    files=[source / "nand4.lib"], support=True, default=tmp_path / "none")

@@ -10,6 +10,7 @@ from muvec import gates, histogram, project, report
 from muvec.project import KitError
 
 CASES = Path(__file__).parent / "cases" / "histogram"
+DRAFTS = Path(__file__).parent / "cases" / "report"
 DECISION = {
     "corner": "tt", "kit_limit_pct": 10.0,
     "limit_reason": "extraction-versus-plain spread measured at 4.1% (median over 2 states), not above 10%, "
@@ -145,7 +146,7 @@ def test_report_defines_its_terms_and_limits(build):
     text = committed(build).read_text()
     assert ("The written library, `build/lib/tt/muvec.lib`, holds no cell and is header-only, because every one "
             "of the 2 listed cells misses a gate below.") in text
-    assert "The plain view is the kit's SPICE subcircuit, which has no diffusion areas" in text
+    assert "The plain view is the library's SPICE subcircuit, which has no diffusion areas" in text
     assert "must agree with it within 5% or 1 pW, whichever is larger" in text
     assert "| inv_1 | 39.4% | 4.1% | 0.012 fW against a limit of 1 pW | left out: kit median error 39.4%" in text
 
@@ -160,7 +161,8 @@ def test_report_names_the_merged_cells(build):
 
 
 @pytest.mark.parametrize("table", [None, "", "when,extracted_W\nA,1e-12\n",
-                                   TABLE.replace("2.70773e-12", "many")])
+                                   TABLE.replace("2.70773e-12", "many"),
+                                   (DRAFTS / "garbled_error_without_value.kit.csv").read_text()])
 def test_garbled_state_table_fails(build, table):
     path = build / "build" / "check" / "tt" / "inv_1.kit.csv"
     if table is None:
@@ -264,6 +266,69 @@ def test_class_figure_and_spread_in_report(build):
     assert "| wide | 4 | 20.0% | 35.0% | 57.5% | 70.0% |" in text
     assert "Every listed cell has a kit comparison" in text
     assert report.main("report", ["--corner", "tt", "--check"]) == 0
+
+
+# No shipped value
+
+def draft(build, tables, records):
+    """A build whose cells take the case tables and library records given, with the histogram drawn again."""
+    folder = build / "build" / "check" / "tt"
+    decision = copy.deepcopy(DECISION)
+    del decision["cells"]["dlrtp_1"]
+    for cell, case in tables.items():
+        shutil.copyfile(DRAFTS / case, folder / f"{cell}.kit.csv")
+        decision["cells"][cell] = dict(decision["cells"]["inv_1"], cell=cell, **records.get(cell, {}))
+        measured = build / "build" / "measure" / "tt" / f"{cell}.capacitance.json"
+        measured.write_text(json.dumps({**CAPACITANCE, "cell": cell}))
+        (folder / f"{cell}.capacitance.csv").write_text(CHECK)
+    (folder / "library.json").write_text(json.dumps(decision))
+    histogram.run("tt", list(decision["cells"]), {}, "commit 0000000")
+    assert made()
+    assert report.main("report", ["--corner", "tt", "--check"]) == 0
+    return committed(build).read_text()
+
+
+def test_state_without_value(build):
+    passed = {"kit_median_pct": 4.63752, "merged": True, "misses": []}
+    text = draft(build, {"inv_1": "some_value.kit.csv"}, {"inv_1": passed})
+    assert "| A | 2708 | 2725 | no shipped value |  | -0.6% |" in text
+    assert "| !A | 204.9 | 221.7 | 195.8 | +4.6% | -7.6% |" in text
+    assert "| inv_1 | 4.6% | 4.1% | 0.012 fW against a limit of 1 pW | merged |" in text
+    assert "held to the direct run alone" not in text
+    assert "1 states of 1 cells, in 1-2-5 bins" in text
+    assert "It leaves out 1 state with no shipped value. The dashed line" in text
+    assert "| inv_1 | 1 | 4.6% | 4.6% | 4.1% | 7.6% |" in text
+
+
+@pytest.mark.parametrize("merged", [True, False])
+def test_cell_without_value(build, merged):
+    misses = [] if merged else ["direct run misses in A"]
+    record = {"kit_median_pct": None, "no_shipped_value": True, "merged": merged, "misses": misses}
+    text = draft(build, {"inv_1": "no_value.kit.csv"}, {"inv_1": record})
+    verdict = "merged" if merged else "left out: direct run misses in A"
+    assert (f"| inv_1 | no shipped value | 4.1% | 0.012 fW against a limit of 1 pW | {verdict}; held to the direct "
+            "run alone, as no state has a shipped value |") in text
+    assert ("`kit_errors.png` has no bar, because no state of the 1 compared cell has a value in the shipped tt "
+            "table. The dashed line is the 10% limit.") in text
+    assert f"{report.BIN_HEADER}\n|---|---|---|\n\n" in text
+    assert "| inv_1 | 0 | no shipped value | no shipped value | 4.1% | 7.6% |" in text
+    assert "| !A | 204.9 | 221.7 | no shipped value |  | -7.6% |" in text
+    assert "| A | 2708 | 2725 | no shipped value |  | -0.6% |" in text
+
+
+def test_cells_with_and_without_values(build):
+    record = {"kit_median_pct": None, "no_shipped_value": True, "merged": True, "misses": []}
+    passed = {"kit_median_pct": 4.63752, "merged": True, "misses": []}
+    text = draft(build, {"buf_1": "no_value.kit.csv", "nand2_1": "some_value.kit.csv"},
+                 {"buf_1": record, "nand2_1": passed})
+    assert "| inv_1 | 39.4% | 4.1% | 0.012 fW against a limit of 1 pW | left out: kit median error 39.4%" in text
+    assert "| buf_1 | no shipped value | 4.1% |" in text and "| nand2_1 | 4.6% | 4.1% |" in text
+    assert "holds 2 of the 3 listed cells: buf_1, nand2_1." in text
+    assert ("3 states of 2 cells, in 1-2-5 bins. A bin holds the errors above its lower edge and up to and including "
+            "its upper edge. It leaves out 3 states with no shipped value, among them every state of buf_1.") in text
+    assert "| 2% | 5% | 2 |\n| 5% | 10% | 0 |\n| 10% | 20% | 0 |\n| 20% | 50% | 0 |\n| 50% | 100% | 1 |\n" in text
+    assert "| buf_1 | 0 | no shipped value | no shipped value |" in text
+    assert text.count("no shipped value |  |") == 3
 
 
 # Pin capacitance

@@ -42,6 +42,10 @@ def make(folder, *targets, environment=None):
                           env={**os.environ, **(environment or {})})
 
 
+def built(folder):
+    return folder / "build" / "sky130_fd_sc_hd"
+
+
 def set_list(folder, *cells):
     config = folder / "signoff" / "muvec.toml"
     text = config.read_text()
@@ -66,11 +70,12 @@ def test_added_cell_builds_beside_a_refused_latch(copy):
     assert f"sky130_fd_sc_hd__dlrtp_1 refused: {LATCH_REASON}" in run.stdout
     assert "direct sky130_fd_sc_hd__nor2_1 tt: 4 of 4 states within tolerance" in run.stdout
 
-    cells = copy / "build" / "cells" / "tt"
+    cells = built(copy) / "cells" / "tt"
     assert (cells / "nor2_1.lib").is_file()
-    assert (copy / "build" / "check" / "tt" / "nor2_1.kit.csv").is_file()
-    assert (cells / "dlrtp_1.refused").read_text() == f"sky130_fd_sc_hd__dlrtp_1 refused by the kit step: {LATCH_REASON}\n"
-    assert not [path for path in (copy / "build").glob("**/dlrtp_1*") if "kit" not in path.parts
+    assert (built(copy) / "check" / "tt" / "nor2_1.kit.csv").is_file()
+    assert (cells / "dlrtp_1.refused").read_text() == \
+        f"sky130_fd_sc_hd__dlrtp_1 refused by the kit step: {LATCH_REASON}\n"
+    assert not [path for path in (built(copy)).glob("**/dlrtp_1*") if "kit" not in path.parts
                 and path.suffix != ".refused"]
 
     for step in ("extract", "plain", "states"):
@@ -87,7 +92,7 @@ def test_added_cell_builds_beside_a_refused_latch(copy):
     assert (f"dlrtp_1: left out (refused by the kit step: {LATCH_REASON}), but signoff/pending has no row "
             "muvec:liberty:sky130_fd_sc_hd__dlrtp_1/tt/present") in run.stderr
 
-    decision = json.loads((copy / "build" / "check" / "tt" / "library.json").read_text())
+    decision = json.loads((built(copy) / "check" / "tt" / "library.json").read_text())
     rows = [f"muvec:liberty:sky130_fd_sc_hd__dlrtp_1/tt/present  refused by the kit step: {LATCH_REASON}"]
     if not decision["cells"]["nor2_1"]["merged"]:
         rows.append(f"muvec:liberty:sky130_fd_sc_hd__nor2_1/tt/present  kit median error "
@@ -99,7 +104,7 @@ def test_added_cell_builds_beside_a_refused_latch(copy):
     # A change of the list remakes the library and no measurement of the cells
     # kept. signoff's extraction follows its configuration, so it runs again
     # with the netlist comparison and the direct run.
-    logs = [copy / "build" / "runs" / "tt" / "nor2_1" / view / "ngspice.log" for view in ("extracted", "plain")]
+    logs = [built(copy) / "runs" / "tt" / "nor2_1" / view / "ngspice.log" for view in ("extracted", "plain")]
     simulated = [log.stat().st_mtime_ns for log in logs]
     set_list(copy, "nor2_1")
     run = make(copy, "library")
@@ -109,7 +114,7 @@ def test_added_cell_builds_beside_a_refused_latch(copy):
     assert "muvec library" in run.stdout
     assert not re.search(r"muvec (states|decks|simulate|measure|extract|plain) ", run.stdout)
     assert not (cells / "dlrtp_1.refused").exists()
-    decision = json.loads((copy / "build" / "check" / "tt" / "library.json").read_text())
+    decision = json.loads((built(copy) / "check" / "tt" / "library.json").read_text())
     assert list(decision["cells"]) == ["nor2_1"]
 
 
@@ -117,18 +122,19 @@ def test_default_goal_is_the_library():
     database = subprocess.run(["make", "-p", "-q", "clean"], cwd=ROOT, capture_output=True, text=True).stdout
     assert re.findall(r"^\.DEFAULT_GOAL := (\S+)$", database, re.M) == ["all"]
     goal = re.search(r"^all: (.*)$", database, re.M)
-    assert {"build/lib/tt/muvec.lib", "build/check/tt/kit_errors.json", "build/report/tt/kit.md"} <= \
+    assert {"build/sky130_fd_sc_hd/lib/tt/muvec.lib", "build/sky130_fd_sc_hd/check/tt/kit_errors.json",
+            "build/sky130_fd_sc_hd/report/tt/kit.md"} <= \
         set(goal.group(1).split())
 
 
 def test_deleted_build_files_are_made_again(copy):
     run = make(copy)
     assert run.returncode == 0, run.stdout + run.stderr
-    assert (copy / "build" / "report" / "tt" / "kit.md").is_file()
-    assert (copy / "build" / "check" / "tt" / "kit_errors.png").is_file()
+    assert (built(copy) / "report" / "tt" / "kit.md").is_file()
+    assert (built(copy) / "check" / "tt" / "kit_errors.png").is_file()
 
-    cell_file = copy / "build" / "cells" / "tt" / "nor2_1.lib"
-    measured = copy / "build" / "measure" / "tt" / "nor2_1.extracted.json"
+    cell_file = built(copy) / "cells" / "tt" / "nor2_1.lib"
+    measured = built(copy) / "measure" / "tt" / "nor2_1.extracted.json"
     for path in (cell_file, measured):
         path.unlink()
     run = make(copy)
@@ -137,7 +143,7 @@ def test_deleted_build_files_are_made_again(copy):
     assert "muvec measure nor2_1 --view extracted" in run.stdout
     assert "muvec simulate" not in run.stdout
 
-    log = copy / "build" / "runs" / "tt" / "nor2_1" / "plain" / "ngspice.log"
+    log = built(copy) / "runs" / "tt" / "nor2_1" / "plain" / "ngspice.log"
     log.unlink()
     run = make(copy)
     assert run.returncode == 0, run.stdout + run.stderr

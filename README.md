@@ -1,6 +1,6 @@
 # muvec
 
-muvec measures the state-dependent leakage of sky130_fd_sc_hd cells from their own layout. Magic extracts each cell from the kit's layout, ngspice solves every input vector of the cell at a DC operating point, and the supply currents are read from ngspice's binary raw files with NumPy. The result is one Liberty file per cell with a `leakage_power` group per state, which is then held against the kit's shipped tt table and against an independent transistor-level run. Only cells that pass both are merged into the written library, `build/lib/tt/muvec.lib`.
+muvec measures the state-dependent leakage of standard cells from their own layout, by default the kit's sky130_fd_sc_hd. Magic extracts each cell from the kit's layout, ngspice solves every input vector of the cell at a DC operating point, and the supply currents are read from ngspice's binary raw files with NumPy. The result is one Liberty file per cell with a `leakage_power` group per state, which is then held against the kit's shipped tt table and against an independent transistor-level run. Only cells that pass both are merged into the written library, `build/sky130_fd_sc_hd/lib/tt/muvec.lib`.
 
 ## Running it
 
@@ -18,10 +18,10 @@ After `make`, these are the files to read:
 
 | File | What it holds |
 |---|---|
-| `build/report/tt/kit.md` | the report: which cells the written library holds and why the others are left out, the error histogram (`kit_errors.png` beside it), pin capacitance and every state against the shipped table |
-| `build/lib/tt/muvec.lib` | the written library, only cells that pass every gate (header-only while every cell misses the kit median) |
-| `build/cells/tt/CELL.lib` | each characterised cell's own Liberty file |
-| `build/check/tt/CELL.direct.csv`, `CELL.kit.csv`, `CELL.capacitance.csv` | the direct run, the shipped-table comparison and the capacitance check of each cell |
+| `build/sky130_fd_sc_hd/report/tt/kit.md` | the report: which cells the written library holds and why the others are left out, the error histogram (`kit_errors.png` beside it), pin capacitance and every state against the shipped table |
+| `build/sky130_fd_sc_hd/lib/tt/muvec.lib` | the written library, only cells that pass every gate (header-only while every cell misses the kit median) |
+| `build/sky130_fd_sc_hd/cells/tt/CELL.lib` | each characterised cell's own Liberty file |
+| `build/sky130_fd_sc_hd/check/tt/CELL.direct.csv`, `CELL.kit.csv`, `CELL.capacitance.csv` | the direct run, the shipped-table comparison and the capacitance check of each cell |
 
 `make report` copies the report and its histogram to `reports/tt/`, where they are committed.
 
@@ -35,43 +35,43 @@ The project needs the `signoff` command that is installed on the machine. `make 
 
 ## Data flow
 
-Every step is a make target that reads and writes files under `build/`, and `python -m muvec STEP` runs it. make runs as many jobs as the machine has cores (`JOBS` overrides it), and each ngspice process runs single-threaded in its own folder.
+Every step is a make target that reads and writes files under `build/LIBRARY/`, and `python -m muvec STEP` runs it. The paths below are those of the default library, sky130_fd_sc_hd. make runs as many jobs as the machine has cores (`JOBS` overrides it), and each ngspice process runs single-threaded in its own folder.
 
 | Target | Writes |
 |---|---|
-| `kit` | `build/kit/tt.json` and one `build/kit/tt/CELL.json` a cell: the shipped header, pins, functions, shipped states, LEF areas and digests of the kit's layout and SPICE; `build/kit/tt.mk`, the cells characterised and refused; `build/cells/tt/CELL.refused` for a refused cell |
-| `extract` | `build/netlist/extracted/CELL.spice`, from Magic through `templates/extract.tcl` on a copy of the kit's `.mag`, with the parasitic capacitors in one order, because Magic's order changes from run to run and moves a transient by up to 1e-4 |
-| `plain` | `build/netlist/plain/CELL.spice`, the kit's SPICE subcircuit |
+| `kit` | `build/sky130_fd_sc_hd/kit/tt.json` and one `build/sky130_fd_sc_hd/kit/tt/CELL.json` a cell: the shipped header, pins, functions, shipped states, LEF areas and digests of the kit's layout and SPICE; `build/sky130_fd_sc_hd/kit/tt.mk`, the cells characterised and refused; `build/sky130_fd_sc_hd/cells/tt/CELL.refused` for a refused cell |
+| `extract` | `build/sky130_fd_sc_hd/netlist/extracted/CELL.spice`, from Magic through `templates/extract.tcl` on a copy of the kit's `.mag`, with the parasitic capacitors in one order, because Magic's order changes from run to run and moves a transient by up to 1e-4 |
+| `plain` | `build/sky130_fd_sc_hd/netlist/plain/CELL.spice`, the kit's SPICE subcircuit |
 | `netcheck` | the device-by-device comparison with `signoff extract`'s netlist |
 | `states`, `decks` | every input vector with its `when` string (and for a flip-flop every stored state, with the levels its latch nodes must hold), and one deck per cell and view from `templates/leakage.sp`, or for a flip-flop the write run and the operating-point circuits from `templates/write.sp`, `templates/stored.sp` and `templates/driver.sp` |
-| `simulate`, `measure` | ngspice logs and raw files in `build/runs`, then `build/measure/tt/CELL.VIEW.json` |
-| `capacitance` | `build/measure/tt/CELL.capacitance.json` from `templates/capacitance.sp`, and its check against the ac admittance, `build/check/tt/CELL.capacitance.csv`, from `templates/admittance.sp`; for a three-state output also `CELL.three_state.csv`, its values with the driver off and on |
-| `liberty` | `build/cells/tt/CELL.lib`, or `CELL.unsolved` when a state has no solution |
-| `direct` | `build/check/tt/CELL.direct.csv`, the independent run of every state |
-| `compare` | `build/check/tt/CELL.kit.csv` and `.kit.json`, the errors against the shipped table |
-| `histogram` | `build/check/tt/kit.csv`, every cell's states in one table, and `kit_errors.png`, the histogram of per-state error with the 10% line |
-| `library` | `build/lib/tt/muvec.lib` and `build/check/tt/library.json`, the decision on each cell |
+| `simulate`, `measure` | ngspice logs and raw files in `build/sky130_fd_sc_hd/runs`, then `build/sky130_fd_sc_hd/measure/tt/CELL.VIEW.json` |
+| `capacitance` | `build/sky130_fd_sc_hd/measure/tt/CELL.capacitance.json` from `templates/capacitance.sp`, and its check against the ac admittance, `build/sky130_fd_sc_hd/check/tt/CELL.capacitance.csv`, from `templates/admittance.sp`; for a three-state output also `CELL.three_state.csv`, its values with the driver off and on |
+| `liberty` | `build/sky130_fd_sc_hd/cells/tt/CELL.lib`, or `CELL.unsolved` when a state has no solution |
+| `direct` | `build/sky130_fd_sc_hd/check/tt/CELL.direct.csv`, the independent run of every state |
+| `compare` | `build/sky130_fd_sc_hd/check/tt/CELL.kit.csv` and `.kit.json`, the errors against the shipped table |
+| `histogram` | `build/sky130_fd_sc_hd/check/tt/kit.csv`, every cell's states in one table, and `kit_errors.png`, the histogram of per-state error with the 10% line |
+| `library` | `build/sky130_fd_sc_hd/lib/tt/muvec.lib` and `build/sky130_fd_sc_hd/check/tt/library.json`, the decision on each cell |
 | `pending` | fails when the cells left out differ from the cells listed, or a row does not give the measured miss |
 | `read` | OpenSTA and Yosys read every written Liberty file |
-| `check-power` | OpenSTA's report_power on every cell file against the hand figures, in `build/check/tt/power/` |
-| `check-map` | a small design mapped with Yosys `abc -liberty` onto the cell files and proven equivalent, in `build/map/tt/` |
-| `findings` | `build/report/findings.md` and `findings.csv`, the findings against the shipped library |
-| `report` | `reports/tt/kit.md`, `reports/tt/kit_errors.png` and `reports/findings.md`, copies of what `make` writes in `build/report`; `check-report` fails when a committed copy differs from the build |
+| `check-power` | OpenSTA's report_power on every cell file against the hand figures, in `build/sky130_fd_sc_hd/check/tt/power/` |
+| `check-map` | a small design mapped with Yosys `abc -liberty` onto the cell files and proven equivalent, in `build/sky130_fd_sc_hd/map/tt/` |
+| `findings` | `build/sky130_fd_sc_hd/report/findings.md` and `findings.csv`, the findings against the shipped library |
+| `report` | `reports/tt/kit.md`, `reports/tt/kit_errors.png` and `reports/findings.md`, copies of what `make` writes in `build/sky130_fd_sc_hd/report`; `check-report` fails when a committed copy differs from the build |
 
-`make` with no target builds `all`: the written library, the histogram, the report and the findings. The kit step runs on every make, while make reads its makefiles, because the kit's files carry no useful dates. It rewrites its files only when their content changes, so a run that changes nothing rebuilds nothing, and a changed layout or SPICE subcircuit in the kit rebuilds that cell. Every built file is a target of its own (`.NOTINTERMEDIATE`), so a file deleted from `build/` is made again by the next make. A step that leaves its target unwritten fails, and so does a step that ends with no exit status.
+`make` with no target builds `all`: the written library, the histogram, the report and the findings. The kit step runs on every make, while make reads its makefiles, because the kit's files carry no useful dates. It rewrites its files only when their content changes, so a run that changes nothing rebuilds nothing, and a changed layout or SPICE subcircuit in the kit rebuilds that cell. Every built file is a target of its own (`.NOTINTERMEDIATE`), so a file deleted from `build/sky130_fd_sc_hd/` is made again by the next make. A step that leaves its target unwritten fails, and so does a step that ends with no exit status.
 
 ngspice writes its log as `ngspice.partial.log`, and the log takes its name `ngspice.log` only when ngspice exits 0 and the log ends with ngspice's closing note, `Note: Simulation executed from .control section`. A run that is killed therefore leaves no `ngspice.log`, and the next make runs it again. Every step that reads a log refuses one without the closing note, names it, and gives the command that runs it again (`rm LOG && make`), so a state is called unsolved only from a run that finished.
 
 ## Adding a cell
 
-The cell list is `[library] cells` in `signoff/muvec.toml`, the list that signoff judges too. To add a cell, add its full name at the end of that list and run `make`. For example, nor2_1 is added as
+The cell list is `[library] cells` in `signoff/muvec.toml` (or the library's own configuration), the list that signoff judges too. To add a cell, add its full name at the end of that list and run `make`. For example, nor2_1 is added as
 
     cells = ["sky130_fd_sc_hd__nand4_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a2111oi_2", "sky130_fd_sc_hd__mux2i_1",
              "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1"]
 
 Only the new cell is extracted and simulated. The other cells' measurements are kept, while signoff's extraction, the netlist comparison and the direct run follow the configuration file and run again. make refuses a `CELLS` given on its command line or in the environment, and a step run by hand for a cell that is not listed names the list to add it to. A name that is not in the kit stops the kit step.
 
-A cell that misses the kit median or the direct run keeps its cell file `build/cells/tt/CELL.lib` and its kit table `build/check/tt/CELL.kit.csv`, and is left out of the written library. Every cell left out must stand in `signoff/pending` as `muvec:liberty:sky130_fd_sc_hd__CELL/tt/present` with the figure of its miss, or `make pending` fails:
+A cell that misses the kit median or the direct run keeps its cell file `build/sky130_fd_sc_hd/cells/tt/CELL.lib` and its kit table `build/sky130_fd_sc_hd/check/tt/CELL.kit.csv`, and is left out of the written library. Every cell left out must stand in `signoff/pending` as `muvec:liberty:sky130_fd_sc_hd__CELL/tt/present` with the figure of its miss, or `make pending` fails:
 
 | Miss | The row must give |
 |---|---|
@@ -81,6 +81,29 @@ A cell that misses the kit median or the direct run keeps its cell file `build/c
 | refused by the kit step | the reason in `CELL.refused` |
 
 The kit step refuses the cells that muvec cannot characterise today, and the other cells build as usual. These are the cells with a `latch`, `statetable`, `bus` or `bundle` group, a flip-flop that has both a clear and a preset, a clock that is not one pin, or an output that is neither its variable nor the inverse, a pg_pin other than VPWR, VGND, VPB and VNB, no input pin, a pin that is neither an input nor an output, an output without `function`, a pin without `related_power_pin` or `related_ground_pin`, SPICE ports other than the Liberty pins, or no `.mag` layout. `tests/test_route.py` runs this route on a copy of the project with `sky130_fd_sc_hd__nor2_1`, a cell outside the release list, and the latch `sky130_fd_sc_hd__dlrtp_1` in the list.
+
+## Checking your own library
+
+The library under check is described once, in its own signoff configuration, which gives signoff and muvec the same views. The default library is the kit's sky130_fd_sc_hd, described by `signoff/muvec.toml` (its name is fixed by the locked limits), and any other library NAME by `signoff/NAME.toml`. `make LIBRARY=NAME` builds it under `build/NAME/`, and every target and step works on it as on the default library. A team checks its release candidate this way, and `signoff/muvec_demo.toml` is a working example.
+
+| Key | What it gives |
+|---|---|
+| `[vars] library` | the library's name, which names its build folder |
+| `[vars] prefix` | the cell-name prefix, NAME__ if not given |
+| `[vars] liberty_tt` | the library's own Liberty at tt, the shipped side of every comparison and finding |
+| `[library] cells` | the cells to characterise, by full name |
+| `[library] layout` | the cells' `.mag` layouts, a path with `{cell}` for the full name |
+| `[library] schematic` | the SPICE subcircuits, the plain view and the port order |
+| `[library] lef` | the LEF, for the cells' areas |
+| `[library] parasitics = "c"`, `[spice] options` | as in `signoff/muvec.toml`, so that signoff extracts the same layout and solves at the same gmin |
+
+A configuration that gives none of `layout`, `schematic` and `lef` names a kit library, whose views are read from `$PDK_ROOT/sky130A/libs.ref/NAME`. A missing view stops muvec with the configuration's name and the missing path. A CDL schematic is refused by name, because ngspice stops on the kit's own CDL with "can't find model 'pfet_01v8_hvt'".
+
+A `.mag` copied from the kit keeps the properties `GDS_FILE`, `GDS_START` and `GDS_END`, and Magic then writes the kit's GDS structure in place of the layout in the file. signoff refused a renamed copy of nand2_1 ("Structure name not found at GDS file position 1831120"), and for a copy under the kit's name with one pfet narrowed to W = 0.5 it checked the kit's W = 1 cell instead. So the kit step refuses a library layout whose `GDS_FILE` points into the kit, and names the file. Delete those three lines from every copied layout.
+
+A draft Liberty may carry pins, functions and `when` states with no leakage values yet. A cell with no value is held to the direct run alone, and the report and findings say "no shipped value" for each such state. Where the draft gives values they are the shipped table and gate the cell as the kit's table does, and a value that is there but is no number stops the kit step with its file and line. The class figure (10%, or 20% where the extraction-versus-plain spread is above 10%) is measured once per kit and corner on the default library and read from its `library.json`, so identical devices are held to one figure in every library. The default library must therefore be built first. `check-map` needs an inverter, a buffer and a two-input gate, and maps a library that lacks one together with the default library's inv_1, buf_1 or nand2_1 cell files, and says so.
+
+The test library muvec_demo holds the kit's nand2_1, inv_1 and buf_1 renamed to `muvec_demo__`, with the three GDS lines removed (`tests/fixtures/library`, written by its `make_library.py`), and a draft Liberty written by us (`tests/cases/library/muvec_demo__tt.lib`). The draft gives nand2_1 values near our own tt figures with A&!B three times too high, and gives inv_1 and buf_1 none. `make test` builds it after the default library and runs `all`, `read`, `check-map`, `check-power`, `pending`, `twins` (every state of both views within 0.01% of the default library's cell of the same devices) and `signoff run signoff/muvec_demo.toml`.
 
 ## Measurement
 
@@ -124,7 +147,7 @@ The second method is an ac input admittance. At each pin's side state of greates
 
 ## OpenSTA and Yosys acceptance
 
-The acceptance runs on the cell files in `build/cells/tt`, so that it tests what the writer produces whatever the gates decide. The cell files all name the library `muvec_tt`, and OpenSTA reads a second library of one name with warning 1140, so `check-power` and `check-map` merge them into one fresh file first.
+The acceptance runs on the cell files in `build/sky130_fd_sc_hd/cells/tt`, so that it tests what the writer produces whatever the gates decide. The cell files all name the library `muvec_tt`, and OpenSTA reads a second library of one name with warning 1140, so `check-power` and `check-map` merge them into one fresh file first.
 
 `check-power` places the cells in a netlist with every pin on a port and runs `scripts/sta_power.tcl` four times. The forced case holds the inputs of one instance of each cell at 1 and 0 in turn with `set_case_analysis`, and the vectors case places one instance for every input vector of every cell, so that OpenSTA reads each `when` string. With constant inputs OpenSTA 3.1 takes the value of the one `when` that holds and ignores `cell_leakage_power`. The half case sets a duty of 0.5 on every input with `set_power_activity`, where OpenSTA weights each group by the probability of its `when` and lets `cell_leakage_power` fill what the groups leave uncovered, so the figure is the mean of the states. A fourth case, uneven, sets different duties on the inputs, so that the rule OpenSTA uses for a flip-flop's output is tested. OpenSTA 3.1 leaves the output of a flip-flop unknown under `set_case_analysis` on its inputs, even with the clear asserted, so the forced and vectors cases force each flop's Q, and dfrbp_2's Q_N, on the instance pin, and one more instance with its outputs unknown is held to OpenSTA's duty-weighted sum. With `set_power_activity`, OpenSTA gives Q the duty of next_state and ignores the clear. Where next_state names the flop's own variable, as in edfxtp_1, OpenSTA 3.1's duty follows the order the function is written in: at D 0.7 and DE 0.4 it gave Q 0.46 for `(D&DE) | (IQ&!DE)`, 0.28 for `(DE&D) | (!DE&IQ)` and 0 for `(IQ&!DE) | (D&DE)`. For such a cell the half and uneven cases set Q's duty on the pin to the hold-loop figure u / (u + v), where u = P(next_state at IQ = 0) and v = P(!next_state at IQ = 1), which is 0.7 there, and hold OpenSTA's weighting of the `when` groups to it. The hand figures come from the same cell files, and a copy of a cell file with two `when` strings swapped fails the check (`tests/test_power.py`).
 
@@ -150,7 +173,7 @@ A cell that misses the kit median is left out of the written library and stands 
 
 ## Findings against the shipped library
 
-`make` writes `build/report/findings.md` and `findings.csv`, and `make report` copies findings.md to `reports/findings.md`. Each finding names the cell, the state and the values on both sides. Two powers differ when they are further apart than 5% of the larger or 10 fW, the resolution of the ground-side check. The direct run's 1 pW floor is not used here, because it would hide most combinational states. Findings on the kit are reported and gate nothing, while a missing or garbled input, a `when` string among them, fails the step.
+`make` writes `build/sky130_fd_sc_hd/report/findings.md` and `findings.csv`, and `make report` copies findings.md to `reports/findings.md`. Each finding names the cell, the state and the values on both sides. Two powers differ when they are further apart than 5% of the larger or 10 fW, the resolution of the ground-side check. The direct run's 1 pW floor is not used here, because it would hide most combinational states. Findings on the kit are reported and gate nothing, while a missing or garbled input, a `when` string among them, fails the step.
 
 | Finding | Rule |
 |---|---|
@@ -164,7 +187,7 @@ The extracted decks save the channel, junction, GIDL and impact-ionisation curre
 
 ## Results at tt
 
-The results are in `reports/tt/kit.md`, which `make` writes into `build/report/tt/` and `make report` copies, and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. All 15 cells characterised so far (the six of the first release, the support cells inv_1, buf_1 and nand2_1, and the flops dfrtp_4, dfstp_2, dfxtp_4, dfrtn_1, dfrbp_2 and edfxtp_1) miss the kit median and are left out, so the written library is header-only for now. ebufn_8 also misses the capacitance settle limit on Z. Every state of every cell, the 120 stored states of the seven flops included, is solved in both views and agrees with the direct run. The flops' shipped states lie between 5.5 and 16 pW, while ours lie between 8.8 and 31.6 pW, and the states with Q high in dfrtn_1 and edfxtp_1 are the furthest above the kit.
+The results are in `reports/tt/kit.md`, which `make` writes into `build/sky130_fd_sc_hd/report/tt/` and `make report` copies, and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. All 15 cells characterised so far (the six of the first release, the support cells inv_1, buf_1 and nand2_1, and the flops dfrtp_4, dfstp_2, dfxtp_4, dfrtn_1, dfrbp_2 and edfxtp_1) miss the kit median and are left out, so the written library is header-only for now. ebufn_8 also misses the capacitance settle limit on Z. Every state of every cell, the 120 stored states of the seven flops included, is solved in both views and agrees with the direct run. The flops' shipped states lie between 5.5 and 16 pW, while ours lie between 8.8 and 31.6 pW, and the states with Q high in dfrtn_1 and edfxtp_1 are the furthest above the kit.
 
 The direct run parses each `when` string back, Q and Q_N included, and refuses a state that contradicts the flip-flop's clear or preset or puts Q and Q_N at one level. It sets each stored state by its own means, in a folder of its own: Q at 0 by pulsing the clear, Q at 1 by pulsing the preset, and any other level by one capturing clock edge with next_state at that level whatever IQ is (the falling edge for a `!CLK_N` flop), then the target vector without another capturing edge. Its own transient's final node voltages become its nodesets, and a state whose printed V(Q) or V(Q_N) is more than 10% of VDD from the intended level fails.
 
