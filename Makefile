@@ -51,6 +51,8 @@ CAPACITANCES := $(CELLS:%=$(BUILD)/measure/$(CORNER)/%.capacitance.json)
 ADMITTANCES := $(CELLS:%=$(BUILD)/check/$(CORNER)/%.capacitance.csv)
 REPORT := $(BUILD)/report/$(CORNER)/kit.md
 FINDINGS := $(BUILD)/report/findings.md
+# equation 1 and the nand4_1 stack, which the default library's nand4_1 holds
+PHYSICS := $(if $(filter $(DEFAULT_LIBRARY),$(LIBRARY)),$(if $(filter nand4_1,$(CELLS)),$(BUILD)/report/physics.md))
 
 # a step that leaves its file unwritten fails
 written = test -f $(1) || { echo "make: $(1) was not written" >&2; exit 1; }
@@ -60,9 +62,9 @@ written = test -f $(1) || { echo "make: $(1) was not written" >&2; exit 1; }
 FORCE:
 
 .PHONY: FORCE all kit extract plain states decks simulate measure capacitance liberty netcheck direct compare \
-	histogram library findings pending read check-power check-map signoff signoff-cells report check-report twins test clean
+	histogram library findings physics pending read check-power check-map signoff signoff-cells report check-report twins test clean
 
-all: $(WRITTEN) $(HISTOGRAM) $(REPORT) $(FINDINGS)
+all: $(WRITTEN) $(HISTOGRAM) $(REPORT) $(FINDINGS) $(PHYSICS)
 
 $(SETUP): pyproject.toml
 	python3 -m venv $(VENV)
@@ -210,13 +212,24 @@ $(REPORT): $(WRITTEN) $(HISTOGRAM) muvec/report.py | $(SETUP)
 	$(MUVEC) report --corner $(CORNER)
 	@$(call written,$@)
 
-report: $(REPORT) $(FINDINGS) | $(SETUP)
+report: $(REPORT) $(FINDINGS) $(PHYSICS) | $(SETUP)
 	$(MUVEC) report --corner $(CORNER) --publish
 	$(MUVEC) findings --corner $(CORNER) --publish
+	$(if $(PHYSICS),$(MUVEC) physics --corner $(CORNER) --publish)
 
-check-report: $(WRITTEN) $(HISTOGRAM) $(FINDINGS) | $(SETUP)
+check-report: $(WRITTEN) $(HISTOGRAM) $(FINDINGS) $(PHYSICS) | $(SETUP)
 	$(MUVEC) report --corner $(CORNER) --check
 	$(MUVEC) findings --corner $(CORNER) --check
+	$(if $(PHYSICS),$(MUVEC) physics --corner $(CORNER) --check)
+
+# equation 1 fitted to single-device sweeps, and the nand4_1 stack predicted from it
+physics: $(PHYSICS)
+
+$(BUILD)/report/physics.md: $(BUILD)/measure/$(CORNER)/nand4_1.extracted.json $(BUILD)/netlist/extracted/nand4_1.spice \
+		muvec/physics.py muvec/sweep.py templates/sweep.sp templates/junction.sp signoff/pending | $(SETUP)
+	rm -f $@
+	$(MUVEC) physics --corner $(CORNER)
+	@$(call written,$@)
 
 # findings against the shipped library, which are reported and gate nothing
 findings: $(FINDINGS)

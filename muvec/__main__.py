@@ -27,6 +27,9 @@ STEPS = {
     "map": "mapping",
     "power": "power",
     "twins": "twins",
+    "physics": "physics",
+    "sweep": "sweep",
+    "junction": "sweep",
 }
 
 

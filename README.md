@@ -185,6 +185,16 @@ A cell that misses the kit median is left out of the written library and stands 
 
 The extracted decks save the channel, junction, GIDL and impact-ionisation currents of every device, and the measure step multiplies each by the voltage across it at the state's last ladder point. A state's dominant devices are the fewest that take 95% of the sum, and their bias is the gate and both diffusions against the bulk in 20 mV steps. In the build of the change that added them, the device powers of every state added up to the supply-side power within 1.8% in nand4_1, whose largest miss is in its 7.8 fW state, and within 0.35% in the other eight cells. A state whose device powers miss its own power by more than 1% or 10 fW is named and left out of the device finding. For example, inv_1 A (one pfet_01v8_hvt) measures 2.708 pW and nand4_1 A&B&C&D (four such pfets at the same bias) 10.83 pW, 2.707 pW a device, while the kit ships 10.46 pW and 6.72 pW.
 
+## Physics behind the findings
+
+`make` also fits equation 1 of "Leakage in Nanometer Scale CMOS Circuits" (Section 2.2), the subthreshold current with DIBL and body effect, to ngspice, and predicts the nand4_1 all-off pull-down from it (Section 3.2). The result is `build/sky130_fd_sc_hd/report/physics.md` with one figure a device, which `make report` copies to `reports/physics.md`. The step runs when nand4_1 is in the default library's cell list.
+
+nfet_01v8 and nfet_01v8_lvt at W = 0.65 µm and pfet_01v8_hvt at W = 1 µm, all at L = 0.15 µm, are each solved alone over VGS, VDS and VSB at gmin and abstol 1e-18, a pfet with every bias mirrored. A `.dc` sweep adds its step, so it reads -0.07500000000000001 V for -75 mV, and the grid is instead one instance a VGS and VDS pair with VSB stepped between operating points. The source carries a gate-edge junction current even with no diffusion area, which at VGS = 0 and VSB = 0.05 V is 22 times the channel current at VDS = 2 mV in nfet_01v8 and 340 times in pfet_01v8_hvt, so the fitted current is I_S(VDS) - I_S(0) at the same VGS and VSB. Vth0 is the VGS at which that current at VDS = 50 mV reaches 100 nA times W/L, and A, m, eta and gamma are fitted by least squares on the logarithm of the current.
+
+The extracted nand4_1 in `!A&!B&!C&!D` holds its stack nodes at 102.3, 29.4 and 10.9 mV, so the top device sits at VDS near VDD and the lower three at VDS of 11 to 73 mV. Each device is therefore fitted in two boxes, VDS 2 to 100 mV and 1.5 V to VDD, both over VGS -0.15 to 0 V and VSB 0 to 0.15 V. The unseen points lie between the fit points in every axis and in the last interval of each, and the stack's own four bias points join the box they fall in. Every unseen point must lie within 5% of ngspice. A box that misses is left out of the prediction and stands in `signoff/pending` as `use_case_3:physics:DEVICE/BOX` with its worst error, and the step fails when a box that misses is not listed, or a listed box passes.
+
+The stack is solved for its three internal node voltages so that the channel current entering each node equals the current leaving through the device below plus the node's junction current, which is BSIM4's ibd and ibs of the extracted devices swept with both diffusions at the node voltage. The prediction is held against I(VGND) of the extracted run with no limit. In the run of the commit that added it, the nodes came out at 102.4, 29.8 and 10.9 mV, the stack current at 2.674 fA against 2.662 fA, and the stack factor at 43.5. Five of the six device boxes lie within 5%. The low-VDS box of nfet_01v8_lvt misses by 5.5% at its far corner (VGS -25 mV, VDS 35 mV, VSB 125 mV) and is listed.
+
 ## Results at tt
 
 The results are in `reports/tt/kit.md`, which `make` writes into `build/sky130_fd_sc_hd/report/tt/` and `make report` copies, and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. All 15 cells characterised so far (the six of the first release, the support cells inv_1, buf_1 and nand2_1, and the flops dfrtp_4, dfstp_2, dfxtp_4, dfrtn_1, dfrbp_2 and edfxtp_1) miss the kit median and are left out, so the written library is header-only for now. ebufn_8 also misses the capacitance settle limit on Z. Every state of every cell, the 120 stored states of the seven flops included, is solved in both views and agrees with the direct run. The flops' shipped states lie between 5.5 and 16 pW, while ours lie between 8.8 and 31.6 pW, and the states with Q high in dfrtn_1 and edfxtp_1 are the furthest above the kit.
