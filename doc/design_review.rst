@@ -38,8 +38,8 @@ Review of the first plan
    * - R5
      - An equation 1 fit over one wide box misses 84% of unseen points, and the nand4_1 stack bias points lie outside it.
      - high
-     - Open. Fit the channel current in two boxes declared from the measured stack points. A box that misses 5% on unseen points fails CI (case C3 below).
-     - open, ``use_case_3:physics``
+     - The channel current I_S(VDS) - I_S(0) is fitted in two boxes declared from the measured stack points, VDS 2 to 100 mV and 1.5 V to VDD, each with its own parameters, and the stack's bias points are unseen points. Five of six device boxes lie within 5%, and the nfet_01v8_lvt low-VDS box misses by 5.5% and is listed (case C3 below).
+     - ``test_fit_recovers_parameters``, ``test_unseen_point_at_the_limit``, ``test_two_stack_by_hand``; ``make physics`` and ``reports/physics.md``
    * - R6
      - The 1 pW floor hides the nand4_1 diffusion finding (7.8 against 55.4 fW) and every minimum-vector finding below 1 pW.
      - medium
@@ -81,8 +81,8 @@ Cases from the second review of the plan
    * - C3
      - A missed equation 1 fit box is listed and left out, so CI stays green and the stack prediction is silently absent.
      - high
-     - Not built yet. The rule for it is that any box missing 5% on its unseen points fails CI and never stands on the list, and a missing stack prediction fails too.
-     - open, ``use_case_3:physics``
+     - Changed by the work order for the fits: a box that misses stands in ``signoff/pending`` by name with its worst unseen error and is left out of the prediction, as a cell that misses its gate is left out of the library. The physics step fails when a box that misses has no row, when a listed box passes, and when a row gives another figure. A stack whose nfet_01v8 box is left out is reported as not predicted, never silently absent.
+     - ``test_box_that_misses_must_be_listed``, ``test_listed_box_that_passes_or_gives_another_figure_fails``
    * - C4
      - signoff's own runs at gmin 1e-18 meet the states that do not converge there, and a correct value is judged against a meaningless one.
      - high
@@ -164,7 +164,7 @@ The changes above went to one more reviewer with only the specification and the 
    * - D5
      - The spread that chooses between the 10% and the 20% figure is pooled over the characterised cells, so one cell moves every cell's bound (inv_1 alone 4.1%, nand4_1 alone 79.7%, pooled 77.6%).
      - low
-     - No fix yet. The pooled figure, each cell's figure and the reason are all written in the report. Open until the release cells are all characterised, when the set the spread is measured on should be fixed.
+     - The figure is now measured on the default library alone and read by every other library (row N4). It is still pooled over the default library's cells, 1.6% over 196 states of 15 cells in the build of 0df15b8, so a cell added to that list moves it. The pooled figure, each cell's figure and the reason are written in the report.
      - ``build/report/tt/kit.md``
    * - D6
      - Magic and ``signoff extract`` name four internal nets of a2111oi_2 differently, so a comparison by net name fails although devices and sizes agree.
@@ -194,8 +194,8 @@ The plan for one cell list, refused cells and step outputs went to one fresh rev
    * - E1
      - sdfrtp_4 has an ``ff`` and a ``test_cell`` group, so the kit step refuses it, and the ``test_cell`` rule would still refuse every scan flop of the kit once stored states are built.
      - high
-     - Open. Stored states are not built yet, so the refusal is true today and sdfrtp_4 is not in the list. The stored-state work must carry ``test_cell`` (it describes scan mode only) and lift both refusals.
-     - open, ``first_release:cell:sdfrtp_4``
+     - Built. The kit step carries ``test_cell`` as scan-mode data and the writer copies it, and every single-bit flop of the kit with one of clear and preset is carried, sdfrtp_4 and five scan flops among them.
+     - ``test_flop_and_three_state_are_carried``, ``test_every_single_bit_flop_of_the_kit_is_carried``
    * - E2
      - Write-if-changed targets that a recipe removes first are always rewritten, and targets it does not rewrite stay older than their prerequisites and run again on every make.
      - medium
@@ -244,8 +244,8 @@ The plan for one cell list, refused cells and step outputs went to one fresh rev
    * - E11
      - Yosys 0.69 keeps a merged-library cache under ``/tmp`` keyed by path, so a mapping test that rewrites one Liberty path within a second can map onto the old cells.
      - low
-     - Open. No mapping runs yet. The Yosys acceptance must map from a fresh path each time.
-     - open, ``first_release:yosys_map``
+     - Built. Every mapping copies its library into a folder made for that run alone. No test rewrites one path within a second to show the cache.
+     - ``make check-map``
 
 Repairs after trying the project as a new user
 ----------------------------------------------

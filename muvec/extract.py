@@ -102,6 +102,16 @@ def logical_lines(text):
     return lines
 
 
+def polarity(model):
+    """1 for an nfet, -1 for a pfet, by the model's name."""
+    kind = model.lower().removeprefix("sky130_fd_pr__")
+    if "pfet" in kind:
+        return -1
+    if "nfet" in kind:
+        return 1
+    raise project.KitError(f"device model {model} is neither an nfet nor a pfet")
+
+
 def kit_subcircuit(cell):
     """Physical lines of the cell's subcircuit in the kit SPICE, .subckt to .ends."""
     full = project.full_name(cell)

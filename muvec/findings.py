@@ -251,14 +251,6 @@ ATTRIBUTED_SHARE = 0.01
 BIAS_STEP = 0.02
 
 
-def polarity(model):
-    if "pfet" in model:
-        return -1
-    if "nfet" in model:
-        return 1
-    raise KitError(f"device model {model} is neither an nfet nor a pfet")
-
-
 def terminal_bias(device, voltages, where):
     """Gate and both diffusions against the bulk, in the device's own sense, the higher diffusion first,
     in steps of 20 mV."""
@@ -266,7 +258,7 @@ def terminal_bias(device, voltages, where):
         gate, drain, source, bulk = (voltages[net] for net in (device.gate, device.drain, device.source, device.bulk))
     except KeyError as error:
         raise KitError(f"{where}: no voltage of net {error} of device {device.name}") from None
-    sense = polarity(device.model)
+    sense = extract.polarity(device.model)
     diffusions = sorted((sense * (drain - bulk), sense * (source - bulk)), reverse=True)
     return tuple(round(level / BIAS_STEP) for level in (sense * (gate - bulk), *diffusions))
 

@@ -255,7 +255,7 @@ def stored_states(entry):
 
 # Latch nodes
 
-def pairs(entry, states):
+def pairs(states):
     """State numbers by input vector, for the vectors solved at both stored levels."""
     found = {}
     for number, state in enumerate(states):
@@ -310,7 +310,7 @@ def find_latch(entry, states, ends, vdd):
     if missing:
         raise KitError(f"{name}: no node voltages of write run {missing[0]}")
     nodes = sorted(set.intersection(*(set(ends[number]) for number in range(len(states)))))
-    released = [pair for pair in pairs(entry, states) if forced(entry, pair[0]) is None]
+    released = [pair for pair in pairs(states) if forced(entry, pair[0]) is None]
     holds = [pair for pair in released if pair[0][pin] == holding]
     opens = [pair for pair in released if pair[0][pin] != holding]
     if not holds or not opens:

@@ -89,15 +89,6 @@ def device_of(name):
     return DEVICES[name]
 
 
-def polarity(model):
-    kind = model.lower().removeprefix("sky130_fd_pr__")
-    if "nfet" in kind:
-        return 1
-    if "pfet" in kind:
-        return -1
-    raise project.KitError(f"{model} is neither an nfet nor a pfet")
-
-
 def bias_text(vgs, vds, vsb):
     return f"VGS = {vgs:.6g} V, VDS = {vds:.6g} V, VSB = {vsb:.6g} V"
 
@@ -454,7 +445,7 @@ def junction_deck(devices, cell, corner="tt", top=JUNCTION_TOP, step=JUNCTION_ST
     for device in devices:
         if not device.name.lower().startswith("x"):
             raise project.KitError(f"{cell} device {device.name} is not a subcircuit call of the kit's models")
-        node = "high" if polarity(device.model) > 0 else "low"
+        node = "high" if extract.polarity(device.model) > 0 else "low"
         sizes = " ".join(f"{key}={netlist_number(value)}" for key, value in {**device.sizes, **device.others}.items())
         lines.append(f"{device.name} {node} 0 {node} 0 {device.model} {sizes}")
         saves.append(f"save {junction_vector(device, 'ibd')} {junction_vector(device, 'ibs')}")

@@ -12,7 +12,7 @@ and one command runs the unit tests, the whole flow, the acceptance checks and `
 
     make test
 
-`.ci/run` removes `.venv` and runs both commands in that order with an empty HOME, then prints `signoff/pending`. On this machine's 8 cores, `make` on a fresh clone of bb0876a took 405 s, the venv and its packages included, and most of it went to the capacitance transients and the ac sweep of sdfrtp_4 (about 5 min together on one core).
+`.ci/run` removes `.venv` and runs both commands in that order with an empty HOME, then prints `signoff/pending`. Its times are under CI time below.
 
 After `make`, these are the files to read:
 
@@ -139,7 +139,7 @@ A pin's capacitance is the charge its source delivers over a full-swing ramp, di
 
 Both decks run at a gmin of 1e-18 S, the gmin of signoff's own runs. At ngspice's default of 1e-12 S the gmin currents move the floating stack nodes. In a scratch run of both decks on the nine cells then built at 1e-12, 1e-14, 1e-15 and 1e-18 S, pin means moved by up to 1.1% (ebufn_8 Z rise) and one side state by 2.0% between 1e-12 and 1e-15, and no pin mean moved by more than 0.04% between 1e-15 and 1e-18.
 
-Floating stack nodes charge in subthreshold after a ramp, so the pin current falls off roughly as 1/t and a few side states gain about 1% per decade of hold. A hold of 2, 10 or 20 ns instead of 5 ns moved no pin mean by more than 0.3%, and a 1 ns ramp moved none by more than 0.3%. These hold and ramp runs were made at the default gmin and have not been repeated at 1e-18. The resting current of the pin carries at most 1e-11 of the charge over both windows.
+Floating stack nodes charge in subthreshold after a ramp, so the pin current falls off roughly as 1/t and a few side states gain about 1% per decade of hold. In a scratch run at gmin 1e-18 on the 15 cells of eab297a (a driver that was not committed), a hold of 2, 10 or 20 ns instead of 5 ns moved no pin mean by more than 0.29%, except ebufn_8's Z with its driver off, which moved by up to 0.95% (20 ns) and is the pin that misses the settle limit. A 1 ns ramp instead of 100 ps moved no pin mean by more than 0.36% (ebufn_8 TE_B). At the default gmin the same runs on the nine cells then built had moved none by more than 0.3%. The resting current of the pin carries at most 1e-11 of the charge over both windows.
 
 A three-state output is measured the same way with its driver off: ebufn_8's Z is ramped by its own source over the input vectors at which its `three_state` function is true (TE_B high, A low and high). A flip-flop starts every run with IQ at the level its clear or preset forces (0 with neither), set by nodesets on the latch nodes that its extracted write runs found, because an unset flip-flop settles at either value and sdfrtp_4's RESET_B charge moved by about 7% with it. dfstp_2 started at 0 with SET_B low fell into gmin stepping in its ac sweep. A window that has not settled leaves its cell out of the written library, and the cell's row in `signoff/pending` must say so.
 
@@ -203,4 +203,12 @@ The direct run parses each `when` string back, Q and Q_N included, and refuses a
 
 ## CI time
 
-`.ci/run` on a clean clone of commit b25ffc0 took 11 min 27 s on this machine's 8 cores (`make` 422 s with the venv and its packages, `make test` 265 s) and 13 min 30 s on two cores under `taskset -c 0,1` (`make` 556 s, `make test` 254 s), while other work ran on the remaining cores. Most of `make` is the nine cells' leakage runs, capacitance transients and ac sweeps, of which sdfrtp_4's capacitance transients and ac sweep take about 5 min on one core, and the direct runs. Most of `make test` is pytest (about 2.5 min) and signoff's three fault builds.
+`.ci/run` runs the default library, its acceptance, `signoff` with its three fault builds, and then the test library muvec_demo whole. On clean clones it took:
+
+| Commit | 8 cores | 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| cda8481, the seven flops | 12 min 57 s (`make` 447 s, `make test` 330 s) | 20 min 36 s (`make` 930 s, `make test` 306 s) |
+| 0df15b8, the test library | 11 min 4 s (`make` 371 s, `make test` 293 s) | 24 min 37 s (`make` 1014 s, `make test` 463 s) |
+| eab297a, the equation 1 fits | 14 min 37 s (`make` 466 s, `make test` 411 s) | not run |
+
+The two-core runs shared the machine with other work on the remaining six cores. Most of `make` is the leakage runs, capacitance transients and ac sweeps of the 15 cells, of which sdfrtp_4's capacitance transients and ac sweep take about 5 min on one core, and the direct runs of the 168 stored states. The physics step takes about 15 s. Most of `make test` is pytest (about 3 min) and signoff's three fault builds. The test library adds under a minute.
