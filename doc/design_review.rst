@@ -86,8 +86,8 @@ Cases from the second review of the plan
    * - C4
      - signoff's own runs at gmin 1e-18 meet the states that do not converge there, and a correct value is judged against a meaningless one.
      - high
-     - ``make signoff-cells``, signoff on the cell files, judged every compared state of nand4_1 and inv_1, and each matched within 0.5%, so gmin 1e-18 serves these cells. a2111oi_2 and ebufn_8 are not built yet, and their rows say that signoff's runs must be shown to converge on them.
-     - ``make signoff-cells``; open, ``first_release:cell:a2111oi_2`` and ``first_release:cell:ebufn_8``
+     - ``make signoff-cells``, signoff on the cell files, judged every compared state. In the run on 0b324d3 its ngspice runs at gmin 1e-18 matched a2111oi_2's A1&A2&B1&!C1&!D1 (0.1934 pW against 0.1935 pW) and ebufn_8's A&!TE_B and !A&!TE_B (7.255 against 7.247 pW, 22.27 against 22.26 pW) within 0.2%, so gmin 1e-18 serves these cells too.
+     - ``make signoff-cells``
 
 Found while building the first path
 -----------------------------------

@@ -193,7 +193,7 @@ nfet_01v8 and nfet_01v8_lvt at W = 0.65 µm and pfet_01v8_hvt at W = 1 µm, all 
 
 The extracted nand4_1 in `!A&!B&!C&!D` holds its stack nodes at 102.3, 29.4 and 10.9 mV, so the top device sits at VDS near VDD and the lower three at VDS of 11 to 73 mV. Each device is therefore fitted in two boxes, VDS 2 to 100 mV and 1.5 V to VDD, both over VGS -0.15 to 0 V and VSB 0 to 0.15 V. The unseen points lie between the fit points in every axis and in the last interval of each, and the stack's own four bias points join the box they fall in. Every unseen point must lie within 5% of ngspice. A box that misses is left out of the prediction and stands in `signoff/pending` as `use_case_3:physics:DEVICE/BOX` with its worst error, and the step fails when a box that misses is not listed, or a listed box passes.
 
-The stack is solved for its three internal node voltages so that the channel current entering each node equals the current leaving through the device below plus the node's junction current, which is BSIM4's ibd and ibs of the extracted devices swept with both diffusions at the node voltage. The prediction is held against I(VGND) of the extracted run with no limit. In the run of the commit that added it, the nodes came out at 102.4, 29.8 and 10.9 mV, the stack current at 2.674 fA against 2.662 fA, and the stack factor at 43.5. Five of the six device boxes lie within 5%. The low-VDS box of nfet_01v8_lvt misses by 5.5% at its far corner (VGS -25 mV, VDS 35 mV, VSB 125 mV) and is listed.
+The stack is solved for its three internal node voltages so that the channel current entering each node equals the current leaving through the device below plus the node's junction current, which is BSIM4's ibd and ibs of the extracted devices swept with both diffusions at the node voltage. The prediction is held against I(VGND) of the extracted run with no limit. In the run of the commit that added it, the nodes came out at 102.4, 29.8 and 10.9 mV, the stack current at 2.674 fA against 2.662 fA, and the stack factor at 43.5. Five of the six device boxes lie within 5%. The low-VDS box of nfet_01v8_lvt misses by 5.5% (at VGS -25 mV, VDS 35 mV, VSB 125 mV) and is listed.
 
 ## Results at tt
 
@@ -210,5 +210,6 @@ The direct run parses each `when` string back, Q and Q_N included, and refuses a
 | cda8481, the seven flops | 12 min 57 s (`make` 447 s, `make test` 330 s) | 20 min 36 s (`make` 930 s, `make test` 306 s) |
 | 0df15b8, the test library | 11 min 4 s (`make` 371 s, `make test` 293 s) | 24 min 37 s (`make` 1014 s, `make test` 463 s) |
 | eab297a, the equation 1 fits | 14 min 37 s (`make` 466 s, `make test` 411 s) | not run |
+| 0b324d3, mends | 15 min 33 s (`make` 532 s, `make test` 401 s), with a signoff run on one core beside it | not run |
 
 The two-core runs shared the machine with other work on the remaining six cores. Most of `make` is the leakage runs, capacitance transients and ac sweeps of the 15 cells, of which sdfrtp_4's capacitance transients and ac sweep take about 5 min on one core, and the direct runs of the 168 stored states. The physics step takes about 15 s. Most of `make test` is pytest (about 3 min) and signoff's three fault builds. The test library adds under a minute.
