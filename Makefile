@@ -172,13 +172,16 @@ $(BUILD)/check/$(CORNER)/%.kit.json: $(BUILD)/measure/$(CORNER)/%.extracted.json
 	$(MUVEC) compare $* --corner $(CORNER)
 	@$(call written,$@)
 
-$(WRITTEN): $(NETCHECKS) $(DIRECTS) $(COMPARES) $(KIT) muvec/gates.py | $(SETUP)
+# Another library takes the class figure of the default library's decision.
+CLASS_FIGURE := $(if $(filter $(DEFAULT_LIBRARY),$(LIBRARY)),,build/$(DEFAULT_LIBRARY)/check/$(CORNER)/library.json)
+
+$(WRITTEN): $(NETCHECKS) $(DIRECTS) $(COMPARES) $(KIT) $(CLASS_FIGURE) muvec/gates.py | $(SETUP)
 	rm -f $@
 	$(MUVEC) library --corner $(CORNER)
 	@$(call written,$@)
 
 # every cell's kit comparison in one table and one histogram; the summary is written last
-$(HISTOGRAM): $(COMPARES) $(KIT) muvec/histogram.py muvec/gates.py | $(SETUP)
+$(HISTOGRAM): $(COMPARES) $(KIT) $(CLASS_FIGURE) muvec/histogram.py muvec/gates.py | $(SETUP)
 	rm -f $@
 	$(MUVEC) histogram --corner $(CORNER)
 	@$(call written,$(BUILD)/check/$(CORNER)/kit.csv)

@@ -8,8 +8,8 @@ import numpy as np
 from . import kit, project, storage
 
 PIN = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
-# a state further than the kit median limit from its shipped value is named
-FLAG_PCT = 10.0
+# kit median limit; a state further than it from its shipped value is named
+KIT_LIMIT_PCT = 10.0
 
 
 def minterm(when, inputs):
@@ -86,8 +86,8 @@ def summary(cell, rows):
 
 
 def flagged(rows):
-    """The states further than FLAG_PCT from their shipped values."""
-    return [row["when"] for row in rows if row["error_pct"] is not None and abs(row["error_pct"]) > FLAG_PCT]
+    """The states further than the kit median limit from their shipped values."""
+    return [row["when"] for row in rows if row["error_pct"] is not None and abs(row["error_pct"]) > KIT_LIMIT_PCT]
 
 
 def main(step, argv):
@@ -119,5 +119,5 @@ def main(step, argv):
     for row in rows:
         if row["when"] in result["flagged"]:
             print(f"{args.cell} {row['when']}: {row['error_pct']:+.1f}% against the shipped value, "
-                  f"beyond {FLAG_PCT:g}%")
+                  f"beyond {KIT_LIMIT_PCT:g}%")
     return 0

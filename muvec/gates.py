@@ -6,9 +6,8 @@ import sys
 from pathlib import Path
 
 from . import kit, liberty, project
-from .compare import load_json, median
+from .compare import KIT_LIMIT_PCT, load_json, median
 
-KIT_LIMIT_PCT = 10.0
 CLASS_LIMIT_PCT = 20.0
 SPREAD_LIMIT_PCT = 10.0
 PRESENT = re.compile(r"^([^:\s]+):liberty:(\S+)/(\S+)/present$")

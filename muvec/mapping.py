@@ -96,19 +96,27 @@ def truth_table(pin, inputs, where, variables=()):
     return tuple(table)
 
 
-def missing_kinds(cells):
-    """Reasons why abc cannot map onto the cells it uses."""
+# the kinds of cell abc needs, and why
+NEEDED = {
+    "inverter": "no inverter (a one-output cell whose function is !A); abc crashes without one",
+    "buffer": "no buffer (a one-output cell whose function is A); abc crashes without one",
+    "two-input": "no two-input AND, NAND, OR or NOR cell; abc needs one to cover every node of its "
+                 "AND-inverter graph",
+}
+
+
+def lacking_kinds(cells):
+    """The kinds of cell abc needs that are not among the cells it uses."""
     left_out = left_out_by_abc(cells)
     tables = [next(iter(cell["outputs"].values())) for name, cell in cells.items() if name not in left_out]
-    reasons = []
-    if INVERTER not in tables:
-        reasons.append("no inverter (a one-output cell whose function is !A); abc crashes without one")
-    if BUFFER not in tables:
-        reasons.append("no buffer (a one-output cell whose function is A); abc crashes without one")
-    if not any(table in TWO_INPUT for table in tables):
-        reasons.append("no two-input AND, NAND, OR or NOR cell; abc needs one to cover every node "
-                       "of its AND-inverter graph")
-    return reasons
+    present = {"inverter": INVERTER in tables, "buffer": BUFFER in tables,
+               "two-input": any(table in TWO_INPUT for table in tables)}
+    return [kind for kind in NEEDED if not present[kind]]
+
+
+def missing_kinds(cells):
+    """Reasons why abc cannot map onto the cells it uses."""
+    return [NEEDED[kind] for kind in lacking_kinds(cells)]
 
 
 def left_out_by_abc(cells):
@@ -328,19 +336,14 @@ def listed_files(corner):
 SUPPORT = {"inverter": "inv_1", "buffer": "buf_1", "two-input": "nand2_1"}
 
 
-def lacking(library):
-    """The kinds of cell abc needs that a merged library lacks."""
-    reasons = missing_kinds(library_cells(library))
-    return [kind for kind in SUPPORT if any(reason.startswith(f"no {kind}") for reason in reasons)]
-
-
 def support_files(corner, library, default=None):
-    """The default library's cell files that give a library the kinds it lacks."""
-    kinds = lacking(library)
+    """The default library's cell files that give a library the kinds it lacks; default
+    is the default library's build folder."""
+    kinds = lacking_kinds(library_cells(library))
     if not kinds:
         return []
-    default = Path(default or project.BUILD_ROOT / project.DEFAULT_LIBRARY / "cells" / corner)
-    files = [default / f"{SUPPORT[kind]}.lib" for kind in kinds]
+    default = Path(default or project.BUILD_ROOT / project.DEFAULT_LIBRARY)
+    files = [default / "cells" / corner / f"{SUPPORT[kind]}.lib" for kind in kinds]
     missing = [path for path in files if not path.is_file()]
     if missing:
         raise KitError(f"the library lacks {', '.join(kinds)} cells, and the default library's support cell "
@@ -351,7 +354,8 @@ def support_files(corner, library, default=None):
 
 def run(corner, folder, design, top, output, kit=None, files=None, support=False, default=None):
     """Merge the cell files (every one in the folder unless named) into one library and map the design onto it.
-    With support, a library without an inverter, a buffer or a two-input gate takes the default library's."""
+    With support, a library without an inverter, a buffer or a two-input gate takes the default library's,
+    whose build folder is default."""
     if shutil.which("yosys") is None:
         raise KitError("yosys is not on PATH, so the mapping cannot run")
     folder = Path(folder)
@@ -364,7 +368,7 @@ def run(corner, folder, design, top, output, kit=None, files=None, support=False
         extra = support_files(corner, library, default) if support else []
         name = f"the library merged from {folder}"
         if extra:
-            default_kit = Path(extra[0]).parent.parent.parent / "kit" / f"{corner}.json"
+            default_kit = Path(default or project.BUILD_ROOT / project.DEFAULT_LIBRARY) / "kit" / f"{corner}.json"
             header = liberty.header_lines(corner, load_kit(corner, default_kit)["header"])
             groups = [group for path in extra for _, group in liberty.cell_groups(path, header)]
             text = library.read_text().rstrip()

@@ -55,11 +55,6 @@ class Flop:
     preset: tuple = None
     names: tuple = ("IQ", "IQ_N")
 
-    def captured(self, levels):
-        """next_state at these inputs whatever is stored, or None where it follows IQ."""
-        values = {storage.evaluate(self.next_state, {**levels, self.names[0]: stored, self.names[1]: 1 - stored})
-                  for stored in (0, 1)}
-        return values.pop() if len(values) == 1 else None
 
 
 @dataclass
@@ -308,7 +303,9 @@ def stored_value(cell, levels):
         raise KitError(f"{cell.name}: clear and preset both asserted at {vector}")
     if clear or preset:
         return int(preset), True
-    value = flop.captured(levels)
+    # Where next_state follows the stored level both levels are states of the
+    # cell, and the forced case shows the one at 0.
+    value = storage.captured_value(flop.next_state, flop.names, levels)
     return (0 if value is None else value), False
 
 

@@ -126,10 +126,7 @@ def describe(config=None):
     entry = data.get("library", {})
     if not isinstance(variables, dict) or not isinstance(entry, dict):
         raise KitError(f"{relative(config)}: [vars] or [library] is not a table")
-    name = variables.get("library", DEFAULT_LIBRARY)
-    prefix = variables.get("prefix", f"{name}__")
-    if not isinstance(name, str) or not isinstance(prefix, str) or not prefix:
-        raise KitError(f"{relative(config)}: [vars] library or prefix is not a name")
+    name, prefix = naming(variables, config)
     views = [key for key in ("lef", "schematic", "layout") if key in entry]
 
     # a kit library
@@ -242,14 +239,21 @@ def check_ladder(ladder):
             raise KitError(f"gmin ladder does not fall strictly: {lower:g} follows {higher:g}")
 
 
+def naming(variables, config):
+    """The library's name and cell-name prefix from its [vars], NAME__ when no prefix is given."""
+    if not isinstance(variables, dict):
+        raise KitError(f"{relative(config)}: [vars] is not a table")
+    name = variables.get("library", DEFAULT_LIBRARY)
+    prefix = variables.get("prefix", f"{name}__")
+    if not isinstance(name, str) or not isinstance(prefix, str) or not prefix:
+        raise KitError(f"{relative(config)}: [vars] library or prefix is not a name")
+    return name, prefix
+
+
 def prefix(config=None):
     """The cell-name prefix of the library under check."""
-    variables = read_config(config).get("vars", {})
-    value = variables.get("prefix", f"{variables.get('library', DEFAULT_LIBRARY)}__") \
-        if isinstance(variables, dict) else None
-    if not isinstance(value, str) or not value:
-        raise KitError(f"{relative(config or SIGNOFF_CONFIG)}: [vars] prefix is not a name")
-    return value
+    config = config or SIGNOFF_CONFIG
+    return naming(read_config(config).get("vars", {}), config)[1]
 
 
 def full_name(cell):

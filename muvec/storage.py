@@ -183,19 +183,25 @@ def forced(entry, vector):
     return None
 
 
+def bound_value(tree, names, vector, stored):
+    """A function of the inputs and of the flop's own variables, held at the stored level."""
+    return evaluate(tree, {**vector, names[0]: stored, names[1]: 1 - stored})
+
+
+def captured_value(tree, names, vector):
+    """The level a capturing edge writes whatever is stored, or None where next_state
+    follows the stored level (an enable flop with its enable low)."""
+    levels = {bound_value(tree, names, vector, stored) for stored in (0, 1)}
+    return levels.pop() if len(levels) == 1 else None
+
+
 def next_level(entry, vector, stored):
     """next_state at this vector, with the flop's own variables at the stored level."""
-    names = entry["ff"]["names"]
-    levels = dict(vector)
-    levels[names[0]], levels[names[1]] = stored, 1 - stored
-    return value(entry["ff"]["attributes"]["next_state"], levels)
+    return bound_value(parse(entry["ff"]["attributes"]["next_state"]), entry["ff"]["names"], vector, stored)
 
 
 def captured(entry, vector):
-    """The level a capturing edge writes at this vector whatever is stored, or None
-    where next_state follows the stored level (an enable flop with its enable low)."""
-    levels = {next_level(entry, vector, stored) for stored in (0, 1)}
-    return levels.pop() if len(levels) == 1 else None
+    return captured_value(parse(entry["ff"]["attributes"]["next_state"]), entry["ff"]["names"], vector)
 
 
 def latch_levels(entry, latch, vector, stored):

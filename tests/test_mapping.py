@@ -304,7 +304,7 @@ def default_build(tmp_path, kit_json):
         shutil.copy(source / f"{cell}.lib", folder / f"{support}.lib")
     (tmp_path / "default" / "kit").mkdir()
     shutil.copy(kit_json, tmp_path / "default" / "kit" / "tt.json")
-    return folder
+    return tmp_path / "default"
 
 
 def test_library_without_support_cells_takes_the_default_ones(tmp_path, kit_json):
