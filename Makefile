@@ -3,16 +3,24 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 MUVEC := $(PYTHON) -m muvec
+# corner of this make; with no CORNER given, all builds every corner of the library
 CORNER ?= tt
 # library under check; every built file is under build/LIBRARY
 DEFAULT_LIBRARY := sky130_fd_sc_hd
 LIBRARY ?= $(DEFAULT_LIBRARY)
 export MUVEC_LIBRARY := $(LIBRARY)
+# one thread a Python step, as a make job is one core
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 BUILD := build/$(LIBRARY)
 CONFIG := $(if $(filter $(DEFAULT_LIBRARY),$(LIBRARY)),signoff/muvec.toml,signoff/$(LIBRARY).toml)
 VIEWS := extracted plain
 JOBS ?= $(shell nproc)
+# Only the first make sets the job count: a corner's make below it shares the
+# same job slots, and a count of its own would give each corner all the cores.
+ifeq ($(MAKELEVEL),0)
 MAKEFLAGS += --jobs=$(JOBS)
+endif
 .DEFAULT_GOAL := all
 
 # Every built file stays a target of its own, so that one deleted by hand is
@@ -29,10 +37,13 @@ $(error the cell list is [library] cells in $(CONFIG); add or remove cells there
 endif
 KIT := $(BUILD)/kit/$(CORNER).json
 KIT_CELLS := $(BUILD)/kit/$(CORNER).mk
+# Netlists and states follow the tt kit files alone, so every corner shares them.
+LAYOUT_KIT := $(BUILD)/kit/tt
 ifeq ($(filter clean,$(MAKECMDGOALS)),)
 include $(KIT_CELLS)
 endif
 CELLS := $(CHARACTERISED)
+TT := $(filter tt,$(CORNER))
 
 SIGNOFF_NETLISTS := $(CELLS:%=$(BUILD)/extracted/$(FULL)%.spice)
 EXTRACTED := $(CELLS:%=$(BUILD)/netlist/extracted/%.spice)
@@ -42,7 +53,8 @@ DECKS := $(foreach view,$(VIEWS),$(CELLS:%=$(BUILD)/runs/$(CORNER)/%/$(view)/dec
 LOGS := $(foreach view,$(VIEWS),$(CELLS:%=$(BUILD)/runs/$(CORNER)/%/$(view)/ngspice.log))
 MEASURES := $(foreach view,$(VIEWS),$(CELLS:%=$(BUILD)/measure/$(CORNER)/%.$(view).json))
 CELL_FILES := $(CELLS:%=$(BUILD)/cells/$(CORNER)/%.lib)
-NETCHECKS := $(CELLS:%=$(BUILD)/check/$(CORNER)/%.netlist.txt)
+# the netlist check compares shared netlists, so it runs once, in the tt folder
+NETCHECKS := $(CELLS:%=$(BUILD)/check/tt/%.netlist.txt)
 DIRECTS := $(CELLS:%=$(BUILD)/check/$(CORNER)/%.direct.csv)
 COMPARES := $(CELLS:%=$(BUILD)/check/$(CORNER)/%.kit.json)
 HISTOGRAM := $(BUILD)/check/$(CORNER)/kit_errors.json
@@ -51,8 +63,13 @@ CAPACITANCES := $(CELLS:%=$(BUILD)/measure/$(CORNER)/%.capacitance.json)
 ADMITTANCES := $(CELLS:%=$(BUILD)/check/$(CORNER)/%.capacitance.csv)
 REPORT := $(BUILD)/report/$(CORNER)/kit.md
 FINDINGS := $(BUILD)/report/findings.md
-# equation 1 and the nand4_1 stack, which the default library's nand4_1 holds
-PHYSICS := $(if $(filter $(DEFAULT_LIBRARY),$(LIBRARY)),$(if $(filter nand4_1,$(CELLS)),$(BUILD)/report/physics.md))
+# equation 1 and the nand4_1 stack, which the default library's nand4_1 holds, at tt
+PHYSICS := $(if $(TT),$(if $(filter $(DEFAULT_LIBRARY),$(LIBRARY)),$(if $(filter nand4_1,$(CELLS)),$(BUILD)/report/physics.md)))
+# findings at tt, and the histogram where the kit ships the corner's table
+CORNER_FINDINGS := $(if $(TT),$(FINDINGS))
+CORNER_HISTOGRAM := $(if $(SHIPPED),$(HISTOGRAM))
+# the ac second method of pin capacitance at tt
+CORNER_ADMITTANCES := $(if $(TT),$(ADMITTANCES))
 
 # a step that leaves its file unwritten fails
 written = test -f $(1) || { echo "make: $(1) was not written" >&2; exit 1; }
@@ -62,9 +79,23 @@ written = test -f $(1) || { echo "make: $(1) was not written" >&2; exit 1; }
 FORCE:
 
 .PHONY: FORCE all kit extract plain states decks simulate measure capacitance liberty netcheck direct compare \
-	histogram library findings physics pending read check-power check-map signoff signoff-cells report check-report twins test clean
+	histogram library findings physics pending read check-power check-map signoff signoff-cells report check-report twins test clean \
+	corner shared checks check-shared report-corner
 
-all: $(WRITTEN) $(HISTOGRAM) $(REPORT) $(FINDINGS) $(PHYSICS)
+# one corner's library, histogram, report, and at tt the findings and physics
+corner: $(WRITTEN) $(CORNER_HISTOGRAM) $(REPORT) $(CORNER_FINDINGS) $(PHYSICS)
+
+# The shared files are made once, before the corners' makes start side by side.
+shared: $(SIGNOFF_NETLISTS) $(EXTRACTED) $(PLAIN) $(STATES) $(NETCHECKS)
+
+ifeq ($(origin CORNER),command line)
+all: corner
+else
+all: $(CORNERS:%=corner-%)
+endif
+
+corner-%: shared
+	+$(MAKE) CORNER=$* KIT_FRESH=1 corner
 
 $(SETUP): pyproject.toml
 	python3 -m venv $(VENV)
@@ -90,25 +121,27 @@ library: $(WRITTEN)
 # the cell lists only when their content changes, so make sees them as sources
 # and a run that changes nothing rebuilds nothing. A changed list makes make
 # read its makefiles again, and that second pass does not run the step again.
-$(KIT_CELLS): $(if $(MAKE_RESTARTS),,FORCE) | $(SETUP)
-	$(MUVEC) kit --corner $(CORNER)
+# The kit step writes every corner at once; a corner's make below the first
+# takes the files as they are.
+$(KIT_CELLS): $(if $(MAKE_RESTARTS)$(KIT_FRESH),,FORCE) | $(SETUP)
+	$(MUVEC) kit
 	@$(call written,$(KIT))
 	@$(call written,$(KIT_CELLS))
 
-$(BUILD)/extracted/$(FULL)%.spice: $(CONFIG) $(BUILD)/kit/$(CORNER)/%.json
+$(BUILD)/extracted/$(FULL)%.spice: $(CONFIG) $(LAYOUT_KIT)/%.json
 	signoff extract $(CONFIG) $(FULL)$* --to $(BUILD)/extracted
 	@$(call written,$@)
 
-$(BUILD)/netlist/extracted/%.spice: $(BUILD)/kit/$(CORNER)/%.json templates/extract.tcl muvec/extract.py | $(SETUP)
+$(BUILD)/netlist/extracted/%.spice: $(LAYOUT_KIT)/%.json templates/extract.tcl muvec/extract.py | $(SETUP)
 	$(MUVEC) extract $*
 	@$(call written,$@)
 
-$(BUILD)/netlist/plain/%.spice: $(BUILD)/kit/$(CORNER)/%.json muvec/extract.py | $(SETUP)
+$(BUILD)/netlist/plain/%.spice: $(LAYOUT_KIT)/%.json muvec/extract.py | $(SETUP)
 	$(MUVEC) plain $*
 	@$(call written,$@)
 
-$(BUILD)/states/%.json: $(BUILD)/kit/$(CORNER)/%.json muvec/states.py muvec/storage.py | $(SETUP)
-	$(MUVEC) states $* --corner $(CORNER)
+$(BUILD)/states/%.json: $(LAYOUT_KIT)/%.json muvec/states.py muvec/storage.py | $(SETUP)
+	$(MUVEC) states $*
 	@$(call written,$@)
 
 define view_rules
@@ -129,29 +162,64 @@ endef
 $(foreach view,$(VIEWS),$(eval $(call view_rules,$(view))))
 
 # pin capacitance, and its check against the ac admittance, which stops the library on a miss
-capacitance: $(CAPACITANCES) $(ADMITTANCES)
+capacitance: $(CAPACITANCES) $(CORNER_ADMITTANCES)
 
-$(BUILD)/runs/$(CORNER)/%/capacitance/deck.sp: $(BUILD)/states/%.json $(BUILD)/netlist/extracted/%.spice $(BUILD)/runs/$(CORNER)/%/extracted/deck.sp templates/capacitance.sp muvec/capacitance.py | $(SETUP)
-	rm -f $@
-	$(MUVEC) capacitance-deck $* --corner $(CORNER)
+# Every driven pin has a run folder and an ngspice process of its own, so that
+# a cell's pins spread over the job slots. Each cell's pins are listed from its
+# kit entry in a makefile that make includes. Make writes a missing or older
+# list, then reads its makefiles again before it plans the runs.
+PIN_LISTS := $(CELLS:%=$(BUILD)/runs/$(CORNER)/%/capacitance/pins.mk)
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include $(PIN_LISTS)
+endif
+
+# The kit step may rewrite the entry while make reads its makefiles, so the list waits for it.
+$(PIN_LISTS): $(BUILD)/runs/$(CORNER)/%/capacitance/pins.mk: $(BUILD)/kit/$(CORNER)/%.json muvec/capacitance.py | $(SETUP) $(KIT_CELLS)
+	$(MUVEC) capacitance-deck $* --corner $(CORNER) --pin-list
 	@$(call written,$@)
 
-$(BUILD)/runs/$(CORNER)/%/capacitance/ngspice.log: $(BUILD)/runs/$(CORNER)/%/capacitance/deck.sp | $(SETUP)
-	$(MUVEC) capacitance-run $* --corner $(CORNER)
-	@$(call written,$@)
+pin_files = $(foreach pin,$(2),$(BUILD)/runs/$(CORNER)/$(1)/$(3)/$(pin)/$(4))
 
-$(BUILD)/measure/$(CORNER)/%.capacitance.json: $(BUILD)/runs/$(CORNER)/%/capacitance/ngspice.log muvec/capacitance.py muvec/rawfile.py | $(SETUP)
+# one deck and one run of each pin: the cell, its pins, the run, and the files the deck reads
+define pin_rules
+$(call pin_files,$(1),$(2),$(3),deck.sp): $(BUILD)/runs/$(CORNER)/$(1)/$(3)/%/deck.sp: $(4) muvec/capacitance.py | $(SETUP)
+	rm -f $$@
+	$(MUVEC) capacitance-deck $(1) --corner $(CORNER) --run $(3) --pin $$*
+	@$$(call written,$$@)
+
+$(call pin_files,$(1),$(2),$(3),ngspice.log): $(BUILD)/runs/$(CORNER)/$(1)/$(3)/%/ngspice.log: $(BUILD)/runs/$(CORNER)/$(1)/$(3)/%/deck.sp | $(SETUP)
+	$(MUVEC) capacitance-run $(1) --corner $(CORNER) --run $(3) --pin $$*
+	@$$(call written,$$@)
+endef
+
+# transients of every pin
+define capacitance_rules
+$(call pin_rules,$(1),$(2),capacitance,$(BUILD)/states/$(1).json $(BUILD)/netlist/extracted/$(1).spice $(BUILD)/runs/$(CORNER)/$(1)/extracted/deck.sp templates/capacitance.sp)
+$(BUILD)/measure/$(CORNER)/$(1).capacitance.json: $(call pin_files,$(1),$(2),capacitance,ngspice.log)
+endef
+
+# ac sweep of every pin, and the driver-on run of every three-state pin
+define admittance_rules
+$(call pin_rules,$(1),$(2),admittance,$(BUILD)/measure/$(CORNER)/$(1).capacitance.json $(BUILD)/netlist/extracted/$(1).spice templates/admittance.sp)
+$(if $(3),$(call pin_rules,$(1),$(3),driver_on,$(BUILD)/states/$(1).json $(BUILD)/netlist/extracted/$(1).spice templates/admittance.sp))
+$(BUILD)/check/$(CORNER)/$(1).capacitance.csv: $(call pin_files,$(1),$(2),admittance,ngspice.log) $(call pin_files,$(1),$(3),driver_on,ngspice.log)
+endef
+
+$(foreach cell,$(CELLS),$(eval $(call capacitance_rules,$(cell),$(CAPACITANCE_PINS.$(cell)))))
+$(foreach cell,$(if $(CORNER_ADMITTANCES),$(CELLS)),$(eval $(call admittance_rules,$(cell),$(CAPACITANCE_PINS.$(cell)),$(THREE_STATE_PINS.$(cell)))))
+
+$(BUILD)/measure/$(CORNER)/%.capacitance.json: $(BUILD)/runs/$(CORNER)/%/capacitance/pins.mk muvec/capacitance.py muvec/rawfile.py | $(SETUP)
 	rm -f $@
 	$(MUVEC) capacitance $* --corner $(CORNER)
 	@$(call written,$@)
 
-$(BUILD)/check/$(CORNER)/%.capacitance.csv: $(BUILD)/measure/$(CORNER)/%.capacitance.json $(BUILD)/netlist/extracted/%.spice templates/admittance.sp muvec/capacitance.py muvec/rawfile.py | $(SETUP)
+$(BUILD)/check/$(CORNER)/%.capacitance.csv: $(BUILD)/measure/$(CORNER)/%.capacitance.json muvec/capacitance.py muvec/rawfile.py | $(SETUP)
 	rm -f $@
 	$(MUVEC) admittance $* --corner $(CORNER)
 	@$(call written,$@)
 
 $(CELL_FILES): $(BUILD)/cells/$(CORNER)/%.lib: $(BUILD)/measure/$(CORNER)/%.capacitance.json
-$(WRITTEN): $(ADMITTANCES)
+$(WRITTEN): $(CORNER_ADMITTANCES)
 
 # A cell with an unsolved state gets no file, only CELL.unsolved, and the
 # library step leaves it out.
@@ -159,8 +227,8 @@ $(BUILD)/cells/$(CORNER)/%.lib: $(BUILD)/measure/$(CORNER)/%.extracted.json $(BU
 	$(MUVEC) liberty $* --corner $(CORNER)
 	@test -f $@ -o -f $(BUILD)/cells/$(CORNER)/$*.unsolved || { echo "make: the liberty step wrote neither $@ nor $*.unsolved" >&2; exit 1; }
 
-$(BUILD)/check/$(CORNER)/%.netlist.txt: $(BUILD)/netlist/extracted/%.spice $(BUILD)/extracted/$(FULL)%.spice | $(SETUP)
-	$(MUVEC) netcheck $* --corner $(CORNER)
+$(BUILD)/check/tt/%.netlist.txt: $(BUILD)/netlist/extracted/%.spice $(BUILD)/extracted/$(FULL)%.spice | $(SETUP)
+	$(MUVEC) netcheck $* --corner tt
 	@$(call written,$@)
 
 $(BUILD)/check/$(CORNER)/%.direct.csv: $(BUILD)/cells/$(CORNER)/%.lib $(BUILD)/extracted/$(FULL)%.spice muvec/direct.py | $(SETUP)
@@ -200,29 +268,34 @@ read: $(WRITTEN) | $(SETUP)
 	done
 
 # OpenSTA's report_power on the cell files against the hand figures
-check-power: $(CELL_FILES) | $(SETUP)
+check-power: $(CELL_FILES) $(WRITTEN) | $(SETUP)
 	$(MUVEC) power --corner $(CORNER)
 
 pending: $(WRITTEN) | $(SETUP)
 	$(MUVEC) pending --corner $(CORNER)
 
-signoff: $(WRITTEN)
+signoff: all
 	signoff run $(CONFIG)
 
 # the report in the build, its committed copy, and the check of that copy against the build
-$(REPORT): $(WRITTEN) $(HISTOGRAM) muvec/report.py | $(SETUP)
+$(REPORT): $(WRITTEN) $(CORNER_HISTOGRAM) muvec/report.py | $(SETUP)
 	rm -f $@
 	$(MUVEC) report --corner $(CORNER)
 	@$(call written,$@)
 
-report: $(REPORT) $(FINDINGS) $(PHYSICS) | $(SETUP)
+report: $(CORNERS:%=report-%)
+
+report-%: corner-%
+	+$(MAKE) CORNER=$* KIT_FRESH=1 report-corner
+
+report-corner: $(REPORT) $(CORNER_FINDINGS) $(PHYSICS) | $(SETUP)
 	$(MUVEC) report --corner $(CORNER) --publish
-	$(MUVEC) findings --corner $(CORNER) --publish
+	$(if $(CORNER_FINDINGS),$(MUVEC) findings --corner $(CORNER) --publish)
 	$(if $(PHYSICS),$(MUVEC) physics --corner $(CORNER) --publish)
 
-check-report: $(WRITTEN) $(HISTOGRAM) $(FINDINGS) $(PHYSICS) | $(SETUP)
+check-report: $(REPORT) $(CORNER_FINDINGS) $(PHYSICS) | $(SETUP)
 	$(MUVEC) report --corner $(CORNER) --check
-	$(MUVEC) findings --corner $(CORNER) --check
+	$(if $(CORNER_FINDINGS),$(MUVEC) findings --corner $(CORNER) --check)
 	$(if $(PHYSICS),$(MUVEC) physics --corner $(CORNER) --check)
 
 # equation 1 fitted to single-device sweeps, and the nand4_1 stack predicted from it
@@ -243,13 +316,29 @@ $(FINDINGS): $(WRITTEN) $(MEASURES) $(KIT) muvec/findings.py | $(SETUP)
 	@$(call written,$@)
 
 # abc maps a small design onto every cell file, and Yosys proves the netlist
-check-map: $(CELL_FILES) | $(SETUP)
+check-map: $(CELL_FILES) $(WRITTEN) | $(SETUP)
 	$(MUVEC) map --corner $(CORNER)
 
 # signoff's model checks on every cell file, the written library's rows aside;
 # its verdict names those rows as having nothing under them
 signoff-cells: $(CELL_FILES)
 	signoff run $(CONFIG) -D files=cells --only logic,liberty,arcs
+
+# acceptance checks of every corner, one corner's make each
+CHECKS := read check-map check-power pending $(if $(filter $(DEFAULT_LIBRARY),$(LIBRARY)),check-report)
+
+checks: $(CORNERS:%=checks-%)
+
+checks-%: corner-%
+	+$(MAKE) CORNER=$* KIT_FRESH=1 $(CHECKS)
+
+# A corner built again leaves tt up to date, because the shared files follow tt alone.
+LAST_CORNER = $(lastword $(CORNERS))
+
+check-shared: all
+	rm -f $(BUILD)/lib/$(LAST_CORNER)/muvec.lib
+	$(MAKE) CORNER=$(LAST_CORNER) corner
+	$(MAKE) -q CORNER=tt KIT_FRESH=1 corner || { echo "make: tt is out of date after a build at $(LAST_CORNER)" >&2; exit 1; }
 
 # The test library runs after the default one, whose class figure, support
 # cells and twin measurements it needs.
@@ -258,17 +347,11 @@ TEST_LIBRARY := muvec_demo
 test: | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) all
-	$(MAKE) read
-	$(MAKE) check-map
-	$(MAKE) check-power
-	$(MAKE) pending
-	$(MAKE) check-report
+	$(MAKE) checks
+	$(MAKE) check-shared
 	$(MAKE) signoff
 	$(MAKE) LIBRARY=$(TEST_LIBRARY) all
-	$(MAKE) LIBRARY=$(TEST_LIBRARY) read
-	$(MAKE) LIBRARY=$(TEST_LIBRARY) check-map
-	$(MAKE) LIBRARY=$(TEST_LIBRARY) check-power
-	$(MAKE) LIBRARY=$(TEST_LIBRARY) pending
+	$(MAKE) LIBRARY=$(TEST_LIBRARY) checks
 	$(MAKE) LIBRARY=$(TEST_LIBRARY) twins
 	$(MAKE) LIBRARY=$(TEST_LIBRARY) signoff
 

@@ -649,3 +649,63 @@ The plan for checking a library team's own cells went to one fresh reviewer with
      - medium
      - SPICE only until the hdll work brings the translation. The library description refuses a CDL schematic by name.
      - ``test_cdl_is_refused_by_name``
+
+Review of the corner plan
+-------------------------
+
+The plan for the ss and ff corners at -40 C and 125 C went to one fresh reviewer with the specification and the plan, who showed seven faults with ngspice runs on the kit's SPICE at every corner. K4 and K5 come from the review of the flip-flop plan and belong here. Rows marked open belong to the -40 C corners, which are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K4
+     - At 125 C the writer copies voltage_map (1.8 V) and default_operating_conditions (tt_025C_1v80) from tt. signoff's liberty check reports "VPWR is at 1.95 V here and 1.8 V in voltage_map", the kit header check refuses it, and OpenSTA warns 1144 on the default name.
+     - high
+     - Every corner-dependent field is written from the corner: nom_voltage, nom_temperature, nom_process, the operating_conditions group, default_operating_conditions and voltage_map. Loading a kit file whose header is off its corner fails.
+     - ``test_corner_without_table`` (kit and liberty), ``test_voltage_map_off_supply_and_ground_fails``, ``test_kit_header_off_its_corner_fails``; ``make read`` on both 125 C libraries in ``make test``
+   * - K5
+     - The netlists and states depend on the corner's kit file, so a second corner re-extracts every cell and leaves the first corner stale.
+     - medium
+     - The netlists, signoff's extraction, the netlist check and the state list follow the tt kit files alone and are built once before the corners.
+     - ``make check-shared`` in ``make test`` (a corner rebuilt, then ``make -q`` at tt)
+   * - T1
+     - The plan sums no budget. From its own probe figures four added corners bring two-core CI to between 53 and 91 minutes.
+     - high
+     - Timed per recipe on ff_125C_1v95: 903 CPU s, of which the direct run took 240 s and each Python step up to 2 s of imports. The Liberty parser and scipy now load where they are used, each Python step runs one BLAS thread, the netlist check runs once, and the -40 C corners wait for their solver. The measured CI times are in the README.
+     - CI times in the README
+   * - T2
+     - Against the shipped -40 C tables most cells miss by far more than 20% (the reviewer's plain-view medians: 18% to 938% at ss_n40C_1v60, 50% to 7934% at ff_n40C_1v95), and the kit's buf_1 at ff_n40C_1v95 is 0.105 pW in both states while its inv_1 draws 6.27 pW with A high.
+     - high
+     - open: each cell that misses is left out and listed with its measured error, as at tt, and the buf_1 table becomes a finding on the kit, once the -40 C corners are built.
+     - ``make pending`` at every built corner
+   * - T3
+     - With the tt section in place of ss at -40 C, leakage moved by up to 38%, yet 75 of 76 states stayed inside the direct run's 5% or 1 pW, because almost every state there lies under 1 pW.
+     - high
+     - open: the -40 C corners need a direct-run floor near the 10 fW resolution of the ground-side check, and the same planted fault at ss_n40C_1v60.
+     - none yet
+   * - T4
+     - The direct run shares the corner's model loading with the product's decks, so a wrong section or temperature in that shared code passes at 125 C.
+     - medium
+     - One state at each corner is held within 1% to a hand deck that loads the kit's own ``.lib`` section, and signoff holds three leakage states of each written 125 C library within 1.35 with its own models and temperature.
+     - ``test_state_against_hand_deck``, ``test_deck_carries_its_corner``; signoff's arcs check at both 125 C corners
+   * - T5
+     - report_power and the mapping on the written library run only where it holds cells, so at a corner where every cell misses they quietly do nothing.
+     - medium
+     - Both steps print that the written library was not checked and why, and every cell left out stands in ``signoff/pending`` with its miss. The written tt library holds no cell and its rows say so.
+     - ``test_step_names_cells_not_checked``, ``test_step_checks_the_written_library``
+   * - T6
+     - A change of one corner's configuration reruns the kit step, which writes every corner, so tt's files would go out of date.
+     - medium
+     - The kit step writes a file only when its content changes, and a corner list that changes touches only the corner makefiles, which no built file depends on.
+     - ``test_main_writes_every_corner`` (a second run rewrites nothing); ``make check-shared``
+   * - T7
+     - ebufn_8's disabled Z floats, at 0.26 V and 1.59 V at ss -40 C and near 43% of VDD at ff_125C_1v95, so its off-state leakage is that of a floating output.
+     - low
+     - None. The Liberty leakage of a disabled three-state output is the cell's with the output floating, and the product's decks, the direct run and signoff all leave Z unloaded.
+     - ebufn_8's direct run at every built corner

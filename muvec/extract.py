@@ -7,7 +7,6 @@ import subprocess
 import sys
 from dataclasses import dataclass, field, replace
 
-from scipy.optimize import linear_sum_assignment
 
 from . import kit, project
 
@@ -293,6 +292,7 @@ def pair_devices(mine, theirs):
             unpaired_mine.extend(first)
             unpaired_theirs.extend(second)
             continue
+        from scipy.optimize import linear_sum_assignment
         rows, columns = linear_sum_assignment([[pair_cost(a, b) for b in second] for a in first])
         pairs.extend((first[r], second[c]) for r, c in zip(rows, columns))
         unpaired_mine.extend(device for i, device in enumerate(first) if i not in set(rows))

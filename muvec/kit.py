@@ -1,12 +1,11 @@
 import argparse
+import copy
 import hashlib
 import json
 import re
 import time
+from collections import Counter
 from pathlib import Path
-
-from liberty.parser import LibertyParserError, parse_liberty
-from liberty.types import EscapedString
 
 from . import project, storage
 from .project import KitError
@@ -105,6 +104,7 @@ def cut_liberty(text, names, source):
 # Attribute values
 
 def plain(value):
+    from liberty.types import EscapedString
     return value.value if isinstance(value, EscapedString) else value
 
 
@@ -427,10 +427,15 @@ def read_entry(library, name, area, ports, scale, source):
     return cell
 
 
-def read_kit(corner, cells, liberty=None, lef=None, spice=None):
-    """Kit data of the cells, with the seconds spent reading and parsing."""
+def known_corner(corner):
     if corner not in project.CORNERS:
-        raise KitError(f"unknown corner {corner}")
+        raise KitError(f"corner {corner} is not one of {' '.join(project.CORNERS)}")
+    return corner
+
+
+def read_kit(corner, cells, liberty=None, lef=None, spice=None):
+    """Kit data of the cells from the corner's shipped table, with the seconds spent reading and parsing."""
+    known_corner(corner)
     liberty = Path(liberty) if liberty else project.kit_liberty(corner)
     lef = Path(lef) if lef else project.kit_lef()
     spice = Path(spice) if spice else project.kit_spice()
@@ -442,6 +447,9 @@ def read_kit(corner, cells, liberty=None, lef=None, spice=None):
     text = read_text(liberty, "Liberty")
     cut = cut_liberty(text, names, liberty.name)
     cutting = time.perf_counter() - started
+    # The parser is imported here, because its import takes about a second
+    # and most steps read only the kit step's JSON.
+    from liberty.parser import LibertyParserError, parse_liberty
     started = time.perf_counter()
     try:
         library = parse_liberty(cut)
@@ -466,7 +474,8 @@ def read_kit(corner, cells, liberty=None, lef=None, spice=None):
         raise KitError(f"cell {' '.join(missing)} is not in the kit SPICE {spice}")
 
     listed = [project.short_name(name) for name in names]
-    data = {"corner": corner, "source": liberty.name, "header": header, "listed": listed, "cells": {}}
+    data = {"corner": corner, "source": liberty.name, "shipped": True, "header": header, "listed": listed,
+            "cells": {}}
     own_views = not project.describe().kit
     for cell, name in zip(cells, names):
         try:
@@ -485,6 +494,96 @@ def read_kit(corner, cells, liberty=None, lef=None, spice=None):
         entry["sources"] = {"spice": subckts[name]["digest"], "layout": layout}
         data["cells"][project.short_name(name)] = entry
     return data, {"cut": cutting, "parse": parsing}
+
+
+# Corners
+
+def layout_difference(entry, layout, corner):
+    """How a cell's entry at the corner departs from its tt entry in what its netlists and states follow, or None."""
+    tt = project.LAYOUT_CORNER
+    for key in ("pg_pins", "pins"):
+        here = {pin["name"]: pin for pin in entry[key]}
+        there = {pin["name"]: pin for pin in layout[key]}
+        if set(here) != set(there):
+            return f"has {key} {' '.join(sorted(here))} at {corner} and {' '.join(sorted(there))} at {tt}"
+        for name, pin in here.items():
+            for attribute in sorted(set(pin) | set(there[name])):
+                if pin.get(attribute) != there[name].get(attribute):
+                    return (f"has {attribute} {pin.get(attribute)!r} on {key[:-1]} {name} at {corner} "
+                            f"and {there[name].get(attribute)!r} at {tt}")
+    for key in ("ff", "test_cell"):
+        if entry[key] != layout[key]:
+            return f"has the {key} group {json.dumps(entry[key])} at {corner} and {json.dumps(layout[key])} at {tt}"
+    here = Counter(state["when"] for state in entry["leakage"])
+    there = Counter(state["when"] for state in layout["leakage"])
+    if here != there:
+        extra, missing = here - there, there - here
+        return (f"has leakage states {' '.join(extra.elements()) or 'none'} at {corner} that {tt} lacks, "
+                f"and lacks {' '.join(missing.elements()) or 'none'} that {tt} has")
+    return None
+
+
+def follow_layout(data, layout):
+    """Refuse at a shipped corner every cell refused at tt or differing from its tt entry."""
+    tt = project.LAYOUT_CORNER
+    for cell, entry in data["cells"].items():
+        reason = layout["cells"][cell]["refused"]
+        if reason is not None:
+            entry["refused"] = f"refused at {tt}: {reason}"
+        elif entry["refused"] is None:
+            difference = layout_difference(entry, layout["cells"][cell], data["corner"])
+            if difference:
+                entry["refused"] = f"{difference}, and its netlists and states follow {tt}"
+    return data
+
+
+def corner_header(corner, layout_header, source):
+    """The header of a corner without a shipped table: units and thresholds of tt, every
+    voltage, temperature and process of the corner."""
+    settings = project.CORNERS[corner]
+    tt = project.CORNERS[project.LAYOUT_CORNER]
+    header = {key: copy.deepcopy(layout_header[key])
+              for key in ("delay_model", *UNITS, "capacitive_load_unit", "thresholds")}
+    header["library"] = f"{project.describe().name}__{settings.table}"
+    header["nom_process"] = settings.nom_process
+    header["nom_temperature"] = settings.temperature
+    header["nom_voltage"] = settings.vdd
+    header["default_operating_conditions"] = settings.table
+    header["operating_conditions"] = {"name": settings.table, "process": settings.nom_process,
+                                      "temperature": settings.temperature, "voltage": settings.vdd,
+                                      "tree_type": layout_header["operating_conditions"]["tree_type"]}
+
+    # Only the supply rail and ground are known to move with the corner.
+    header["voltage_map"] = {}
+    for name, voltage in layout_header["voltage_map"].items():
+        if voltage == tt.vdd:
+            header["voltage_map"][name] = settings.vdd
+        elif voltage == 0.0:
+            header["voltage_map"][name] = 0.0
+        else:
+            raise KitError(f"{source}: voltage_map {name} is {voltage:g} V, neither 0 nor the {tt.name} supply "
+                           f"{tt.vdd:g} V, so its voltage at {corner} is not known")
+    check_header(header, corner, f"{corner} header made from {source}")
+    return {key: header[key] for key in layout_header}
+
+
+def without_table(corner, layout):
+    """Kit data of a corner whose table the kit does not ship: tt's cells with no leakage value."""
+    tt = project.LAYOUT_CORNER
+    name = f"{project.describe().name}__{project.CORNERS[corner].table}.lib"
+    data = {"corner": corner, "shipped": False,
+            "source": f"{layout['source']}, for pins, states and units only, as {name} is not shipped",
+            "header": corner_header(corner, layout["header"], layout["source"]),
+            "listed": list(layout["listed"]), "cells": {}}
+    for cell, entry in layout["cells"].items():
+        entry = copy.deepcopy(entry)
+        if "leakage" in entry:
+            entry["leakage"] = [dict(state, power=None) for state in entry["leakage"]]
+            entry["cell_leakage_power"] = None
+        if entry["refused"] is not None:
+            entry["refused"] = f"refused at {tt}: {entry['refused']}"
+        data["cells"][cell] = entry
+    return data
 
 
 def load(corner, path=None):
@@ -525,13 +624,15 @@ def usable(data, cell):
     return entry
 
 
-def make_lines(data):
+def make_lines(data, corners):
     characterised = [cell for cell, entry in data["cells"].items() if entry["refused"] is None]
     refused = [cell for cell, entry in data["cells"].items() if entry["refused"] is not None]
-    return [f"# Generated by python -m muvec kit from [library] cells of {project.SIGNOFF_CONFIG.name}",
+    return [f"# Generated by python -m muvec kit from [library] cells and [[corner]] of {project.SIGNOFF_CONFIG.name}",
             f"FULL := {project.prefix()}",
             f"CHARACTERISED := {' '.join(characterised)}",
-            f"REFUSED := {' '.join(refused)}"]
+            f"REFUSED := {' '.join(refused)}",
+            f"CORNERS := {' '.join(corners)}",
+            f"SHIPPED := {'yes' if data['shipped'] else ''}".rstrip()]
 
 
 def write_cell_files(data):
@@ -558,22 +659,53 @@ def write_notes(data):
                                      f"{entry['name']} refused by the kit step: {entry['refused']}\n")
 
 
-def main(step, argv):
-    parser = argparse.ArgumentParser(prog=f"muvec {step}")
-    parser.add_argument("--corner", default="tt", choices=sorted(project.CORNERS))
-    args = parser.parse_args(argv)
-
-    cells = project.library_cells()
-    data, seconds = read_kit(args.corner, cells)
-    output = project.kit_json(args.corner)
-    changed = project.write_if_changed(output, json.dumps(data, indent=1) + "\n")
-    project.write_if_changed(project.kit_make(args.corner), "\n".join(make_lines(data)) + "\n")
+def write_corner(data, corners):
+    """The corner's kit file, .mk, cell files and refusal notes; whether the kit file changed."""
+    corner = data["corner"]
+    changed = project.write_if_changed(project.kit_json(corner), json.dumps(data, indent=1) + "\n")
+    project.write_if_changed(project.kit_make(corner), "\n".join(make_lines(data, corners)) + "\n")
     write_cell_files(data)
     write_notes(data)
-    print(f"kit {args.corner}: {' '.join(cells)} from {data['source']}, "
-          f"cut {seconds['cut']:.2f} s, parsed {seconds['parse']:.2f} s, "
-          f"{'wrote' if changed else 'no change to'} {project.relative(output)}")
-    for cell, entry in data["cells"].items():
-        if entry["refused"] is not None:
-            print(f"kit {args.corner}: {entry['name']} refused: {entry['refused']}")
+    return changed
+
+
+def main(step, argv):
+    parser = argparse.ArgumentParser(prog=f"muvec {step}")
+    parser.add_argument("--corner", help="write this corner only")
+    args = parser.parse_args(argv)
+
+    if args.corner is not None:
+        known_corner(args.corner)
+    corners = project.library_corners()
+    if args.corner is not None and args.corner not in corners:
+        raise KitError(f"corner {args.corner} is not a [[corner]] of {project.relative(project.SIGNOFF_CONFIG)}, "
+                       f"which names {' '.join(corners)}")
+    written = [args.corner] if args.corner is not None else corners
+    cells = project.library_cells()
+    tables = project.describe().liberty
+
+    # Every corner is read before any is written, so a failure leaves the last run's files.
+    layout, seconds = read_kit(project.LAYOUT_CORNER, cells)
+    loaded = []
+    for corner in written:
+        if corner == project.LAYOUT_CORNER:
+            loaded.append((layout, seconds))
+        elif corner in tables:
+            data, timing = read_kit(corner, cells)
+            loaded.append((follow_layout(data, layout), timing))
+        else:
+            loaded.append((without_table(corner, layout), None))
+
+    for data, timing in loaded:
+        corner = data["corner"]
+        changed = write_corner(data, corners)
+        output = f"{'wrote' if changed else 'no change to'} {project.relative(project.kit_json(corner))}"
+        if timing is None:
+            print(f"kit {corner}: {' '.join(cells)} from {data['source']}, {output}")
+        else:
+            print(f"kit {corner}: {' '.join(cells)} from {data['source']}, cut {timing['cut']:.2f} s, "
+                  f"parsed {timing['parse']:.2f} s, {output}")
+        for entry in data["cells"].values():
+            if entry["refused"] is not None:
+                print(f"kit {corner}: {entry['name']} refused: {entry['refused']}")
     return 0

@@ -5,10 +5,8 @@ import math
 import re
 from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
-
 from . import project, storage
-from .kit import CELL_GROUP, SUPPLIES, THRESHOLDS, UNITS, group_end, power_scale, usable
+from .kit import CELL_GROUP, SUPPLIES, THRESHOLDS, UNITS, group_end, known_corner, power_scale, usable
 from .project import KitError
 
 COMMENT = "/* Written by muvec from its own ngspice runs of the extracted cell layouts. */"
@@ -79,8 +77,33 @@ def load_kit(path, corner):
     for name in THRESHOLDS:
         field(thresholds, name, float, f"{where} thresholds")
     power_scale(header["leakage_power_unit"])
+    held_to_corner(header, corner, where)
     field(data, "cells", dict, f"kit data {path}")
     return data
+
+
+def held_to_corner(header, corner, where):
+    """Fail a header whose conditions or supplies are not the corner's.
+
+    OpenSTA warns 1144 when default_operating_conditions names no group, and
+    signoff reports a supply whose voltage_map is not its run voltage."""
+    settings = project.CORNERS[known_corner(corner)]
+    conditions = header["operating_conditions"]
+    if header["default_operating_conditions"] != conditions["name"]:
+        raise KitError(f"{where}: default_operating_conditions {header['default_operating_conditions']} is not the "
+                       f"operating_conditions group {conditions['name']}")
+    levels = {"nom_voltage": header["nom_voltage"], "operating_conditions voltage": conditions["voltage"]}
+    levels |= {f"voltage_map {name}": header["voltage_map"][name] for name in ("VPWR", "VPB")}
+    for name, value in levels.items():
+        if value != settings.vdd:
+            raise KitError(f"{where}: {name} is {value:g} V, not the {corner} supply {settings.vdd:g} V")
+    for name in ("VGND", "VNB"):
+        if header["voltage_map"][name] != 0.0:
+            raise KitError(f"{where}: voltage_map {name} is {header['voltage_map'][name]:g} V, not 0 V")
+    for name, value in (("nom_temperature", header["nom_temperature"]),
+                        ("operating_conditions temperature", conditions["temperature"])):
+        if value != settings.temperature:
+            raise KitError(f"{where}: {name} is {value:g} C, not the {corner} temperature {settings.temperature:g} C")
 
 
 def kit_cell(data, cell, path):
@@ -368,6 +391,7 @@ def cell_groups(path, header):
         raise KitError(f"cannot read cell Liberty {path}: {error}") from None
     if not text.startswith("\n".join(header) + "\n"):
         raise KitError(f"{path} was written with another kit header; write it again with the liberty step")
+    from liberty.parser import LibertyParserError, parse_liberty
     try:
         parse_liberty(text)
     except LibertyParserError as error:

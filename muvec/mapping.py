@@ -406,4 +406,17 @@ def main(step, argv):
         print(f"  {kind}: {count}")
     for name, why in result["left_out_by_abc"].items():
         print(f"  left out by abc: {name}, {why}")
+
+    # the written library itself, once it holds a cell
+    if args.cells is None and not project.merged_cells(args.corner):
+        print(f"map {args.corner}: the written library holds no cell, so no design is mapped onto it "
+              f"(every cell misses a gate; the cells stand in {project.relative(project.PENDING)})")
+    elif args.cells is None:
+        written = project.library_file(args.corner)
+        result = map_library(written, args.design, args.top, output / "written",
+                             name=f"the written library {project.relative(written)}")
+        print(f"map {args.corner}: {args.top} onto the written library, {len(project.merged_cells(args.corner))} "
+              f"cells, area {result['area']:g}, {result['equivalence']}")
+        for kind, count in result["cells"].items():
+            print(f"  {kind}: {count}")
     return 0

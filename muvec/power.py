@@ -680,6 +680,18 @@ def main(step, argv):
         case_lines, case_problems = check(files, files, folder)
         lines += case_lines
         problems += case_problems
+
+    # the written library itself, against the hand figures of its cells' files
+    merged = project.merged_cells(args.corner)
+    if not merged:
+        lines.append(f"written library: not checked, it holds no cell (every cell misses a gate; the cells stand "
+                     f"in {project.relative(project.PENDING)})")
+    else:
+        written = project.library_file(args.corner)
+        case_lines, case_problems = check([written], [project.cell_liberty(args.corner, cell) for cell in merged],
+                                          folder / "written")
+        lines += [f"written library: {line}" for line in case_lines]
+        problems += [f"written library: {problem}" for problem in case_problems]
     summary.parent.mkdir(parents=True, exist_ok=True)
     summary.write_text("\n".join(lines + [f"FAIL {problem}" for problem in problems]
                                  + ([] if problems else ["PASS"])) + "\n")

@@ -35,12 +35,18 @@ class Corner:
     temperature: float
     # the kit's Liberty file of a kit library is LIBRARY__TABLE.lib
     table: str
+    # nom_process and operating_conditions process, 1.0 in the kit's tt, ss and ff tables alike
+    nom_process: float
 
 
 CORNERS = {
-    "tt": Corner("tt", "tt", 1.8, 25.0, "tt_025C_1v80"),
+    "tt": Corner("tt", "tt", 1.8, 25.0, "tt_025C_1v80", 1.0),
+    "ss_n40C_1v60": Corner("ss_n40C_1v60", "ss", 1.6, -40.0, "ss_n40C_1v60", 1.0),
+    "ff_n40C_1v95": Corner("ff_n40C_1v95", "ff", 1.95, -40.0, "ff_n40C_1v95", 1.0),
+    "ss_125C_1v60": Corner("ss_125C_1v60", "ss", 1.6, 125.0, "ss_125C_1v60", 1.0),
+    "ff_125C_1v95": Corner("ff_125C_1v95", "ff", 1.95, 125.0, "ff_125C_1v95", 1.0),
 }
-# the corner whose kit file decides a cell's netlists, which every corner shares
+# the corner whose kit file decides a cell's netlists and states, which every corner shares
 LAYOUT_CORNER = "tt"
 
 
@@ -135,7 +141,9 @@ def describe(config=None):
         if not folder.is_dir():
             raise KitError(f"{relative(config)}: no [library] lef, schematic and layout, and the kit has no "
                            f"library {name} at {folder}")
-        liberty = {corner: folder / "lib" / f"{name}__{settings.table}.lib" for corner, settings in CORNERS.items()}
+        # a corner whose table the kit does not ship has no entry
+        liberty = {corner: folder / "lib" / f"{name}__{settings.table}.lib" for corner, settings in CORNERS.items()
+                   if (folder / "lib" / f"{name}__{settings.table}.lib").is_file()}
         return Library(name, prefix, config, liberty, folder / "lef" / f"{name}.lef",
                        folder / "spice" / f"{name}.spice", str(folder / "mag" / "{cell}.mag"), True)
 
@@ -289,6 +297,30 @@ def library_cells(config=None):
     return cells
 
 
+def library_corners(config=None):
+    """The corners the library is built at: the [[corner]] names of its signoff configuration,
+    those of its included file first."""
+    config = Path(config or SIGNOFF_CONFIG)
+    data = read_config(config)
+    entries = []
+    include = data.get("include")
+    if include is not None:
+        if not isinstance(include, str):
+            raise KitError(f"{relative(config)}: include is not a path")
+        entries += read_config(ROOT / include).get("corner", [])
+    entries += data.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise KitError(f"{relative(config)}: [[corner]] is not a list of tables")
+    # an entry of the same name adds keys to the included one, as signoff reads it
+    names = [entry.get("name") for entry in entries]
+    unknown = [str(name) for name in names if name not in CORNERS]
+    if unknown:
+        raise KitError(f"{relative(config)}: corner {' '.join(unknown)} is not one of {' '.join(CORNERS)}")
+    if LAYOUT_CORNER not in names:
+        raise KitError(f"{relative(config)}: no corner {LAYOUT_CORNER}, whose kit files every corner's netlists follow")
+    return [name for name in CORNERS if name in names]
+
+
 def not_listed(cell):
     return KitError(f"{cell} is not in the cell list; add {full_name(cell)} to [library] cells in "
                     f"{relative(SIGNOFF_CONFIG)} and run make")
@@ -370,6 +402,19 @@ def check_folder(corner):
 
 def library_file(corner):
     return BUILD / "lib" / corner / "muvec.lib"
+
+
+def merged_cells(corner):
+    """The cells the written library of the corner holds, from the library step's decision."""
+    import json
+    path = check_folder(corner) / "library.json"
+    if not path.is_file():
+        raise KitError(f"{relative(path)} is missing; run make")
+    try:
+        records = json.loads(path.read_text())["cells"]
+        return [cell for cell, record in records.items() if record["merged"] is True]
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise KitError(f"{relative(path)} is not the library step's decision: {error}") from None
 
 
 def view_arguments(step, argv):

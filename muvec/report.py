@@ -8,6 +8,7 @@ import numpy as np
 
 from . import histogram, project
 from .compare import load_json
+from .capacitance import ADMITTANCE_CORNER
 from .direct import FLOOR_W, RELATIVE
 from .gates import CLASS_LIMIT_PCT, KIT_LIMIT_PCT
 
@@ -35,6 +36,11 @@ def report_figure(corner):
 
 def built_figure(corner):
     return built_file(corner).with_name(histogram.figure_file(corner).name)
+
+
+def shipped(corner):
+    """Whether the library ships a table at the corner, against which the cells are compared."""
+    return corner in project.describe().liberty
 
 
 def figure(value):
@@ -131,11 +137,14 @@ def capacitance_rows(corner, cell):
     if measured.get("cell") != cell or measured.get("corner") != corner:
         raise project.KitError(f"the capacitance measurement of {cell} at {corner} is for "
                                f"{measured.get('cell')} at {measured.get('corner')}")
+    admittance = corner == ADMITTANCE_CORNER
     path = project.check_folder(corner) / f"{cell}.capacitance.csv"
-    if not path.is_file():
-        raise project.KitError(f"{path} is missing; run make")
-    with open(path, newline="") as handle:
-        checks = list(csv.DictReader(handle))
+    checks = []
+    if admittance:
+        if not path.is_file():
+            raise project.KitError(f"{path} is missing; run make")
+        with open(path, newline="") as handle:
+            checks = list(csv.DictReader(handle))
     rows = []
     for pin, entry in measured.get("pins", {}).items():
         try:
@@ -145,15 +154,17 @@ def capacitance_rows(corner, cell):
                 chosen = entry[name][edge]
                 extremes.append(f"{figure(chosen['value'] * 1e15)} ({edge}, {chosen['when'] or 'none'})")
             means = [figure(entry[key] * 1e15) for key in ("rise_capacitance", "fall_capacitance", "capacitance")]
-            ours = [row for row in checks if row["pin"] == pin]
-            if len(ours) != 2 or any(row["result"] != "pass" for row in ours):
-                raise project.KitError(f"{path}: pin {pin} has no passing rise and fall rows")
-            worst = max(ours, key=lambda row: abs(float(row["error"])))
-            check = (f"{figure(float(worst['ac_f']) * 1e15)} at {worst['side_state']}, "
-                     f"{100 * float(worst['error']):+.2f}%")
+            checked = []
+            if admittance:
+                ours = [row for row in checks if row["pin"] == pin]
+                if len(ours) != 2 or any(row["result"] != "pass" for row in ours):
+                    raise project.KitError(f"{path}: pin {pin} has no passing rise and fall rows")
+                worst = max(ours, key=lambda row: abs(float(row["error"])))
+                checked = [f"{figure(float(worst['ac_f']) * 1e15)} at {worst['side_state']}, "
+                           f"{100 * float(worst['error']):+.2f}%"]
         except (KeyError, TypeError, ValueError) as error:
             raise project.KitError(f"{cell}: unreadable capacitance figures: {error}") from None
-        rows.append(f"| {cell} | {pin} | " + " | ".join(means + extremes + [check]) + " |")
+        rows.append(f"| {cell} | {pin} | " + " | ".join(means + extremes + checked) + " |")
     if not rows:
         raise project.KitError(f"{cell}: the capacitance measurement holds no pin")
     return rows
@@ -165,17 +176,24 @@ def capacitance_section(corner, result):
              "for rise and for fall, each the mean over the side states of the other inputs. A three-state output is "
              "driven the same way with its driver off, over the input vectors at which its three_state function is "
              "true, and a flip-flop starts every run with its stored variable at the level its clear or preset forces, "
-             "0 with neither. Least and greatest are "
-             "the extreme side-state values of either edge. The ac column is the second method, the integral of the "
-             "ac input capacitance over a bias sweep at the pin's side state of greatest value, with the worse of the "
-             "rise and fall errors against it. Every figure is in fF.", "",
-             "| cell | pin | rise | fall | capacitance | least | greatest | ac check |",
-             "|---|---|---|---|---|---|---|---|"]
+             "0 with neither. Least and greatest are the extreme side-state values of either edge."]
+    if corner == ADMITTANCE_CORNER:
+        lines[-1] += (" The ac column is the second method, the integral of the ac input capacitance over a bias "
+                      "sweep at the pin's side state of greatest value, with the worse of the rise and fall errors "
+                      "against it. Every figure is in fF.")
+        lines += ["", "| cell | pin | rise | fall | capacitance | least | greatest | ac check |",
+                  "|---|---|---|---|---|---|---|---|"]
+    else:
+        lines[-1] += (f" The ac second method runs at {ADMITTANCE_CORNER} alone, so this corner has no ac column, "
+                      "and its figures rest on the transient's own settling checks. Every figure is in fF.")
+        lines += ["", "| cell | pin | rise | fall | capacitance | least | greatest |",
+                  "|---|---|---|---|---|---|---|"]
     three_state = []
     for cell, record in result["cells"].items():
         if "refused" not in record:
             lines += capacitance_rows(corner, cell)
-            three_state += three_state_rows(corner, cell)
+            if corner == ADMITTANCE_CORNER:
+                three_state += three_state_rows(corner, cell)
     if three_state:
         lines += ["", "A three-state output's ac value with the driver on is taken at one bias, the level the driver "
                   "holds, and is shown for comparison only, with no limit. Every figure is in fF.", "",
@@ -226,10 +244,11 @@ def decision_table(result):
         "on the netlist that `signoff extract` writes, each state in a deck and an ngspice process of its own, and "
         f"every state of the cell file must agree with it within {100 * RELATIVE:g}% or {FLOOR_W * 1e12:g} pW, "
         "whichever is larger.", "",
-        f"The kit median limit is {result['kit_limit_pct']:g}%. The {result['limit_reason']}.", "",
-        "| cell | kit median error | extraction-versus-plain spread | worst direct-run error | written library |",
-        "|---|---|---|---|---|",
     ]
+    if shipped(corner):
+        lines += [f"The kit median limit is {result['kit_limit_pct']:g}%. The {result['limit_reason']}.", ""]
+    lines += ["| cell | kit median error | extraction-versus-plain spread | worst direct-run error | written library |",
+              "|---|---|---|---|---|"]
     for cell, record in result["cells"].items():
         if "refused" in record or "unsolved" in record:
             lines.append(f"| {cell} | | | | left out: {'; '.join(record['misses'])} |")
@@ -237,7 +256,7 @@ def decision_table(result):
         spread = "not measured" if record["spread_pct"] is None else f"{record['spread_pct']:.1f}%"
         verdict = "merged" if record["merged"] else "left out: " + "; ".join(record["misses"])
         median = percent(record["kit_median_pct"], NO_VALUE)
-        if record["kit_median_pct"] is None:
+        if record["kit_median_pct"] is None and shipped(corner):
             verdict += "; held to the direct run alone, as no state has a shipped value"
         lines.append(f"| {cell} | {median} | {spread} | "
                      f"{record['worst_error_W'] * 1e15:.3g} fW against a limit of "
@@ -245,14 +264,51 @@ def decision_table(result):
     return lines
 
 
+def direct_section(corner, result):
+    """Each cell's direct run: its states, and the state of the worst error against its limit."""
+    lines = ["## Direct run", "",
+             "The direct run holds every state of the cell file to its own solve on signoff's netlist. The worst "
+             "state is the one of greatest error against its limit.", "",
+             "| cell | states | worst state | cell file | direct run | error | limit | result |",
+             "|---|---|---|---|---|---|---|---|"]
+    for cell, record in result["cells"].items():
+        if "refused" in record or "unsolved" in record:
+            continue
+        path = project.check_folder(corner) / f"{cell}.direct.csv"
+        if not path.is_file():
+            raise project.KitError(f"{path} is missing; run make")
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        try:
+            worst = max(rows, key=lambda row: abs(float(row["error_W"])) / float(row["limit_W"]))
+            values = [figure(float(worst[key]) * 1e15) for key in ("liberty_W", "direct_W", "error_W", "limit_W")]
+            results = {row["result"] for row in rows}
+        except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
+            raise project.KitError(f"{path}: unreadable row: {error}") from None
+        outcome = "pass" if results == {"pass"} else "fail"
+        lines.append(f"| {cell} | {len(rows)} | {worst['when']} | " + " | ".join(f"{value} fW" for value in values)
+                     + f" | {outcome} |")
+    return lines + [""]
+
+
 def body(corner):
     """The report without its generator line."""
     result = load_json(project.check_folder(corner) / "library.json", "library")
     settings = project.CORNERS[corner]
-    lines = [f"# Leakage against the shipped {corner} table", ""] + decision_table(result) + ["",
-             f"Every figure comes from ngspice runs at {corner} ({settings.temperature:g} C, {settings.vdd:g} V). "
-             "A cell left out of the written library keeps its cell file and its state table below.", ""]
-    lines += histogram_section(corner, result)
+    conditions = f"{corner} ({settings.temperature:g} C, {settings.vdd:g} V)"
+    if shipped(corner):
+        lines = [f"# Leakage against the shipped {corner} table", ""] + decision_table(result) + ["",
+                 f"Every figure comes from ngspice runs at {conditions}. "
+                 "A cell left out of the written library keeps its cell file and its state table below.", ""]
+        lines += histogram_section(corner, result)
+    else:
+        lines = [f"# Leakage at {corner}", "",
+                 f"The kit ships no table at {corner}, so no state here is compared with a shipped value. Each cell "
+                 "is held to the direct run and to the pin capacitance checks alone, and a cell that passes both "
+                 "enters the written library.", ""] + decision_table(result) + ["",
+                 f"Every figure comes from ngspice runs at {conditions}. "
+                 "A cell left out of the written library keeps its cell file and its state table below.", ""]
+    lines += direct_section(corner, result)
     lines += capacitance_section(corner, result)
     lines += ["## States", ""]
     for cell, record in result["cells"].items():
@@ -338,8 +394,10 @@ def check(corner, path):
     if rest is None:
         raise project.KitError(f"{path} does not hold the line of its generator under its title")
     built = body(corner)
-    problems = drift(rest, built) + count_problems(rest, built)
-    problems += figure_problems(report_figure(corner), histogram.figure_file(corner))
+    problems = drift(rest, built)
+    if shipped(corner):
+        problems += count_problems(rest, built)
+        problems += figure_problems(report_figure(corner), histogram.figure_file(corner))
     return verdict("report", path, problems)
 
 
@@ -356,29 +414,33 @@ def verdict(step, path, problems):
 
 
 def write(corner):
-    """The report and its figure in the build."""
+    """The report and, where the corner has a shipped table, its figure in the build."""
     figure = histogram.figure_file(corner)
-    if not figure.is_file():
+    if shipped(corner) and not figure.is_file():
         raise project.KitError(f"{figure} is missing; run make histogram")
     path = built_file(corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(with_generator(body(corner)))
-    shutil.copyfile(figure, built_figure(corner))
+    if shipped(corner):
+        shutil.copyfile(figure, built_figure(corner))
     print(f"report: wrote {project.relative(path)}")
     return 0
 
 
 def publish(corner):
     """Copy the built report and figure to reports/, where they are committed."""
-    sources = (built_file(corner), built_figure(corner))
+    sources = (built_file(corner), built_figure(corner)) if shipped(corner) else (built_file(corner),)
     for source in sources:
         if not source.is_file():
             raise project.KitError(f"{source} is missing; run make")
     path = report_file(corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(sources[0], path)
-    shutil.copyfile(sources[1], report_figure(corner))
-    print(f"report: wrote {path.relative_to(project.ROOT)} and {report_figure(corner).relative_to(project.ROOT)}")
+    written = [path]
+    if shipped(corner):
+        shutil.copyfile(sources[1], report_figure(corner))
+        written.append(report_figure(corner))
+    print(f"report: wrote {' and '.join(str(item.relative_to(project.ROOT)) for item in written)}")
     return 0
 
 

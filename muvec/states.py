@@ -35,10 +35,10 @@ def state_list(cell, kit_cell):
 def main(step, argv):
     parser = argparse.ArgumentParser(prog="muvec states")
     parser.add_argument("cell")
-    parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
 
-    kit_cell = kit.usable(kit.load_cell(args.corner, args.cell), args.cell)
+    # every corner shares the tt state list
+    kit_cell = kit.usable(kit.load_cell(project.LAYOUT_CORNER, args.cell), args.cell)
     states = state_list(args.cell, kit_cell)
     output = project.states_json(args.cell)
     output.parent.mkdir(parents=True, exist_ok=True)

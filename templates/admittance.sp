@@ -1,4 +1,4 @@
-* muvec admittance: $cell, extracted view, corner $corner
+* muvec $what: $cell pin $pin, extracted view, corner $corner
 $models
 .include $netlist
 .temp $temperature

@@ -1,4 +1,4 @@
-* muvec capacitance: $cell, extracted view, corner $corner
+* muvec capacitance: $cell pin $pin, extracted view, corner $corner
 $models
 .include $netlist
 .temp $temperature

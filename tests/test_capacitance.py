@@ -34,6 +34,10 @@ def state(when, rise, fall):
     return {"when": when, "vector": {}, "rise": rise, "fall": fall}
 
 
+def inverter(folder):
+    return capacitance.measure("inv_1", {"A": folder})
+
+
 def item(rise=1e-15, fall=1e-15, settle=1e-4):
     return {"pin": "A", "when": "B&!C", "vdd": 1.8, "rise": rise, "fall": fall,
             "settle": {"rise": settle, "fall": settle}}
@@ -42,7 +46,7 @@ def item(rise=1e-15, fall=1e-15, settle=1e-4):
 # Transient run of inv_1
 
 def test_inverter_run(run):
-    result = capacitance.measure(run)
+    result = inverter(run)
     assert list(result["pins"]) == ["A"]
     pin = result["pins"]["A"]
     assert pin["rise_capacitance"] == pytest.approx(2.4218e-15, rel=1e-4)
@@ -56,7 +60,7 @@ def test_inverter_run(run):
 def test_missing_raw_fails(run):
     (run / capacitance.TRANSIENT_RAW).unlink()
     with pytest.raises(KitError, match="raw file missing"):
-        capacitance.measure(run)
+        inverter(run)
 
 
 def test_garbled_raw_fails(run):
@@ -64,13 +68,13 @@ def test_garbled_raw_fails(run):
     data = raw.read_bytes()
     raw.write_bytes(data[:len(data) // 2])
     with pytest.raises(KitError, match="not a readable raw file"):
-        capacitance.measure(run)
+        inverter(run)
 
 
 def test_raw_of_text_fails(run):
     (run / capacitance.TRANSIENT_RAW).write_text("Title: not a raw file\n")
     with pytest.raises(KitError, match="not a readable raw file|holds no traces"):
-        capacitance.measure(run)
+        inverter(run)
 
 
 def test_stale_plot_fails(run):
@@ -78,7 +82,7 @@ def test_stale_plot_fails(run):
     raw = run / capacitance.TRANSIENT_RAW
     raw.write_bytes(raw.read_bytes() * 2)
     with pytest.raises(KitError, match="holds 2 transients, the deck runs 1"):
-        capacitance.measure(run)
+        inverter(run)
 
 
 def test_short_run_fails(run):
@@ -86,13 +90,13 @@ def test_short_run_fails(run):
     setup["windows"]["fall"][1] *= 1.01
     (run / "setup.json").write_text(json.dumps(setup))
     with pytest.raises(KitError, match="time runs from 0 to"):
-        capacitance.measure(run)
+        inverter(run)
 
 
 def test_missing_log_fails(run):
     (run / "ngspice.log").unlink()
     with pytest.raises(KitError, match="ngspice.log is missing"):
-        capacitance.measure(run)
+        inverter(run)
 
 
 def test_log_with_error_fails(run):
@@ -100,13 +104,13 @@ def test_log_with_error_fails(run):
     log.write_text(log.read_text().replace(simulate.CLOSING, "doAnalyses: TRAN:  Timestep too small; time = 5.1e-09, "
                                            "timestep = 1.25e-22: trouble\n" + simulate.CLOSING))
     with pytest.raises(KitError, match="Timestep too small"):
-        capacitance.measure(run)
+        inverter(run)
 
 
 def test_missing_setup_fails(run):
     (run / "setup.json").unlink()
     with pytest.raises(KitError, match="setup.json is missing"):
-        capacitance.measure(run)
+        inverter(run)
 
 
 def test_setup_of_other_source_fails(run):
@@ -114,7 +118,105 @@ def test_setup_of_other_source_fails(run):
     setup["runs"][0][0]["source"] = "vb_0"
     (run / "setup.json").write_text(json.dumps(setup))
     with pytest.raises(KitError, match="no current of source vb_0"):
-        capacitance.measure(run)
+        inverter(run)
+
+
+# A cell's pins, one run each
+
+# keys of the measurement, as the one-deck runs wrote them
+MEASUREMENT_KEYS = ["cell", "name", "corner", "view", "vdd", "ramp", "hold", "step", "windows", "three_state",
+                    "settle_limit", "settle_worst", "leakage_worst", "unsettled", "log", "pins"]
+
+
+def pin_run(tmp_path, pin, changes=None):
+    """The committed inv_1 run, copied as the run of another pin of a two-pin cell."""
+    folder = tmp_path / pin
+    shutil.copytree(CASES / "inv_1", folder)
+    setup = json.loads((folder / "setup.json").read_text())
+    setup["runs"][0][0]["pin"] = pin
+    setup.update(changes or {})
+    (folder / "setup.json").write_text(json.dumps(setup))
+    return folder
+
+
+def test_two_pins_from_their_own_runs(run, tmp_path):
+    result = capacitance.measure("inv_1", {"A": run, "B": pin_run(tmp_path, "B")})
+    assert list(result) == MEASUREMENT_KEYS
+    assert list(result["pins"]) == ["A", "B"]
+    assert result["log"] == {pin: project.relative(folder / "ngspice.log")
+                             for pin, folder in (("A", run), ("B", tmp_path / "B"))}
+    single = inverter(run)
+    for pin in ("A", "B"):
+        # the committed figures of inv_1's one-deck run
+        assert result["pins"][pin]["rise_capacitance"] == pytest.approx(2.4218e-15, rel=1e-4)
+        assert result["pins"][pin]["fall_capacitance"] == pytest.approx(2.4211e-15, rel=1e-4)
+        assert result["pins"][pin] == single["pins"]["A"]
+    assert {key: result[key] for key in MEASUREMENT_KEYS[:13]} == {key: single[key] for key in MEASUREMENT_KEYS[:13]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_every_pin(run, monkeypatch, order):
+    # A's run has the worse resting current, B's the worse settling.
+    setup = json.loads((run / "setup.json").read_text())
+    shares = {"A": (1e-3, 2e-6), "B": (4e-3, 1e-6)}
+
+    def pin_states(folder, pin):
+        settle, leakage = shares[pin]
+        side = {**state("", 1e-15, 1e-15), "settle": {"rise": settle, "fall": settle / 2}, "leakage": leakage}
+        return setup, folder / "ngspice.log", [side], [], [f"{pin} not settled"]
+
+    monkeypatch.setattr(capacitance, "measure_pin", pin_states)
+    folders = dict([("A", run), ("B", run)][::order])
+    result = capacitance.measure("inv_1", folders)
+    assert list(result["pins"]) == list(folders)
+    assert (result["settle_worst"], result["leakage_worst"]) == (4e-3, 2e-6)
+    assert result["unsettled"] == [f"{pin} not settled" for pin in folders]
+
+
+def test_missing_pin_run_fails(run, tmp_path):
+    with pytest.raises(KitError, match="^inv_1 pin B: .*B/setup.json is missing"):
+        capacitance.measure("inv_1", {"A": run, "B": tmp_path / "B"})
+
+
+def test_unfinished_pin_run_fails(run, tmp_path):
+    folder = pin_run(tmp_path, "B")
+    (folder / "ngspice.log").unlink()
+    with pytest.raises(KitError, match="^inv_1 pin B: .*B/ngspice.log is missing"):
+        capacitance.measure("inv_1", {"A": run, "B": folder})
+
+
+def test_garbled_pin_run_fails(run, tmp_path):
+    raw = pin_run(tmp_path, "B") / capacitance.TRANSIENT_RAW
+    raw.write_bytes(raw.read_bytes()[:len(raw.read_bytes()) // 2])
+    with pytest.raises(KitError, match="^inv_1 pin B: .*not a readable raw file"):
+        capacitance.measure("inv_1", {"A": run, "B": tmp_path / "B"})
+
+
+def test_run_of_other_pin_fails(run, tmp_path):
+    with pytest.raises(KitError, match="^inv_1 pin B: .*setup.json drives pin A, not B"):
+        capacitance.measure("inv_1", {"A": run, "B": run})
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"vdd": 1.6}, "has another vdd than the run of pin A"),
+    ({"corner": "ss_n40C_1v60", "hold": 1e-9}, "has another corner hold than the run of pin A"),
+    ({"cell": "nand2_1"}, "is a run of nand2_1"),
+])
+def test_pin_runs_of_other_decks_fail(run, tmp_path, changes, message):
+    with pytest.raises(KitError, match=f"^inv_1 pin B: .*{message}"):
+        capacitance.measure("inv_1", {"A": run, "B": pin_run(tmp_path, "B", changes)})
+
+
+def test_run_without_side_state_fails(tmp_path):
+    folder = pin_run(tmp_path, "A", {"runs": []})
+    (folder / capacitance.TRANSIENT_RAW).write_bytes(b"")
+    with pytest.raises(KitError, match="inv_1 pin A: "):
+        capacitance.measure("inv_1", {"A": folder})
+
+
+def test_cell_without_pins_fails():
+    with pytest.raises(KitError, match="inv_1: no pin to measure"):
+        capacitance.measure("inv_1", {})
 
 
 # Charge and its checks
@@ -198,7 +300,7 @@ def test_reversed_current_fails_the_run(run):
     setup["windows"]["fall"] = [setup["windows"]["rise"][1], setup["windows"]["rise"][1]]
     (run / "setup.json").write_text(json.dumps(setup))
     with pytest.raises(KitError, match="inv_1 pin A side state none: rise draws -.* C, no positive charge"):
-        capacitance.measure(run)
+        inverter(run)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -272,38 +374,45 @@ def ebufn(tmp_path, monkeypatch, kit_cells):
 
 
 def test_deck_runs_each_side_state(nand2):
-    folder = capacitance.write_deck("tt", "nand2_1", folder=nand2 / "run")
-    deck = (folder / "deck.sp").read_text()
-    setup = json.loads((folder / "setup.json").read_text())
-    assert deck.startswith("* muvec capacitance: sky130_fd_sc_hd__nand2_1, extracted view, corner tt\n")
-    assert (folder / ".spiceinit").read_text() == "set num_threads=1\n"
-    assert deck.count("\nx") == 2 and deck.count("\ntran ") == 2
+    folders = capacitance.write_decks("tt", "nand2_1", folder=nand2 / "run")
+    assert folders == {"A": nand2 / "run" / "A", "B": nand2 / "run" / "B"}
+    deck = (folders["A"] / "deck.sp").read_text()
+    setup = json.loads((folders["A"] / "setup.json").read_text())
+    assert deck.startswith("* muvec capacitance: sky130_fd_sc_hd__nand2_1 pin A, extracted view, corner tt\n")
+    assert (folders["A"] / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert deck.count("\nx") == 1 and deck.count("\ntran ") == 2
     assert "x0 a_0 b_0 vgnd_0 vnb_0 vpb_0 vpwr_0 y_0 sky130_fd_sc_hd__nand2_1" in deck
     assert "va_0 a_0 0 pwl(0 0 5e-09 0 5.1e-09 1.8" in deck
-    assert "vy_0" not in deck and "vy_1" not in deck
-    assert "alter vb_0 dc=1.8\nalter va_1 dc=1.8\ntran" in deck
-    assert [[item["when"] for item in items] for items in setup["runs"]] == [["!B", "!A"], ["B", "A"]]
-    assert setup["generator"] == "python -m muvec capacitance-deck"
+    assert "vy_0" not in deck
+    assert "alter vb_0 dc=1.8\ntran" in deck
+    assert [[item["when"] for item in items] for items in setup["runs"]] == [["!B"], ["B"]]
+    assert setup["pin"] == "A" and setup["generator"] == "python -m muvec capacitance-deck"
+    other = json.loads((folders["B"] / "setup.json").read_text())
+    assert [[(item["pin"], item["when"], item["source"]) for item in items] for items in other["runs"]] == [
+        [("B", "!A", "vb_0")], [("B", "A", "vb_0")]]
+    assert "alter va_0 dc=1.8\ntran" in (folders["B"] / "deck.sp").read_text()
 
 
 def test_every_side_state_is_written(nand2):
-    deck = (capacitance.write_deck("tt", "nand2_1", folder=nand2 / "run") / "deck.sp").read_text()
+    deck = (capacitance.write_decks("tt", "nand2_1", folder=nand2 / "run")["B"] / "deck.sp").read_text()
     control = deck[deck.index(".control"):].splitlines()
     runs = [number for number, line in enumerate(control) if line.startswith("tran ")]
-    writes = [number for number, line in enumerate(control) if line == "write capacitance.raw i(va_0) i(vb_1)"]
+    writes = [number for number, line in enumerate(control) if line == "write capacitance.raw i(vb_0)"]
     assert len(runs) == len(writes) == 2
     assert [write - run for run, write in zip(runs, writes)] == [1, 1]
     assert "echo muvec progress side state 2 of 2" in control
+    assert ".save i(vb_0)" in deck
 
 
 @pytest.mark.parametrize("gmin", [capacitance.GMIN, 1e-13])
 def test_decks_carry_their_gmin(nand2, gmin):
-    deck = (capacitance.write_deck("tt", "nand2_1", folder=nand2 / "run", gmin=gmin) / "deck.sp").read_text()
-    assert f".options method=gear reltol=1e-4 chgtol=1e-18 gmin={gmin:g}\n" in deck
+    for folder in capacitance.write_decks("tt", "nand2_1", folder=nand2 / "run", gmin=gmin).values():
+        assert f".options method=gear reltol=1e-4 chgtol=1e-18 gmin={gmin:g}\n" in (folder / "deck.sp").read_text()
     measured = {"pins": {pin: {"side_states": [dict(state("", 1e-15, 1e-15), vector={other: 0})]}
                          for pin, other in (("A", "B"), ("B", "A"))}}
-    ac = capacitance.write_admittance_deck("tt", "nand2_1", measured, folder=nand2 / "ac", steps=4, gmin=gmin)
-    assert f"\n.options gmin={gmin:g}\n" in (ac / "deck.sp").read_text()
+    folders = capacitance.write_admittance_decks("tt", "nand2_1", measured, folder=nand2 / "ac", steps=4, gmin=gmin)
+    for folder in folders.values():
+        assert f"\n.options gmin={gmin:g}\n" in (folder / "deck.sp").read_text()
 
 
 def test_table_makes_its_folder(tmp_path):
@@ -314,10 +423,18 @@ def test_table_makes_its_folder(tmp_path):
                                              "A,none,rise,1.5e-15,1.5e-15,0,0.05,pass"]
 
 
+def test_deck_of_one_pin(nand2):
+    folders = capacitance.write_decks("tt", "nand2_1", folder=nand2 / "run", pins=["B"])
+    assert folders == {"B": nand2 / "run" / "B"}
+    assert sorted(path.name for path in (nand2 / "run").iterdir()) == ["B"]
+    with pytest.raises(KitError, match="nand2_1: the capacitance runs drive A B, not C"):
+        capacitance.write_decks("tt", "nand2_1", folder=nand2 / "run", pins=["C"])
+
+
 def test_deck_without_states_fails(nand2, monkeypatch):
     monkeypatch.setattr(project, "states_json", lambda cell: nand2 / "none.json")
     with pytest.raises(KitError, match="none.json is missing; run make"):
-        capacitance.write_deck("tt", "nand2_1", folder=nand2 / "run")
+        capacitance.write_decks("tt", "nand2_1", folder=nand2 / "run")
 
 
 def test_admittance_deck_biases_every_pin(nand2):
@@ -325,21 +442,87 @@ def test_admittance_deck_biases_every_pin(nand2):
                          "B": {"side_states": [state("!A", 3e-15, 3e-15), state("A", 1e-15, 1e-15)]}}}
     measured["pins"]["A"]["side_states"][1]["vector"] = {"B": 1}
     measured["pins"]["B"]["side_states"][0]["vector"] = {"A": 0}
-    folder = capacitance.write_admittance_deck("tt", "nand2_1", measured, folder=nand2 / "ac", steps=4)
-    deck = (folder / "deck.sp").read_text()
-    setup = json.loads((folder / "setup.json").read_text())
-    assert setup["biases"] == pytest.approx([0, 0.45, 0.9, 1.35, 1.8])
-    assert [(item["pin"], item["when"]) for item in setup["pins"]] == [("A", "B"), ("B", "!A")]
-    assert "vb_0 b_0 0 1.8" in deck and "va_1 a_1 0 0" in deck
-    assert deck.count("\nac lin 1 1e+06 1e+06\n") == 5
-    assert deck.count("\necho muvec progress bias point ") == 5 and "bias point 5 of 5\nalter va_0 dc=1.8" in deck
-    assert "alter va_0 dc=1.35\nalter vb_1 dc=1.35\nac lin" in deck
+    folders = capacitance.write_admittance_decks("tt", "nand2_1", measured, folder=nand2 / "ac", steps=4)
+    assert list(folders) == ["A", "B"]
+    decks = {pin: (folder / "deck.sp").read_text() for pin, folder in folders.items()}
+    setups = {pin: json.loads((folder / "setup.json").read_text()) for pin, folder in folders.items()}
+    assert setups["A"]["biases"] == pytest.approx([0, 0.45, 0.9, 1.35, 1.8])
+    assert [setups[pin]["pins"] for pin in ("A", "B")] == [[{"pin": "A", "when": "B", "source": "va_0"}],
+                                                          [{"pin": "B", "when": "!A", "source": "vb_0"}]]
+    assert decks["A"].startswith("* muvec admittance: sky130_fd_sc_hd__nand2_1 pin A, extracted view, corner tt\n")
+    assert "vb_0 b_0 0 1.8" in decks["A"] and "va_0 a_0 0 0" in decks["B"]
+    for pin, deck in decks.items():
+        assert deck.count("\nx") == 1
+        assert deck.count("\nac lin 1 1e+06 1e+06\n") == 5
+        assert deck.count("\necho muvec progress bias point ") == 5
+        assert f"bias point 5 of 5\nalter v{pin.lower()}_0 dc=1.8\nac lin" in deck
+        assert f"alter v{pin.lower()}_0 dc=1.35\nac lin 1 1e+06 1e+06\nwrite admittance.raw i(v{pin.lower()}_0)\n" in deck
 
 
 def test_admittance_deck_of_other_pins_fails(nand2):
     measured = {"pins": {"A": {"side_states": [state("B", 1e-15, 1e-15)]}}}
     with pytest.raises(KitError, match="the measurement has pins A, the cell drives A B"):
-        capacitance.write_admittance_deck("tt", "nand2_1", measured, folder=nand2 / "ac")
+        capacitance.write_admittance_decks("tt", "nand2_1", measured, folder=nand2 / "ac")
+
+
+# Pin list
+
+def test_pin_list(ebufn):
+    path = capacitance.write_pin_list("tt", "ebufn_8", path=ebufn() / "ebufn_8" / "pins.mk")
+    assert path.read_text().splitlines()[1:] == ["CAPACITANCE_PINS.ebufn_8 := A TE_B Z", "THREE_STATE_PINS.ebufn_8 := Z"]
+
+
+def test_pin_list_without_three_state(nand2):
+    path = capacitance.write_pin_list("tt", "nand2_1", path=nand2 / "pins.mk")
+    assert path.read_text().splitlines() == [
+        "# Generated by python -m muvec capacitance-deck --pin-list from the kit entry of nand2_1 at tt",
+        "CAPACITANCE_PINS.nand2_1 := A B", "THREE_STATE_PINS.nand2_1 :="]
+
+
+@pytest.mark.parametrize("pin, named", [("A_1", True), ("A-1", False), ("A/B", False), ("", False)])
+def test_pin_name_must_name_a_folder(nand2, monkeypatch, pin, named):
+    monkeypatch.setattr(capacitance, "driven_pins", lambda entry: {"B": [{}], pin: [{}]})
+    if named:
+        assert capacitance.pin_list("tt", "nand2_1") == (["B", pin], [])
+    else:
+        with pytest.raises(KitError, match=f"nand2_1: pin {pin!r} cannot name a run folder"):
+            capacitance.pin_list("tt", "nand2_1")
+
+
+def test_pin_list_without_kit_data_fails(nand2):
+    (nand2 / "nand2_1.kit.json").write_text('{"corner": "tt", "cells": {')
+    with pytest.raises(KitError, match="is not the kit step's file"):
+        capacitance.write_pin_list("tt", "nand2_1", path=nand2 / "pins.mk")
+    assert not (nand2 / "pins.mk").exists()
+
+
+# Run steps, one pin each
+
+@pytest.mark.parametrize("run, raw", [("capacitance", capacitance.TRANSIENT_RAW),
+                                      ("admittance", capacitance.ADMITTANCE_RAW),
+                                      ("driver_on", capacitance.DRIVER_ON_RAW)])
+def test_run_step_runs_one_pin(nand2, monkeypatch, run, raw):
+    calls = []
+    monkeypatch.setattr(simulate, "run", lambda folder, outputs, label=None: calls.append((folder, outputs))
+                        or folder / "ngspice.log")
+    options = [] if run == "capacitance" else ["--run", run]
+    assert capacitance.main("capacitance-run", ["nand2_1", "--pin", "B", *options]) == 0
+    assert calls == [(project.run_folder("tt", "nand2_1", run) / "B", raw)]
+
+
+@pytest.mark.parametrize("options, pins", [([], None), (["--pin", "B"], ["B"]),
+                                           (["--run", "driver_on", "--pin", "Z"], ["Z"])])
+def test_deck_step_writes_the_named_pin(nand2, monkeypatch, options, pins):
+    calls = []
+    monkeypatch.setattr(capacitance, "write_run_decks", lambda corner, cell, run, pins: calls.append(
+        (run, pins)) or {})
+    assert capacitance.main("capacitance-deck", ["nand2_1", *options]) == 0
+    assert calls == [("driver_on" if "driver_on" in options else "capacitance", pins)]
+
+
+def test_run_step_without_pin_fails(nand2):
+    with pytest.raises(SystemExit):
+        capacitance.main("capacitance-run", ["nand2_1"])
 
 
 # Admittance
@@ -433,21 +616,57 @@ def test_agreement_of_other_pins_fails(admittance, message):
 def test_check_step_fails_on_a_miss(nand2, monkeypatch):
     tmp_path = nand2
     measured = {"cell": "nand2_1", "corner": "tt", **measured_pin(2e-15, 2e-15)}
+    measured["pins"]["B"] = {"side_states": [state("A", 2e-15, 2e-15)]}
     source = tmp_path / "nand2_1.capacitance.json"
     source.write_text(json.dumps(measured))
     output = tmp_path / "nand2_1.capacitance.csv"
     monkeypatch.setattr(project, "measure_json", lambda corner, cell, view: source)
     monkeypatch.setattr(capacitance, "check_csv", lambda corner, cell: output)
     monkeypatch.setattr(capacitance, "three_state_csv", lambda corner, cell: tmp_path / "nand2_1.three_state.csv")
-    monkeypatch.setattr(capacitance, "write_admittance_deck", lambda *args: tmp_path)
-    monkeypatch.setattr(simulate, "run", lambda folder, outputs, label=None: folder / "ngspice.log")
+    monkeypatch.setattr(simulate, "run", lambda *args, **keywords: pytest.fail("the check step ran ngspice"))
+    read = []
     for value, status in ((1e-15, 1), (2e-15, 0)):
-        monkeypatch.setattr(capacitance, "admittance_values", lambda folder: {"A": {"when": "!B", "value": value}})
+        def pin_values(cell, folders, value=value):
+            read.append(folders)
+            return {"A": {"when": "!B", "value": value}, "B": {"when": "A", "value": 2e-15}}
+        monkeypatch.setattr(capacitance, "admittance_of_pins", pin_values)
         assert capacitance.main("admittance", ["nand2_1"]) == status
         with open(output) as handle:
             rows = list(csv.DictReader(handle))
-        assert [row["result"] for row in rows] == (["miss", "miss"] if status else ["pass", "pass"])
+        assert [row["result"] for row in rows] == (["miss", "miss"] if status else ["pass", "pass"]) + ["pass", "pass"]
     assert not (tmp_path / "nand2_1.three_state.csv").exists()
+    assert read[0] == capacitance.pin_folders("tt", "nand2_1", "admittance", ["A", "B"])
+    assert list(read[0]) == ["A", "B"] and read[0]["B"] == project.run_folder("tt", "nand2_1", "admittance") / "B"
+
+
+def test_admittance_of_every_pin(sweep, tmp_path):
+    other = tmp_path / "B"
+    shutil.copytree(sweep, other)
+    setup = json.loads((other / "setup.json").read_text())
+    setup["pins"][0]["pin"] = "B"
+    (other / "setup.json").write_text(json.dumps(setup))
+    values = capacitance.admittance_of_pins("inv_1", {"A": sweep, "B": other})
+    assert list(values) == ["A", "B"]
+    assert values["A"] == values["B"] == {"when": "", "value": pytest.approx(2.4409e-15, rel=1e-4)}
+
+
+def test_admittance_of_missing_pin_fails(sweep, tmp_path):
+    with pytest.raises(KitError, match="^inv_1 pin B: .*B/setup.json is missing"):
+        capacitance.admittance_of_pins("inv_1", {"A": sweep, "B": tmp_path / "B"})
+
+
+def test_admittance_of_garbled_pin_fails(sweep, tmp_path):
+    other = tmp_path / "B"
+    shutil.copytree(sweep, other)
+    raw = other / capacitance.ADMITTANCE_RAW
+    raw.write_bytes(raw.read_bytes()[:-100])
+    with pytest.raises(KitError, match="^inv_1 pin B: .*holds 18 ac runs, the deck has 19 bias points"):
+        capacitance.admittance_of_pins("inv_1", {"A": sweep, "B": other})
+
+
+def test_admittance_run_of_other_pin_fails(sweep):
+    with pytest.raises(KitError, match="^inv_1 pin B: .*setup.json holds pin A"):
+        capacitance.admittance_of_pins("inv_1", {"A": sweep, "B": sweep})
 
 
 def test_measurement_of_other_cell_fails(tmp_path):
@@ -504,54 +723,65 @@ def test_three_state_of_wrong_type_fails(kit_cells):
         capacitance.driven_pins(entry)
 
 
+def test_pins_get_a_deck_each(ebufn):
+    folders = capacitance.write_decks("tt", "ebufn_8", folder=ebufn() / "run")
+    assert list(folders) == ["A", "TE_B", "Z"]
+    for pin, folder in folders.items():
+        deck = (folder / "deck.sp").read_text()
+        setup = json.loads((folder / "setup.json").read_text())
+        assert deck.count("\nx") == 1 and deck.count("\nx0 ") == 1
+        assert f"v{pin.lower()}_0 {pin.lower()}_0 0 pwl(0 0 5e-09 0 5.1e-09 1.8" in deck
+        assert deck.count("\ntran ") == len(setup["runs"]) == 2
+        assert {item["pin"] for items in setup["runs"] for item in items} == {pin}
+        assert all(len(items) == 1 for items in setup["runs"])
+
+
 def test_deck_drives_three_state_output(ebufn):
-    folder = capacitance.write_deck("tt", "ebufn_8", folder=ebufn() / "run")
+    folder = capacitance.write_decks("tt", "ebufn_8", folder=ebufn() / "run")["Z"]
     deck = (folder / "deck.sp").read_text()
     setup = json.loads((folder / "setup.json").read_text())
     assert setup["three_state"] == {"Z": "(TE_B)"}
     assert [[(item["pin"], item["when"]) for item in items] for items in setup["runs"]] == [
-        [("A", "!TE_B"), ("TE_B", "!A"), ("Z", "!A&TE_B")], [("A", "TE_B"), ("TE_B", "A"), ("Z", "A&TE_B")]]
-    assert "vz_2 z_2 0 pwl(0 0 5e-09 0 5.1e-09 1.8" in deck
-    assert "va_2 a_2 0 0\nvte_b_2 te_b_2 0 1.8\n" in deck
-    assert ".save i(va_0) i(vte_b_1) i(vz_2)" in deck
-    assert "alter vte_b_0 dc=1.8\nalter va_1 dc=1.8\nalter va_2 dc=1.8\nalter vte_b_2 dc=1.8\ntran" in deck
+        [("Z", "!A&TE_B")], [("Z", "A&TE_B")]]
+    assert "vz_0 z_0 0 pwl(0 0 5e-09 0 5.1e-09 1.8" in deck
+    assert "va_0 a_0 0 0\nvte_b_0 te_b_0 0 1.8\n" in deck
+    assert ".save i(vz_0)" in deck
+    assert "alter va_0 dc=1.8\nalter vte_b_0 dc=1.8\ntran" in deck
 
 
-@pytest.mark.parametrize("function, runs", [
+@pytest.mark.parametrize("function, count", [
     # Z with fewer side states than the inputs, and with more
-    ("(TE_B&A)", [["A", "TE_B", "Z"], ["A", "TE_B"]]),
-    ("(TE_B|A)", [["A", "TE_B", "Z"], ["A", "TE_B", "Z"], ["Z"]]),
+    ("(TE_B&A)", 1),
+    ("(TE_B|A)", 3),
 ])
-def test_deck_with_unequal_side_states(ebufn, function, runs):
-    folder = capacitance.write_deck("tt", "ebufn_8", folder=ebufn(function) / "run")
-    deck = (folder / "deck.sp").read_text()
-    setup = json.loads((folder / "setup.json").read_text())
-    assert [[item["pin"] for item in items] for items in setup["runs"]] == runs
-    assert deck.count("\ntran ") == len(runs) and deck.count("\nx") == 3
-    for items, control in zip(setup["runs"], deck.split("* side state ")[1:]):
-        assert control.count("alter ") == sum(len(item["vector"]) for item in items)
-        for item in items:
-            number = {"A": 0, "TE_B": 1, "Z": 2}[item["pin"]]
-            for port, level in item["vector"].items():
-                assert f"alter v{port.lower()}_{number} dc={1.8 * level:g}\n" in control
-    if len(runs) == 3:
+def test_deck_with_unequal_side_states(ebufn, function, count):
+    folders = capacitance.write_decks("tt", "ebufn_8", folder=ebufn(function) / "run")
+    for pin, runs in (("A", 2), ("TE_B", 2), ("Z", count)):
+        deck = (folders[pin] / "deck.sp").read_text()
+        setup = json.loads((folders[pin] / "setup.json").read_text())
+        assert len(setup["runs"]) == runs and deck.count("\ntran ") == runs and deck.count("\nx") == 1
+        assert f"echo muvec progress side state {runs} of {runs}\n" in deck
+        for items, control in zip(setup["runs"], deck.split("* side state ")[1:]):
+            assert control.count("alter ") == len(items[0]["vector"])
+            for port, level in items[0]["vector"].items():
+                assert f"alter v{port.lower()}_0 dc={1.8 * level:g}\n" in control
+    if count == 3:
+        setup = json.loads((folders["Z"] / "setup.json").read_text())
         assert setup["runs"][2][0]["vector"] == {"A": 1, "TE_B": 1}
-        assert deck.split("* side state 2\n")[1].startswith("echo muvec progress side state 3 of 3\n"
-                                                            "alter va_2 dc=1.8\nalter vte_b_2 dc=1.8\ntran")
 
 
 def test_measure_of_unequal_side_states(tmp_path):
-    # the committed inv_1 run read as two transients, the second without the pin
-    folder = tmp_path / "run"
-    shutil.copytree(CASES / "inv_1", folder)
+    # the committed inv_1 run as pin A, and read twice as pin Z
+    first = pin_run(tmp_path, "A")
+    folder = pin_run(tmp_path, "Z")
     raw = folder / capacitance.TRANSIENT_RAW
     raw.write_bytes(raw.read_bytes() * 2)
     setup = json.loads((folder / "setup.json").read_text())
-    other = dict(setup["runs"][0][0], pin="Z", when="A", vector={"A": 1})
-    setup["runs"] = [setup["runs"][0] + [other], [other]]
+    setup["runs"] = [setup["runs"][0], [dict(setup["runs"][0][0], when="A", vector={"A": 1})]]
     (folder / "setup.json").write_text(json.dumps(setup))
-    result = capacitance.measure(folder)
+    result = capacitance.measure("inv_1", {"A": first, "Z": folder})
     assert [len(result["pins"][pin]["side_states"]) for pin in ("A", "Z")] == [1, 2]
+    assert [state["when"] for state in result["pins"]["Z"]["side_states"]] == ["", "A"]
 
 
 def test_deck_of_cell_unlike_its_state_list_fails(ebufn, monkeypatch):
@@ -560,17 +790,17 @@ def test_deck_of_cell_unlike_its_state_list_fails(ebufn, monkeypatch):
     states["inputs"] = ["TE_B", "A"]
     (folder / "ebufn_8.json").write_text(json.dumps(states))
     with pytest.raises(KitError, match="the kit data has inputs A TE_B, the state list TE_B A"):
-        capacitance.write_deck("tt", "ebufn_8", folder=folder / "run")
+        capacitance.write_decks("tt", "ebufn_8", folder=folder / "run")
 
 
 def test_deck_without_kit_data_fails(ebufn, monkeypatch):
     folder = ebufn()
     monkeypatch.setattr(project, "kit_cell_json", lambda corner, cell: folder / "none.json")
     with pytest.raises(KitError, match="ebufn_8 is not in the cell list"):
-        capacitance.write_deck("tt", "ebufn_8", folder=folder / "run")
+        capacitance.write_decks("tt", "ebufn_8", folder=folder / "run")
     (folder / "none.json").write_text('{"corner": "tt", "cells": {')
     with pytest.raises(KitError, match="is not the kit step's file"):
-        capacitance.write_deck("tt", "ebufn_8", folder=folder / "run")
+        capacitance.write_decks("tt", "ebufn_8", folder=folder / "run")
 
 
 def buffer_measurement(z_rise=17e-15, z_fall=17e-15, z_vectors=({"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1})):
@@ -590,19 +820,21 @@ def buffer_admittance(value=17e-15, when="A&TE_B"):
 def test_admittance_deck_drives_three_state_output(ebufn):
     measured = buffer_measurement()
     measured["pins"]["Z"]["side_states"][1]["fall"] = 18e-15
-    folder = capacitance.write_admittance_deck("tt", "ebufn_8", measured, folder=ebufn() / "ac", steps=2)
-    deck = (folder / "deck.sp").read_text()
-    setup = json.loads((folder / "setup.json").read_text())
-    assert [(item["pin"], item["when"]) for item in setup["pins"]] == [("A", "!TE_B"), ("TE_B", "!A"), ("Z", "A&TE_B")]
-    assert "vz_2 z_2 0 dc 0 ac 1\n" in deck and "va_2 a_2 0 1.8\nvte_b_2 te_b_2 0 1.8\n" in deck
-    assert "alter va_0 dc=0.9\nalter vte_b_1 dc=0.9\nalter vz_2 dc=0.9\nac lin" in deck
+    folders = capacitance.write_admittance_decks("tt", "ebufn_8", measured, folder=ebufn() / "ac", steps=2)
+    assert list(folders) == ["A", "TE_B", "Z"]
+    setups = [json.loads((folder / "setup.json").read_text()) for folder in folders.values()]
+    assert [(item["pin"], item["when"]) for setup in setups for item in setup["pins"]] == [
+        ("A", "!TE_B"), ("TE_B", "!A"), ("Z", "A&TE_B")]
+    deck = (folders["Z"] / "deck.sp").read_text()
+    assert "vz_0 z_0 0 dc 0 ac 1\n" in deck and "va_0 a_0 0 1.8\nvte_b_0 te_b_0 0 1.8\n" in deck
+    assert "alter vz_0 dc=0.9\nac lin" in deck and deck.count("alter ") == 3
 
 
 def test_admittance_deck_without_three_state_pin_fails(ebufn):
     measured = buffer_measurement()
     del measured["pins"]["Z"]
     with pytest.raises(KitError, match="the measurement has pins A TE_B, the cell drives A TE_B Z"):
-        capacitance.write_admittance_deck("tt", "ebufn_8", measured, folder=ebufn() / "ac")
+        capacitance.write_admittance_decks("tt", "ebufn_8", measured, folder=ebufn() / "ac")
 
 
 @pytest.mark.parametrize("vector", [{"A": 1, "TE_B": 0}, {"A": 0, "TE_B": 0}])
@@ -613,7 +845,7 @@ def test_driver_on_side_state_fails(ebufn, vector):
     with pytest.raises(KitError, match=message):
         capacitance.compare("ebufn_8", measured, buffer_admittance(when="!A&TE_B"), {"Z": "(TE_B)"})
     with pytest.raises(KitError, match=message):
-        capacitance.write_admittance_deck("tt", "ebufn_8", measured, folder=ebufn() / "ac")
+        capacitance.write_admittance_decks("tt", "ebufn_8", measured, folder=ebufn() / "ac")
 
 
 def test_driver_on_by_the_function_not_the_when(ebufn):
@@ -660,11 +892,16 @@ def driver_on(tmp_path):
     return folder
 
 
+def buffer_entry(folder):
+    return json.loads((folder / "ebufn_8.kit.json").read_text())["cells"]["ebufn_8"]
+
+
 def test_driver_on_deck(ebufn):
-    folder = capacitance.write_driver_on_deck("tt", "ebufn_8", json.loads(
-        (ebufn() / "ebufn_8.kit.json").read_text())["cells"]["ebufn_8"], folder=ebufn() / "on")
-    deck = (folder / "deck.sp").read_text()
-    setup = json.loads((folder / "setup.json").read_text())
+    folders = capacitance.write_driver_on_decks("tt", "ebufn_8", buffer_entry(ebufn()), folder=ebufn() / "on")
+    assert folders == {"Z": ebufn() / "on" / "Z"}
+    deck = (folders["Z"] / "deck.sp").read_text()
+    setup = json.loads((folders["Z"] / "setup.json").read_text())
+    assert deck.startswith("* muvec driver on: sky130_fd_sc_hd__ebufn_8 pin Z, extracted view, corner tt\n")
     assert [(item["pin"], item["when"], item["bias"]) for item in setup["pins"]] == [
         ("Z", "!A&!TE_B", 0.0), ("Z", "A&!TE_B", 1.8)]
     assert "vz_0 z_0 0 dc 0 ac 1\n" in deck and "vz_1 z_1 0 dc 1.8 ac 1\n" in deck
@@ -673,8 +910,29 @@ def test_driver_on_deck(ebufn):
 
 
 def test_driver_on_deck_of_cell_without_three_state_fails(nand2, kit_cells):
-    with pytest.raises(KitError, match="no three-state output"):
-        capacitance.write_driver_on_deck("tt", "nand2_1", kit_cells["nand2_1"], folder=nand2 / "on")
+    with pytest.raises(KitError, match="nand2_1: no three-state output"):
+        capacitance.write_driver_on_decks("tt", "nand2_1", kit_cells["nand2_1"], folder=nand2 / "on")
+
+
+def test_driver_on_deck_of_input_fails(ebufn):
+    folder = ebufn()
+    with pytest.raises(KitError, match="ebufn_8: the driver-on runs drive Z, not A"):
+        capacitance.write_driver_on_decks("tt", "ebufn_8", buffer_entry(folder), folder=folder / "on", pins=["A"])
+
+
+def test_driver_never_on_fails(ebufn):
+    folder = ebufn("(TE_B|!TE_B)")
+    with pytest.raises(KitError, match="pin Z: three_state '\\(TE_B\\|!TE_B\\)' turns the driver on at no input"):
+        capacitance.write_driver_on_decks("tt", "ebufn_8", buffer_entry(folder), folder=folder / "on")
+
+
+def test_driver_on_of_every_pin(driver_on, tmp_path):
+    with pytest.raises(KitError, match="^ebufn_8 pin Y: .*setup.json holds pin Z"):
+        capacitance.driver_on_of_pins("ebufn_8", {"Z": driver_on, "Y": driver_on})
+    with pytest.raises(KitError, match="^ebufn_8 pin Y: .*Y/setup.json is missing"):
+        capacitance.driver_on_of_pins("ebufn_8", {"Z": driver_on, "Y": tmp_path / "Y"})
+    values = capacitance.driver_on_of_pins("ebufn_8", {"Z": driver_on})
+    assert [item["value"] for item in values] == pytest.approx(DRIVER_ON, rel=1e-4)
 
 
 def test_driver_on_values(driver_on):
@@ -745,16 +1003,16 @@ def test_check_step_writes_three_state_table(ebufn, monkeypatch):
     monkeypatch.setattr(project, "measure_json", lambda corner, cell, view: source)
     monkeypatch.setattr(capacitance, "check_csv", lambda corner, cell: folder / "ebufn_8.capacitance.csv")
     monkeypatch.setattr(capacitance, "three_state_csv", lambda corner, cell: table)
-    monkeypatch.setattr(capacitance, "write_admittance_deck", lambda *args: folder)
-    monkeypatch.setattr(capacitance, "write_driver_on_deck", lambda *args: folder)
-    monkeypatch.setattr(simulate, "run", lambda folder, outputs, label=None: folder / "ngspice.log")
-    monkeypatch.setattr(capacitance, "driver_on_values", lambda folder: [
+    monkeypatch.setattr(simulate, "run", lambda *args, **keywords: pytest.fail("the check step ran ngspice"))
+    read = []
+    monkeypatch.setattr(capacitance, "driver_on_of_pins", lambda cell, folders: read.append(folders) or [
         {"pin": "Z", "when": "!A&!TE_B", "bias": 0.0, "value": 30e-15}])
     for value, status in ((34e-15, 1), (17e-15, 0)):
-        monkeypatch.setattr(capacitance, "admittance_values", lambda folder: buffer_admittance(value))
+        monkeypatch.setattr(capacitance, "admittance_of_pins", lambda cell, folders: buffer_admittance(value))
         assert capacitance.main("admittance", ["ebufn_8"]) == status
         with open(table) as handle:
             rows = list(csv.DictReader(handle))
         assert list(rows[0]) == ["pin", "driver", "side_state", "bias_v", "method", "capacitance_f"]
         assert [(row["driver"], row["method"], row["capacitance_f"]) for row in rows[3:]] == [
             ("off", "ac charge per volt", f"{value:.6g}"), ("on", "ac one point", "3e-14")]
+    assert read[0] == {"Z": project.run_folder("tt", "ebufn_8", "driver_on") / "Z"}

@@ -8,6 +8,8 @@ from muvec import kit, project
 from muvec.project import KitError
 
 CASES = Path(__file__).parent / "cases" / "kit"
+# corners whose table the kit ships
+CORNER_TABLES = ("tt", "ss_n40C_1v60", "ff_n40C_1v95")
 LEF = CASES / "cells.lef"
 SPICE = CASES / "cells.spice"
 
@@ -74,12 +76,15 @@ def test_flip_flop_inputs_in_port_order():
 
 # Cell list and refusals
 
-def configure(tmp_path, monkeypatch, cells, liberty="tt_pair.lib"):
+def configure(tmp_path, monkeypatch, cells, corners=tuple(project.CORNERS), tables=None):
+    """A configuration of the cells at the corners, whose shipped tables are the cut-down CORNER_pair.lib."""
     config = tmp_path / "muvec.toml"
-    config.write_text("[library]\ncells = [%s]\n" % ", ".join(f'"sky130_fd_sc_hd__{cell}"' for cell in cells))
+    config.write_text("".join(f'[[corner]]\nname = "{corner}"\n' for corner in corners) +
+                      "[library]\ncells = [%s]\n" % ", ".join(f'"sky130_fd_sc_hd__{cell}"' for cell in cells))
+    tables = {corner: CASES / f"{corner}_pair.lib" for corner in CORNER_TABLES} | (tables or {})
     monkeypatch.setattr(project, "SIGNOFF_CONFIG", config)
     monkeypatch.setattr(project, "BUILD", tmp_path / "build")
-    monkeypatch.setattr(project, "kit_liberty", lambda corner: CASES / liberty)
+    monkeypatch.setattr(project, "kit_liberty", lambda corner: tables[corner])
     monkeypatch.setattr(project, "kit_lef", lambda: LEF)
     monkeypatch.setattr(project, "kit_spice", lambda: SPICE)
     return config
@@ -107,16 +112,17 @@ def test_main_reads_the_list_and_refuses_one_cell(tmp_path, monkeypatch):
     assert note.read_text().startswith("sky130_fd_sc_hd__dfxtp_1 refused by the kit step: kit file missing")
     assert not project.refused_file("tt", "inv_1").exists()
     assert project.kit_make("tt").read_text().splitlines()[1:] == [
-        "FULL := sky130_fd_sc_hd__", "CHARACTERISED := inv_1", "REFUSED := dfxtp_1"]
+        "FULL := sky130_fd_sc_hd__", "CHARACTERISED := inv_1", "REFUSED := dfxtp_1",
+        "CORNERS := tt ss_n40C_1v60 ff_n40C_1v95 ss_125C_1v60 ff_125C_1v95", "SHIPPED := yes"]
 
 
 def test_list_change_rewrites_only_what_changed(tmp_path, monkeypatch):
-    config = configure(tmp_path, monkeypatch, ["inv_1", "dfxtp_1"])
+    configure(tmp_path, monkeypatch, ["inv_1", "dfxtp_1"])
     assert kit.main("kit", ["--corner", "tt"]) == 0
     inverter = project.kit_cell_json("tt", "inv_1")
     stamp = inverter.stat().st_mtime_ns
 
-    config.write_text('[library]\ncells = ["sky130_fd_sc_hd__inv_1"]\n')
+    configure(tmp_path, monkeypatch, ["inv_1"])
     assert kit.main("kit", ["--corner", "tt"]) == 0
     assert inverter.stat().st_mtime_ns == stamp
     assert not project.kit_cell_json("tt", "dfxtp_1").exists()
@@ -127,9 +133,9 @@ def test_list_change_rewrites_only_what_changed(tmp_path, monkeypatch):
 
 
 def test_kit_file_of_another_list_fails(tmp_path, monkeypatch):
-    config = configure(tmp_path, monkeypatch, ["inv_1"])
+    configure(tmp_path, monkeypatch, ["inv_1"])
     assert kit.main("kit", ["--corner", "tt"]) == 0
-    config.write_text('[library]\ncells = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1"]\n')
+    configure(tmp_path, monkeypatch, ["inv_1", "dfxtp_1"])
     with pytest.raises(KitError, match=r"was made for the cells inv_1, not for \[library\] cells"):
         kit.load("tt")
 
@@ -228,6 +234,141 @@ def test_written_only_when_changed(tmp_path):
     assert path.stat().st_mtime_ns == stamp
     assert project.write_if_changed(path, "two\n")
     assert path.read_text() == "two\n"
+
+
+# Corners
+
+def test_main_writes_every_corner(tmp_path, monkeypatch):
+    configure(tmp_path, monkeypatch, ["inv_1", "dfxtp_1"], corners=("tt", "ss_n40C_1v60", "ss_125C_1v60"))
+    assert kit.main("kit", []) == 0
+    written = sorted(path for path in project.BUILD.rglob("*") if path.is_file())
+    assert [path.name for path in written if path.suffix == ".mk"] == ["ss_125C_1v60.mk", "ss_n40C_1v60.mk", "tt.mk"]
+    assert not project.kit_json("ff_n40C_1v95").exists()
+
+    for corner, shipped in (("tt", "SHIPPED := yes"), ("ss_n40C_1v60", "SHIPPED := yes"),
+                            ("ss_125C_1v60", "SHIPPED :=")):
+        lines = project.kit_make(corner).read_text().splitlines()
+        assert lines[-2:] == ["CORNERS := tt ss_n40C_1v60 ss_125C_1v60", shipped]
+        assert kit.load_cell(corner, "inv_1")["corner"] == corner
+    cold = kit.load("ss_n40C_1v60")
+    assert cold["shipped"] and cold["source"] == "ss_n40C_1v60_pair.lib"
+    assert cold["cells"]["inv_1"]["leakage"][0]["power"] == pytest.approx(3.125e-12, rel=1e-12, abs=0)
+    hot = kit.load("ss_125C_1v60")
+    assert not hot["shipped"] and hot["source"].startswith("tt_pair.lib, for pins, states and units only")
+    assert hot["cells"]["inv_1"]["cell_leakage_power"] is None
+    assert [state["power"] for state in hot["cells"]["inv_1"]["leakage"]] == [None, None]
+
+    # a second run rewrites nothing
+    stamps = {path: path.stat().st_mtime_ns for path in written}
+    assert kit.main("kit", []) == 0
+    assert {path: path.stat().st_mtime_ns for path in written} == stamps
+
+
+def test_main_writes_one_corner(tmp_path, monkeypatch):
+    configure(tmp_path, monkeypatch, ["inv_1"])
+    assert kit.main("kit", ["--corner", "ff_125C_1v95"]) == 0
+    assert [path.name for path in (project.BUILD / "kit").glob("*.json")] == ["ff_125C_1v95.json"]
+    assert kit.load("ff_125C_1v95")["header"]["nom_voltage"] == 1.95
+
+
+@pytest.mark.parametrize("corners, corner, message", [
+    (tuple(project.CORNERS), "xx_0C_0v00", "corner xx_0C_0v00 is not one of tt ss_n40C_1v60"),
+    (("tt", "ss_n40C_1v60"), "ff_n40C_1v95", r"corner ff_n40C_1v95 is not a \[\[corner\]\] of .*muvec.toml, "
+                                              "which names tt ss_n40C_1v60"),
+])
+def test_unknown_corner_fails(tmp_path, monkeypatch, corners, corner, message):
+    configure(tmp_path, monkeypatch, ["inv_1"], corners=corners)
+    with pytest.raises(KitError, match=message):
+        kit.main("kit", ["--corner", corner])
+    with pytest.raises(KitError, match="corner xx_0C_0v00 is not one of"):
+        kit.read_kit("xx_0C_0v00", ["inv_1"])
+
+
+@pytest.mark.parametrize("corner, argv", [("ff_n40C_1v95", []), ("tt", ["--corner", "ss_125C_1v60"])])
+def test_missing_corner_table_fails(tmp_path, monkeypatch, corner, argv):
+    configure(tmp_path, monkeypatch, ["inv_1"], tables={corner: tmp_path / "none.lib"})
+    with pytest.raises(KitError, match="kit file missing: .*none.lib"):
+        kit.main("kit", argv)
+    assert not (project.BUILD / "kit").exists()
+
+
+def test_garbled_corner_table_fails(tmp_path, monkeypatch):
+    garbled = variant(tmp_path, "cell_leakage_power : 0.0016000000;", "cell_leakage_power 0.0016000000;",
+                      "ss_n40C_1v60_pair.lib")
+    configure(tmp_path, monkeypatch, ["inv_1"], tables={"ss_n40C_1v60": garbled})
+    with pytest.raises(KitError, match="ss_n40C_1v60_pair.lib: cannot parse"):
+        kit.main("kit", ["--corner", "ss_n40C_1v60"])
+
+
+def corner_read(corner, cells, liberty):
+    data, seconds = kit.read_kit(corner, cells, liberty=liberty, lef=LEF, spice=SPICE)
+    return kit.follow_layout(data, read(cells, "tt_pair.lib"))
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ('function : "(!A)"', 'function : "(A)"', "has function '(A)' on pin Y at ss_n40C_1v60 and '(!A)' at tt"),
+    ('related_ground_pin : "VGND";', 'related_ground_pin : "VNB";',
+     "has related_ground_pin 'VNB' on pin A at ss_n40C_1v60 and 'VGND' at tt"),
+    ('when : "!A";', 'when : "!A&!B";', "has leakage states !A&!B at ss_n40C_1v60 that tt lacks, and lacks !A"),
+    ('when : "!A";', 'when : "A";', "has leakage states A at ss_n40C_1v60 that tt lacks, and lacks !A"),
+    ('pg_type : "nwell";', 'pg_type : "pwell";', "has pg_type 'pwell' on pg_pin VPB at ss_n40C_1v60"),
+])
+def test_cell_unlike_its_tt_entry_is_refused(tmp_path, old, new, reason):
+    text = (CASES / "ss_n40C_1v60_pair.lib").read_text()
+    cell = text.index('cell ("sky130_fd_sc_hd__inv_1")')
+    path = tmp_path / "ss_n40C_1v60_pair.lib"
+    path.write_text(text[:cell] + text[cell:].replace(old, new, 1))
+    data = corner_read("ss_n40C_1v60", ["inv_1", "dfxtp_1"], path)
+    assert data["cells"]["inv_1"]["refused"].startswith(reason)
+    assert data["cells"]["inv_1"]["refused"].endswith("and its netlists and states follow tt")
+    assert data["cells"]["dfxtp_1"]["refused"] is None
+
+
+def test_flop_unlike_its_tt_entry_is_refused(tmp_path):
+    path = variant(tmp_path, 'next_state : "D";', 'next_state : "!D";', "ss_n40C_1v60_pair.lib")
+    refused = corner_read("ss_n40C_1v60", ["dfxtp_1"], path)["cells"]["dfxtp_1"]["refused"]
+    assert refused.startswith('has the ff group {"names": ["IQ", "IQ_N"], "attributes": {"clocked_on": "CLK", '
+                              '"next_state": "!D"}} at ss_n40C_1v60')
+
+
+def test_cell_refused_at_tt_is_refused_at_every_corner():
+    layout = read(["inv_1"], "tt_pair.lib")
+    layout["cells"]["inv_1"]["refused"] = "kit file missing: sky130_fd_sc_hd__inv_1.mag"
+    data, seconds = kit.read_kit("ff_n40C_1v95", ["inv_1"], liberty=CASES / "ff_n40C_1v95_pair.lib", lef=LEF,
+                                 spice=SPICE)
+    for corner_data in (kit.follow_layout(data, layout), kit.without_table("ff_125C_1v95", layout)):
+        assert corner_data["cells"]["inv_1"]["refused"] == \
+            "refused at tt: kit file missing: sky130_fd_sc_hd__inv_1.mag"
+
+
+@pytest.mark.parametrize("corner, vdd, temperature", [("ss_125C_1v60", 1.6, 125.0), ("ff_125C_1v95", 1.95, 125.0)])
+def test_corner_without_table(corner, vdd, temperature):
+    layout = read(["inv_1", "dfxtp_1"], "tt_pair.lib")
+    data = kit.without_table(corner, layout)
+    header = data["header"]
+    assert header["library"] == f"sky130_fd_sc_hd__{corner}"
+    assert header["voltage_map"] == {"VGND": 0.0, "VNB": 0.0, "VPB": vdd, "VPWR": vdd}
+    assert (header["nom_voltage"], header["nom_temperature"], header["nom_process"]) == (vdd, temperature, 1.0)
+    assert header["operating_conditions"] == {"name": corner, "process": 1.0, "temperature": temperature,
+                                              "voltage": vdd, "tree_type": "balanced_tree"}
+    assert header["default_operating_conditions"] == corner
+    for key in ("delay_model", "leakage_power_unit", "capacitive_load_unit", "thresholds"):
+        assert header[key] == layout["header"][key]
+    kit.check_header(header, corner, corner)
+
+    flop = data["cells"]["dfxtp_1"]
+    assert flop["ff"] == layout["cells"]["dfxtp_1"]["ff"] and flop["pins"] == layout["cells"]["dfxtp_1"]["pins"]
+    assert [state["when"] for state in flop["leakage"]] == ["!CLK&!D", "!CLK&D", "CLK&!D", "CLK&D"]
+    assert {state["power"] for state in flop["leakage"]} == {None} and flop["cell_leakage_power"] is None
+    assert layout["cells"]["dfxtp_1"]["leakage"][0]["power"] is not None
+
+
+@pytest.mark.parametrize("voltage", [1.2, 1.7999, 1.8001, -0.0001])
+def test_voltage_map_off_supply_and_ground_fails(voltage):
+    header = read(["inv_1"])["header"]
+    header["voltage_map"]["KAPWR"] = voltage
+    with pytest.raises(KitError, match=f"voltage_map KAPWR is {voltage:g} V, neither 0 nor the tt supply 1.8 V"):
+        kit.corner_header("ss_125C_1v60", header, "tt_inv.lib")
 
 
 # Power units
@@ -375,6 +516,19 @@ def test_cell_named_twice_fails():
 
 
 # Shipped kit
+
+@pytest.mark.parametrize("corner, other", [("ss_n40C_1v60", "ff_n40C_1v95"), ("ff_n40C_1v95", "ss_n40C_1v60")])
+def test_shipped_header_held_to_its_corner(corner, other):
+    header = kit.read_kit(corner, ["inv_1"])[0]["header"]
+    assert header["library"] == f"sky130_fd_sc_hd__{corner}"
+    assert header["default_operating_conditions"] == corner
+    assert header["nom_process"] == project.CORNERS[corner].nom_process
+    kit.check_header(header, corner, corner)
+    with pytest.raises(KitError, match=f"library sky130_fd_sc_hd__{corner} is not sky130_fd_sc_hd__{other}"):
+        kit.check_header(header, other, corner)
+    with pytest.raises(KitError, match=f"is not sky130_fd_sc_hd__{other} of corner {other}"):
+        kit.read_kit(other, ["inv_1"], liberty=project.kit_liberty(corner))
+
 
 def test_shipped_inverter():
     data, seconds = kit.read_kit("tt", ["inv_1"])

@@ -432,6 +432,64 @@ def test_kit_three_state_of_wrong_kind_fails(tmp_path, kit_json, pin, value, mes
         write(tmp_path, kit_json, "ebufn_8", BUFFER)
 
 
+# Corners without a shipped table
+
+def corner_kit(kit_json, corner, changes=None):
+    """Kit data of a corner without a shipped table, made from the tt kit data by the kit step."""
+    data = kit.without_table(corner, json.loads(kit_json.read_text()))
+    for key, value in (changes or {}).items():
+        *groups, name = key.split(".")
+        place = data["header"]
+        for group in groups:
+            place = place[group]
+        place[name] = value
+    path = kit_json.with_name(f"{corner}.json")
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("corner", ["ss_125C_1v60", "ff_125C_1v95"])
+def test_corner_without_table(tmp_path, kit_json, corner):
+    settings = project.CORNERS[corner]
+    path = corner_kit(kit_json, corner)
+    data = liberty.load_kit(path, corner)
+    assert [state["power"] for state in liberty.kit_cell(data, "inv_1", path)["leakage"]] == [None, None]
+
+    at_corner = {"corner": corner, "vdd": settings.vdd}
+    output = liberty.write_cell(corner, "inv_1", kit=path, output=tmp_path / "cells" / "inv_1.lib",
+                                measurement=measurement(tmp_path, "inv_1", INVERTER, at_corner),
+                                unsolved=tmp_path / "cells" / "inv_1.unsolved",
+                                capacitance=capacitance(tmp_path, "inv_1", changes=at_corner))
+    library = parse_liberty(output.read_text())
+    assert library.args[0].value == f"muvec_{corner}"
+    assert {entry[0].value: entry[1] for entry in library.get_attributes("voltage_map")} == \
+        {"VPWR": settings.vdd, "VGND": 0.0, "VPB": settings.vdd, "VNB": 0.0}
+    assert (library["nom_voltage"], library["nom_temperature"], library["nom_process"]) == (settings.vdd, 125.0, 1.0)
+    conditions = library.get_groups("operating_conditions")
+    assert [group.args[0].value for group in conditions] == [corner]
+    assert (conditions[0]["voltage"], conditions[0]["temperature"], conditions[0]["process"]) == \
+        (settings.vdd, 125.0, 1.0)
+    assert library["default_operating_conditions"].value == corner
+    status, problems, text = sta_read(output)
+    assert status == 0 and problems == [], text
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"default_operating_conditions": "tt_025C_1v80"},
+     "default_operating_conditions tt_025C_1v80 is not the operating_conditions group ss_125C_1v60"),
+    ({"voltage_map.VPWR": 1.8}, "voltage_map VPWR is 1.8 V, not the ss_125C_1v60 supply 1.6 V"),
+    ({"voltage_map.VPB": 1.6001}, "voltage_map VPB is 1.6001 V, not the ss_125C_1v60 supply 1.6 V"),
+    ({"nom_voltage": 1.5999}, "nom_voltage is 1.5999 V"),
+    ({"operating_conditions.voltage": 1.8}, "operating_conditions voltage is 1.8 V"),
+    ({"voltage_map.VNB": 0.0001}, "voltage_map VNB is 0.0001 V, not 0 V"),
+    ({"nom_temperature": 25.0}, "nom_temperature is 25 C, not the ss_125C_1v60 temperature 125 C"),
+    ({"operating_conditions.temperature": 124.99}, "operating_conditions temperature is 124.99 C"),
+])
+def test_kit_header_off_its_corner_fails(kit_json, changes, message):
+    with pytest.raises(KitError, match=message):
+        liberty.load_kit(corner_kit(kit_json, "ss_125C_1v60", changes), "ss_125C_1v60")
+
+
 # Library merge
 
 def test_header_only_library(tmp_path, kit_json):

@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 import subprocess
@@ -329,7 +330,8 @@ def test_input_without_level_fails(tmp_path):
 
 # Step
 
-def step(tmp_path, monkeypatch, cells):
+def step(tmp_path, monkeypatch, cells, merged=(), written=None):
+    """The power step on the cells given; merged names the cells of the written library, whose file is written."""
     data = {"listed": list(cells), "cells": {cell: {"refused": refused} for cell, (_, refused) in cells.items()}}
     folder = tmp_path / "cells"
     folder.mkdir(exist_ok=True)
@@ -338,10 +340,20 @@ def step(tmp_path, monkeypatch, cells):
             (folder / f"{cell}.unsolved").write_text(f"{cell} tt: 1 of 2 states unsolved\n")
         elif source is not None:
             shutil.copy(source, folder / f"{cell}.lib")
+    check = tmp_path / "check"
+    check.mkdir(exist_ok=True)
+    if merged is not None:
+        decision = {"cells": {cell: {"merged": cell in merged} for cell in cells}}
+        (check / "library.json").write_text(json.dumps(decision))
+    library = tmp_path / "lib" / "muvec.lib"
+    if written is not None:
+        library.parent.mkdir(exist_ok=True)
+        shutil.copy(written, library)
     monkeypatch.setattr(power.kit, "load", lambda corner: data)
     monkeypatch.setattr(project, "cell_liberty", lambda corner, cell: folder / f"{cell}.lib")
     monkeypatch.setattr(project, "unsolved_file", lambda corner, cell: folder / f"{cell}.unsolved")
-    monkeypatch.setattr(project, "check_folder", lambda corner: tmp_path / "check")
+    monkeypatch.setattr(project, "check_folder", lambda corner: check)
+    monkeypatch.setattr(project, "library_file", lambda corner: library)
     return power.main("power", ["--corner", "tt"])
 
 
@@ -354,6 +366,7 @@ def test_step_names_cells_not_checked(tmp_path, monkeypatch, capsys):
     assert "dlrtp_1: not checked, refused by the kit step" in out
     assert re.search(r"nand2_1 +A&!B ", out)
     assert (tmp_path / "check" / "power" / "power.txt").read_text().endswith("PASS\n")
+    assert "written library: not checked, it holds no cell" in out
     assert out.endswith("power tt: every figure within 0.1% of the hand figure\n")
 
 
@@ -367,6 +380,28 @@ def test_step_with_nothing_to_check_fails(tmp_path, monkeypatch, capsys):
     status = step(tmp_path, monkeypatch, {"inv_1": ("unsolved", None)})
     assert status == 1
     assert "no cell file to check" in capsys.readouterr().err
+
+
+def test_step_checks_the_written_library(tmp_path, monkeypatch, capsys):
+    status = step(tmp_path, monkeypatch, {"nand2_1": (NAND2, None), "inv_1": ("unsolved", None)},
+                  merged=["nand2_1"], written=NAND2)
+    out = capsys.readouterr().out
+    assert status == 0, out
+    assert re.search(r"written library: +nand2_1 +A&!B ", out)
+    assert (tmp_path / "check" / "power" / "written" / "cells.lib").is_file()
+
+
+def test_step_with_a_written_library_off_its_cells_fails(tmp_path, monkeypatch, capsys):
+    changed = tmp_path / "changed.lib"
+    changed.write_text(NAND2.read_text().replace('when : "A&!B"', 'when : "!A&B"', 1))
+    status = step(tmp_path, monkeypatch, {"nand2_1": (NAND2, None)}, merged=["nand2_1"], written=changed)
+    assert status == 1
+    assert "written library: " in capsys.readouterr().err
+
+
+def test_step_without_the_library_decision_fails(tmp_path, monkeypatch):
+    with pytest.raises(KitError, match="library.json is missing"):
+        step(tmp_path, monkeypatch, {"nand2_1": (NAND2, None)}, merged=None)
 
 
 # Flip-flops and three-state outputs

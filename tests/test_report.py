@@ -41,6 +41,11 @@ CHECK = ("pin,side_state,edge,transient_f,ac_f,error,limit,result\n"
          "A,none,fall,2.4211e-15,2.4231e-15,-0.000825,0.05,pass\n")
 
 
+DIRECT = ("when,liberty_W,direct_W,error_W,error_pct,limit_W,result\n"
+          "!A,2.048870e-13,2.048992e-13,-1.218358e-17,-5.946135e-03,1.000000e-12,pass\n"
+          "A,2.707750e-12,2.707751e-12,-1.061231e-18,-3.919235e-05,1.000000e-12,pass\n")
+
+
 def write_capacitance(build, measured=CAPACITANCE, check=CHECK):
     measure = build / "build" / "measure" / "tt"
     measure.mkdir(parents=True, exist_ok=True)
@@ -56,6 +61,7 @@ def build(tmp_path, monkeypatch):
     folder.mkdir(parents=True)
     (folder / "library.json").write_text(json.dumps(DECISION))
     (folder / "inv_1.kit.csv").write_text(TABLE)
+    (folder / "inv_1.direct.csv").write_text(DIRECT)
     write_capacitance(tmp_path)
     histogram.run("tt", ["inv_1", "dlrtp_1"], {"dlrtp_1": DECISION["cells"]["dlrtp_1"]["refused"]},
                   "commit 0000000")
@@ -256,6 +262,7 @@ def test_class_figure_and_spread_in_report(build):
     (folder / "library.json").write_text(json.dumps(decision))
     (build / "build" / "measure" / "tt" / "wide.capacitance.json").write_text(json.dumps({**CAPACITANCE, "cell": "wide"}))
     (folder / "wide.capacitance.csv").write_text(CHECK)
+    (folder / "wide.direct.csv").write_text(DIRECT)
     assert summary["kit_limit_pct"] == limit == 20.0
 
     assert made()
@@ -281,6 +288,7 @@ def draft(build, tables, records):
         measured = build / "build" / "measure" / "tt" / f"{cell}.capacitance.json"
         measured.write_text(json.dumps({**CAPACITANCE, "cell": cell}))
         (folder / f"{cell}.capacitance.csv").write_text(CHECK)
+        (folder / f"{cell}.direct.csv").write_text(DIRECT)
     (folder / "library.json").write_text(json.dumps(decision))
     histogram.run("tt", list(decision["cells"]), {}, "commit 0000000")
     assert made()
@@ -399,3 +407,68 @@ def imported(module):
 def test_histogram_and_report_do_not_import_each_other():
     assert "histogram" in imported(report)
     assert "report" not in imported(histogram)
+
+
+# Direct run
+
+def test_direct_section(build):
+    assert made()
+    text = committed(build).read_text()
+    assert "| inv_1 | 2 | !A | 204.9 fW | 204.9 fW | -0.01218 fW | 1000 fW | pass |" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_direct_worst_in_both_orders(build, order):
+    header, *rows = DIRECT.splitlines()
+    rows = rows[::order]
+    (build / "build" / "check" / "tt" / "inv_1.direct.csv").write_text("\n".join([header] + rows) + "\n")
+    assert "| inv_1 | 2 | !A |" in report.body("tt")
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "inv_1.direct.csv is missing"),
+    ("when,liberty_W,direct_W,error_W,error_pct,limit_W,result\n!A,x,1,1,1,1e-12,pass\n", "unreadable row"),
+    ("when,liberty_W,direct_W,error_W,error_pct,limit_W,result\n!A,1,1,1,1,0,pass\n", "unreadable row"),
+])
+def test_direct_missing_or_garbled_fails(build, text, message):
+    path = build / "build" / "check" / "tt" / "inv_1.direct.csv"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    with pytest.raises(KitError, match=message):
+        report.body("tt")
+
+
+def test_direct_failure_is_reported(build):
+    (build / "build" / "check" / "tt" / "inv_1.direct.csv").write_text(DIRECT.replace("1.000000e-12,pass", "1.000000e-12,fail", 1))
+    assert "| 1000 fW | fail |" in report.body("tt")
+
+
+# Corner with no shipped table
+
+def test_corner_without_table(build, monkeypatch):
+    corner = "ss_125C_1v60"
+    tt = build / "build" / "check" / "tt"
+    folder = build / "build" / "check" / corner
+    folder.mkdir(parents=True)
+    decision = copy.deepcopy(DECISION)
+    decision["corner"] = corner
+    decision["cells"]["inv_1"].update(kit_median_pct=None, misses=[], merged=True)
+    (folder / "library.json").write_text(json.dumps(decision))
+    shutil.copyfile(DRAFTS / "no_value.kit.csv", folder / "inv_1.kit.csv")
+    shutil.copyfile(tt / "inv_1.direct.csv", folder / "inv_1.direct.csv")
+    measure = build / "build" / "measure" / corner
+    measure.mkdir(parents=True)
+    (measure / "inv_1.capacitance.json").write_text(json.dumps({**CAPACITANCE, "corner": corner}))
+    assert report.main("report", ["--corner", corner]) == 0
+    assert report.main("report", ["--corner", corner, "--publish"]) == 0
+    assert report.main("report", ["--corner", corner, "--check"]) == 0
+    text = (build / "reports" / corner / "kit.md").read_text()
+    assert text.startswith(f"# Leakage at {corner}\n")
+    assert f"The kit ships no table at {corner}" in text
+    assert "## Error histogram" not in text and "ac check" not in text
+    assert "The kit median limit" not in text and "held to the direct run alone" not in text
+    assert "| inv_1 | 2 | !A |" in text
+    assert "| A | 2708 | 2725 | no shipped value |" in text
+    assert not (build / "reports" / corner / "kit_errors.png").exists()

@@ -119,11 +119,12 @@ def test_added_cell_builds_beside_a_refused_latch(copy):
 
 
 def test_default_goal_is_the_library():
-    database = subprocess.run(["make", "-p", "-q", "clean"], cwd=ROOT, capture_output=True, text=True).stdout
+    database = subprocess.run(["make", "-p", "-q", "CORNER=tt", "clean"], cwd=ROOT, capture_output=True,
+                              text=True).stdout
     assert re.findall(r"^\.DEFAULT_GOAL := (\S+)$", database, re.M) == ["all"]
-    goal = re.search(r"^all: (.*)$", database, re.M)
-    assert {"build/sky130_fd_sc_hd/lib/tt/muvec.lib", "build/sky130_fd_sc_hd/check/tt/kit_errors.json",
-            "build/sky130_fd_sc_hd/report/tt/kit.md"} <= \
+    assert re.search(r"^all: corner$", database, re.M)
+    goal = re.search(r"^corner: (.*)$", database, re.M)
+    assert {"build/sky130_fd_sc_hd/lib/tt/muvec.lib", "build/sky130_fd_sc_hd/report/tt/kit.md"} <= \
         set(goal.group(1).split())
 
 
@@ -153,7 +154,7 @@ def test_deleted_build_files_are_made_again(copy):
 
 def test_step_for_a_cell_off_the_list_names_the_list(copy):
     python = VENV / "bin" / "python"
-    run = subprocess.run([str(python), "-m", "muvec", "states", "inv_2", "--corner", "tt"], cwd=copy,
+    run = subprocess.run([str(python), "-m", "muvec", "states", "inv_2"], cwd=copy,
                          capture_output=True, text=True)
     assert run.returncode == 1
     assert "add sky130_fd_sc_hd__inv_2 to [library] cells in signoff/muvec.toml" in run.stderr

@@ -1,10 +1,10 @@
 # muvec
 
-muvec measures the state-dependent leakage of standard cells from their own layout, by default the kit's sky130_fd_sc_hd. Magic extracts each cell from the kit's layout, ngspice solves every input vector of the cell at a DC operating point, and the supply currents are read from ngspice's binary raw files with NumPy. The result is one Liberty file per cell with a `leakage_power` group per state, which is then held against the kit's shipped tt table and against an independent transistor-level run. Only cells that pass both are merged into the written library, `build/sky130_fd_sc_hd/lib/tt/muvec.lib`.
+muvec measures the state-dependent leakage of standard cells from their own layout, by default the kit's sky130_fd_sc_hd. Magic extracts each cell from the kit's layout, ngspice solves every input vector of the cell at a DC operating point, and the supply currents are read from ngspice's binary raw files with NumPy. The result is one Liberty file per cell with a `leakage_power` group per state, which is then held against the kit's shipped tt table and against an independent transistor-level run. Only cells that pass both are merged into the written library, `build/sky130_fd_sc_hd/lib/tt/muvec.lib`. The same flow runs at ss and ff at 125 C, where the kit ships no table (see Corners).
 
 ## Running it
 
-On a fresh machine with the tools below, one command sets up the Python environment in `.venv` and builds the library at tt:
+On a fresh machine with the tools below, one command sets up the Python environment in `.venv` and builds the library at every corner:
 
     make
 
@@ -31,7 +31,7 @@ The machine must provide GNU make 4.4 or later, ngspice 45, Magic 8.3, OpenSTA (
 
 ## Sign-off
 
-The project needs the `signoff` command that is installed on the machine. `make signoff` runs `signoff run signoff/muvec.toml` on the written library, and `make test` fails when it fails. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of unmet figures, and nothing is released while it holds a row. The planted faults are the three `[[fault]]` entries of `signoff/muvec.toml`, with their patches in `tests/faults`.
+The project needs the `signoff` command that is installed on the machine. `make signoff` runs `signoff run signoff/muvec.toml` on the written library of every corner, and `make test` fails when it fails. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of unmet figures, and nothing is released while it holds a row. The planted faults are the four `[[fault]]` entries of `signoff/muvec.toml`, with their patches in `tests/faults`.
 
 ## Data flow
 
@@ -58,7 +58,7 @@ Every step is a make target that reads and writes files under `build/LIBRARY/`, 
 | `findings` | `build/sky130_fd_sc_hd/report/findings.md` and `findings.csv`, the findings against the shipped library |
 | `report` | `reports/tt/kit.md`, `reports/tt/kit_errors.png` and `reports/findings.md`, copies of what `make` writes in `build/sky130_fd_sc_hd/report`; `check-report` fails when a committed copy differs from the build |
 
-`make` with no target builds `all`: the written library, the histogram, the report and the findings. The kit step runs on every make, while make reads its makefiles, because the kit's files carry no useful dates. It rewrites its files only when their content changes, so a run that changes nothing rebuilds nothing, and a changed layout or SPICE subcircuit in the kit rebuilds that cell. Every built file is a target of its own (`.NOTINTERMEDIATE`), so a file deleted from `build/sky130_fd_sc_hd/` is made again by the next make. A step that leaves its target unwritten fails, and so does a step that ends with no exit status.
+`make` with no target builds `all`: at every corner the written library and the report, with the histogram where the kit ships the corner's table, and at tt the findings and the equation 1 fits. The kit step runs on every make, while make reads its makefiles, because the kit's files carry no useful dates. It rewrites its files only when their content changes, so a run that changes nothing rebuilds nothing, and a changed layout or SPICE subcircuit in the kit rebuilds that cell. Every built file is a target of its own (`.NOTINTERMEDIATE`), so a file deleted from `build/sky130_fd_sc_hd/` is made again by the next make. A step that leaves its target unwritten fails, and so does a step that ends with no exit status.
 
 ngspice writes its log as `ngspice.partial.log`, and the log takes its name `ngspice.log` only when ngspice exits 0 and the log ends with ngspice's closing note, `Note: Simulation executed from .control section`. A run that is killed therefore leaves no `ngspice.log`, and the next make runs it again. Every step that reads a log refuses one without the closing note, names it, and gives the command that runs it again (`rm LOG && make`), so a state is called unsolved only from a run that finished.
 
@@ -158,7 +158,7 @@ The acceptance runs on the cell files in `build/sky130_fd_sc_hd/cells/tt`, so th
 | Check | Limit |
 |---|---|
 | every state against the direct run on `signoff extract`'s netlist | 5% or 1 pW, whichever is larger |
-| median per-state error against the shipped tt table | 10%, or the one 20% figure for the leakage class when the extraction-versus-plain spread is measured above 10% |
+| median per-state error against the shipped table of the corner, where the kit ships one | 10%, or the one 20% figure for the leakage class when the extraction-versus-plain spread is measured above 10% |
 | our Magic netlist against `signoff extract`'s | same devices and nets, W, L, AD, AS, PD and PS within 1% |
 | OpenSTA and Yosys read every written file | no warning or error |
 | report_power on one instance of every cell at a forced vector, on one instance for every vector, and at a duty of 0.5 on every input | each instance and the total within 0.1% of the hand figure from the same cell file |
@@ -166,8 +166,8 @@ The acceptance runs on the cell files in `build/sky130_fd_sc_hd/cells/tt`, so th
 | every rise draws and every fall returns charge | a charge of zero or less fails |
 | the closing current of a capacitance window times its length, against the window's charge | 1%, and a miss leaves the cell out |
 | Q and both latch nodes of every stored state after every ladder point | within 10% of VDD of the intended rail |
-| transient rise and fall against the ac admittance at one side state a pin | 5% |
-| the committed `reports/tt/kit.md` against the build | every figure within 0.5% or 0.01 of its printed unit, histogram bin counts exactly, and the committed PNG's pixels equal to the build's |
+| transient rise and fall against the ac admittance at one side state a pin, at tt | 5% |
+| the committed `reports/CORNER/kit.md` against the build | every figure within 0.5% or 0.01 of its printed unit, and at tt the histogram bin counts exactly and the committed PNG's pixels equal to the build's |
 
 A cell that misses the kit median is left out of the written library and stands in `signoff/pending` with its measured error. A cell that misses the direct run fails CI whether it is listed or not.
 
@@ -200,6 +200,26 @@ The stack is solved for its three internal node voltages so that the channel cur
 The results are in `reports/tt/kit.md`, which `make` writes into `build/sky130_fd_sc_hd/report/tt/` and `make report` copies, and which names the commit it was made on. `make test` fails when the committed report differs from the build it has just made, so the figures there are the figures of the tree. All 15 cells characterised so far (the six of the first release, the support cells inv_1, buf_1 and nand2_1, and the flops dfrtp_4, dfstp_2, dfxtp_4, dfrtn_1, dfrbp_2 and edfxtp_1) miss the kit median and are left out, so the written library is header-only for now. ebufn_8 also misses the capacitance settle limit on Z. Every state of every cell, the 120 stored states of the seven flops included, is solved in both views and agrees with the direct run. The flops' shipped states lie between 5.5 and 16 pW, while ours lie between 8.8 and 31.6 pW, and the states with Q high in dfrtn_1 and edfxtp_1 are the furthest above the kit.
 
 The direct run parses each `when` string back, Q and Q_N included, and refuses a state that contradicts the flip-flop's clear or preset or puts Q and Q_N at one level. It sets each stored state by its own means, in a folder of its own: Q at 0 by pulsing the clear, Q at 1 by pulsing the preset, and any other level by one capturing clock edge with next_state at that level whatever IQ is (the falling edge for a `!CLK_N` flop), then the target vector without another capturing edge. Its own transient's final node voltages become its nodesets, and a state whose printed V(Q) or V(Q_N) is more than 10% of VDD from the intended level fails.
+
+## Corners
+
+The corners are the `[[corner]]` entries of the library's signoff configuration, and `make` builds every one. `make CORNER=NAME` builds one, and every target works at any corner.
+
+| Corner | Model section | VDD | Temperature | Shipped hd table | Gates |
+|---|---|---|---|---|---|
+| tt | tt | 1.80 V | 25 C | sky130_fd_sc_hd__tt_025C_1v80.lib | kit median, direct run, capacitance with the ac second method |
+| ss_125C_1v60 | ss | 1.60 V | 125 C | none | direct run and capacitance |
+| ff_125C_1v95 | ff | 1.95 V | 125 C | none | direct run and capacitance |
+| ss_n40C_1v60 | ss | 1.60 V | -40 C | sky130_fd_sc_hd__ss_n40C_1v60.lib | not built, see below |
+| ff_n40C_1v95 | ff | 1.95 V | -40 C | sky130_fd_sc_hd__ff_n40C_1v95.lib | not built, see below |
+
+Each deck of a corner includes the files of the corner's section of `libs.tech/combined/sky130.lib.spice` and sets `.temp` and the supplies from the corner. The extracted and plain netlists, signoff's extraction, the netlist check and the state list are shared by every corner and follow the tt kit files alone, so a corner adds simulation and no extraction. `make` builds them first and then runs one make per corner side by side on the same job slots. After a build at one corner `make -q` at tt holds, which `make test` checks (`check-shared`). The findings and the equation 1 fits stay at tt.
+
+The kit ships no hd table at 125 C, so no state there is compared with a shipped value. A cell is held to the direct run and to the capacitance settling checks alone, and a cell that passes both enters that corner's written library. The header takes its units and thresholds from the tt table and writes nom_voltage, nom_temperature, nom_process, the operating_conditions group, default_operating_conditions and voltage_map (VPWR and VPB at the corner's VDD) from the corner. The process number is 1.0, as the kit's own ss and ff tables write it. `reports/CORNER/kit.md` says that the corner has no shipped table and gives the direct-run table. OpenSTA reads the written 125 C libraries with no warning, `check-power` holds report_power on them to the hand figures, and `check-map` maps `compare2.v` onto them as well as onto the cell files. The ac second method of pin capacitance is the second method of that figure kind and runs at tt alone, so at the other corners the transient's settling checks stand by themselves.
+
+The -40 C corners are not built yet, and stand in `signoff/pending`. Their stored-state operating points do not converge at gmin below about 5e-15 S (dfrtp_4, dfstp_2, dfxtp_4 and dfrbp_2 at ss -40 C, extracted view), ngspice then has no vector to write after a failed point of a group and exits 1, and some combinational stack states fail the ladder's ground-side and linearity checks. In scratch runs a longer write hold, one state a circuit, `itl1` 1000 and tighter or looser abstol did not solve every state, and a ladder from 1e-13 to 1e-15 S solved the flops but broke the linearity of the stack states. The kit step already reads both -40 C tables and holds their headers to their corners.
+
+The planted fault `corner_models` makes the leakage deck of a combinational cell load the tt section at ff_125C_1v95. The direct run includes the corner's own models, and in the run that added the fault it read inv_1 at 2.292 nW in state A against the faulty cell file's 0.103 nW.
 
 ## CI time
 
