@@ -85,17 +85,21 @@ FORCE:
 # one corner's library, histogram, report, and at tt the findings and physics
 corner: $(WRITTEN) $(CORNER_HISTOGRAM) $(REPORT) $(CORNER_FINDINGS) $(PHYSICS)
 
-# The shared files are made once, before the corners' makes start side by side.
+# The shared files are made once, before any corner's make starts.
 shared: $(SIGNOFF_NETLISTS) $(EXTRACTED) $(PLAIN) $(STATES) $(NETCHECKS)
 
+# the corners a make names: the one given, or every corner of the library
+BUILT_CORNERS := $(if $(filter command line,$(origin CORNER)),$(CORNER),$(CORNERS))
+
+# The corners are built one after another, each on every job slot. A corner's
+# make takes its jobs from this make's pool, and when corners run side by side
+# the slot of this make itself stands idle once the last of them runs alone.
 ifeq ($(origin CORNER),command line)
 all: corner
 else
-all: $(CORNERS:%=corner-%)
+all: shared
+	+for corner in $(CORNERS); do $(MAKE) CORNER=$$corner KIT_FRESH=1 corner || exit 1; done
 endif
-
-corner-%: shared
-	+$(MAKE) CORNER=$* KIT_FRESH=1 corner
 
 $(SETUP): pyproject.toml
 	python3 -m venv $(VENV)
@@ -283,10 +287,8 @@ $(REPORT): $(WRITTEN) $(CORNER_HISTOGRAM) muvec/report.py | $(SETUP)
 	$(MUVEC) report --corner $(CORNER)
 	@$(call written,$@)
 
-report: $(CORNERS:%=report-%)
-
-report-%: corner-%
-	+$(MAKE) CORNER=$* KIT_FRESH=1 report-corner
+report: all
+	+for corner in $(BUILT_CORNERS); do $(MAKE) CORNER=$$corner KIT_FRESH=1 report-corner || exit 1; done
 
 report-corner: $(REPORT) $(CORNER_FINDINGS) $(PHYSICS) | $(SETUP)
 	$(MUVEC) report --corner $(CORNER) --publish
@@ -327,10 +329,8 @@ signoff-cells: $(CELL_FILES)
 # acceptance checks of every corner, one corner's make each
 CHECKS := read check-map check-power pending $(if $(filter $(DEFAULT_LIBRARY),$(LIBRARY)),check-report)
 
-checks: $(CORNERS:%=checks-%)
-
-checks-%: corner-%
-	+$(MAKE) CORNER=$* KIT_FRESH=1 $(CHECKS)
+checks: all
+	+for corner in $(BUILT_CORNERS); do $(MAKE) CORNER=$$corner KIT_FRESH=1 $(CHECKS) || exit 1; done
 
 # A corner built again leaves tt up to date, because the shared files follow tt alone.
 LAST_CORNER = $(lastword $(CORNERS))

@@ -213,17 +213,26 @@ The corners are the `[[corner]]` entries of the library's signoff configuration,
 | ss_n40C_1v60 | ss | 1.60 V | -40 C | sky130_fd_sc_hd__ss_n40C_1v60.lib | not built, see below |
 | ff_n40C_1v95 | ff | 1.95 V | -40 C | sky130_fd_sc_hd__ff_n40C_1v95.lib | not built, see below |
 
-Each deck of a corner includes the files of the corner's section of `libs.tech/combined/sky130.lib.spice` and sets `.temp` and the supplies from the corner. The extracted and plain netlists, signoff's extraction, the netlist check and the state list are shared by every corner and follow the tt kit files alone, so a corner adds simulation and no extraction. `make` builds them first and then runs one make per corner side by side on the same job slots. After a build at one corner `make -q` at tt holds, which `make test` checks (`check-shared`). The findings and the equation 1 fits stay at tt.
+Each deck of a corner includes the files of the corner's section of `libs.tech/combined/sky130.lib.spice` and sets `.temp` and the supplies from the corner. The extracted and plain netlists, signoff's extraction, the netlist check and the state list are shared by every corner and follow the tt kit files alone, so a corner adds simulation and no extraction. `make` builds them first and then runs one make per corner, one corner after another, each on every job slot. Corners side by side lost a slot: a corner's make takes its jobs from the first make's pool, and the first make's own slot stood idle once the last corner ran alone, which left a two-core CI run of 082681b on one job for its last corner. After a build at one corner `make -q` at tt holds, which `make test` checks (`check-shared`). The findings and the equation 1 fits stay at tt.
 
 The kit ships no hd table at 125 C, so no state there is compared with a shipped value. A cell is held to the direct run and to the capacitance settling checks alone, and a cell that passes both enters that corner's written library. The header takes its units and thresholds from the tt table and writes nom_voltage, nom_temperature, nom_process, the operating_conditions group, default_operating_conditions and voltage_map (VPWR and VPB at the corner's VDD) from the corner. The process number is 1.0, as the kit's own ss and ff tables write it. `reports/CORNER/kit.md` says that the corner has no shipped table and gives the direct-run table. OpenSTA reads the written 125 C libraries with no warning, `check-power` holds report_power on them to the hand figures, and `check-map` maps `compare2.v` onto them as well as onto the cell files. The ac second method of pin capacitance is the second method of that figure kind and runs at tt alone, so at the other corners the transient's settling checks stand by themselves.
 
-The -40 C corners are not built yet, and stand in `signoff/pending`. Their stored-state operating points do not converge at gmin below about 5e-15 S (dfrtp_4, dfstp_2, dfxtp_4 and dfrbp_2 at ss -40 C, extracted view), ngspice then has no vector to write after a failed point of a group and exits 1, and some combinational stack states fail the ladder's ground-side and linearity checks. In scratch runs a longer write hold, one state a circuit, `itl1` 1000 and tighter or looser abstol did not solve every state, and a ladder from 1e-13 to 1e-15 S solved the flops but broke the linearity of the stack states. The kit step already reads both -40 C tables and holds their headers to their corners.
+In the build of 082681b, which made the committed `reports/ss_125C_1v60/kit.md` and `reports/ff_125C_1v95/kit.md`, every state of the 15 cells solved in both views at both 125 C corners, and every cell agreed with the direct run:
+
+| Corner | Written library | Worst direct-run error against its limit | Extraction-versus-plain spread, median over 196 states |
+|---|---|---|---|
+| ss_125C_1v60 | 14 of 15 cells, ebufn_8 left out | sdfrtp_4 -6.7 fW against 10.3 pW | 273% |
+| ff_125C_1v95 | 14 of 15 cells, ebufn_8 left out | edfxtp_1 -139 fW against 180 pW | 2.5% |
+
+ebufn_8 misses the capacitance settle limit on Z with its driver off at both corners (1.42% and 1.84% at ss, 1.06% and 1.14% at ff, against 1%), as at tt, and stands in `signoff/pending`. At ss_125C_1v60 the extracted view reads far above the plain view (nand4_1 by a median of 1308%), while at ff_125C_1v95 the two agree within a few percent for most cells. The plain view has no diffusion areas, so we take the difference to be the diffusion junction leakage, which stands out where the channel leaks least; the device currents were not split to show it. signoff's own runs at both corners held three leakage states and the pin capacitance of every cell of the written libraries within its factor of 1.35 (nand4_1 `!A&!B&!C&!D` at ss_125C_1v60: 22.17 pW in the cell file and in signoff's ngspice).
+
+The -40 C corners are not built yet, and stand in `signoff/pending`. Their stored-state operating points do not converge at gmin below about 5e-15 S (dfrtp_4, dfstp_2, dfxtp_4 and dfrbp_2 at ss -40 C, extracted view), and ngspice 45 in batch exits 1 whenever the last analysis of its run did not converge. In scratch runs a longer write hold, one state a circuit, `itl1` 1000 and tighter or looser abstol did not solve every state. A second ladder from 1e-13 to 5e-15 S solved every stored state at ss -40 C, but on the combinational stacks it passed the linearity check while reading up to 15 times the present ladder's value (nand4_1 at ss -40 C), so it cannot stand in for the present ladder there. In the same runs the capacitance transients' starting operating point failed for 12 of the 15 cells at ss -40 C and 10 at ff -40 C, and the direct run read two a2111oi_2 states 10 to 1000 times above ours. The kit step already reads both -40 C tables and holds their headers to their corners.
 
 The planted fault `corner_models` makes the leakage deck of a combinational cell load the tt section at ff_125C_1v95. The direct run includes the corner's own models, and in the run that added the fault it read inv_1 at 2.292 nW in state A against the faulty cell file's 0.103 nW.
 
 ## CI time
 
-`.ci/run` runs the default library, its acceptance, `signoff` with its three fault builds, and then the test library muvec_demo whole. On clean clones it took:
+`.ci/run` runs the default library at every corner, its acceptance at every corner, `signoff` with its four fault builds, and then the test library muvec_demo whole. On clean clones it took:
 
 | Commit | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
