@@ -240,5 +240,7 @@ The planted fault `corner_models` makes the leakage deck of a combinational cell
 | 0df15b8, the test library | 11 min 4 s (`make` 371 s, `make test` 293 s) | 24 min 37 s (`make` 1014 s, `make test` 463 s) |
 | eab297a, the equation 1 fits | 14 min 37 s (`make` 466 s, `make test` 411 s) | not run |
 | 0b324d3, mends | 15 min 33 s (`make` 532 s, `make test` 401 s), with a signoff run on one core beside it | not run |
+| 9f29480, the 125 C corners side by side | not run | 58 min 7 s (`make` 2873 s, `make test` 614 s) |
+| 8d47326, the corners one after another | not run | 58 min 45 s (`make` 2764 s, `make test` 761 s), on cores 2 and 3 (`taskset -c 2,3`) |
 
-The two-core runs shared the machine with other work on the remaining six cores. Most of `make` is the leakage runs, capacitance transients and ac sweeps of the 15 cells, of which sdfrtp_4's capacitance transients and ac sweep take about 5 min on one core, and the direct runs of the 168 stored states. The physics step takes about 15 s. Most of `make test` is pytest (about 3 min) and signoff's three fault builds. The test library adds under a minute.
+The two-core runs shared the machine with other work on the remaining six cores: a scratch build for the 9f29480 run, and that run's last ten minutes for the 8d47326 run. With three corners the two-core time is close to the 60 minute limit. `make` there took 2 min for the shared netlists and states, 21 min for tt, 10 min for ss_125C_1v60 and 13 min for ff_125C_1v95. In a per-recipe count of one ff_125C_1v95 build, the direct runs took 240 of 903 CPU seconds, the deck steps with the flops' write runs 149 s, the capacitance runs 132 s and the measure steps 102 s, before the import changes of 082681b. Most of `make test` is pytest (5 to 6 min on two cores) and signoff with its four fault builds. The test library adds under a minute.
