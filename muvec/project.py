@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import os
 import re
@@ -406,7 +407,6 @@ def library_file(corner):
 
 def merged_cells(corner):
     """The cells the written library of the corner holds, from the library step's decision."""
-    import json
     path = check_folder(corner) / "library.json"
     if not path.is_file():
         raise KitError(f"{relative(path)} is missing; run make")

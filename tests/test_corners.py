@@ -105,3 +105,62 @@ def test_state_against_hand_deck(inv_1, corner):
     # The hand deck gives 0.41, 2.71, 9.88, 24.7 and 2292 pW at the five corners, at least
     # 2.5 times apart, so 1% tells any two apart.
     assert state["power"] == pytest.approx(hand, rel=0.01)
+
+
+# Corner list of a configuration
+
+def configuration(tmp_path, corners, limits=("tt",)):
+    """A configuration that includes a limits file; both name their corners."""
+    (tmp_path / "limits.toml").write_text("".join(f'[[corner]]\nname = "{name}"\n' for name in limits))
+    path = tmp_path / "library.toml"
+    path.write_text(f'include = "{tmp_path / "limits.toml"}"\n' +
+                    "".join(f'[[corner]]\nname = "{name}"\n' for name in corners))
+    return path
+
+
+def test_corners_in_table_order(tmp_path):
+    path = configuration(tmp_path, ["ff_125C_1v95", "tt", "ss_125C_1v60"])
+    assert project.library_corners(path) == ["tt", "ss_125C_1v60", "ff_125C_1v95"]
+
+
+def test_included_corner_counts(tmp_path):
+    assert project.library_corners(configuration(tmp_path, ["ss_n40C_1v60"])) == ["tt", "ss_n40C_1v60"]
+
+
+@pytest.mark.parametrize("corners, limits, message", [
+    (["xx_0C_0v00"], ("tt",), "corner xx_0C_0v00 is not one of"),
+    (["ss_125C_1v60"], (), "no corner tt"),
+])
+def test_corner_list_that_cannot_be_built_fails(tmp_path, corners, limits, message):
+    with pytest.raises(project.KitError, match=message):
+        project.library_corners(configuration(tmp_path, corners, limits))
+
+
+def test_garbled_corner_list_fails(tmp_path):
+    path = tmp_path / "library.toml"
+    path.write_text('corner = "tt"\n')
+    with pytest.raises(project.KitError, match="is not a list of tables"):
+        project.library_corners(path)
+
+
+# Cells of a written library
+
+@pytest.mark.parametrize("text, cells", [
+    ('{"cells": {"inv_1": {"merged": true}, "buf_1": {"merged": false}}}', ["inv_1"]),
+    ('{"cells": {"buf_1": {"merged": false}, "inv_1": {"merged": true}}}', ["inv_1"]),
+])
+def test_merged_cells(tmp_path, monkeypatch, text, cells):
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    project.check_folder("tt").mkdir(parents=True)
+    (project.check_folder("tt") / "library.json").write_text(text)
+    assert project.merged_cells("tt") == cells
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"cells": {"inv_1": {}}}', '{"cells": []}'])
+def test_merged_cells_of_a_missing_or_garbled_decision_fail(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(project, "BUILD", tmp_path)
+    project.check_folder("tt").mkdir(parents=True)
+    if text is not None:
+        (project.check_folder("tt") / "library.json").write_text(text)
+    with pytest.raises(project.KitError, match="library.json"):
+        project.merged_cells("tt")
