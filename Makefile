@@ -15,7 +15,9 @@ export OMP_NUM_THREADS := 1
 BUILD := build/$(LIBRARY)
 CONFIG := $(if $(filter $(DEFAULT_LIBRARY),$(LIBRARY)),signoff/muvec.toml,signoff/$(LIBRARY).toml)
 VIEWS := extracted plain
-JOBS ?= $(shell nproc)
+# nproc follows the task's cores, and also OMP_NUM_THREADS, which the Python
+# steps get as 1 above, so that is kept out of its environment.
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 # Only the first make sets the job count: a corner's make below it shares the
 # same job slots, and a count of its own would give each corner all the cores.
 ifeq ($(MAKELEVEL),0)

@@ -128,6 +128,13 @@ def test_default_goal_is_the_library():
         set(goal.group(1).split())
 
 
+def test_jobs_follow_the_cores_given():
+    # nproc also reads OMP_NUM_THREADS, which the Makefile exports as 1 for the Python steps.
+    database = subprocess.run(["taskset", "-c", "0,1", "make", "-p", "-q", "CORNER=tt", "clean"], cwd=ROOT,
+                              capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"}).stdout
+    assert re.findall(r"^MFLAGS = .*?(-j\d+)", database, re.M) == ["-j2"]
+
+
 def test_deleted_build_files_are_made_again(copy):
     run = make(copy)
     assert run.returncode == 0, run.stdout + run.stderr
