@@ -93,9 +93,7 @@ shared: $(SIGNOFF_NETLISTS) $(EXTRACTED) $(PLAIN) $(STATES) $(NETCHECKS)
 # the corners a make names: the one given, or every corner of the library
 BUILT_CORNERS := $(if $(filter command line,$(origin CORNER)),$(CORNER),$(CORNERS))
 
-# The corners are built one after another, each on every job slot. A corner's
-# make takes its jobs from this make's pool, and when corners run side by side
-# the slot of this make itself stands idle once the last of them runs alone.
+# The corners are built one after another, each corner's make on every job slot.
 ifeq ($(origin CORNER),command line)
 all: corner
 else

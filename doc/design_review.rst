@@ -653,7 +653,7 @@ The plan for checking a library team's own cells went to one fresh reviewer with
 Review of the corner plan
 -------------------------
 
-The plan for the ss and ff corners at -40 C and 125 C went to one fresh reviewer with the specification and the plan, who showed seven faults with ngspice runs on the kit's SPICE at every corner. K4 and K5 come from the review of the flip-flop plan and belong here. Rows marked open belong to the -40 C corners, which are not built yet and stand in ``signoff/pending``.
+The plan for the ss and ff corners at -40 C and 125 C went to one fresh reviewer with the specification and the plan, who showed seven faults with ngspice runs on the kit's SPICE at every corner. K4 and K5 come from the review of the flip-flop plan and belong here, and T8 was found while building. Rows marked open belong to the -40 C corners, which are not built yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -709,3 +709,8 @@ The plan for the ss and ff corners at -40 C and 125 C went to one fresh reviewer
      - low
      - None. The Liberty leakage of a disabled three-state output is the cell's with the output floating, and the product's decks, the direct run and signoff all leave Z unloaded.
      - ebufn_8's direct run at every built corner
+   * - T8
+     - Found while building: with OMP_NUM_THREADS=1 exported for the Python steps, nproc returned 1, so every make ran one job at a time and two two-core CI runs took 58 minutes.
+     - high
+     - The job count is taken from nproc with OMP_NUM_THREADS and OMP_THREAD_LIMIT removed from its environment, so it follows the cores the task is given.
+     - ``test_jobs_follow_the_cores_given``; CI times in the README

@@ -213,7 +213,7 @@ The corners are the `[[corner]]` entries of the library's signoff configuration,
 | ss_n40C_1v60 | ss | 1.60 V | -40 C | sky130_fd_sc_hd__ss_n40C_1v60.lib | not built, see below |
 | ff_n40C_1v95 | ff | 1.95 V | -40 C | sky130_fd_sc_hd__ff_n40C_1v95.lib | not built, see below |
 
-Each deck of a corner includes the files of the corner's section of `libs.tech/combined/sky130.lib.spice` and sets `.temp` and the supplies from the corner. The extracted and plain netlists, signoff's extraction, the netlist check and the state list are shared by every corner and follow the tt kit files alone, so a corner adds simulation and no extraction. `make` builds them first and then runs one make per corner, one corner after another, each on every job slot. Corners side by side lost a slot: a corner's make takes its jobs from the first make's pool, and the first make's own slot stood idle once the last corner ran alone, which left a two-core CI run of 082681b on one job for its last corner. After a build at one corner `make -q` at tt holds, which `make test` checks (`check-shared`). The findings and the equation 1 fits stay at tt.
+Each deck of a corner includes the files of the corner's section of `libs.tech/combined/sky130.lib.spice` and sets `.temp` and the supplies from the corner. The extracted and plain netlists, signoff's extraction, the netlist check and the state list are shared by every corner and follow the tt kit files alone, so a corner adds simulation and no extraction. `make` builds them first and then runs one make per corner, one corner after another, each on every job slot. After a build at one corner `make -q` at tt holds, which `make test` checks (`check-shared`). The findings and the equation 1 fits stay at tt.
 
 The kit ships no hd table at 125 C, so no state there is compared with a shipped value. A cell is held to the direct run and to the capacitance settling checks alone, and a cell that passes both enters that corner's written library. The header takes its units and thresholds from the tt table and writes nom_voltage, nom_temperature, nom_process, the operating_conditions group, default_operating_conditions and voltage_map (VPWR and VPB at the corner's VDD) from the corner. The process number is 1.0, as the kit's own ss and ff tables write it. `reports/CORNER/kit.md` says that the corner has no shipped table and gives the direct-run table. OpenSTA reads the written 125 C libraries with no warning, `check-power` holds report_power on them to the hand figures, and `check-map` maps `compare2.v` onto them as well as onto the cell files. The ac second method of pin capacitance is the second method of that figure kind and runs at tt alone, so at the other corners the transient's settling checks stand by themselves.
 
@@ -240,7 +240,8 @@ The planted fault `corner_models` makes the leakage deck of a combinational cell
 | 0df15b8, the test library | 11 min 4 s (`make` 371 s, `make test` 293 s) | 24 min 37 s (`make` 1014 s, `make test` 463 s) |
 | eab297a, the equation 1 fits | 14 min 37 s (`make` 466 s, `make test` 411 s) | not run |
 | 0b324d3, mends | 15 min 33 s (`make` 532 s, `make test` 401 s), with a signoff run on one core beside it | not run |
-| 9f29480, the 125 C corners side by side | not run | 58 min 7 s (`make` 2873 s, `make test` 614 s) |
-| 8d47326, the corners one after another | not run | 58 min 45 s (`make` 2764 s, `make test` 761 s), on cores 2 and 3 (`taskset -c 2,3`) |
+| 9f29480, the 125 C corners side by side | not run | 58 min 7 s (`make` 2873 s, `make test` 614 s), one job a make |
+| 8d47326, the corners one after another | not run | 58 min 45 s (`make` 2764 s, `make test` 761 s), one job a make, on cores 2 and 3 (`taskset -c 2,3`) |
+| 988c4a4, the job count from the cores | EIGHT_CORE | TWO_CORE |
 
-The two-core runs shared the machine with other work on the remaining six cores: a scratch build for the 9f29480 run, and that run's last ten minutes for the 8d47326 run. With three corners the two-core time is close to the 60 minute limit. `make` there took 2 min for the shared netlists and states, 21 min for tt, 10 min for ss_125C_1v60 and 13 min for ff_125C_1v95. In a per-recipe count of one ff_125C_1v95 build, the direct runs took 240 of 903 CPU seconds, the deck steps with the flops' write runs 149 s, the capacitance runs 132 s and the measure steps 102 s, before the import changes of 082681b. Most of `make test` is pytest (5 to 6 min on two cores) and signoff with its four fault builds. The test library adds under a minute.
+The two-core runs shared the machine with other work on the remaining six cores: a scratch build for the 9f29480 run, and that run's last ten minutes for the 8d47326 run. In both, every make ran one job at a time. 082681b exports OMP_NUM_THREADS=1 for the Python steps, and nproc, which sets the default job count, reads that variable too, so JOBS came out as 1. The corners side by side in 9f29480 made two makes of one job each. 988c4a4 keeps the variable out of nproc's environment, and `test_jobs_follow_the_cores_given` holds it. In the 8d47326 run `make` took 2 min for the shared netlists and states, 21 min for tt, 10 min for ss_125C_1v60 and 13 min for ff_125C_1v95, at one job. In a per-recipe count of one ff_125C_1v95 build, the direct runs took 240 of 903 CPU seconds, the deck steps with the flops' write runs 149 s, the capacitance runs 132 s and the measure steps 102 s, before the import changes of 082681b. Most of `make test` is pytest (5 to 6 min in the one-job runs) and signoff with its four fault builds. The test library adds under a minute.
