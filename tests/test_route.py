@@ -130,8 +130,10 @@ def test_default_goal_is_the_library():
 
 def test_jobs_follow_the_cores_given():
     # nproc also reads OMP_NUM_THREADS, which the Makefile exports as 1 for the Python steps.
+    # a make of its own, not one below the make that runs the tests
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     database = subprocess.run(["taskset", "-c", "0,1", "make", "-p", "-q", "CORNER=tt", "clean"], cwd=ROOT,
-                              capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"}).stdout
+                              capture_output=True, text=True, env={**environment, "OMP_NUM_THREADS": "1"}).stdout
     assert re.findall(r"^MFLAGS = .*?(-j\d+)", database, re.M) == ["-j2"]
 
 
