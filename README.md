@@ -245,4 +245,4 @@ The planted fault `corner_models` makes the leakage deck of a combinational cell
 | 988c4a4, the job count from the cores | failed after 19 min 56 s: `make` 889 s, then `make test` stopped at `test_jobs_follow_the_cores_given`, whose make read the -j8 of the make running the tests | not run |
 | e96c79f, that test mended | 23 min 1 s (`make` 861 s, `make test` 521 s) | not run |
 
-The two-core runs shared the machine with other work on the remaining six cores: a scratch build for the 9f29480 run, and that run's last ten minutes for the 8d47326 run. In both, every make ran one job at a time. 082681b exports OMP_NUM_THREADS=1 for the Python steps, and nproc, which sets the default job count, reads that variable too, so JOBS came out as 1. The corners side by side in 9f29480 made two makes of one job each. 988c4a4 keeps the variable out of nproc's environment, and `test_jobs_follow_the_cores_given` holds it. No two-core run at two jobs was made before this session ended, so the two-core time of the three corners is not measured yet. In the 8d47326 run `make` took 2 min for the shared netlists and states, 21 min for tt, 10 min for ss_125C_1v60 and 13 min for ff_125C_1v95, at one job. In a per-recipe count of one ff_125C_1v95 build, the direct runs took 240 of 903 CPU seconds, the deck steps with the flops' write runs 149 s, the capacitance runs 132 s and the measure steps 102 s, before the import changes of 082681b. Most of `make test` is pytest (5 to 6 min in the one-job runs) and signoff with its four fault builds. The test library adds under a minute.
+The two-core runs shared the machine with other work on the remaining six cores: a scratch build for the 9f29480 run, and that run's last ten minutes for the 8d47326 run. In both, every make ran one job at a time. 082681b exports OMP_NUM_THREADS=1 for the Python steps, and nproc, which sets the default job count, reads that variable too, so JOBS came out as 1. The corners side by side in 9f29480 made two makes of one job each. 988c4a4 keeps the variable out of nproc's environment, and `test_jobs_follow_the_cores_given` holds it. No two-core run at two jobs has been made yet, so the two-core time of the three corners is not measured. In the 8d47326 run `make` took 2 min for the shared netlists and states, 21 min for tt, 10 min for ss_125C_1v60 and 13 min for ff_125C_1v95, at one job. In a per-recipe count of one ff_125C_1v95 build, the direct runs took 240 of 903 CPU seconds, the deck steps with the flops' write runs 149 s, the capacitance runs 132 s and the measure steps 102 s, before the import changes of 082681b. Most of `make test` is pytest (5 to 6 min in the one-job runs) and signoff with its four fault builds. The test library adds under a minute.
