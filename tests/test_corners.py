@@ -10,12 +10,21 @@ import pytest
 from muvec import decks, measure, project, simulate
 
 CASES = Path(__file__).parent / "cases"
-NETLIST = CASES / "findings" / "inv_1.spice"
-HAND = CASES / "corners" / "hand_inv_1.sp"
+FIXTURES = Path(__file__).parent / "fixtures"
+HAND = CASES / "corners" / "hand_state.sp"
+NETLISTS = {"inv_1": CASES / "findings" / "inv_1.spice", "nand2_1": FIXTURES / "netlist" / "nand2_1.magic.spice"}
 STATES = {
-    "cell": "inv_1", "name": "sky130_fd_sc_hd__inv_1", "inputs": ["A"],
-    "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
-    "states": [{"vector": {"A": 0}, "when": "!A"}, {"vector": {"A": 1}, "when": "A"}],
+    "inv_1": {
+        "cell": "inv_1", "name": "sky130_fd_sc_hd__inv_1", "inputs": ["A"],
+        "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+        "states": [{"vector": {"A": 0}, "when": "!A"}, {"vector": {"A": 1}, "when": "A"}],
+    },
+    "nand2_1": {
+        "cell": "nand2_1", "name": "sky130_fd_sc_hd__nand2_1", "inputs": ["A", "B"],
+        "ports": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
+        "states": [{"vector": {"A": a, "B": b}, "when": f"{'' if a else '!'}A&{'' if b else '!'}B"}
+                   for a in (0, 1) for b in (0, 1)],
+    },
 }
 
 
@@ -36,20 +45,21 @@ def expected(corner):
 
 
 @pytest.fixture
-def inv_1(tmp_path, monkeypatch):
+def cells(tmp_path, monkeypatch):
     monkeypatch.setattr(project, "BUILD", tmp_path)
-    project.states_json("inv_1").parent.mkdir(parents=True)
-    project.states_json("inv_1").write_text(json.dumps(STATES))
-    for view in project.VIEWS:
-        project.netlist("inv_1", view).parent.mkdir(parents=True)
-        shutil.copy(NETLIST, project.netlist("inv_1", view))
+    for cell, netlist in NETLISTS.items():
+        project.states_json(cell).parent.mkdir(parents=True, exist_ok=True)
+        project.states_json(cell).write_text(json.dumps(STATES[cell]))
+        for view in project.VIEWS:
+            project.netlist(cell, view).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(netlist, project.netlist(cell, view))
     return tmp_path
 
 
 # Deck settings
 
 @pytest.mark.parametrize("corner", list(project.CORNERS))
-def test_deck_carries_its_corner(inv_1, corner):
+def test_deck_carries_its_corner(cells, corner):
     deck = (decks.write_deck(corner, "inv_1", "extracted") / "deck.sp").read_text()
     assert settings(deck) == expected(corner)
     for other in project.CORNERS:
@@ -76,15 +86,23 @@ def test_corner_list_is_the_specification_table():
 
 # One state against a hand deck
 
-def hand_power(folder, corner):
-    """Power of inv_1 A from the hand deck, which loads the kit's .lib section as a user would."""
+def kit_startup():
+    """The kit's own ngspice start-up file, which the kit asks to be copied as .spiceinit."""
+    return project.kit_file("libs.tech", "ngspice", "spinit").read_text()
+
+
+def hand_power(folder, corner, cell, vector):
+    """Power of one state from a hand deck that starts and loads the kit's models as a user would."""
     settings = project.CORNERS[corner]
     library = project.kit_file("libs.tech", "combined", "sky130.lib.spice")
+    ports = STATES[cell]["ports"]
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(kit_startup() + "set num_threads=1\n")
     (folder / "hand.sp").write_text(Template(HAND.read_text()).substitute(
-        library=library, section=settings.process, netlist=NETLIST, temperature=f"{settings.temperature:g}",
-        vdd=f"{settings.vdd:g}"))
+        cell=cell, library=library, section=settings.process, netlist=NETLISTS[cell],
+        temperature=f"{settings.temperature:g}", vdd=f"{settings.vdd:g}",
+        instance=f"xcell {' '.join(port.lower() for port in ports)} {STATES[cell]['name']}",
+        inputs="\n".join(f"v{pin.lower()} {pin.lower()} 0 {settings.vdd * level:g}" for pin, level in vector.items())))
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     run = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
@@ -93,18 +111,35 @@ def hand_power(folder, corner):
     return -settings.vdd * (float(currents["vpwr"]) + float(currents["vpb"]))
 
 
-@pytest.mark.parametrize("corner", [corner for corner in project.CORNERS if corner != "tt"])
-def test_state_against_hand_deck(inv_1, corner):
-    folder = decks.write_deck(corner, "inv_1", "plain")
+def product_power(corner, cell, when):
+    folder = decks.write_deck(corner, cell, "plain")
     simulate.run(folder)
     result = measure.measure(folder)
-    state = next(state for state in result["states"] if state["when"] == "A")
+    state = next(state for state in result["states"] if state["when"] == when)
     assert state["solved"], state["reason"]
-    hand = hand_power(inv_1 / "hand" / corner, corner)
+    return state["power"]
 
-    # The hand deck gives 0.41, 2.71, 9.88, 24.7 and 2292 pW at the five corners, at least
+
+@pytest.mark.parametrize("corner", [corner for corner in project.CORNERS if corner != "tt"])
+def test_state_against_hand_deck(cells, corner):
+    power = product_power(corner, "inv_1", "A")
+    hand = hand_power(cells / "hand" / corner, corner, "inv_1", {"A": 1})
+
+    # The hand deck gives 0.41, 2.71, 9.88, 24.7 and 1794 pW at the five corners, at least
     # 2.5 times apart, so 1% tells any two apart.
-    assert state["power"] == pytest.approx(hand, rel=0.01)
+    assert power == pytest.approx(hand, rel=0.01)
+
+
+# At ff 125 C the off pfet_01v8_hvt (W = 1) takes another size bin without the
+# kit's start-up, and these states read 28% high.
+@pytest.mark.parametrize("cell, when, vector", [
+    ("inv_1", "A", {"A": 1}),
+    ("nand2_1", "A&B", {"A": 1, "B": 1}),
+])
+def test_off_pfet_state_with_kit_startup(cells, cell, when, vector):
+    power = product_power("ff_125C_1v95", cell, when)
+    hand = hand_power(cells / "hand" / cell, "ff_125C_1v95", cell, vector)
+    assert abs(power - hand) <= max(0.05 * abs(hand), 1e-12)
 
 
 # Corner list of a configuration
