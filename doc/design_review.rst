@@ -714,3 +714,8 @@ The plan for the ss and ff corners at -40 C and 125 C went to one fresh reviewer
      - high
      - The job count is taken from nproc with OMP_NUM_THREADS and OMP_THREAD_LIMIT removed from its environment, so it follows the cores the task is given.
      - ``test_jobs_follow_the_cores_given``; CI times in the README
+   * - T9
+     - Without the kit's start-up (``ngbehavior=hsa``) the W = 1 pfet_01v8_hvt took the narrower size bin, so ff_125C_1v95 states read up to 28% high in the product and the direct run alike.
+     - high
+     - Every ``.spiceinit`` starts with the kit's ``spinit``.
+     - ``test_off_pfet_state_with_kit_startup``, ``test_state_against_hand_deck``

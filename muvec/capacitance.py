@@ -197,7 +197,7 @@ def extracted_netlist(cell):
 
 def write_text(folder, deck, setup):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    project.write_spiceinit(folder)
     (folder / "setup.json").write_text(json.dumps(setup, indent=1) + "\n")
     (folder / "deck.sp").write_text(deck)
     return folder

@@ -193,7 +193,7 @@ def write_phase(states, netlist, corner, view, folder, phase=PHASE):
         commands += [simulate.progress_line("write group", group + 1, len(every)), f"source {group_file(group)}",
                      f"tran {WRITE_STEP:g} {4 * phase:g} {4 * phase - WRITE_KEPT:g} {WRITE_LARGEST:g}",
                      f"write {write_raw(group)} all", "remcirc"]
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    project.write_spiceinit(folder)
     (folder / "deck.sp").write_text(driver("stored-state write", states, corner, view, commands))
     return folder
 
@@ -310,7 +310,7 @@ def write_deck(corner, cell, view, ladder=LADDER):
             ladder="\n".join(save_lines(["xcell"], devices)
                              + ladder_lines(states["states"], states["inputs"], settings.vdd, ladder)),
         )
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    project.write_spiceinit(folder)
     (folder / "deck.sp").write_text(deck)
     (folder / "states.json").write_text(json.dumps({
         "cell": cell, "view": view, "corner": corner, "vdd": settings.vdd,

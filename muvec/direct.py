@@ -830,7 +830,7 @@ def simulate(cell, corner):
     for position, state in enumerate(states):
         folders[state] = state_folder(folder, position, len(states))
         folders[state].mkdir(parents=True)
-        (folders[state] / ".spiceinit").write_text("set num_threads=1\n")
+        project.write_spiceinit(folders[state])
         if cell.flop:
             (folders[state] / "settle.sp").write_text(settle_deck(cell, ports, netlist_path, corner, state))
         else:

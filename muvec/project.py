@@ -234,6 +234,18 @@ def model_lines(corner):
     return lines
 
 
+def spiceinit():
+    """The run folder's .spiceinit: the kit's own ngspice start-up, then one thread a run."""
+    startup = kit_file("libs.tech", "ngspice", "spinit").read_text()
+    return startup + ("" if startup.endswith("\n") else "\n") + "set num_threads=1\n"
+
+
+def write_spiceinit(folder):
+    # The kit's start-up sets ngbehavior=hsa, under which a W = 1 pfet_01v8_hvt
+    # takes the size bin that starts at 1 um, as the kit intends.
+    (Path(folder) / ".spiceinit").write_text(spiceinit())
+
+
 def check_ladder(ladder):
     """Refuse a gmin ladder unless its points are positive and strictly falling."""
     if not isinstance(ladder, (list, tuple)) or not ladder:

@@ -201,7 +201,7 @@ def prepare(folder, text, manifest, results):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in (manifest["raw"], *results):
         (folder / stale).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    project.write_spiceinit(folder)
     (folder / "deck.sp").write_text(text)
     (folder / "deck.json").write_text(json.dumps(manifest, indent=1) + "\n")
 

@@ -379,7 +379,7 @@ def test_deck_runs_each_side_state(nand2):
     deck = (folders["A"] / "deck.sp").read_text()
     setup = json.loads((folders["A"] / "setup.json").read_text())
     assert deck.startswith("* muvec capacitance: sky130_fd_sc_hd__nand2_1 pin A, extracted view, corner tt\n")
-    assert (folders["A"] / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert (folders["A"] / ".spiceinit").read_text() == project.spiceinit()
     assert deck.count("\nx") == 1 and deck.count("\ntran ") == 2
     assert "x0 a_0 b_0 vgnd_0 vnb_0 vpb_0 vpwr_0 y_0 sky130_fd_sc_hd__nand2_1" in deck
     assert "va_0 a_0 0 pwl(0 0 5e-09 0 5.1e-09 1.8" in deck

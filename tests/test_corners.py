@@ -199,3 +199,20 @@ def test_merged_cells_of_a_missing_or_garbled_decision_fail(tmp_path, monkeypatc
         (project.check_folder("tt") / "library.json").write_text(text)
     with pytest.raises(project.KitError, match="library.json"):
         project.merged_cells("tt")
+
+
+# Run folder start-up
+
+def test_spiceinit_starts_with_the_kit_startup():
+    text = project.spiceinit()
+    assert text.startswith(kit_startup())
+    assert "set ngbehavior=hsa" in text.splitlines()
+    assert text.endswith("\nset num_threads=1\n")
+
+
+def test_spiceinit_without_the_kit_startup_fails(tmp_path, monkeypatch):
+    (tmp_path / "sky130A" / "libs.tech" / "ngspice").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "sky130A")
+    with pytest.raises(project.KitError, match="spinit"):
+        project.spiceinit()

@@ -376,7 +376,7 @@ def state_run(tmp_path, state, options):
         deck = deck.replace(line + "\n", f"{line} {extra}\n")
     folder = tmp_path / "state"
     folder.mkdir()
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    project.write_spiceinit(folder)
     (folder / "deck.sp").write_text(deck)
     return folder
 
@@ -457,7 +457,7 @@ def test_two_states_in_two_folders(tmp_path, monkeypatch, capsys):
     assert sorted(calls) == [("ngspice", folder / "state_00"), ("ngspice", folder / "state_01")]
     assert 1 <= most[0] <= direct.PROCESSES <= 2
     for name, level in (("state_00", "0.0"), ("state_01", "1.8")):
-        assert (folder / name / ".spiceinit").read_text() == "set num_threads=1\n"
+        assert (folder / name / ".spiceinit").read_text() == project.spiceinit()
         lines = (folder / name / "deck.sp").read_text().splitlines()
         assert sum(line.startswith("x") for line in lines) == 1
         assert f"v_a n_A 0 {level}" in lines
@@ -985,7 +985,7 @@ def stored_run(tmp_path, state, keep_nodesets=True):
     ports = direct.subckt_ports(netlist.read_text(), cell.name)
     folder = tmp_path / "state"
     folder.mkdir()
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    project.write_spiceinit(folder)
     (folder / "settle.sp").write_text(direct.settle_deck(cell, ports, netlist, "tt", state))
     points = direct.run_stored(folder, cell, ports, netlist, "tt", state)
     if not keep_nodesets:
@@ -1266,7 +1266,7 @@ def test_real_kit_flop_state_is_held(tmp_path, name, when):
     ports = direct.subckt_ports(netlist.read_text(), cell.name)
     folder = tmp_path / "state"
     folder.mkdir()
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    project.write_spiceinit(folder)
     (folder / "settle.sp").write_text(direct.settle_deck(cell, ports, netlist, "tt", state))
     points = direct.run_stored(folder, cell, ports, netlist, "tt", state)
     assert all(point is not None for point in points)

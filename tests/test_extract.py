@@ -511,7 +511,7 @@ def test_plain_and_extracted_sizes_agree_in_ngspice(inv_1, tmp_path):
             f"Xplain dplain gate 0 0 {model} {' '.join(plain[6:])}",
             f"Xextracted dextracted gate 0 0 {model} {' '.join(extracted[6:])}",
             ".control", "op", "print i(Vplain) i(Vextracted)", ".endc", ".end"]
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    project.write_spiceinit(tmp_path)
     (tmp_path / "deck.spice").write_text("\n".join(deck) + "\n")
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)

@@ -26,7 +26,7 @@ v1 a 0 1
 
 def deck(folder, *commands):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    project.write_spiceinit(folder)
     (folder / "deck.sp").write_text(DECK.format(commands="\n".join(commands)))
     return folder
 

@@ -104,7 +104,7 @@ vsource n1 0 1.8
 
 def test_second_group_runs_at_the_ladder_gmin(tmp_path):
     # A reverse diode carries gmin times its voltage, so a reset gmin shows at once.
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    project.write_spiceinit(tmp_path)
     commands = []
     for number in (0, 1):
         (tmp_path / decks.group_file(number)).write_text(GROUP.format(number=number))

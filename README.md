@@ -35,7 +35,7 @@ The project needs the `signoff` command that is installed on the machine. `make 
 
 ## Data flow
 
-Every step is a make target that reads and writes files under `build/LIBRARY/`, and `python -m muvec STEP` runs it. The paths below are those of the default library, sky130_fd_sc_hd. make runs as many jobs as the machine has cores (`JOBS` overrides it), and each ngspice process runs single-threaded in its own folder.
+Every step is a make target that reads and writes files under `build/LIBRARY/`, and `python -m muvec STEP` runs it. The paths below are those of the default library, sky130_fd_sc_hd. make runs as many jobs as the machine has cores (`JOBS` overrides it), and each ngspice process runs single-threaded in its own folder. Every run folder's `.spiceinit` is the kit's own ngspice start-up file, `libs.tech/ngspice/spinit`, read from the kit, with `set num_threads=1` after it. The kit's file sets `ngbehavior=hsa`, and without it ngspice puts the cells' W = 1 µm pfet_01v8_hvt, which sits on the edge between two size bins, into the narrower bin. At ff_125C_1v95 that bin leaks 28% more.
 
 | Target | Writes |
 |---|---|
@@ -217,18 +217,18 @@ Each deck of a corner includes the files of the corner's section of `libs.tech/c
 
 The kit ships no hd table at 125 C, so no state there is compared with a shipped value. A cell is held to the direct run and to the capacitance settling checks alone, and a cell that passes both enters that corner's written library. The header takes its units and thresholds from the tt table and writes nom_voltage, nom_temperature, nom_process, the operating_conditions group, default_operating_conditions and voltage_map (VPWR and VPB at the corner's VDD) from the corner. The process number is 1.0, as the kit's own ss and ff tables write it. `reports/CORNER/kit.md` says that the corner has no shipped table and gives the direct-run table. OpenSTA reads the written 125 C libraries with no warning, `check-power` holds report_power on them to the hand figures, and `check-map` maps `compare2.v` onto them as well as onto the cell files. The ac second method of pin capacitance is the second method of that figure kind and runs at tt alone, so at the other corners the transient's settling checks stand by themselves.
 
-In the build of 082681b, which made the committed `reports/ss_125C_1v60/kit.md` and `reports/ff_125C_1v95/kit.md`, every state of the 15 cells solved in both views at both 125 C corners, and every cell agreed with the direct run:
+In the build that made the committed `reports/ss_125C_1v60/kit.md` and `reports/ff_125C_1v95/kit.md`, every state of the 15 cells solved in both views at both 125 C corners, and every cell agreed with the direct run:
 
 | Corner | Written library | Worst direct-run error against its limit | Extraction-versus-plain spread, median over 196 states |
 |---|---|---|---|
-| ss_125C_1v60 | 14 of 15 cells, ebufn_8 left out | sdfrtp_4 -6.7 fW against 10.3 pW | 273% |
-| ff_125C_1v95 | 14 of 15 cells, ebufn_8 left out | edfxtp_1 -139 fW against 180 pW | 2.5% |
+| ss_125C_1v60 | 14 of 15 cells, ebufn_8 left out | dfrtp_4 -5.2 fW against 7.31 pW | 276.5% |
+| ff_125C_1v95 | 14 of 15 cells, ebufn_8 left out | edfxtp_1 -139 fW against 180 pW | 2.7% |
 
-ebufn_8 misses the capacitance settle limit on Z with its driver off at both corners (1.42% and 1.84% at ss, 1.06% and 1.14% at ff, against 1%), as at tt, and stands in `signoff/pending`. At ss_125C_1v60 the extracted view reads far above the plain view (nand4_1 by a median of 1308%), while at ff_125C_1v95 the two agree within a few percent for most cells. The plain view has no diffusion areas, so we take the difference to be the diffusion junction leakage, which stands out where the channel leaks least; the device currents were not split to show it. signoff's own runs at both corners held three leakage states and the pin capacitance of every cell of the written libraries within its factor of 1.35 (nand4_1 `!A&!B&!C&!D` at ss_125C_1v60: 22.17 pW in the cell file and in signoff's ngspice).
+ebufn_8 misses the capacitance settle limit on Z with its driver off at both corners (1.41% and 1.84% at ss, 1.05% and 1.18% at ff, against 1%), as at tt, and stands in `signoff/pending`. At ss_125C_1v60 the extracted view reads far above the plain view (nand4_1 by a median of 1308%), while at ff_125C_1v95 the two agree within a few percent for most cells. The plain view has no diffusion areas, so we take the difference to be the diffusion junction leakage, which stands out where the channel leaks least; the device currents were not split to show it. signoff's own runs at both corners held three leakage states and the pin capacitance of every cell of the written libraries within its factor of 1.35 (nand4_1 `!A&!B&!C&!D` at ss_125C_1v60: 22.17 pW in the cell file and in signoff's ngspice).
 
 The -40 C corners are not built yet, and stand in `signoff/pending`. Their stored-state operating points do not converge at gmin below about 5e-15 S (dfrtp_4, dfstp_2, dfxtp_4 and dfrbp_2 at ss -40 C, extracted view), and ngspice 45 in batch exits 1 whenever the last analysis of its run did not converge. In scratch runs a longer write hold, one state a circuit, `itl1` 1000 and tighter or looser abstol did not solve every state. A second ladder from 1e-13 to 5e-15 S solved every stored state at ss -40 C, but on the combinational stacks it passed the linearity check while reading up to 15 times the present ladder's value (nand4_1 at ss -40 C), so it cannot stand in for the present ladder there. In the same runs the capacitance transients' starting operating point failed for 12 of the 15 cells at ss -40 C and 10 at ff -40 C, and the direct run read two a2111oi_2 states 10 to 1000 times above ours. The kit step already reads both -40 C tables and holds their headers to their corners.
 
-The planted fault `corner_models` makes the leakage deck of a combinational cell load the tt section at ff_125C_1v95. The direct run includes the corner's own models, and in the run that added the fault it read inv_1 at 2.292 nW in state A against the faulty cell file's 0.103 nW.
+The planted fault `corner_models` makes the leakage deck of a combinational cell load the tt section at ff_125C_1v95. The direct run includes the corner's own models, and in the `signoff run` on the build of the committed reports it read inv_1 at 1.794 nW in state A against the faulty cell file's 0.103 nW.
 
 ## CI time
 
