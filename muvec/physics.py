@@ -24,11 +24,11 @@ FIT_VSB = (0.0, 0.05, 0.10, 0.15)
 FIT_VDS_LOW = (0.002, 0.005, 0.010, 0.020, 0.050, 0.100)
 FIT_VDS_HIGH = (1.5, 1.6, 1.7, 1.8)
 
-# unseen grids, midway between fit points
-UNSEEN_VGS = (-0.125, -0.075, -0.025)
-UNSEEN_VSB = (0.025, 0.075, 0.125)
-UNSEEN_VDS_LOW = (0.0035, 0.0075, 0.015, 0.035, 0.075)
-UNSEEN_VDS_HIGH = (1.55, 1.65, 1.75)
+# unseen grids: midway between fit points, close inside every face, and more of the last intervals
+UNSEEN_VGS = (-0.149, -0.125, -0.075, -0.025, -0.010, -0.001)
+UNSEEN_VSB = (0.001, 0.025, 0.075, 0.125, 0.140, 0.149)
+UNSEEN_VDS_LOW = (0.0025, 0.0035, 0.0075, 0.015, 0.030, 0.035, 0.075, 0.099)
+UNSEEN_VDS_HIGH = (1.51, 1.55, 1.65, 1.75, 1.79)
 
 # The high box ends at VDD of the tt corner; another corner needs its own top value.
 FIT = {
@@ -549,8 +549,9 @@ def fit_section(result):
              "carries a gate-edge junction current even with no diffusion area. Vth0 is the VGS at which the channel "
              f"current at VDS = {volts(sweep.THRESHOLD_VDS)} reaches {sweep.THRESHOLD_CURRENT * 1e9:g} nA times W/L. "
              "A, m, eta and gamma are fitted by least squares on the logarithm of the current, one set per box. "
-             "The unseen points lie between the fit points in every axis, the last interval included, and the "
-             f"stack's own bias points join the box they fall in. Every unseen point must lie within "
+             "The unseen points lie between the fit points in every axis, the last interval included, and close "
+             "inside every face of the box, and the stack's own bias points join the box they fall in. Every unseen "
+             f"point must lie within "
              f"{100 * LIMIT:g}% of ngspice.", "",
              "| device | W/L (um) | Vth0 | box | A | m | eta | gamma | fit points | unseen points | worst unseen error "
              "| at | result |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]

@@ -39,19 +39,32 @@ def test_thermal_voltage_at_25c():
     assert VT == pytest.approx(0.025693, abs=1e-6)
 
 
-@pytest.mark.parametrize("fit, unseen", [(physics.FIT_VGS, physics.UNSEEN_VGS),
-                                         (physics.FIT_VSB, physics.UNSEEN_VSB),
-                                         (physics.FIT_VDS_LOW, physics.UNSEEN_VDS_LOW),
-                                         (physics.FIT_VDS_HIGH, physics.UNSEEN_VDS_HIGH)])
-def test_unseen_axis_sits_midway_between_fit_points(fit, unseen):
-    assert unseen == pytest.approx([(a + b) / 2 for a, b in zip(fit, fit[1:])])
+AXES = [(physics.FIT[box][axis], physics.UNSEEN[box][axis]) for box in physics.FIT for axis in ("vgs", "vds", "vsb")]
+
+
+@pytest.mark.parametrize("fit, unseen", AXES)
+def test_unseen_axis_holds_every_midpoint(fit, unseen):
+    for a, b in zip(fit, fit[1:]):
+        assert any(value == pytest.approx((a + b) / 2) for value in unseen), (a, b)
+
+
+@pytest.mark.parametrize("fit, unseen", AXES)
+def test_unseen_axis_comes_close_to_both_faces(fit, unseen):
+    assert min(unseen) - fit[0] <= 0.2 * (fit[1] - fit[0])
+    assert fit[-1] - max(unseen) <= 0.2 * (fit[-1] - fit[-2])
+
+
+@pytest.mark.parametrize("fit, unseen", AXES)
+def test_unseen_axis_lies_inside_and_off_the_fit_points(fit, unseen):
+    assert all(fit[0] < value < fit[-1] for value in unseen)
+    assert not set(unseen) & set(fit)
 
 
 def test_grid_sizes():
     assert len(physics.grid(physics.FIT["low"])[0]) == 4 * 6 * 4
     assert len(physics.grid(physics.FIT["high"])[0]) == 4 * 4 * 4
-    assert len(physics.grid(physics.UNSEEN["low"])[0]) == 3 * 5 * 3
-    assert len(physics.grid(physics.UNSEEN["high"])[0]) == 3 * 3 * 3
+    assert len(physics.grid(physics.UNSEEN["low"])[0]) == 6 * 8 * 6
+    assert len(physics.grid(physics.UNSEEN["high"])[0]) == 6 * 5 * 6
 
 
 # fit

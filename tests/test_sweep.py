@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from muvec import extract, physics, simulate, sweep
+from muvec import extract, physics, project, simulate, sweep
 from muvec.project import KitError
 
 CASES = Path(__file__).parent / "cases" / "sweep"
@@ -197,3 +197,24 @@ def test_real_junction_currents_are_positive_and_rise(real):
 
     # X7's source diffusion is nearly twice its drain's
     assert values["ibs"][at] > 1.5 * values["ibd"][at]
+
+
+# Every device box against ngspice
+
+@pytest.fixture(scope="module")
+def fitted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fits")
+    original = project.BUILD
+    project.BUILD = folder
+    try:
+        vt = physics.thermal_voltage(project.CORNERS["tt"].temperature)
+        return {name: physics.fit_device(name, "tt", vt) for name in physics.DEVICE_NAMES}
+    finally:
+        project.BUILD = original
+
+
+@pytest.mark.parametrize("name", physics.DEVICE_NAMES)
+def test_every_box_holds_its_unseen_points_or_stands_listed(fitted, name):
+    results = {(name, box): result for box, result in fitted[name]["boxes"].items()}
+    listed = {key: reason for key, reason in physics.pending_boxes(project.PENDING).items() if key[0] == name}
+    assert physics.box_problems(results, listed, project.PENDING) == []
