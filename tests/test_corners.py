@@ -10,9 +10,8 @@ import pytest
 from muvec import decks, measure, project, simulate
 
 CASES = Path(__file__).parent / "cases"
-FIXTURES = Path(__file__).parent / "fixtures"
 HAND = CASES / "corners" / "hand_state.sp"
-NETLISTS = {"inv_1": CASES / "findings" / "inv_1.spice", "nand2_1": FIXTURES / "netlist" / "nand2_1.magic.spice"}
+NETLISTS = {"inv_1": CASES / "findings" / "inv_1.spice", "nand2_1": CASES / "netlist" / "nand2_1.magic.spice"}
 STATES = {
     "inv_1": {
         "cell": "inv_1", "name": "sky130_fd_sc_hd__inv_1", "inputs": ["A"],
