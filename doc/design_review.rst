@@ -38,8 +38,8 @@ Review of the first plan
    * - R5
      - An equation 1 fit over one wide box misses 84% of unseen points, and the nand4_1 stack bias points lie outside it.
      - high
-     - The channel current I_S(VDS) - I_S(0) is fitted in two boxes declared from the measured stack points, VDS 2 to 100 mV and 1.5 V to VDD, each with its own parameters, and the stack's bias points are unseen points. Five of six device boxes lie within 5%, and the nfet_01v8_lvt low-VDS box misses by 5.5% and is listed (case C3 below).
-     - ``test_fit_recovers_parameters``, ``test_unseen_point_at_the_limit``, ``test_two_stack_by_hand``; ``make physics`` and ``reports/physics.md``
+     - The channel current I_S(VDS) - I_S(0) is fitted in three boxes declared from the measured stack points, VDS 2 to 20 mV, 20 to 100 mV and 1.5 V to VDD, each with its own parameters, and the stack's bias points are unseen points. All nine device boxes lie within 5%.
+     - ``test_fit_recovers_parameters``, ``test_unseen_point_at_the_limit``, ``test_two_stack_by_hand``, ``test_every_box_holds_its_unseen_points_or_stands_listed``; ``make physics`` and ``reports/physics.md``
    * - R6
      - The 1 pW floor hides the nand4_1 diffusion finding (7.8 against 55.4 fW) and every minimum-vector finding below 1 pW.
      - medium
@@ -81,8 +81,8 @@ Cases from the second review of the plan
    * - C3
      - A missed equation 1 fit box is listed and left out, so CI stays green and the stack prediction is silently absent.
      - high
-     - Changed by the work order for the fits: a box that misses stands in ``signoff/pending`` by name with its worst unseen error and is left out of the prediction, as a cell that misses its gate is left out of the library. The physics step fails when a box that misses has no row, when a listed box passes, and when a row gives another figure. A stack whose nfet_01v8 box is left out is reported as not predicted, never silently absent.
-     - ``test_box_that_misses_must_be_listed``, ``test_listed_box_that_passes_or_gives_another_figure_fails``
+     - The unseen-point limit is an accuracy gate. A box that misses fails the physics step and ``make``, naming the box, its worst point and its error, and the stack is reported as not predicted. A ``use_case_3:physics:`` row in ``signoff/pending`` fails the step as well.
+     - ``test_box_that_misses_fails``, ``test_listed_box_fails_whether_it_misses_or_not``, ``test_no_box_stands_on_the_list``
    * - C4
      - signoff's own runs at gmin 1e-18 meet the states that do not converge there, and a correct value is judged against a meaningless one.
      - high
@@ -719,3 +719,43 @@ The plan for the ss and ff corners at -40 C and 125 C went to one fresh reviewer
      - high
      - Every ``.spiceinit`` starts with the kit's ``spinit``.
      - ``test_off_pfet_state_with_kit_startup``, ``test_state_against_hand_deck``
+
+Review of the three-box fit
+---------------------------
+
+The equation 1 fit was split into three VDS boxes after unseen points close to the faces showed the low-VDS box missing 5% (F1). One fresh reviewer got the specification and the plan of the split, reproduced its figures with ngspice runs of its own, scanned every box on a finer grid than the plan's, and showed four faults. The plan was changed for S1 and S3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Unseen points only at interval midpoints never came within 25 mV of a face. Close inside the faces the 2 to 100 mV box missed 5% (nfet_01v8 -6.28%, pfet_01v8_hvt -5.94%, nfet_01v8_lvt 7.57%).
+     - high
+     - Three VDS boxes, the low range split at 20 mV.
+     - ``test_every_box_holds_its_unseen_points``
+   * - S1
+     - The unseen grid held no point on a face. The nfet_01v8_lvt middle box read -4.59% on that grid and -4.95% at VGS -150 mV, VDS 43 mV, VSB 0.
+     - medium
+     - Every grid point of a box that is not a fit point is unseen, the faces included, and VDS 40, 43 and 60 mV join the middle box. The build that made the committed physics report gives -4.95% there.
+     - ``test_unseen_rows_hold_the_faces_and_no_fit_point``; ``make physics``
+   * - S2
+     - With A itself as the parameter, least squares stopped early and followed its start, up to 117% worst unseen error from a far start.
+     - medium
+     - None needed. The fit's parameter is ln A, started where the starting shape meets the data, and starts at both ends of the bounds give the same parameters within 1e-6.
+     - ``test_fit_does_not_follow_its_start``
+   * - S3
+     - A box that missed was listed and left out of the stack, while the unseen-point limit is an accuracy gate that must fail CI.
+     - medium
+     - As row C3.
+     - ``test_box_that_misses_fails``, ``test_listed_box_fails_whether_it_misses_or_not``
+   * - S4
+     - The specification names .dc sweeps, and the fit reads operating points, one source a grid value.
+     - low
+     - None. A .dc sweep adds its step and misses the grid values, which the sweep matches exactly. The reviewer's nested .dc gave the same currents within 6e-15, so the results do not depend on the choice.
+     - ``test_ngspice_reads_every_grid_value_back_exactly``

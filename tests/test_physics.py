@@ -1,3 +1,4 @@
+import itertools
 import math
 from types import SimpleNamespace
 
@@ -61,15 +62,22 @@ def test_unseen_axis_lies_inside_and_off_the_fit_points(fit, unseen):
 
 
 def test_grid_sizes():
-    assert len(physics.grid(physics.FIT["low"])[0]) == 4 * 6 * 4
+    assert len(physics.grid(physics.FIT["low"])[0]) == 4 * 4 * 4
+    assert len(physics.grid(physics.FIT["middle"])[0]) == 4 * 3 * 4
     assert len(physics.grid(physics.FIT["high"])[0]) == 4 * 4 * 4
-    assert len(physics.grid(physics.UNSEEN["low"])[0]) == 6 * 8 * 6
-    assert len(physics.grid(physics.UNSEEN["high"])[0]) == 6 * 5 * 6
+    sizes = {box: [len(values) for values in physics.unseen_axes(box).values()] for box in physics.FIT}
+    assert sizes == {"low": [10, 9, 10], "middle": [10, 11, 10], "high": [10, 9, 10]}
+
+
+def test_boxes_cover_the_stack_range_without_a_gap():
+    ranges = [(min(axes["vds"]), max(axes["vds"])) for axes in physics.FIT.values()]
+    assert ranges == [(0.002, 0.020), (0.020, 0.100), (1.5, 1.8)]
 
 
 # fit
 
 @pytest.mark.parametrize("box, truth", [("low", Params(3e-7, 1.35, 0.08, 0.12)),
+                                        ("middle", Params(4e-7, 1.45, 0.06, 0.2)),
                                         ("high", Params(5e-8, 1.6, 0.03, 0.25))])
 def test_fit_recovers_parameters(box, truth):
     found = physics.fit(*sweep(box, truth), VTH0, VT)
@@ -200,10 +208,11 @@ def test_stack_points_by_hand():
     top, second = points[0], points[1]
     assert (top.vgs, top.vds, top.vsb) == pytest.approx((-0.1023, 1.8 - 0.1023, 0.1023))
     assert (second.vgs, second.vds, second.vsb) == pytest.approx((-0.0294, 0.1023 - 0.0294, 0.0294))
-    assert [step.box_of(point.vds) for point in points] == ["high", "low", "low", "low"]
+    assert [step.box_of(point.vds) for point in points] == ["high", "middle", "low", "low"]
 
 
-@pytest.mark.parametrize("vds, box", [(0.0019, None), (0.002, "low"), (0.1, "low"), (0.1001, None),
+@pytest.mark.parametrize("vds, box", [(0.0019, None), (0.002, "low"), (0.02, "low"), (0.0201, "middle"),
+                                      (0.1, "middle"), (0.1001, None),
                                       (1.4999, None), (1.5, "high"), (1.8, "high"), (1.8001, None)])
 def test_box_edges(vds, box):
     assert step.box_of(vds) == box
@@ -223,23 +232,41 @@ def boxes(**worst):
             for key, value in worst.items()}
 
 
-def test_box_that_misses_must_be_listed(tmp_path):
-    results = boxes(nfet_01v8__low=-0.039, nfet_01v8_lvt__low=-0.0549)
-    assert step.box_problems(results, {}, tmp_path / "pending") == [
-        f"nfet_01v8_lvt low-VDS box: worst unseen error 5.5% over 5%, and {tmp_path / 'pending'} has no row "
-        "use_case_3:physics:nfet_01v8_lvt/low"]
-    listed = {("nfet_01v8_lvt", "low"): "worst unseen error 5.5% over the 5% limit"}
-    assert step.box_problems(results, listed, tmp_path / "pending") == []
+@pytest.mark.parametrize("worst", [
+    {"nfet_01v8__low": -0.039, "nfet_01v8_lvt__low": -0.0501},
+    {"nfet_01v8_lvt__low": -0.0501, "nfet_01v8__low": -0.039},
+])
+def test_box_that_misses_fails(tmp_path, worst):
+    problems = step.box_problems(boxes(**worst), {}, tmp_path / "pending")
+    assert problems == ["nfet_01v8_lvt low-VDS box: worst unseen error -5.01% at VGS 0.0 mV, VDS 0.0 mV, "
+                        "VSB 0.0 mV, over the 5% limit"]
 
 
-def test_listed_box_that_passes_or_gives_another_figure_fails(tmp_path):
+def test_boxes_within_the_limit_pass(tmp_path):
+    assert step.box_problems(boxes(nfet_01v8__low=-0.0499, nfet_01v8__high=0.0499), {}, tmp_path / "pending") == []
+
+
+def test_listed_box_fails_whether_it_misses_or_not(tmp_path):
     results = boxes(nfet_01v8__low=-0.039, nfet_01v8_lvt__low=-0.0549)
-    listed = {("nfet_01v8", "low"): "worst unseen error 3.9%", ("nfet_01v8_lvt", "low"): "worst unseen error 5.4%",
+    listed = {("nfet_01v8", "low"): "worst unseen error 3.9%", ("nfet_01v8_lvt", "low"): "worst unseen error 5.5%",
               ("pfet_01v8", "low"): "worst unseen error 9.0%"}
     problems = step.box_problems(results, listed, tmp_path / "pending")
-    assert len(problems) == 3
-    assert "remove the row" in problems[0] and "does not give 'worst unseen error 5.5%'" in problems[1]
-    assert "no device box of the fit" in problems[2]
+    assert len(problems) == 4
+    assert problems[0].startswith("nfet_01v8_lvt low-VDS box: worst unseen error -5.49%")
+    assert all("accuracy gate and never stands on the list" in problem for problem in problems[1:])
+
+
+def test_unseen_rows_hold_the_faces_and_no_fit_point():
+    axes = step.unseen_axes("middle")
+    grid = {(vgs, vds, vsb) for vgs in axes["vgs"] for vds in axes["vds"] for vsb in axes["vsb"]}
+    fitted = set(itertools.product(*(step.FIT["middle"][axis] for axis in ("vgs", "vds", "vsb"))))
+    swept = {"vgs": [], "vds": [], "vsb": [], "current": []}
+    for vgs, vds, vsb in grid:
+        for key, value in (("vgs", vgs), ("vds", vds), ("vsb", vsb), ("current", 1e-12)):
+            swept[key].append(value)
+    rows = {tuple(row[:3]) for row in step.unseen_rows(swept, "middle")}
+    assert rows == grid - fitted
+    assert (-0.15, 0.043, 0.0) in rows and (0.0, 0.1, 0.15) not in rows
 
 
 # node junctions

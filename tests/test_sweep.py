@@ -214,7 +214,22 @@ def fitted(tmp_path_factory):
 
 
 @pytest.mark.parametrize("name", physics.DEVICE_NAMES)
-def test_every_box_holds_its_unseen_points_or_stands_listed(fitted, name):
+def test_every_box_holds_its_unseen_points(fitted, name):
     results = {(name, box): result for box, result in fitted[name]["boxes"].items()}
-    listed = {key: reason for key, reason in physics.pending_boxes(project.PENDING).items() if key[0] == name}
-    assert physics.box_problems(results, listed, project.PENDING) == []
+    assert physics.box_problems(results, {}, project.PENDING) == []
+
+
+def test_no_box_stands_on_the_list():
+    assert physics.pending_boxes(project.PENDING) == {}
+
+
+@pytest.mark.parametrize("start", [{"m": 1.0, "eta": 0.0, "gamma": -0.5}, {"m": 3.0, "eta": 0.5, "gamma": 1.0}])
+def test_fit_does_not_follow_its_start(fitted, monkeypatch, start):
+    vt = physics.thermal_voltage(project.CORNERS["tt"].temperature)
+    for name in physics.DEVICE_NAMES:
+        for box, result in fitted[name]["boxes"].items():
+            monkeypatch.setattr(physics, "START", start)
+            again = physics.fit(*result["fitted"], fitted[name]["vth0"], vt)
+            for parameter in physics.NAMES:
+                assert getattr(again, parameter) == pytest.approx(getattr(result["params"], parameter), rel=1e-6), \
+                    (name, box, parameter)

@@ -191,9 +191,9 @@ The extracted decks save the channel, junction, GIDL and impact-ionisation curre
 
 nfet_01v8 and nfet_01v8_lvt at W = 0.65 µm and pfet_01v8_hvt at W = 1 µm, all at L = 0.15 µm, are each solved alone over VGS, VDS and VSB at gmin and abstol 1e-18, a pfet with every bias mirrored. A `.dc` sweep adds its step, so it reads -0.07500000000000001 V for -75 mV, and the grid is instead one instance a VGS and VDS pair with VSB stepped between operating points. The source carries a gate-edge junction current even with no diffusion area, which at VGS = 0 and VSB = 0.05 V is 22 times the channel current at VDS = 2 mV in nfet_01v8 and 340 times in pfet_01v8_hvt, so the fitted current is I_S(VDS) - I_S(0) at the same VGS and VSB. Vth0 is the VGS at which that current at VDS = 50 mV reaches 100 nA times W/L, and A, m, eta and gamma are fitted by least squares on the logarithm of the current.
 
-The extracted nand4_1 in `!A&!B&!C&!D` holds its stack nodes at 102.3, 29.4 and 10.9 mV, so the top device sits at VDS near VDD and the lower three at VDS of 11 to 73 mV. Each device is therefore fitted in two boxes, VDS 2 to 100 mV and 1.5 V to VDD, both over VGS -0.15 to 0 V and VSB 0 to 0.15 V. The unseen points lie between the fit points in every axis and in the last interval of each, and the stack's own four bias points join the box they fall in. Every unseen point must lie within 5% of ngspice. A box that misses is left out of the prediction and stands in `signoff/pending` as `use_case_3:physics:DEVICE/BOX` with its worst error, and the step fails when a box that misses is not listed, or a listed box passes.
+The extracted nand4_1 in `!A&!B&!C&!D` holds its stack nodes at 102.3, 29.4 and 10.9 mV, so the top device sits at VDS near VDD and the lower three at VDS of 11 to 73 mV. Each device is therefore fitted in three boxes by VDS, 2 to 20 mV (low), 20 to 100 mV (middle) and 1.5 V to VDD (high), all over VGS -0.15 to 0 V and VSB 0 to 0.15 V, and a VDS of 20 mV belongs to the low box. The fitted DIBL coefficient falls from about 0.22 below 20 mV to about 0.10 above it (0.04 near VDD), and in a scratch run on the sweeps of the commit that split the box, one box from 2 to 100 mV left a worst error of 5.4% to 6.7% even with the fit that minimises it. The unseen points are every grid point of a box that is not a fit point, its faces included. Besides the fit values, each axis holds the midpoints of the fit intervals, values 1 mV inside the VGS and VSB faces (0.5 mV to 10 mV inside the VDS faces), VGS -10 mV and VSB 140 mV in the last intervals, and VDS 40, 43 and 60 mV in the middle box, where the worst error lies. The stack's own four bias points join the box they fall in. Every unseen point must lie within 5% of ngspice. The unseen-point limit is an accuracy gate, so a box that misses fails the physics step, and with it `make`, naming the box, its worst point and its error, and the stack is not predicted. A `use_case_3:physics:` row in `signoff/pending` fails the step too.
 
-The stack is solved for its three internal node voltages so that the channel current entering each node equals the current leaving through the device below plus the node's junction current, which is BSIM4's ibd and ibs of the extracted devices swept with both diffusions at the node voltage. The prediction is held against I(VGND) of the extracted run with no limit. In the run of the commit that added it, the nodes came out at 102.4, 29.8 and 10.9 mV, the stack current at 2.674 fA against 2.662 fA, and the stack factor at 43.5. Five of the six device boxes lie within 5%. The low-VDS box of nfet_01v8_lvt misses by 5.5% (at VGS -25 mV, VDS 35 mV, VSB 125 mV) and is listed.
+The stack is solved for its three internal node voltages so that the channel current entering each node equals the current leaving through the device below plus the node's junction current, which is BSIM4's ibd and ibs of the extracted devices swept with both diffusions at the node voltage. The prediction is held against I(VGND) of the extracted run with no limit. In the build that made the committed `reports/physics.md`, the nodes came out at 102.2, 29.5 and 11.0 mV against 102.3, 29.4 and 10.9 mV in the extracted run, the stack current at 2.707 fA against 2.662 fA, and the stack factor at 43.0. All nine device boxes lie within 5%. The narrowest margin is the nfet_01v8_lvt middle box, at -4.95% (VGS -150 mV, VDS 43 mV, VSB 0), and the nfet_01v8 boxes that the stack uses reach -3.88%, -4.42% and +3.15%.
 
 ## Results at tt
 
