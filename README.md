@@ -232,17 +232,11 @@ The planted fault `corner_models` makes the leakage deck of a combinational cell
 
 ## CI time
 
-`.ci/run` runs the default library at every corner, its acceptance at every corner, `signoff` with its four fault builds, and then the test library muvec_demo whole. On clean clones it took:
+`.ci/run` runs the default library at every corner, its acceptance at every corner, `signoff` with its four fault builds, and then the test library muvec_demo whole. On clean clones of 9e95636 it took:
 
-| Commit | 8 cores | 2 cores (`taskset -c 0,1`) |
-|---|---|---|
-| cda8481, the seven flops | 12 min 57 s (`make` 447 s, `make test` 330 s) | 20 min 36 s (`make` 930 s, `make test` 306 s) |
-| 0df15b8, the test library | 11 min 4 s (`make` 371 s, `make test` 293 s) | 24 min 37 s (`make` 1014 s, `make test` 463 s) |
-| eab297a, the equation 1 fits | 14 min 37 s (`make` 466 s, `make test` 411 s) | not run |
-| 0b324d3, mends | 15 min 33 s (`make` 532 s, `make test` 401 s), with a signoff run on one core beside it | not run |
-| 9f29480, the 125 C corners side by side | not run | 58 min 7 s (`make` 2873 s, `make test` 614 s), one job a make |
-| 8d47326, the corners one after another | not run | 58 min 45 s (`make` 2764 s, `make test` 761 s), one job a make, on cores 2 and 3 (`taskset -c 2,3`) |
-| 988c4a4, the job count from the cores | failed after 19 min 56 s: `make` 889 s, then `make test` stopped at `test_jobs_follow_the_cores_given`, whose make read the -j8 of the make running the tests | not run |
-| e96c79f, that test mended | 23 min 1 s (`make` 861 s, `make test` 521 s) | not run |
+| Cores | `make` | `make test` | Whole run |
+|---|---|---|---|
+| 2 (`taskset -c 0,1`) | 1332 s | 542 s | 31 min 14 s |
+| 6 (`taskset -c 2-7`) | 563 s | 459 s | 17 min 2 s |
 
-The two-core runs shared the machine with other work on the remaining six cores: a scratch build for the 9f29480 run, and that run's last ten minutes for the 8d47326 run. In both, every make ran one job at a time. 082681b exports OMP_NUM_THREADS=1 for the Python steps, and nproc, which sets the default job count, reads that variable too, so JOBS came out as 1. The corners side by side in 9f29480 made two makes of one job each. 988c4a4 keeps the variable out of nproc's environment, and `test_jobs_follow_the_cores_given` holds it. No two-core run at two jobs has been made yet, so the two-core time of the three corners is not measured. In the 8d47326 run `make` took 2 min for the shared netlists and states, 21 min for tt, 10 min for ss_125C_1v60 and 13 min for ff_125C_1v95, at one job. In a per-recipe count of one ff_125C_1v95 build, the direct runs took 240 of 903 CPU seconds, the deck steps with the flops' write runs 149 s, the capacitance runs 132 s and the measure steps 102 s, before the import changes of 082681b. Most of `make test` is pytest (5 to 6 min in the one-job runs) and signoff with its four fault builds. The test library adds under a minute.
+The two runs were started together on one eight-core machine, so for its first 17 minutes the two-core run shared the machine's memory and caches with the six-core run. make ran two and six jobs. Most of `make test` is pytest (1303 tests, 4 min 48 s on two cores) and signoff with its four fault builds. The test library adds under a minute. Earlier times are in the history of this file.
