@@ -248,12 +248,21 @@ def test_boxes_within_the_limit_pass(tmp_path):
 
 def test_listed_box_fails_whether_it_misses_or_not(tmp_path):
     results = boxes(nfet_01v8__low=-0.039, nfet_01v8_lvt__low=-0.0549)
-    listed = {("nfet_01v8", "low"): "worst unseen error 3.9%", ("nfet_01v8_lvt", "low"): "worst unseen error 5.5%",
-              ("pfet_01v8", "low"): "worst unseen error 9.0%"}
+    listed = {"use_case_3:physics:nfet_01v8/low": "worst unseen error 3.9%",
+              "use_case_3:physics:nfet_01v8_lvt/low": "worst unseen error 5.5%",
+              "use_case_3:physics:pfet_01v8/low": "worst unseen error 9.0%"}
     problems = step.box_problems(results, listed, tmp_path / "pending")
     assert len(problems) == 4
     assert problems[0].startswith("nfet_01v8_lvt low-VDS box: worst unseen error -5.49%")
     assert all("accuracy gate and never stands on the list" in problem for problem in problems[1:])
+
+
+@pytest.mark.parametrize("key", ["use_case_3:physics:nfet_01v8", "use_case_3:physics:nfet_01v8/low-VDS",
+                                 "use_case_3:physics:"])
+def test_any_physics_row_of_the_list_is_found(tmp_path, key):
+    path = tmp_path / "pending"
+    path.write_text(f"{key}  worst unseen error 5.5%\nuse_case_2:findings  another row\n")
+    assert list(step.pending_boxes(path)) == [key]
 
 
 def test_unseen_rows_hold_the_faces_and_no_fit_point():
